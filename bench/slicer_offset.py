@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Input-referred offset and trim of the back-channel slicer at one corner, no mismatch."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from navduo.spicerun import Corner, SimulationError, run
+
+PERIOD = 500e-12
+FIRST_EDGE = 250e-12
+COARSE_STEP = 5e-3
+COARSE_SPAN = 100e-3
+FINE_STEP = 0.25e-3
+FINE_CYCLES = 24
+SOURCE_OHMS = 1000
+
+
+def code_levels(code):
+    magnitude = min(abs(code), 31)
+    bits = [(magnitude >> k) & 1 for k in range(5)]
+    return [1 if code < 0 else 0] + bits[::-1]
+
+
+def deck(corner, code, levels, vcm):
+    # one differential level per cycle, changed in the middle of the precharge phase
+    times = [0.0]
+    points = [levels[0]]
+    for index, level in enumerate(levels[1:], start=1):
+        edge = FIRST_EDGE + index * PERIOD - PERIOD / 2
+        times += [edge, edge + 10e-12]
+        points += [levels[index - 1], level]
+    positive = " ".join(f"{t:.4e} {vcm + v / 2:.7f}" for t, v in zip(times, points))
+    negative = " ".join(f"{t:.4e} {vcm - v / 2:.7f}" for t, v in zip(times, points))
+    stop = FIRST_EDGE + len(levels) * PERIOD
+    code_sources = "\n".join(
+        f"vo{5 - k} o{5 - k}s 0 {{{level}*vdd}}\nro{5 - k} o{5 - k}s o{5 - k} 1k"
+        for k, level in enumerate(code_levels(code))
+    )
+    return f"""slicer offset, code {code}
+{corner.includes()}
+
+vslicer vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+
+* clock through a cmos driver like the phmux output
+vclock ckraw 0 pulse(0 {{vdd}} {FIRST_EDGE - 45e-12:.4e} 25p 25p {PERIOD / 2 - 25e-12:.4e} {PERIOD:.4e})
+rclock ckraw ckin 200
+nck1p ckmid ckin vbench vbench pmos_lvt l=20n nfin=2
+nck1n ckmid ckin 0 0 nmos_lvt l=20n nfin=2
+nck2p clk ckmid vbench vbench pmos_lvt l=20n nfin=4
+nck2n clk ckmid 0 0 nmos_lvt l=20n nfin=4
+cck clk 0 1f
+
+* inputs with the filter output resistance
+vinp inps 0 pwl({positive})
+vinn inns 0 pwl({negative})
+rinp inps inp {SOURCE_OHMS}
+rinn inns inn {SOURCE_OHMS}
+cinp inp 0 2f
+cinn inn 0 2f
+
+{code_sources}
+
+xslicer inp inn clk o5 o4 o3 o2 o1 o0 out vdd 0 slicer
+
+* logic input as the load
+nloadp outb out vbench vbench pmos_lvt l=20n nfin=2
+nloadn outb out 0 0 nmos_lvt l=20n nfin=2
+cload out 0 1f
+
+.tran 1p {stop:.4e}
+.end
+"""
+
+
+def decisions(corner, code, levels, vcm, name):
+    plots = run(deck(corner, code, levels, vcm), name, corner.dir, required=("v(out)", "v(clk)", "i(vslicer)"))
+    plot = plots[-1]
+    time = np.real(plot["time"])
+    clock = np.real(plot["v(clk)"])
+    out = np.real(plot["v(out)"])
+    supply = -np.real(plot["i(vslicer)"])
+    half = corner.vdd / 2
+    edges = np.flatnonzero((clock[:-1] < half) & (clock[1:] >= half))
+    edge_times = time[edges]
+    if len(edge_times) < len(levels):
+        raise SimulationError(f"{name}: {len(edge_times)} clock edges for {len(levels)} levels")
+    samples = edge_times[: len(levels)] + PERIOD - 20e-12
+    bits = np.interp(samples, time, out) > half
+    window = (time >= edge_times[0]) & (time <= edge_times[0] + (len(levels) - 1) * PERIOD)
+    span = time[window]
+    current = np.trapezoid(supply[window], span) / (span[-1] - span[0])
+    return bits, current
+
+
+def threshold(corner, code, vcm, label):
+    coarse = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
+    bits, current = decisions(corner, code, coarse, vcm, f"{label}_coarse")
+    if bits[0] or not bits[-1]:
+        raise SimulationError(f"code {code}: threshold outside +/-{COARSE_SPAN * 1e3:.0f} mV")
+    if np.count_nonzero(np.diff(bits.astype(int))) != 1:
+        raise SimulationError(f"code {code}: decisions not monotonic on the coarse ramp")
+    rough = coarse[np.argmax(bits)] - COARSE_STEP / 2
+    fine = rough + FINE_STEP * (np.arange(FINE_CYCLES) - FINE_CYCLES / 2)
+    bits, _ = decisions(corner, code, fine, vcm, f"{label}_fine")
+    if bits[0] or not bits[-1]:
+        raise SimulationError(f"code {code}: fine ramp missed the threshold")
+    if np.count_nonzero(np.diff(bits.astype(int))) != 1:
+        raise SimulationError(f"code {code}: decisions not monotonic on the fine ramp")
+    return fine[np.argmax(bits)] - FINE_STEP / 2, current
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vcm", type=float, default=0.5, help="input common mode in volts")
+    args = parser.parse_args()
+    try:
+        corner = Corner()
+        found = {}
+
+        def measure(code):
+            if code not in found:
+                label = f"slicer_c{code:+d}".replace("+", "p").replace("-", "m")
+                found[code] = threshold(corner, code, args.vcm, label)
+            return found[code][0]
+
+        untrimmed = measure(0)
+        top = measure(31)
+        bottom = measure(-31)
+        step = (top - bottom) / 62
+        guess = int(np.clip(round(-untrimmed / step), -31, 31))
+        candidates = [code for code in (guess - 1, guess, guess + 1) if -31 <= code <= 31]
+        best = min(candidates, key=lambda code: abs(measure(code)))
+        current = found[0][1]
+    except SimulationError as error:
+        print(f"slicer_offset: {error}", file=sys.stderr)
+        return 1
+
+    print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.3f}")
+    print(f"trim_step_mv = {step * 1e3:.3f}")
+    print(f"trim_range_mv = {min(top - untrimmed, untrimmed - bottom) * 1e3:.2f}")
+    print(f"best_code = {best}")
+    print(f"offset_trimmed_mv = {abs(found[best][0]) * 1e3:.3f}")
+    print(f"slicer_current_ma = {current * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+Blocks and ports
+================
+
+Every block is one subcircuit in ``spice/NAME.sp``. The decks define three
+global parameters that every block uses: ``rscale`` and ``cscale`` scale every
+resistor and capacitor with the corner, and ``cwire`` (0.15 fF times
+``cscale``, doubled in the wire-load runs) is placed from every internal net of
+a block to ``vss``. Devices are the kit's BSIM-CMG FinFETs, ``nmos_lvt``,
+``pmos_lvt``, ``nmos_rvt``, ``pmos_rvt``, ``nmos_slvt`` or ``pmos_slvt`` with
+``l=20n`` and an integer ``nfin``. Instance names start with ``n`` because the
+kit's models are OSDI devices. Bulk pins go to the rail of the device type.
+
+Leaf blocks are the signoff cells. The levels above them (``ser8to4``,
+``driver``, ``slice``) are included by the decks.
+
+Supply domains
+--------------
+
+================  ==========================================================
+Supply            Blocks
+================  ==========================================================
+``vdd_drv``       driver, replica, fwdclk, both pre-drivers, the hybrid's
+                  replica load
+``vdd_dig``       ckbuf2g, ckbuf4g, ser8to4, phmux, both mux4cml, bias, lpf,
+                  slicer
+``vss``           one ground for the slice
+================  ==========================================================
+
+Signal conventions
+------------------
+
+The forward unit interval is 62.5 ps. A forward bit of one puts ``pad_dq``
+high, at ``vdd_drv``, and a zero pulls it 200 mV lower. Differential CML pairs
+are named ``outp`` and ``outn``, and ``outp`` is the high side for a one.
+CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages:
+each is the gate of a diode-connected ``nmos_lvt`` with ``nfin=1`` carrying
+25 uA, so a tail of ``nmos_lvt`` with N fins at the same drain voltage carries
+N times 25 uA, and a disabled line sits at ``vss``.
+
+Ports
+-----
+
+Port orders are those of the ``.subckt`` lines below. Buses are written with
+the index appended (``d0`` to ``d7``), and bit 0 is the least significant.
+
+==========  ===================================================================  ======================================
+Block       Ports                                                                Note
+==========  ===================================================================  ======================================
+ckbuf2g     ``in0..in7 ck0..ck7 ck_dig vdd vss``                                 in-to-ck delay about 25 ps at tt
+ckbuf4g     ``in0..in3 phi0..phi3 ck0..ck3 vdd vss``                             ``phi_m = ck_m and not ck_(m+1)``;
+                                                                                 in-to-phi rise about 25 ps at tt
+mux2latch   ``a b ck out outb vdd vss``                                          A while ``ck`` is low, B while high
+ser8to4     ``d0..d7 ck0..ck7 s0..s3 sb0..sb3 vdd vss``                          ``ck``-edge to ``s`` delay 62 ps
+                                                                                 (1 UI) at tt
+mux4cml     ``d0..d3 db0..db3 p0..p3 vb outp outn vdd vss``                      segment k passes ``d_k`` while ``p_k``
+                                                                                 is high
+predrv      ``inp inn vb outp outn vdd vss``                                     non-inverting
+drvcell     ``mp mn pp pn en_m en_p vb pad dum vss`` with ``size``               ``size=4`` gives 0.5 mA
+driver      ``mp mn pp pn tap2 tap1 tap0 vb0 vb1 vb2 vb3 pad dum vdd vss``       16 cells; cells 4g to 4g+3 on ``vb_g``
+            with ``size``
+hybrid      ``pad rep h4 h3 h2 h1 h0 vdd vref outp outn vss``                    ``vdd`` is ``vdd_drv``; outputs are
+                                                                                 ac-coupled, biased for the lpf
+lpf         ``inp inn vb outp outn vdd vss``                                     gain 2, f0 1.2 GHz
+slicer      ``inp inn clk o5 o4 o3 o2 o1 o0 out vdd vss``                        ``o5`` is the sign of the trim;
+                                                                                 ``out`` is high for ``inp > inn``
+phmux       ``ck0..ck7 s2 s1 s0 out vdd vss``                                    selects ``ck_sel``
+bias        ``vref en_fc0..en_fc3 en_ck en_bc vb_fc0..vb_fc3 vb_pre vb_ck        ``vb_pre`` follows ``en_fc0``
+            vb_bc vdd vss``
+fwdclk      ``ckp ckn vb pad vdd vss``                                           CML buffer and a ``drvcell`` of
+                                                                                 ``size=32`` (4 mA)
+pad         ``p vdd vss``                                                        150 fF with its ESD devices
+decap       ``top bot`` with ``c``                                               damped on-die decoupling
+==========  ===================================================================  ======================================
+
+Top level
+---------
+
+``slice`` connects the blocks as in the architecture and holds the driver's
+terminations: 50 ohm from ``pad_dq`` to ``vdd_drv``, and the dummy loads of the
+driver (25 ohm) and of the replica (100 ohm) to ``vdd_drv``. Its ports are:
+
+==================================  ======  ==============================================
+Port                                Dir     Meaning
+==================================  ======  ==============================================
+``vdd_drv``, ``vdd_dig``, ``vss``   supply  0.7 V
+``vref``                            in      0.35 V reference
+``ck2g_in0..7``                     in      2 GHz phases, phase k rises at k UI
+``ck4g_in0..3``                     in      4 GHz phases, phase m rises at m UI
+``d2g0..7``                         in      word bits, ``d2g_k`` is sent at UI k of eight
+``en_fc0..3``, ``en_ck``, ``en_bc``  in      forward groups, forwarded clock, back channel
+``post2..0``                        in      post-cursor segments, 0 to 6
+``hyb4..0``                         in      hybrid trim, 16 is nominal
+``ofs5..0``                         in      slicer trim, ``ofs5`` is the sign
+``sel2..0``                         in      slicer clock phase
+``ck2g_dig``                        out     2 GHz phase 0 for the logic
+``bc_dec``                          out     back-channel decision
+``pad_dq``, ``pad_ck``              bump    data and forwarded clock
+==================================  ======  ==============================================

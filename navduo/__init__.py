@@ -1,0 +1,1 @@
+"""Navduo simultaneous bidirectional die-to-die slice: benches, measurements and model."""

@@ -1,0 +1,50 @@
+"""Lays out a corner's header, cell netlist and .spiceinit as signoff would, for work outside it.
+
+    eval $(python3 -m navduo.devenv tt run/mine)
+"""
+
+import pathlib
+import sys
+import tomllib
+
+from navduo.spicerun import ROOT, UPPER_LEVELS
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m navduo.devenv CORNER DIR")
+    corner_name, directory = argv[1], pathlib.Path(argv[2]).resolve()
+    limits = tomllib.loads((ROOT / "signoff" / "navduo.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if corner_name not in corners:
+        sys.exit(f"no corner {corner_name}")
+    corner = corners[corner_name]
+    directory.mkdir(parents=True, exist_ok=True)
+    process = corner["process"].upper()
+    header = [
+        f"* {corner_name}",
+        f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        header.append(f".param {key}={value}")
+    (directory / "header.spice").write_text("\n".join(header) + "\n")
+    cells = []
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        if path.stem not in UPPER_LEVELS:
+            cells.append(path.read_text())
+    (directory / "cells.spice").write_text("* cells\n" + "\n".join(cells))
+    (directory / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+    )
+    params = corner.get("params", {})
+    print(f"export SIGNOFF_HEADER={directory}/header.spice SIGNOFF_NETLIST={directory}/cells.spice "
+          f"SIGNOFF_DIR={directory} SIGNOFF_CORNER={corner_name} SIGNOFF_VDD={corner['vdd']} "
+          f"SIGNOFF_TEMP={corner['temp']} SIGNOFF_RSCALE={params.get('rscale', 1)} "
+          f"SIGNOFF_CSCALE={params.get('cscale', 1)} SPICE_USERINIT_DIR={directory}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

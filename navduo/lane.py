@@ -1,0 +1,264 @@
+"""The whole lane at one corner: slice, package, channel and far end in one transient.
+
+Run by signoff as the lane bench's command. Prints the lane's figures as
+`name = number` lines and exits non-zero when the simulation or a measurement fails.
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+from navduo import measure, neighbours, spicerun
+from navduo.prbs import prbs
+
+UI = 62.5e-12
+WORD_UI = 8
+CLOCK_PERIOD = WORD_UI * UI
+BACK_UI = CLOCK_PERIOD
+FORWARD_SENT = 1184
+FORWARD_LEAD = 160
+START = 1e-9
+LAUNCH = 65e-12
+CLOCK_EDGE = 15e-12
+DATA_EDGE = 20e-12
+BACK_EDGE = 60e-12
+FORWARD_SEED = 0x2A6B3C1D
+NEIGHBOUR_SEEDS = (0x13579BDF, 0x2468ACE1)
+
+# codes from the block sweeps at tt
+CODES = {
+    "post": 0,
+    "hyb": 16,
+    "ofs": 0,
+    "sel": 4,
+}
+
+# far-end back-channel launch, against the near end's phase 0
+BACK_OFFSET = 0.0
+
+
+def bits_of(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def pwl(name, plus, minus, times, values, kind="v"):
+    points = " ".join(f"{time:.6e} {value:.6g}" for time, value in zip(times, values))
+    return f"{kind}{name} {plus} {minus} pwl({points})"
+
+
+def stepped(levels, start, period, edge, low, high):
+    """Corner points of a waveform that takes levels[n] from start + n * period, with linear edges."""
+    times, values = [0.0], [low + (high - low) * levels[0]]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        at = start + index * period
+        times += [at, at + edge]
+        values += [low + (high - low) * levels[index - 1], low + (high - low) * levels[index]]
+    return times, values
+
+
+class Lane:
+    def __init__(self, corner, codes, wireload=1.0, forward_sent=FORWARD_SENT, standin=False):
+        self.standin = standin
+        self.corner = corner
+        self.codes = codes
+        self.wireload = wireload
+        self.forward_sent = forward_sent
+        self.compared = forward_sent - FORWARD_LEAD
+        self.words = math.ceil(forward_sent / WORD_UI) + 4
+        self.forward = prbs(31, self.words * WORD_UI, seed=FORWARD_SEED)
+        self.stop = START + (forward_sent + 24) * UI
+        self.back = prbs(7, int(self.stop / BACK_UI) + 4)
+
+    def sources(self):
+        vdd = self.corner.vdd
+        lines = []
+
+        # clocks through 50 ohm
+        for phase in range(8):
+            delay = START + phase * UI
+            lines.append(f"vck2g{phase} ck2g_src{phase} 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                         f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.6e} {CLOCK_PERIOD:.6e})")
+            lines.append(f"rck2g{phase} ck2g_src{phase} ck2g_in{phase} 50")
+        for phase in range(4):
+            delay = START + phase * UI
+            lines.append(f"vck4g{phase} ck4g_src{phase} 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                         f"{CLOCK_PERIOD / 4 - CLOCK_EDGE:.6e} {CLOCK_PERIOD / 2:.6e})")
+            lines.append(f"rck4g{phase} ck4g_src{phase} ck4g_in{phase} 50")
+
+        # word bits through 200 ohm, launched by the logic after phase 0
+        for bit in range(WORD_UI):
+            levels = self.forward[bit::WORD_UI]
+            times, values = stepped(levels, START + LAUNCH, CLOCK_PERIOD, DATA_EDGE, 0.0, vdd)
+            lines.append(pwl(f"d2g{bit}", f"d2g_src{bit}", "0", times, values))
+            lines.append(f"rd2g{bit} d2g_src{bit} d2g{bit} 200")
+
+        # static codes and enables through 1 kohm
+        statics = {f"en_fc{group}": 1 for group in range(4)}
+        statics.update(en_ck=1, en_bc=1)
+        for name, width in (("post", 3), ("hyb", 5), ("ofs", 6), ("sel", 3)):
+            for index, level in enumerate(bits_of(self.codes[name], width)):
+                statics[f"{name}{index}"] = level
+        for name, level in statics.items():
+            lines.append(f"v{name} {name}_src 0 {vdd * level}")
+            lines.append(f"r{name} {name}_src {name} 1k")
+        lines.append("vvref vref_src 0 0.35")
+        lines.append("rvref vref_src vref 1k")
+        lines.append("cck2g_dig ck2g_dig 0 5f")
+
+        # far-end back channel, 1 V per mA of steered current
+        times, values = stepped(self.back, START + BACK_OFFSET, BACK_UI, BACK_EDGE, 0.0, 2.0)
+        lines.append(pwl("bcdrive", "fe_drive", "0", times, values))
+
+        # neighbour lines, current-mode like the slice
+        for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
+            data = prbs(31, int(self.stop / UI) + 4, seed=seed)
+            times, values = stepped(data, START + 0.3 * UI, UI, 15e-12, 8e-3, 0.0)
+            lines.append(pwl(f"nbline{index}", f"nb{index}_near", f"nb{index}_vss", times, values, kind="i"))
+            lines.append(f"rnbterm{index} nb{index}_near nb{index}_vdd 50")
+            lines.append(f"cnbpad{index} nb{index}_near 0 150f")
+            lines.append(f"rnbfar{index} nb{index}_far fe_quiet 50")
+            lines.append(f"cnbfarpad{index} nb{index}_far 0 150f")
+            lines.extend(neighbours.source_lines(f"inbsupply{index}", f"nb{index}_vdd", f"nb{index}_vss",
+                                                 self.stop, index))
+        return "\n".join(lines)
+
+    def deck(self):
+        slice_ports = (
+            "vdd_drv vdd_dig vss vref "
+            + " ".join(f"ck2g_in{k}" for k in range(8)) + " "
+            + " ".join(f"ck4g_in{k}" for k in range(4)) + " "
+            + " ".join(f"d2g{k}" for k in range(8)) + " "
+            + "en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc "
+            + "post2 post1 post0 hyb4 hyb3 hyb2 hyb1 hyb0 "
+            + "ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 sel2 sel1 sel0 "
+            + "ck2g_dig bc_dec pad_dq pad_ck"
+        )
+        saves = ["v(fe_hyb)", "v(fe_ck)", "v(fe_quiet)", "v(bc_dec)", "v(xslice.lpf_p)", "v(xslice.lpf_n)",
+                 "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)",
+                 "i(vsense_drv)", "i(vsense_dig)", "i(vquiet)"]
+        if self.standin:
+            slice_lines = (f".include {self.corner.header}\n.param wireload={self.wireload}\n"
+                           ".param cwire={0.15f*cscale*wireload}\n"
+                           f".include {spicerun.ROOT / 'bench' / 'standins' / 'slice.sp'}\n"
+                           f".include {spicerun.ROOT / 'spice' / 'decap.sp'}")
+        else:
+            slice_lines = self.corner.includes(self.wireload)
+        return f"""navduo lane {self.corner.name}
+{slice_lines}
+.include {spicerun.ROOT / 'bench' / 'channel.sp'}
+.include {spicerun.ROOT / 'bench' / 'package.sp'}
+.include {spicerun.ROOT / 'bench' / 'farend.sp'}
+
+xslice {slice_ports} slice
+
+xpackage pkg_drv pkg_dig vss nb1_vdd nb1_vss nb2_vdd nb2_vss package
+vsense_drv pkg_drv vdd_drv 0
+vsense_dig pkg_dig vdd_dig 0
+
+xchannel pad_dq nb1_near nb2_near pad_ck fe_dq nb1_far nb2_far fe_ck 0 channel
+xfarend fe_dq fe_ck fe_hyb fe_drive fe_quiet 0 farend
+vquiet fe_quiet 0 {{vdd}}
+
+{self.sources()}
+
+.options method=gear
+.tran 0.5p {self.stop:.6e} 0 1p
+.save {' '.join(saves)}
+.end
+"""
+
+    def measure(self, plots):
+        plot = next(p for p in plots if "time" in p)
+        t = plot["time"]
+        if t[-1] < self.stop * 0.999:
+            raise measure.MeasureError(f"transient stopped at {t[-1]:.3e} s of {self.stop:.3e} s")
+        figures = {}
+
+        # forward: slots from the forwarded clock's crossings at the far end
+        clock = plot["v(fe_ck)"]
+        window_start = START + (self.forward_sent - self.compared + WORD_UI) * UI
+        level = float(np.mean(clock[t > START]))
+        edges = measure.crossings(t, clock, level)
+        edges = edges[edges > window_start]
+        grid = np.sort(np.concatenate([edges, edges + UI]))[:self.compared]
+        if grid.size < self.compared or grid[-1] + UI > t[-1]:
+            raise measure.MeasureError("the forwarded clock gave too few slots in the window")
+        expected = self.forward_sent - self.compared
+        shifts = range(max(0, expected - 16), expected + 16)
+        forward_eye = measure.eye(t, plot["v(fe_hyb)"], grid, self.forward, UI, shifts)
+        samples = measure.sample(t, plot["v(fe_hyb)"], grid + forward_eye.centre_phase)
+        decisions = (samples > samples.mean()).astype(np.int8)
+        shift, errors = measure.align(decisions, self.forward, [forward_eye.centre_shift])
+        figures["forward_errors"] = errors
+        figures["forward_bits"] = decisions.size
+        figures["forward_eye_mv"] = forward_eye.height * 1e3
+        figures["forward_eye_ui"] = forward_eye.width_ui
+
+        # back channel: slicer decisions late in each cycle of its own phase
+        compare_start = grid[0]
+        compare_stop = grid[-1] + UI
+        sel = self.codes["sel"]
+        clock_edges = START + sel * UI + CLOCK_PERIOD * np.arange(int(self.stop / CLOCK_PERIOD) + 1)
+        clock_edges = clock_edges[(clock_edges >= compare_start) & (clock_edges + 0.9 * CLOCK_PERIOD < t[-1])]
+        clock_edges = clock_edges[clock_edges < compare_stop]
+        decisions = measure.decide(t, plot["v(bc_dec)"], clock_edges + 0.9 * CLOCK_PERIOD, self.corner.vdd / 2)
+        first = int((compare_start - START - BACK_OFFSET) / BACK_UI)
+        back_shifts = range(max(0, first - 3), first + 3)
+        shift, errors = measure.align(decisions, self.back, back_shifts)
+        figures["back_errors"] = errors
+        figures["back_bits"] = decisions.size
+        slicer_input = plot["v(xslice.lpf_p)"] - plot["v(xslice.lpf_n)"]
+        back_grid = START + CLOCK_PERIOD * np.arange(int(self.stop / CLOCK_PERIOD) + 1)
+        back_grid = back_grid[(back_grid >= compare_start) & (back_grid + CLOCK_PERIOD < t[-1])]
+        back_eye = measure.eye(t, slicer_input, back_grid, self.back, BACK_UI,
+                               range(max(0, first - 3), first + 3), steps=100)
+        figures["back_eye_mv"] = back_eye.height * 1e3
+        figures["back_eye_ui"] = back_eye.width_ui
+
+        # supply ripple on the driver's rail
+        rail = plot["v(vdd_drv)"] - plot["v(vss)"]
+        figures["ripple_mvpp"] = measure.peak_to_peak(t, rail, compare_start, compare_stop) * 1e3
+
+        # energy over whole word clocks
+        words = int((compare_stop - compare_start) / CLOCK_PERIOD)
+        energy_start = START + CLOCK_PERIOD * math.ceil((compare_start - START) / CLOCK_PERIOD)
+        energy_stop = energy_start + words * CLOCK_PERIOD
+        slice_power = ((plot["v(vdd_drv)"] - plot["v(vss)"]) * plot["i(vsense_drv)"]
+                       + (plot["v(vdd_dig)"] - plot["v(vss)"]) * plot["i(vsense_dig)"])
+        termination_power = -plot["v(fe_quiet)"] * plot["i(vquiet)"]
+        bits = words * WORD_UI
+        slice_energy = measure.energy(t, slice_power, energy_start, energy_stop)
+        termination_energy = measure.energy(t, termination_power, energy_start, energy_stop)
+        figures["energy_pj"] = (slice_energy + termination_energy) / bits * 1e12
+        figures["energy_slice_pj"] = slice_energy / bits * 1e12
+        figures["energy_bits"] = bits
+        return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wireload", type=float, default=1.0)
+    parser.add_argument("--ui", type=int, default=FORWARD_SENT, help="forward UI sent")
+    parser.add_argument("--standin", action="store_true", help="behavioural slice for bench bring-up")
+    args = parser.parse_args(argv)
+    try:
+        corner = spicerun.Corner()
+        lane = Lane(corner, CODES, args.wireload, args.ui, args.standin)
+        plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane",
+                             required=["v(fe_hyb)", "v(bc_dec)", "i(vsense_drv)"])
+        figures = lane.measure(plots)
+    except (spicerun.SimulationError, measure.MeasureError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

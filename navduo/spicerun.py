@@ -1,0 +1,92 @@
+"""Running ngspice from the bench scripts, under signoff or on its own."""
+
+import os
+import pathlib
+import subprocess
+
+from navduo import rawfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# levels above the leaf cells; decks include them, signoff lists only leaves
+UPPER_LEVELS = ["ser8to4", "driver", "slice"]
+
+FAILURE_MARKERS = (
+    "aborted",
+    "timestep too small",
+    "singular matrix",
+    "error:",
+    "fatal",
+    "no such vector",
+    "unknown subckt",
+    "could not find",
+)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        required = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+        missing = [name for name in required if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run under signoff: " + ", ".join(missing) + " unset")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def includes(self, wireload=1.0):
+        lines = [
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".param wireload={wireload}",
+            ".param cwire={0.15f*cscale*wireload}",
+        ]
+        for level in UPPER_LEVELS:
+            path = ROOT / "spice" / f"{level}.sp"
+            if path.is_file():
+                lines.append(f".include {path}")
+        return "\n".join(lines)
+
+
+def run(deck_text, name, directory, required=()):
+    """Run one deck in batch mode and return its plots; fail on any sign of trouble."""
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    deck = directory / f"{name}.sp"
+    raw = directory / f"{name}.raw"
+    log = directory / f"{name}.log"
+    deck.write_text(deck_text)
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", "-r", str(raw), str(deck)],
+            cwd=directory,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+        )
+    text = log.read_text(errors="replace").lower()
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for marker in FAILURE_MARKERS:
+        if marker in text:
+            raise SimulationError(f"ngspice reported '{marker}' on {deck}; see {log}")
+    if not raw.is_file():
+        raise SimulationError(f"ngspice wrote no raw file for {deck}; see {log}")
+    plots = rawfile.read(raw)
+    for vector in required:
+        if not any(vector.lower() in plot for plot in plots):
+            raise SimulationError(f"vector {vector} is missing from {raw}")
+    return plots
