@@ -1,28 +1,37 @@
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 REVIEWS := r5_supply r6_supply r7_hybrid r8_lpf r12_ser8to4 slicer_trim
 
-.PHONY: lane test unit signoff pending channel review $(REVIEWS)
+.PHONY: venv lane test unit signoff pending channel review $(REVIEWS)
 
-lane:
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lane: venv
 	signoff sim signoff/navduo.toml lane --corner $(CORNER)
 
 test: unit signoff pending
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: venv
+	python3 -m pytest -q tests
 
-signoff:
+signoff: venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-channel:
-	$(PYTHON) bench/channel.py
+channel: venv
+	python3 bench/channel.py
 
 review: $(REVIEWS)
 
-$(REVIEWS):
-	signoff sim signoff/navduo.toml $@ --corner $(CORNER) | tee build/review_$@_$(CORNER).txt
+$(REVIEWS): venv
+	mkdir -p build/review
+	signoff sim signoff/navduo.toml $@ --corner $(CORNER) | tee build/review/$@_$(CORNER).txt

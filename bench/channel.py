@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Die-to-die channel: per-unit-length model, its S-parameters and the RLGC ladder for ngspice.
+"""Die-to-die channel model and its RLGC ladder; run it to rewrite bench/channel.sp.
 
-The data line sits between two neighbour lines, and the forwarded clock runs on its own
-uncoupled line of the same values. Z0 and the delay hold at 8 GHz, where the series
-inductance includes the skin branch's internal inductance, so the lines are slower and
-higher in impedance below 8 GHz. Run the script to rewrite bench/channel.sp.
+Z0 and the delay are met at 8 GHz. The skin branch's internal inductance is part of the
+8 GHz series inductance, so below 8 GHz the lines are slower and higher in impedance.
 """
 
 import pathlib
@@ -51,6 +49,7 @@ def skin_target(freq):
     return R_DC * np.sqrt(1 + 1j * np.asarray(freq) / corner)
 
 
+# non-negative least squares at fixed corners keeps every branch passive
 def _fit_real(freq, target, corners, shape):
     basis = np.array([shape(freq, corner) for corner in corners]).T
     weights = 1 / target

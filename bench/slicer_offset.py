@@ -2,18 +2,19 @@
 """Input-referred offset and trim of the back-channel slicer at one corner, no mismatch."""
 
 import argparse
+import pathlib
 import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from navduo.spicerun import Corner, SimulationError, run
 
 PERIOD = 500e-12
 FIRST_EDGE = 250e-12
-COARSE_STEP = 5e-3
-COARSE_SPAN = 100e-3
-FINE_STEP = 0.25e-3
-FINE_CYCLES = 24
+WARMUP_CYCLES = 3
+# span in volts, then the step of each pass
+SEARCH = [(0.1, 10e-3), (6e-3, 1e-3), (0.6e-3, 0.1e-3)]
 SOURCE_OHMS = 1000
 
 
@@ -76,6 +77,7 @@ cload out 0 1f
 
 
 def decisions(corner, code, levels, vcm, name):
+    levels = np.concatenate([np.full(WARMUP_CYCLES, levels[0]), levels])
     plots = run(deck(corner, code, levels, vcm), name, corner.dir, required=("v(out)", "v(clk)", "i(vslicer)"))
     plot = plots[-1]
     time = np.real(plot["time"])
@@ -92,24 +94,23 @@ def decisions(corner, code, levels, vcm, name):
     window = (time >= edge_times[0]) & (time <= edge_times[0] + (len(levels) - 1) * PERIOD)
     span = time[window]
     current = np.trapezoid(supply[window], span) / (span[-1] - span[0])
-    return bits, current
+    return bits[WARMUP_CYCLES:], current
 
 
 def threshold(corner, code, vcm, label):
-    coarse = np.arange(-COARSE_SPAN, COARSE_SPAN + COARSE_STEP / 2, COARSE_STEP)
-    bits, current = decisions(corner, code, coarse, vcm, f"{label}_coarse")
-    if bits[0] or not bits[-1]:
-        raise SimulationError(f"code {code}: threshold outside +/-{COARSE_SPAN * 1e3:.0f} mV")
-    if np.count_nonzero(np.diff(bits.astype(int))) != 1:
-        raise SimulationError(f"code {code}: decisions not monotonic on the coarse ramp")
-    rough = coarse[np.argmax(bits)] - COARSE_STEP / 2
-    fine = rough + FINE_STEP * (np.arange(FINE_CYCLES) - FINE_CYCLES / 2)
-    bits, _ = decisions(corner, code, fine, vcm, f"{label}_fine")
-    if bits[0] or not bits[-1]:
-        raise SimulationError(f"code {code}: fine ramp missed the threshold")
-    if np.count_nonzero(np.diff(bits.astype(int))) != 1:
-        raise SimulationError(f"code {code}: decisions not monotonic on the fine ramp")
-    return fine[np.argmax(bits)] - FINE_STEP / 2, current
+    """Input-referred threshold in volts, found by three staircases of growing resolution."""
+    centre = 0.0
+    currents = []
+    for index, (span, step) in enumerate(SEARCH):
+        levels = centre + np.arange(-span, span + step / 2, step)
+        bits, current = decisions(corner, code, levels, vcm, f"{label}_pass{index}")
+        currents.append(current)
+        if bits[0] or not bits[-1]:
+            raise SimulationError(f"code {code}: threshold outside {levels[0] * 1e3:.1f} to {levels[-1] * 1e3:.1f} mV")
+        if np.count_nonzero(np.diff(bits.astype(int))) != 1:
+            raise SimulationError(f"code {code}: decisions not monotonic on pass {index}")
+        centre = levels[np.argmax(bits)] - step / 2
+    return centre, currents[0]
 
 
 def main():

@@ -110,8 +110,10 @@ class Lane:
         lines.append("rvref vref_src vref 1k")
         lines.append("cck2g_dig ck2g_dig 0 5f")
 
-        # far-end back channel, 1 V per mA of steered current
+        # far-end back channel, 1 V per mA of steered current, silent at mid level until START
         times, values = stepped(self.back, START + BACK_OFFSET, BACK_UI, BACK_EDGE, 0.0, 2.0)
+        times = [0.0, START + BACK_OFFSET, START + BACK_OFFSET + BACK_EDGE] + times[1:]
+        values = [1.0, 1.0, values[0]] + values[1:]
         lines.append(pwl("bcdrive", "fe_drive", "0", times, values))
 
         # neighbour lines, current-mode like the slice
@@ -166,8 +168,8 @@ vquiet fe_quiet 0 {{vdd}}
 
 {self.sources()}
 
-.options method=gear
-.tran 0.5p {self.stop:.6e} 0 1p
+.options method=gear klu
+.tran 0.5p {self.stop:.6e} 0 2p
 .save {' '.join(saves)}
 .end
 """

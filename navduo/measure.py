@@ -83,17 +83,18 @@ def longest_run(flags, circular=True):
 class Eye:
     """Statistics of a data eye folded on a grid of bit-slot start times."""
 
-    def __init__(self, phases, heights, shifts, ui):
+    def __init__(self, phases, heights, shifts, errors, ui):
         self.phases = phases
         self.heights = heights
         self.shifts = shifts
+        self.errors = errors
         self.ui = ui
         start, length = longest_run(heights > 0)
         self.width_ui = length / heights.size
-        if length:
-            self.best = (start + length // 2) % heights.size
-        else:
-            self.best = int(np.argmax(heights))
+        if not length:
+            # a closed eye is sampled in the middle of its fewest-error phases
+            start, length = longest_run(errors == errors.min())
+        self.best = (start + length // 2) % heights.size
         self.height = float(heights.max())
         self.centre_phase = float(phases[self.best])
         self.centre_shift = int(shifts[self.best])
@@ -114,17 +115,18 @@ def eye(t, v, grid, sent, ui, shifts, steps=64):
     phases = np.arange(steps) * ui / steps
     heights = np.empty(steps)
     chosen = np.empty(steps, dtype=int)
+    errors = np.empty(steps, dtype=int)
     for index, phase in enumerate(phases):
         values = sample(t, v, grid + phase)
         decisions = (values > values.mean()).astype(np.int8)
-        shift, _ = align(decisions, sent, shifts)
+        shift, errors[index] = align(decisions, sent, shifts)
         bits = sent[shift:shift + grid.size]
         ones, zeros = values[bits == 1], values[bits == 0]
         if ones.size == 0 or zeros.size == 0:
             raise MeasureError("the compared bits are all ones or all zeros")
         heights[index] = ones.min() - zeros.max()
         chosen[index] = shift
-    return Eye(phases, heights, chosen, ui)
+    return Eye(phases, heights, chosen, errors, ui)
 
 
 def decide(t, v, times, threshold):

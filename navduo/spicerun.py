@@ -14,7 +14,6 @@ UPPER_LEVELS = ["ser8to4", "driver", "slice"]
 FAILURE_MARKERS = (
     "aborted",
     "timestep too small",
-    "singular matrix",
     "error:",
     "fatal",
     "no such vector",

@@ -5,7 +5,7 @@ npp pad pp srcp vss nmos_lvt l=20n nfin={12*size}   $ same as the main pair
 npn dum pn srcp vss nmos_lvt l=20n nfin={12*size}   $ same as the main pair
 nenm srcm en_m tail vss nmos_slvt l=20n nfin={24*size}   $ about 35 mv drop at full current
 nenp srcp en_p tail vss nmos_slvt l=20n nfin={24*size}   $ same as the main switch
-ntail tail vb vss vss nmos_lvt l=20n nfin={6*size}   $ 6 fins per 125 ua, 20 % over the mirror ratio for its 0.25 v drain
+ntail tail vb vss vss nmos_lvt l=20n nfin={6*size}   $ 6 fins per 125 ua, 20 % over the mirror ratio for its low drain voltage
 cwsrcm srcm vss {cwire}
 cwsrcp srcp vss {cwire}
 cwtail tail vss {cwire}

@@ -1,14 +1,14 @@
 .subckt mux2latch a b ck out outb vdd vss
 
 * clock delay line
-nn1 k1 ck vss vss nmos_rvt l=20n nfin=1 $ min load on the phase
-np1 k1 ck vdd vdd pmos_rvt l=20n nfin=1 $ min load on the phase
-nn2 k2 k1 vss vss nmos_rvt l=20n nfin=1 $ delay stage
-np2 k2 k1 vdd vdd pmos_rvt l=20n nfin=1 $ delay stage
+nn1 k1 ck vss vss nmos_lvt l=20n nfin=1 $ min load, lvt to keep ss inside 1.5 ui
+np1 k1 ck vdd vdd pmos_lvt l=20n nfin=1 $ min load, lvt to keep ss inside 1.5 ui
+nn2 k2 k1 vss vss nmos_lvt l=20n nfin=1 $ delay stage, lvt as above
+np2 k2 k1 vdd vdd pmos_lvt l=20n nfin=1 $ delay stage, lvt as above
 nn3 k3 k2 vss vss nmos_rvt l=20n nfin=2 $ drives both clock legs
 np3 k3 k2 vdd vdd pmos_rvt l=20n nfin=2 $ drives both clock legs
-nn4 ckp k3 vss vss nmos_rvt l=20n nfin=2 $ drives about 12 clock fins
-np4 ckp k3 vdd vdd pmos_rvt l=20n nfin=2 $ drives about 12 clock fins
+nn4 ckp k3 vss vss nmos_rvt l=20n nfin=2 $ drives 14 clock fins
+np4 ckp k3 vdd vdd pmos_rvt l=20n nfin=2 $ drives 14 clock fins
 
 * an always-on pass gate matches the delay of the ckp inverter, so that both
 * clock legs switch together and the mux shows no rise-fall skew

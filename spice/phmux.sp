@@ -30,37 +30,37 @@ nin7 i7 ck7 vss vss nmos_lvt l=20n nfin=2 $ about 0.3 fF on ck7, drives the gate
 nip7 i7 ck7 vdd vdd pmos_lvt l=20n nfin=2 $ equal rise and fall
 
 * s0 level
-nan0 i0 s0b p0 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan0 i0 s0b p0 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap0 i0 s0 p0 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan1 i1 s0 p0 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan1 i1 s0 p0 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap1 i1 s0b p0 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan2 i2 s0b p1 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan2 i2 s0b p1 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap2 i2 s0 p1 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan3 i3 s0 p1 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan3 i3 s0 p1 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap3 i3 s0b p1 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan4 i4 s0b p2 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan4 i4 s0b p2 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap4 i4 s0 p2 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan5 i5 s0 p2 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan5 i5 s0 p2 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap5 i5 s0b p2 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan6 i6 s0b p3 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan6 i6 s0b p3 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap6 i6 s0 p3 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nan7 i7 s0 p3 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nan7 i7 s0 p3 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nap7 i7 s0b p3 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
 
 * s1 level
-nbn0 p0 s1b q0 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nbn0 p0 s1b q0 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nbp0 p0 s1 q0 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nbn1 p1 s1 q0 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nbn1 p1 s1 q0 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nbp1 p1 s1b q0 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nbn2 p2 s1b q1 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nbn2 p2 s1b q1 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nbp2 p2 s1 q1 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-nbn3 p3 s1 q1 vss nmos_lvt l=20n nfin=2 $ same gate in every path
+nbn3 p3 s1 q1 vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 nbp3 p3 s1b q1 vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
 
 * s2 level
-ncn0 q0 s2b x vss nmos_lvt l=20n nfin=2 $ same gate in every path
+ncn0 q0 s2b x vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 ncp0 q0 s2 x vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
-ncn1 q1 s2 x vss nmos_lvt l=20n nfin=2 $ same gate in every path
+ncn1 q1 s2 x vss nmos_lvt l=20n nfin=2 $ 2 fins keep every off branch light
 ncp1 q1 s2b x vdd pmos_lvt l=20n nfin=2 $ passes the high half of the swing
 
 * output

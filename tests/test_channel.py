@@ -46,7 +46,7 @@ def spice_dir(tmp_path, monkeypatch):
 def instance(label, driven, source):
     """A channel with its port `driven` fed from `source` through 50 ohm and the rest terminated."""
     nodes = {port: f"{label}_{port}" for port in TERMINATED}
-    lines = [f"x{label} " + " ".join(nodes[port] for port in channel.PORTS) + f" 0 channel"]
+    lines = [f"x{label} " + " ".join(nodes[port] for port in channel.PORTS) + " 0 channel"]
     for port in TERMINATED:
         if port == driven:
             lines.append(f"rs_{label} {source} {nodes[port]} 50")

@@ -93,7 +93,11 @@ def crossings(time, wave, level):
 
 
 def main():
-    corner = spicerun.Corner()
+    try:
+        corner = spicerun.Corner()
+    except spicerun.SimulationError as error:
+        print(f"r12: {error}", file=sys.stderr)
+        return 1
     words = make_words()
     text, stop = deck(corner, words)
     needed = [f"v(ck{k})" for k in range(2, 6)] + [f"v(s{m})" for m in range(4)]

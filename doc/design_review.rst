@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the
+requirements and the plan, and each fault below was shown with a failing
+case. Rows R1 to R12 come from that review. Rows S1 to S4 come from a second
+reading of the plan, and each of them was checked against the design as it
+stands. The last column names the test or run that covers the row, or says
+that it is not built yet, in which case the row stands in ``signoff/pending``.
+
+Review runs are made with ``make review`` (or ``make NAME``), each through
+``signoff sim`` at the typical corner unless a corner is named, and each
+figure below comes from the transistors. The ss and ff figures come from the
+same scripts run with ``python3 -m navduo.devenv`` at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A silent far end at one of its two levels put the calibrated slicer
+       threshold on a back-channel rail, so training failed.
+     - serious
+     - The far end idles at mid level (half its current to the line) and
+       the filter input is ac-coupled.
+     - The far-end model idles at mid level (``bench/farend.sp``). The
+       block bench after OFFSET and the logic case of a silent, then
+       talking far end are not built yet.
+   * - R2
+     - WAIT_BACK ended on transitions from a slicer dithering on residual
+       echo, long before the far end talked.
+     - serious
+     - WAIT_BACK ends on PRBS7 lock.
+     - Not built yet (logic).
+   * - R3
+     - A restart found the far end already talking, so HYBRID could not
+       converge.
+     - serious
+     - Every start passes LINK_RESET, which silences the far end. S2
+       moves the reset signal out of the data.
+     - Not built yet (logic and the far end's reset detector).
+   * - R4
+     - With the replica tied to vdd_drv alone, the supply difference between
+       the two ends put 35 mV at the slicer at ss and ff.
+     - serious
+     - Both hybrid paths are ac-coupled into the filter, corner below 5 MHz.
+     - ``spice/hybrid.sp`` couples both paths. The 30-seed OFFSET search at
+       ss and ff is not built yet (slicer bench).
+   * - R5
+     - Half of the vdd_drv ripple reached the filter input.
+     - serious
+     - The replica load is split between vdd_drv and a filtered copy.
+     - ``make r5_supply``: RESULT_R5
+   * - R6
+     - 100 pF of decap against the shared package loop resonated at 460 MHz
+       with 25 to 30 mVpp of ripple.
+     - serious
+     - 300 pF on vdd_drv and 50 pF on vdd_dig, damped, copied on the
+       neighbours.
+     - ``make r6_supply``: RESULT_R6
+   * - R7
+     - The pad impedance rises with skin loss while a flat replica did not,
+       leaving over 15 mVpp of echo.
+     - serious
+     - An RC lead network fitted to the pad load from the committed ladder,
+       and a wider hyb_code.
+     - ``make r7_hybrid``: RESULT_R7
+   * - R8
+     - RC spread moved the filter poles, and the attenuation at 8 GHz fell
+       below 30 dB at ff.
+     - minor
+     - Biquad with Q near 0.7, at least 28 dB at 8 GHz at every corner.
+     - ``make r8_lpf``: RESULT_R8
+   * - R9
+     - The back-channel budget left out NEXT and supply coupling.
+     - minor
+     - The budget counts both, and the stretch row is printed.
+     - The lane's back-channel eye at every corner (``lane`` bench).
+   * - R10
+     - Counting only the slice's pins reads 0.92 pJ/b, because the far-end
+       terminations carry part of the driver current.
+     - minor
+     - Energy counts the slice and the far-end termination supplies.
+     - The lane prints ``energy_pj`` and ``energy_slice_pj``: RESULT_R10
+   * - R11
+     - The lane costs about one CPU second per forward bit.
+     - minor
+     - Budget of 30 CPU minutes a corner, and faults aimed at short rows.
+     - The lane's run time: RESULT_R11
+   * - R12
+     - A single latch per input let mux 3 show bit 7 of the next word.
+     - serious
+     - mux2latch takes both bits on the falling edge of its phase.
+     - ``make r12_ser8to4``: RESULT_R12
+   * - S1
+     - The back channel carries uncoded NRZ. With a 5 MHz coupling corner
+       (32 ns), a run of 128 equal bits lets the level decay from 45 mV to
+       about 6 mV at the slicer, inside the allowed offset, so zeros read as
+       ones. PRBS7 never runs longer than 7 bits, so no row shows it.
+     - serious
+     - The far end scrambles its payload with a long additive sequence and
+       the logic descrambles it. A model case sends thousands of equal
+       payload bits.
+     - Not built yet (far-end scrambler, logic and model case).
+   * - S2
+     - Forward payload of alternating 0xFFFF and 0x0000 pixels equals the
+       in-band reset pattern, so the far end falls silent while the near
+       end stays in RUN.
+     - serious
+     - The reset is signalled outside the data, by stopping pad_ck for 32
+       words, and pad_ck runs in RUN and IDLE.
+     - Not built yet (logic and the far end's reset detector).
+   * - S3
+     - IDLE turned en_ck off, so the far end lost its only timing reference
+       and the untracked back channel drifted by half a bit in 2.5 us at
+       100 ppm.
+     - serious
+     - IDLE keeps en_ck and the forwarded clock on and switches off only the
+       data and replica tails. The clock's current counts in idle power.
+     - The slice has its own en_ck and bias line for the forwarded clock.
+       The logic's IDLE state is not built yet.
+   * - S4
+     - With the far end silent and the trimmed offset towards zero, every
+       decision is 0, a PRBS7 checker seeded from the data locks on all
+       zeros, and training passes at an arbitrary phase.
+     - serious
+     - The checker rejects an all-zero seed and any run longer than 7 bits,
+       in WAIT_BACK and TRAIN. Logic cases with decisions stuck at 0 and 1.
+     - Not built yet (logic).
