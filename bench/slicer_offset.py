@@ -131,9 +131,17 @@ def main():
         top = measure(31)
         bottom = measure(-31)
         step = (top - bottom) / 62
-        guess = int(np.clip(round(-untrimmed / step), -31, 31))
-        candidates = [code for code in (guess - 1, guess, guess + 1) if -31 <= code <= 31]
-        best = min(candidates, key=lambda code: abs(measure(code)))
+
+        # the step shrinks towards the ends of the range, so walk from the guess to the sign change
+        best = int(np.clip(round(-untrimmed / step), -31, 31))
+        while measure(best) != 0:
+            neighbour = best - 1 if measure(best) > 0 else best + 1
+            if not -31 <= neighbour <= 31:
+                break
+            if np.sign(measure(neighbour)) != np.sign(measure(best)):
+                best = min(best, neighbour, key=lambda code: abs(measure(code)))
+                break
+            best = neighbour
         current = found[0][1]
     except SimulationError as error:
         print(f"slicer_offset: {error}", file=sys.stderr)

@@ -31,9 +31,9 @@ NEIGHBOUR_SEEDS = (0x13579BDF, 0x2468ACE1)
 # codes from the block sweeps at tt
 CODES = {
     "post": 0,
-    "hyb": 16,
+    "hyb": 15,
     "ofs": 0,
-    "sel": 4,
+    "sel": 1,
 }
 
 # far-end back-channel launch, against the near end's phase 0
@@ -111,7 +111,8 @@ class Lane:
         lines.append("cck2g_dig ck2g_dig 0 5f")
 
         # far-end back channel, 1 V per mA of steered current, silent at mid level until START
-        times, values = stepped(self.back, START + BACK_OFFSET, BACK_UI, BACK_EDGE, 0.0, 2.0)
+        # a one steers the current away from the line, so its pad goes high as the slice's does
+        times, values = stepped(self.back, START + BACK_OFFSET, BACK_UI, BACK_EDGE, 2.0, 0.0)
         times = [0.0, START + BACK_OFFSET, START + BACK_OFFSET + BACK_EDGE] + times[1:]
         values = [1.0, 1.0, values[0]] + values[1:]
         lines.append(pwl("bcdrive", "fe_drive", "0", times, values))

@@ -1,62 +1,78 @@
 .subckt driver mp mn pp pn tap2 tap1 tap0 vb0 vb1 vb2 vb3 pad dum vdd vss size=4
 
 * thermometer decoder, post tail in cells below post_taps
-np0a x0a tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np0b x0b tap1 x0a vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np0c main0 tap0 x0b vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn0a main0 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn0b main0 tap1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn0c main0 tap0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+* transmission-gate muxes keep every node driven for every code. the floating middle
+* nodes of nand and nor stacks stopped the operating point at ff.
+ninv2p tapb2 tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+ninv2n tapb2 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+ninv1p tapb1 tap1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+ninv1n tapb1 tap1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
 
-np1a x1a tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np1b main1 tap1 x1a vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn1a main1 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn1b main1 tap1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+noran tapor tap1 vdd vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+norap tapor tapb1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+norbn tapor tapb1 tap0 vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+norbp tapor tap1 tap0 vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nandan tapand tap1 tap0 vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nandap tapand tapb1 tap0 vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nandbn tapand tapb1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nandbp tapand tap1 vss vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
 
-np2a x2a tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np2b main2 tap1 x2a vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np2c main2 tap0 x2a vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn2a main2 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn2b main2 tap1 x2b vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn2c x2b tap0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel0an above0 tap2 vdd vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel0ap above0 tapb2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel0bn above0 tapb2 tapor vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel0bp above0 tap2 tapor vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel1an above1 tap2 vdd vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel1ap above1 tapb2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel1bn above1 tapb2 tap1 vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel1bp above1 tap2 tap1 vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel2an above2 tap2 vdd vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel2ap above2 tapb2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel2bn above2 tapb2 tapand vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel2bp above2 tap2 tapand vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel4an above4 tap2 tapor vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel4ap above4 tapb2 tapor vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel4bn above4 tapb2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel4bp above4 tap2 vss vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel5an above5 tap2 tap1 vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel5ap above5 tapb2 tap1 vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel5bn above5 tapb2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nsel5bp above5 tap2 vss vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
 
-np3a main3 tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn3a main3 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+* tail enables
+nmain0p main0 above0 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain0n main0 above0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost0p post0 main0 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost0n post0 main0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain1p main1 above1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain1n main1 above1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost1p post1 main1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost1n post1 main1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain2p main2 above2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain2n main2 above2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost2p post2 main2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost2n post2 main2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain3p main3 tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain3n main3 tap2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost3p post3 main3 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost3n post3 main3 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain4p main4 above4 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain4n main4 above4 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost4p post4 main4 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost4n post4 main4 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain5p main5 above5 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+nmain5n main5 above5 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost5p post5 main5 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
+npost5n post5 main5 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
 
-np4a main4 tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np4b x4a tap1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np4c main4 tap0 x4a vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn4a main4 tap2 x4b vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn4b x4b tap1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn4c x4b tap0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-
-np5a main5 tap2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-np5b main5 tap1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn5a main5 tap2 x5a vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-nn5b x5a tap1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-
-* post enables
-npi0 post0 main0 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni0 post0 main0 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-npi1 post1 main1 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni1 post1 main1 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-npi2 post2 main2 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni2 post2 main2 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-npi3 post3 main3 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni3 post3 main3 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-npi4 post4 main4 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni4 post4 main4 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-npi5 post5 main5 vdd vdd pmos_rvt l=20n nfin=2   $ static code, minimum drive
-nni5 post5 main5 vss vss nmos_rvt l=20n nfin=2   $ static code, minimum drive
-
-cwx0a x0a vss {cwire}
-cwx0b x0b vss {cwire}
-cwx1a x1a vss {cwire}
-cwx2a x2a vss {cwire}
-cwx2b x2b vss {cwire}
-cwx4a x4a vss {cwire}
-cwx4b x4b vss {cwire}
-cwx5a x5a vss {cwire}
+cwtapb2 tapb2 vss {cwire}
+cwtapb1 tapb1 vss {cwire}
+cwtapor tapor vss {cwire}
+cwtapand tapand vss {cwire}
+cwabove0 above0 vss {cwire}
+cwabove1 above1 vss {cwire}
+cwabove2 above2 vss {cwire}
+cwabove4 above4 vss {cwire}
+cwabove5 above5 vss {cwire}
 cwmain0 main0 vss {cwire}
 cwmain1 main1 vss {cwire}
 cwmain2 main2 vss {cwire}

@@ -1,11 +1,11 @@
 .subckt fwdclk ckp ckn vb pad vdd vss
 
 * cml buffer
-nbufp outn ckp bufcs vss nmos_lvt l=20n nfin=32   $ full cmos input, wide for tail headroom
-nbufn outp ckn bufcs vss nmos_lvt l=20n nfin=32   $ matches nbufp
-nbuftail bufcs vb vss vss nmos_lvt l=20n nfin=36   $ 0.75 ma, 20 % over the mirror ratio for its low drain
-rbufp vdd outp {440*rscale}   $ 0.33 v swing at 0.75 ma
-rbufn vdd outn {440*rscale}   $ matches rbufp
+nbufp outn ckp bufcs vss nmos_lvt l=20n nfin=48   $ full cmos input, wide for tail headroom
+nbufn outp ckn bufcs vss nmos_lvt l=20n nfin=48   $ matches nbufp
+nbuftail bufcs vb vss vss nmos_lvt l=20n nfin=40   $ about 0.7 ma at tt, tail in triode at ss
+rbufp vdd outp {520*rscale}   $ keeps 0.3 v of swing at ss for the output pair
+rbufn vdd outn {520*rscale}   $ matches rbufp
 
 * output segment, post tail off
 xcell outp outn vss vss vdd vss vb pad dum vss drvcell size=32

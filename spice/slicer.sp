@@ -29,8 +29,8 @@ nlatnp latn latp vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dv_nlatnp}  $ restores
 nlatpp latp latn vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dv_nlatpp}  $ matches nlatnp
 
 * precharge while clk is low
-nrintp intp clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dv_nrintp}  $ 4 fins recharge intp and its trim in the low half cycle
-nrintn intn clk vdd vdd pmos_lvt l=20n nfin=4 delvtrand={dv_nrintn}  $ matches nrintp
+nrintp intp clk vdd vdd pmos_lvt l=20n nfin=12 delvtrand={dv_nrintp}  $ 12 fins recharge intp and its full trim in the low half cycle at ss
+nrintn intn clk vdd vdd pmos_lvt l=20n nfin=12 delvtrand={dv_nrintn}  $ matches nrintp
 nrlatn latn clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nrlatn}  $ minimum, small node
 nrlatp latp clk vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nrlatp}  $ matches nrlatn
 

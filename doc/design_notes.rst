@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix that
+was made. Figures come from the transistors at the corner named.
+
+Clock buffers
+-------------
+
+- Padding ckbuf2g with ideal capacitors up to the planned 10 fF on ck4 left
+  2.8 ps of skew at ss, because cscale and the gate capacitance move apart
+  over corners. The padding was removed.
+- Dummy gates built as MOS capacitors made ngspice report a singular matrix
+  during gmin stepping. Dummy inverters with their own output nets replaced
+  them.
+- The planned clock loads did not match the serializer, which presents
+  about 0.5 fF on every phase pin. A ckbuf2g padded for the planned loads
+  would have been 6 ps skewed in the slice. The output stages are now sized
+  for about 1 fF on every pin, and the bench loads ckbuf2g with the real
+  serializer and phase selector.
+- Each phi pulse drives about 8 fF (two 64-fin tail switches), not the
+  planned 3 fF. With 8-fin output stages the pulse widened to 66.6 ps and
+  consecutive pulses overlapped by 4.1 ps. The last stages are now 10 and 24
+  fins and the nor2 8 and 4 fins.
+- ck_dig came out 5 ps late into its 5 fF load with the phase chain's first
+  stage. It has its own chain of 2, 4 and 16 fins.
+
+Serializer
+----------
+
+- The first clock delay line of four stages gave 67 to 77 ps from clock to
+  output at tt, beyond the 62 ps target. Two stages were removed.
+- Deriving ckn one inverter ahead of ckp skewed the two clock legs and
+  spread the output delay over 55 to 65 ps by edge polarity. ckn now passes
+  an always-on transmission gate matched to the ckp inverter, which leaves a
+  5 ps spread.
+- With rvt devices in the delay line the ss delay reached 92.7 ps against
+  the 93.75 ps limit of the window. The first two stages are lvt, giving
+  88.1 ps at ss.
+
+CML multiplexer and pre-driver
+------------------------------
+
+- An nmos_lvt tail with its drain at 0.14 to 0.22 V carries 16 to 20 uA per
+  fin instead of the bias line's 25 uA, so the first multiplexer drew
+  0.79 mA. The tails were raised to 62 fins (multiplexer) and 96 fins
+  (pre-driver).
+- nmos_lvt data and switch devices dropped too much voltage in triode, and
+  the multiplexer's tail node fell to 0.14 V with 0.29 V of swing. They are
+  nmos_slvt devices of 72 and 64 fins under 360 ohm loads.
+- An nmos_slvt pre-driver pair leaked about 80 uA through its off side at
+  105 C, which cut the ss swing below 0.3 V. The pair is nmos_lvt of 160
+  fins with 180 ohm loads.
+- The tails' gate-drain capacitance kicked the bias line by 40 mV at every
+  pulse edge. The bias block decouples each line with 500 fF.
+
+Hybrid and filter
+-----------------
+
+- Resistor-loaded filter stages cannot reach a gain of 2 each on 0.7 V,
+  because gm/Id times the load drop is about 1.8. They use PMOS current
+  source loads with common-mode feedback.
+- Tying the PMOS load gates to the resistive centre tap put the output
+  common mode at vdd less one Vsg, about 0.3 V. Each stage has a
+  common-mode error amplifier against a 0.75 vdd divider.
+- One common-mode loop shared by both stages left the first stage 80 mV low
+  at ss. Each stage has its own loop.
+- The two-pole filter gave only 27.8 dB below its DC gain at 8 GHz at ff.
+  An input pole near 5 GHz (1.5 kohm and 15 fF) brings it to 30.8 dB.
+- The first lead network was fitted for 25 fF of filter input capacitance
+  and matched the pad to 3.1 %. The filter presents about 15.6 fF, and the
+  refitted network matches to 1.21 % at tt.
+- A flat compensated pad path matched worse (2.3 %) than a fitted RC in
+  the pad path (5.02 kohm parallel to 84.7 fF), which was kept.
+
+Channel, package and supply
+---------------------------
+
+- Coupling capacitors added on top of each line's capacitance made the data
+  line about 47 ohm with 5.24 dB of loss. The coupling is now taken out of
+  the capacitance to ground, so every line keeps its self capacitance.
+- A causal skin branch adds internal inductance (about 90 pH/mm at 8 GHz).
+  With the external inductance left at Z0 times the delay, the line ran at
+  7.2 ps/mm. The external inductance is set so that the total series
+  inductance at 8 GHz is Z0 times the delay. Below 8 GHz the line is
+  slower and of higher impedance (62.6 - 16j ohm at 1 GHz), which the
+  hybrid's fit follows.
+- With 10 ps edges the ladder's pulse differed from the FFT of S21 by
+  4.1 % of its peak, from the phase error of 24 sections at 30 GHz. The test
+  pulse has 15 ps edges (1.75 %).
+- A 0.25 ohm damping resistance left a 1.64 ohm impedance peak at 243 MHz.
+  A sweep over corners chose 660 ps over the capacitance (2.2 ohm at 300 pF).
+
+Lane
+----
+
+- The first transistor lane at tt took 2.8 s of CPU per forward bit with the
+  default solver and a 1 ps step limit. ngspice's KLU solver and a 2 ps
+  step limit halve it, and the waveforms moved by at most 3 mV on edges.
+- The far end's current driver started at its first bit's level in the
+  operating point, so the 32 ns ac coupling of the hybrid settled on a rail
+  of the back channel and the slicer saw levels of 0 and -80 mV. The far end
+  now idles at mid level until the lane starts, as it does when silent.

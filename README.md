@@ -1,0 +1,54 @@
+# Navduo
+
+Navduo is one slice of a single-ended simultaneous bidirectional die-to-die link on the ASAP7 predictive FinFET kit at 0.7 V. The near end sends 16 Gb/s NRZ to the host and receives a 2 Gb/s NRZ back channel on the same bump. Isolation comes without an echo canceller: a quarter-scale replica driver and a resistive hybrid take the slice's own forward signal out of the back-channel path, and a two-pole active low-pass filter removes what the hybrid leaves before a StrongARM slicer. The 4 GHz clock is forwarded on its own bump.
+
+Every block of the slice is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices. Resistors and capacitors are ideal and follow the corner's spread. The lane bench runs the whole slice as transistors with its package, the 12 mm channel with two coupled neighbours, and a bench model of the far end.
+
+## Block diagram
+
+```
+ d2g[7:0] ─► ser8to4 ─s4[3:0]─┬► mux4cml main ─► predrv ─┬► driver, 16 cells ─► pad_dq ═ 12 mm line ═ far end
+  2 Gb/s      ▲ ck2g[7:0]      └► mux4cml post ─► predrv ─┤                          ▲ two neighbour lines
+                                   ▲ phi[3:0] ◄ ckbuf4g   └► replica, 16 cells ─► hybrid ◄─ pad_dq
+ bc_dec ◄─ slicer ◄─ lpf ◄─ ac coupling ◄─────────────────────────── (pad_dq, shaped replica)
+              ▲ phmux ◄ ckbuf2g ◄ ck2g_in[7:0]
+                               ckbuf4g ─► fwdclk ─► pad_ck ═ clock line ═ far end
+```
+
+Ports, supply domains and signal conventions of every block are listed in [doc/blocks.rst](doc/blocks.rst).
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` is a tool the project needs: it judges the benches against the specification's limits, which sit in `signoff/navduo.limits.toml`, an unchanged copy of the locked file. Only `SIGNOFF PASS`, its last line, is signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PDK_ROOT`, Python 3.11, and `signoff` on the PATH. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest) are installed into `build/venv` from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make lane` | the whole transistor lane at tt (`CORNER=ss` or `ff` for the others), printing its figures |
+| `make test` | the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list, as CI does |
+| `make review` | the design-review runs at tt (`make r7_hybrid` for one of them) |
+| `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
+
+CI runs `.ci/run`, which installs what it needs and calls `make test`.
+
+## Lane codes
+
+The logic that trains the link is not built yet, so the lane runs with codes fixed in `navduo/lane.py` from block sweeps at tt:
+
+CODES_TABLE
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit per block; `ser8to4`, `driver` and `slice` are the levels above the leaf cells |
+| `bench/` | channel generator and its generated ladder, package, far end, review and trim benches |
+| `navduo/` | lane bench command, measurements (eye, bit compare, supply), PRBS, raw-file reader |
+| `tests/` | unit tests of the measurement code, the channel and the lane's figure extraction |
+| `doc/` | block ports, design review, design notes |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
