@@ -17,8 +17,8 @@ rgrid_nb2 bump_vdd nb2_vdd {0.2*rscale}
 rgrid_nb2_vss bump_vss nb2_vss {0.2*rscale}
 
 * neighbours carry the slice's own decoupling
-xdecap_nb1_drv nb1_vdd nb1_vss decap c=300p
-xdecap_nb1_dig nb1_vdd nb1_vss decap c=50p
-xdecap_nb2_drv nb2_vdd nb2_vss decap c=300p
-xdecap_nb2_dig nb2_vdd nb2_vss decap c=50p
+xdecap_nb1_drv nb1_vdd nb1_vss decap c=324p
+xdecap_nb1_dig nb1_vdd nb1_vss decap c=54p
+xdecap_nb2_drv nb2_vdd nb2_vss decap c=324p
+xdecap_nb2_dig nb2_vdd nb2_vss decap c=54p
 .ends package

@@ -35,7 +35,9 @@ are named ``outp`` and ``outn``, and ``outp`` is the high side for a one.
 CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages:
 each is the gate of a diode-connected ``nmos_lvt`` with ``nfin=1`` carrying
 25 uA, so a tail of ``nmos_lvt`` with N fins at the same drain voltage carries
-N times 25 uA, and a disabled line sits at ``vss``.
+N times 25 uA, and a disabled line sits at ``vss``. Note that a tail with its
+drain at 0.2 to 0.25 V carries only 80 to 87 % of that per fin, so tails are
+sized about 20 % above the ratio.
 
 Ports
 -----
@@ -59,17 +61,20 @@ drvcell     ``mp mn pp pn en_m en_p vb pad dum vss`` with ``size``              
 driver      ``mp mn pp pn tap2 tap1 tap0 vb0 vb1 vb2 vb3 pad dum vdd vss``       16 cells; cells 4g to 4g+3 on ``vb_g``
             with ``size``
 hybrid      ``pad rep h4 h3 h2 h1 h0 vdd vref outp outn vss``                    ``vdd`` is ``vdd_drv``; outputs are
-                                                                                 ac-coupled, biased for the lpf
+                                                                                 ac-coupled and biased from ``vdd``,
+                                                                                 ``vref`` is not used
 lpf         ``inp inn vb outp outn vdd vss``                                     gain 2, f0 1.2 GHz
-slicer      ``inp inn clk o5 o4 o3 o2 o1 o0 out vdd vss``                        ``o5`` is the sign of the trim;
-                                                                                 ``out`` is high for ``inp > inn``
+slicer      ``inp inn clk o5 o4 o3 o2 o1 o0 out vdd vss`` with                   ``o5`` is the sign of the trim;
+            ``dv_<device>``                                                      ``out`` is high for ``inp > inn``;
+                                                                                 ``dv_<device>`` sets ``delvtrand``
 phmux       ``ck0..ck7 s2 s1 s0 out vdd vss``                                    selects ``ck_sel``
 bias        ``vref en_fc0..en_fc3 en_ck en_bc vb_fc0..vb_fc3 vb_pre vb_ck        ``vb_pre`` follows ``en_fc0``
             vb_bc vdd vss``
 fwdclk      ``ckp ckn vb pad vdd vss``                                           CML buffer and a ``drvcell`` of
                                                                                  ``size=32`` (4 mA)
 pad         ``p vdd vss``                                                        150 fF with its ESD devices
-decap       ``top bot`` with ``c``                                               damped on-die decoupling
+decap       ``top bot`` with ``c``                                               damped on-die decoupling of ``c``
+                                                                                 in all (324 pF and 54 pF)
 ==========  ===================================================================  ======================================
 
 Top level

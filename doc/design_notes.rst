@@ -54,6 +54,49 @@ CML multiplexer and pre-driver
 - The tails' gate-drain capacitance kicked the bias line by 40 mV at every
   pulse edge. The bias block decouples each line with 500 fF.
 
+Driver, bias and forwarded clock
+--------------------------------
+
+- A drvcell tail at the bias line's mirror ratio gave 15 to 20 % too little
+  current, because its drain sits at 0.2 to 0.25 V against the line's
+  0.54 V. The tail has 6 fins per 125 uA, with a wider lvt pair and a large
+  slvt tail switch.
+- An slvt pair leaked 1 to 2 % of the current to its off side with a 0.3 V
+  gate swing. The pairs are lvt.
+- With series PMOS enable switches and the reference drain at 0.35 V, the
+  line mirrors fell into triode at ss and the lines came out 3 to 20 % low.
+  The mirrors are gate-switched, and a resistor lifts the reference drain to
+  about 0.56 V.
+- A 12.5 uA reference and a 4 uA OTA put the bias block at its 0.2 mA
+  budget. The reference runs at 6.25 uA and the OTA at 3 uA (185 uA in all).
+- 500 fF on each bias line made a line take 15 to 20 ns to wake. 200 fF
+  wakes it in 8 ns and still holds the tail kicks below 1 mV.
+- A NAND and NOR thermometer decoder left floating stack nodes at post_taps
+  6 and 7, and the operating point failed at ff. The decoder is built from
+  transmission-gate multiplexers, so every node is driven for every code.
+- The forwarded clock's CML buffer swung only 260 mV at ss from a starved
+  tail. It has a 48-fin pair, a 40-fin tail and 520 ohm loads (358 mV at
+  ss).
+
+Slicer
+------
+
+- The first cut read 0 for both signs of a 2 mV input, because its NAND SR
+  latch loaded the two latch nodes unequally. An inverter on each latch
+  output now drives a NOR SR latch.
+- The trim's sign bit alone moved the threshold by 1.1 mV at magnitude 0,
+  because NAND pull-ups held the switch gates and the integration nodes
+  coupled into them unequally. Every switch gate is driven by an inverter.
+- One 0.5 fF trim step moved the threshold by 17.8 mV on integration nodes
+  of only 2 fF. Each node carries 6.3 fF of base capacitance.
+- The wire capacitance on each trim node broke the binary weights, so each
+  trim capacitor is its weight less 0.15 fF.
+- Floating disabled trim nodes made the operating point singular. A one-fin
+  PMOS holds each unused trim node at vdd.
+- At ss and code 31 one integration node precharged only to 0.629 V, and
+  decisions near the threshold toggled with the previous decision. The
+  precharge devices grew from 4 to 12 fins.
+
 Hybrid and filter
 -----------------
 
@@ -90,6 +133,15 @@ Channel, package and supply
   pulse has 15 ps edges (1.75 %).
 - A 0.25 ohm damping resistance left a 1.64 ohm impedance peak at 243 MHz.
   A sweep over corners chose 660 ps over the capacitance (2.2 ohm at 300 pF).
+- The lane at tt showed 26.2 mVpp on vdd_drv, above the 25 mVpp limit, most
+  of it above 4 GHz through the decap's damping resistance. No passive split
+  of 300 pF adds a low-resistance path and keeps the supply impedance below
+  1 ohm: 5 % left bare cut the ripple by 7 to 9 mVpp but raised the peak to
+  1.04 ohm at ss and ff, because the package inductance rings against an
+  undamped capacitance in all three slices. The decap grew to 324 pF (54 pF
+  on vdd_dig), of which 2 % sits behind 0.4 ohm and the rest behind
+  2.125 ohm. The review bench then gives 14.5, 15.4 and 13.8 mVpp at tt, ss
+  and ff, with the impedance peak at 0.94, 0.97 and 0.98 ohm.
 
 Lane
 ----

@@ -55,27 +55,28 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - Half of the vdd_drv ripple reached the filter input.
      - serious
      - The replica load is split between vdd_drv and a filtered copy.
-     - ``make r5_supply``: RESULT_R5
+     - ``make r5_supply``: 0.93 mVpp at the filter input, worst of 100 MHz to 1 GHz, at tt (0.79 at ss, 1.28 at ff); limit 2 mVpp
    * - R6
      - 100 pF of decap against the shared package loop resonated at 460 MHz
        with 25 to 30 mVpp of ripple.
      - serious
      - 300 pF on vdd_drv and 50 pF on vdd_dig, damped, copied on the
-       neighbours.
-     - ``make r6_supply``: RESULT_R6
+       neighbours. The design carries 324 pF and 54 pF, 2 % of it behind
+       0.4 ohm, because the lane's ripple needed a low-resistance path.
+     - ``make r6_supply``: 0.94 ohm peak at 335 MHz and 14.5 mVpp over 1 us with the neighbours and a current stand-in for the driver, at tt (0.97 ohm and 15.4 mVpp at ss, 0.98 ohm and 13.8 mVpp at ff)
    * - R7
      - The pad impedance rises with skin loss while a flat replica did not,
        leaving over 15 mVpp of echo.
      - serious
      - An RC lead network fitted to the pad load from the committed ladder,
        and a wider hyb_code.
-     - ``make r7_hybrid``: RESULT_R7
+     - ``make r7_hybrid``: 1.21 % worst mismatch from 50 MHz to 1 GHz at code 15, and 2.35 mVpp of echo at the pad over 4096 UI after 128 UI of settling, at tt. At ss and ff the best codes are 11 and 19 with 2.04 % and 2.14 %, which miss the 2 % target (1024 UI echo runs gave 3.28 and 3.32 mVpp)
    * - R8
      - RC spread moved the filter poles, and the attenuation at 8 GHz fell
        below 30 dB at ff.
      - minor
      - Biquad with Q near 0.7, at least 28 dB at 8 GHz at every corner.
-     - ``make r8_lpf``: RESULT_R8
+     - ``make r8_lpf``: gain 6.16 dB, f0 1.245 GHz, Q about 0.67 and 36.6 dB below DC gain at 8 GHz at tt; 42.9 dB at ss and 30.8 dB at ff. The ss gain is 3.91 dB against 6 dB nominal
    * - R9
      - The back-channel budget left out NEXT and supply coupling.
      - minor
@@ -96,7 +97,7 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - A single latch per input let mux 3 show bit 7 of the next word.
      - serious
      - mux2latch takes both bits on the falling edge of its phase.
-     - ``make r12_ser8to4``: RESULT_R12
+     - ``make r12_ser8to4``: no error in 184 bits with bit 7 alternating, at tt, ss and ff; clock to output 58.5 to 63.4 ps at tt and 79.9 to 88.1 ps at ss against the 93.75 ps edge of the window. A copy with a single latch on B gave 11 errors at tt
    * - S1
      - The back channel carries uncoded NRZ. With a 5 MHz coupling corner
        (32 ns), a run of 128 equal bits lets the level decay from 45 mV to

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from navduo import measure, neighbours, spicerun
+from navduo import measure, neighbours, rawfile, spicerun
 from navduo.prbs import prbs
 
 UI = 62.5e-12
@@ -255,7 +255,7 @@ def main(argv=None):
         plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane",
                              required=["v(fe_hyb)", "v(bc_dec)", "i(vsense_drv)"])
         figures = lane.measure(plots)
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, rawfile.RawError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

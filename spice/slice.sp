@@ -1,5 +1,3 @@
-* navduo slice
-
 .subckt slice vdd_drv vdd_dig vss vref
 + ck2g_in0 ck2g_in1 ck2g_in2 ck2g_in3 ck2g_in4 ck2g_in5 ck2g_in6 ck2g_in7
 + ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3
@@ -54,8 +52,8 @@ xslicer lpf_p lpf_n ck_slicer ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 bc_dec vdd_dig vss s
 xfwdclk ckq0 ckq2 vb_ck pad_ck vdd_drv vss fwdclk
 
 * decoupling
-xdecap_drv vdd_drv vss decap c=300p
-xdecap_dig vdd_dig vss decap c=50p
+xdecap_drv vdd_drv vss decap c=324p
+xdecap_dig vdd_dig vss decap c=54p
 
 * wire loads
 cw_ck0 ck0 vss {cwire}

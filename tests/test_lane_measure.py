@@ -109,3 +109,29 @@ def test_short_transient_fails(bench):
     cut = rawfile.Plot(plot.name, plot.names, plot.data[: plot.data.shape[0] // 2])
     with pytest.raises(measure.MeasureError):
         bench.measure([cut])
+
+
+def test_codes_reach_their_pins_least_significant_first(monkeypatch):
+    corner = types.SimpleNamespace(name="tt", vdd=0.7)
+    monkeypatch.setattr(lane_module.neighbours, "source_lines", lambda *args: [])
+    bench = lane_module.Lane(corner, dict(post=0, hyb=13, ofs=33, sel=6), forward_sent=200)
+    levels = {}
+    for line in bench.sources().splitlines():
+        parts = line.split()
+        if len(parts) == 4 and parts[1].endswith("_src") and parts[2] == "0":
+            levels[parts[1][:-4]] = float(parts[3])
+    assert [levels[f"hyb{bit}"] for bit in range(5)] == [0.7, 0.0, 0.7, 0.7, 0.0]
+    assert [levels[f"ofs{bit}"] for bit in range(6)] == [0.7, 0.0, 0.0, 0.0, 0.0, 0.7]
+    assert [levels[f"sel{bit}"] for bit in range(3)] == [0.0, 0.7, 0.7]
+    assert levels["en_bc"] == 0.7
+
+
+def test_word_bits_follow_the_forward_stream():
+    corner = types.SimpleNamespace(name="tt", vdd=0.7)
+    bench = lane_module.Lane(corner, lane_module.CODES, forward_sent=200)
+    # bit k of word n is forward bit 8n + k, launched after phase 0 of cycle n
+    times, values = lane_module.stepped(bench.forward[3::8], lane_module.START + lane_module.LAUNCH,
+                                        lane_module.CLOCK_PERIOD, lane_module.DATA_EDGE, 0.0, 0.7)
+    for word in range(10):
+        at = lane_module.START + lane_module.LAUNCH + word * lane_module.CLOCK_PERIOD + 0.3e-9
+        assert np.interp(at, times, values) == pytest.approx(0.7 * bench.forward[8 * word + 3])

@@ -34,8 +34,8 @@ def network(corner):
         corner.includes(),
         f".include {PACKAGE}",
         "xpackage vdd_drv vdd_dig vss nb1_vdd nb1_vss nb2_vdd nb2_vss package",
-        "xdecap_drv vdd_drv vss decap c=300p",
-        "xdecap_dig vdd_dig vss decap c=50p",
+        "xdecap_drv vdd_drv vss decap c=324p",
+        "xdecap_dig vdd_dig vss decap c=54p",
     ])
 
 

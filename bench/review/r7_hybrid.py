@@ -24,9 +24,9 @@ EDGE = 15e-12
 PAD_STEP = 8e-3
 REP_STEP = 2e-3
 PRBS_SEED = 0x55
-# 4096 UI is the plan's length; 1024 compared UI after 128 for the ac coupling to settle
+# 4096 compared UI after 128 for the ac coupling to settle
 SETTLE_BITS = 128
-COMPARED_BITS = 1024
+COMPARED_BITS = 4096
 ECHO_CORNER = 1e9
 MAX_STEP = 1e-12
 

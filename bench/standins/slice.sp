@@ -102,8 +102,8 @@ bbc_dec bc_dec vss v = 0.7 * v(bc_dec_unit)
 bck2g_dig ck2g_dig vss v = v(ck2g_in0)
 
 * decoupling and supply loads for the rest of the slice
-xdecap_drv vdd_drv vss decap c=300p
-xdecap_dig vdd_dig vss decap c=50p
+xdecap_drv vdd_drv vss decap c=324p
+xdecap_dig vdd_dig vss decap c=54p
 rload_drv vdd_drv vss 60
 rload_dig vdd_dig vss 100
 .ends slice

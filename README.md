@@ -40,7 +40,14 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 The logic that trains the link is not built yet, so the lane runs with codes fixed in `navduo/lane.py` from block sweeps at tt:
 
-CODES_TABLE
+| Code | Value | Chosen from |
+|---|---|---|
+| `post_taps` | 0 | the driver's tap sweep at tt, 25.9 mV of swing per post segment; the forward eye at tt is open without a post tap |
+| `hyb_code` | 15 | `make r7_hybrid`, the code with the smallest pad-to-replica mismatch from 50 MHz to 1 GHz at tt |
+| `ofs_code` | 0 | `make slicer_trim`, the best code of the nominal slicer at tt |
+| `phase_sel` | 1 | the back-channel eye of the lane at tt, whose centre lies 112 ps after phase 0 |
+
+The same codes are used at ss and ff, where the logic would find its own.
 
 ## Layout of the tree
 
