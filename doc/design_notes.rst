@@ -153,3 +153,17 @@ Lane
   operating point, so the 32 ns ac coupling of the hybrid settled on a rail
   of the back channel and the slicer saw levels of 0 and -80 mV. The far end
   now idles at mid level until the lane starts, as it does when silent.
+- The far end's current driver steered its current into the line for a one,
+  so a one pulled pad_dq low and the slicer read every bit inverted (63
+  errors of 128 and an eye of -85 mV at tt). The far end now steers away
+  from the line for a one, as the slice does.
+- The first lane ran with phase_sel at 4, where the back-channel eye at tt
+  is only 8.6 mV high. Its centre lies 112 ps after phase 0, so phase_sel is
+  1 (52 mV there in the same run).
+- The back-channel eye at ss is 25.3 mV against the 30 mV limit, with the
+  lane at ss using the codes found at tt. Attempt 1 ran the same lane at ss
+  with the hybrid code that r7_hybrid picks at ss (11 instead of 15) and
+  gave 30.9 mV and 0.85 UI with no error in 128 bits, so most of the loss is
+  the echo left by an uncalibrated hybrid. The rest is the filter's gain,
+  3.9 dB at ss against 6 dB. The row stays open until the logic's hybrid
+  calibration sets the code at each corner.

@@ -87,12 +87,12 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
        terminations carry part of the driver current.
      - minor
      - Energy counts the slice and the far-end termination supplies.
-     - The lane prints ``energy_pj`` and ``energy_slice_pj``: RESULT_R10
+     - The lane prints ``energy_pj`` and ``energy_slice_pj``: 1.14 pJ/b in all and 0.82 pJ/b for the slice's supplies alone at tt, from 1024 forward bits
    * - R11
      - The lane costs about one CPU second per forward bit.
      - minor
      - Budget of 30 CPU minutes a corner, and faults aimed at short rows.
-     - The lane's run time: RESULT_R11
+     - The lane's run time: 24 CPU minutes for the tt lane of 1184 UI (23 at ss, 25 at ff), with the KLU solver and a 2 ps step limit; signoff runs the three corners side by side. No fault aims at the lane
    * - R12
      - A single latch per input let mux 3 show bit 7 of the next word.
      - serious

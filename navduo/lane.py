@@ -1,12 +1,7 @@
-"""The whole lane at one corner: slice, package, channel and far end in one transient.
-
-Run by signoff as the lane bench's command. Prints the lane's figures as
-`name = number` lines and exits non-zero when the simulation or a measurement fails.
-"""
+"""The whole lane at one corner: slice, package, channel and far end in one transient."""
 
 import argparse
 import math
-import pathlib
 import sys
 
 import numpy as np
@@ -248,10 +243,18 @@ def main(argv=None):
     parser.add_argument("--wireload", type=float, default=1.0)
     parser.add_argument("--ui", type=int, default=FORWARD_SENT, help="forward UI sent")
     parser.add_argument("--standin", action="store_true", help="behavioural slice for bench bring-up")
+    parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE",
+                        help="override a lane code (post, hyb, ofs, sel) for a diagnostic run")
     args = parser.parse_args(argv)
+    codes = dict(CODES)
+    for item in args.code:
+        name, _, value = item.partition("=")
+        if name not in codes or not value.isdigit():
+            parser.error(f"bad code {item}")
+        codes[name] = int(value)
     try:
         corner = spicerun.Corner()
-        lane = Lane(corner, CODES, args.wireload, args.ui, args.standin)
+        lane = Lane(corner, codes, args.wireload, args.ui, args.standin)
         plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane",
                              required=["v(fe_hyb)", "v(bc_dec)", "i(vsense_drv)"])
         figures = lane.measure(plots)

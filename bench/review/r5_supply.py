@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from navduo import spicerun  # noqa: E402
 
-CHANNEL = ROOT / "bench" / "channel.sp"
-FAREND = ROOT / "bench" / "farend.sp"
+sys.path.insert(0, str(ROOT / "bench" / "review"))
+from r7_hybrid import network  # noqa: E402
 
 FREQUENCIES = [100e6, 200e6, 460e6, 700e6, 1e9]
 RIPPLE_VPP = 10e-3
@@ -29,33 +29,16 @@ def ripple(corner, directory, freq):
     period = 1 / freq
     stop = (SETTLE_PERIODS + MEASURED_PERIODS) * period
     codes = [f"vh{bit} h{bit} 0 {corner.vdd if (HYB_CODE >> bit) & 1 else 0}" for bit in range(5)]
+    quiet = network(corner)
+    if "vdd vdd 0 {vdd}" not in quiet:
+        raise spicerun.SimulationError("the hybrid network has no vdd source to modulate")
+    supply = f"vdd vdd 0 sin({{vdd}} {RIPPLE_VPP / 2:g} {freq:g})"
     deck = [
         "r5 supply injection",
-        corner.includes(),
-        f".include {CHANNEL}",
-        f".include {FAREND}",
-        f"vdd vdd 0 sin({{vdd}} {RIPPLE_VPP / 2:g} {freq:g})",
-        "vdig vdig 0 {vdd}",
-        "vquiet quiet 0 0.7",
-        "vdrive drive 0 1",
-        "rterm pad vdd {50*rscale}",
-        "xpad pad vdd 0 pad",
-        "xchannel pad nb1 nb2 ck f_dq f_nb1 f_nb2 f_ck 0 channel",
-        "xfar f_dq f_ck fhyb drive quiet 0 farend",
-        "rnb1 nb1 quiet 50",
-        "rnb2 nb2 quiet 50",
-        "rfnb1 f_nb1 quiet 50",
-        "rfnb2 f_nb2 quiet 50",
-        "rck ck quiet 50",
+        quiet.replace("vdd vdd 0 {vdd}", supply),
         f"ipad pad 0 {PAD_CURRENT:g}",
         f"irep rep 0 {REP_CURRENT:g}",
         *codes,
-        "vref vref 0 0.35",
-        "xhybrid pad rep h4 h3 h2 h1 h0 vdd vref outp outn 0 hybrid",
-        "ibias 0 vb 25u",
-        "nbias vb vb 0 0 nmos_lvt l=20n nfin=1",
-        ".nodeset v(vb)=0.5",
-        "xlpf outp outn vb lpfp lpfn vdig 0 lpf",
         ".save v(outp) v(outn)",
         f".tran 1p {stop:g} 0 {min(MAX_STEP, period / 200):g}",
         ".end",

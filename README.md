@@ -19,7 +19,27 @@ Ports, supply domains and signal conventions of every block are listed in [doc/b
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistors: the lane bench's command, `python3 -m navduo.lane`, run at each corner on 2026-12-19 with the codes listed further down, the same command that `signoff run` calls. Each lane run simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. The statistical model, which will give the rates at 1e-12, is not built yet.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| forward errors / bits compared | 0 | 0 / 1024 | 0 / 1024 | 0 / 1024 |
+| back-channel errors / bits compared | 0 | 0 / 128 | 0 / 128 | 0 / 128 |
+| forward eye at the far-end hybrid output | 50 mV, 0.55 UI at ss | 70.3 mV, 0.70 UI | 64.7 mV, 0.72 UI | 94.5 mV, 0.73 UI |
+| back-channel eye at the slicer input | 30 mV, 0.5 UI | 53.8 mV, 0.90 UI | **25.3 mV**, 0.71 UI | 41.8 mV, 0.79 UI |
+| ripple on vdd_drv, neighbours switching | 25 mVpp | 17.5 mVpp | 18.3 mVpp | 16.7 mVpp |
+| energy per forward bit, slice and far-end terminations | 1.6 pJ/b at tt | 1.14 pJ/b | 0.88 pJ/b | 1.44 pJ/b |
+| energy per forward bit, slice supplies only | | 0.82 pJ/b | 0.60 pJ/b | 1.09 pJ/b |
+
+The back-channel eye misses its limit at ss. The lane runs every corner with the codes found at tt, and at ss the hybrid's best code is 11, not 15, while the filter's gain falls to 3.9 dB. The same lane at ss with hyb_code 11 (`python3 -m navduo.lane --code hyb=11`) gives 30.9 mV and 0.85 UI. The stretch rows (back-channel eye of 45 mV, energy of 1.0 pJ/b) are not met.
+
+![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
+
+The eyes above come from the tt lane run, plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
+
+![Channel loss and NEXT](doc/img/channel.png)
+
+The design-review runs and their figures are in [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Sign-off
 
