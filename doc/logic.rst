@@ -1,0 +1,220 @@
+Logic
+=====
+
+``navduo_logic`` (``rtl/navduo_logic.sv``) brings the slice up and carries
+its data. It runs on two related clocks from the slice: ``clk_2g`` (phase 0
+of the 2 GHz clocks) and ``clk_word`` at 500 MHz, which rises with every
+fourth rising edge of ``clk_2g``. The 2 GHz domain holds only the 32:8 stage,
+the capture of ``bc_dec`` and a four-bit decision shift register. Everything
+else runs on the word clock: the register block (``doc/registers.rst``), the
+PRBS31 generator, the PRBS7 checker, the PRBS15 descrambler, the echo
+correlator and the sequencer.
+
+============================  ================================================
+File                          Contents
+============================  ================================================
+``navduo_pkg.sv``             state and cause encodings, reset values, word
+                              counts, helper functions
+``navduo_logic.sv``           top level, word-rate data path
+``navduo_fast.sv``            32:8 stage and decision capture (``clk_2g``)
+``navduo_reset_sync.sv``      reset synchroniser, one per domain
+``navduo_prbs31.sv``          forward PRBS31, 32 bits a word
+``navduo_checker.sv``         back-channel PRBS7 checker
+``navduo_descrambler.sv``     PRBS15 descrambler of the back-channel payload
+``navduo_echo.sv``            correlation of decisions with forward bits
+``navduo_sequencer.sv``       bring-up sequencer and calibrations
+``navduo_regs.sv``            register block
+============================  ================================================
+
+Ports
+-----
+
+================  ===  =====  ===================================================
+Port              Dir  Width  Meaning
+================  ===  =====  ===================================================
+``clk_2g``        in   1      2 GHz clock from the slice (``ck2g_dig``, phase 0)
+``clk_word``      in   1      500 MHz word clock
+``rst_n``         in   1      asynchronous reset, active low
+``reg_we``        in   1      register write strobe
+``reg_addr``      in   8      register byte address
+``reg_wdata``     in   32     write data
+``reg_rdata``     out  32     read data, one word clock after the address
+``tx_word``       in   32     forward payload, bit 0 sent first
+``rx_word``       out  4      descrambled back-channel bits, bit 0 first
+``rx_valid``      out  1      ``rx_word`` holds descrambled payload
+``d2g``           out  8      forward bits of one 2 GHz cycle, ``d2g[k]`` at UI k
+``bc_dec``        in   1      slicer decision
+``en_fc``         out  4      forward tail groups
+``en_ck``         out  1      forwarded clock
+``en_bc``         out  1      back channel
+``post_taps``     out  3      post-cursor segments
+``hyb_code``      out  5      hybrid trim, mid scale 16
+``ofs_code``      out  6      slicer trim, bit 5 the sign (1 = negative)
+``phase_sel``     out  3      slicer clock phase
+``state``         out  4      sequencer state
+================  ===  =====  ===================================================
+
+Every output comes straight from a flip-flop. ``rst_n`` clears every
+flip-flop at once and is released through two flip-flops in each domain, so
+the 2 GHz side leaves reset a few cycles before the word side.
+
+Clocking and data timing
+------------------------
+
+The 2 GHz cycle that starts at a rising edge of ``clk_word`` is numbered
+4k, where k counts word clocks. Forward UI 8c + j is the bit that ``d2g[j]``
+holds during cycle c.
+
+The word on ``tx_word`` (or the PRBS31 word) is sampled at word edge k and
+appears on ``d2g`` in cycles 4k + 1 to 4k + 4, byte m of the word in cycle
+4k + 1 + m. The 2 GHz side finds the word boundary from a flag that toggles
+at every word edge.
+
+The slicer decision of cycle c at phase p is taken at UI 8c + p. Phases 2 to
+5 are captured on the next rising edge of ``clk_2g``. Phases 6 and 7 are
+captured on the falling edge in cycle c + 1, and phases 0 and 1 on the
+falling edge in cycle c, followed by one more rising-edge flip-flop, so
+every decision enters the shift register at the rising edge that starts
+cycle c + 2. At word edge k the word side takes the decisions of cycles
+4k − 6 to 4k − 3, the oldest in bit 0, and works on them during word k.
+``rx_word`` and ``rx_valid`` show them from word edge k + 1.
+
+The PRBS31 generator (x^31 + x^28 + 1, bit n is bit n − 28 xor bit n − 31,
+as ``navduo.prbs.prbs(31)``) starts from all ones when reset is released and
+advances one word per word clock in every state. Its word is sent unless
+``CONTROL.payload`` is set and the state is RUN or IDLE.
+
+Clock crossings
+~~~~~~~~~~~~~~~
+
+Both clocks rise together, so every crossing is a single-cycle path timed
+against the 2 GHz clock (500 ps). The 2 GHz flip-flops read ``tx_bits``,
+``phase_sel`` and the word toggle from word-clock flip-flops, and the word
+side reads the decision shift register. The last byte of a word is loaded on
+the 2 GHz edge that coincides with the next word edge, which is a same-edge
+hold check between the two clocks. The path from the falling-edge capture
+flip-flop to the shift register is a half cycle (250 ps).
+
+Sequencer
+---------
+
+The sequencer leaves RESET on ``CONTROL.start``. Every start after that, and
+every ``CONTROL.restart``, passes through LINK_RESET, whose 32 words with
+``en_ck`` low make the far end fall silent and restart its count. The
+enables change at the same word edge as the state.
+
+===============  =======  ======  ======  =========================================
+State            en_fc    en_ck   en_bc   Ends
+===============  =======  ======  ======  =========================================
+RESET            0000     0       0       ``start``
+BIAS             0000     1       1       after 64 words
+LINK_RESET       0000     0, 1    1       after 32 words with en_ck low and 16
+                                          with it high
+OFFSET           0000     1       1       8 steps of dithering, or FAIL on
+                                          offset_range or time-out
+FORWARD_ON       staged   1       1       after 4 words
+HYBRID           1111     1       1       8 steps of dithering, or FAIL on
+                                          hybrid_range or time-out
+WAIT_BACK        1111     1       1       PRBS7 lock, or FAIL on
+                                          no_back_channel at time-out
+TRAIN            1111     1       1       all eight phases, or FAIL on
+                                          no_phase or time-out
+RUN              1111     1       1       ``CONTROL.idle`` set
+IDLE             0000     1       1       ``CONTROL.idle`` clear
+FAIL             0000     1       1       ``start`` or ``restart``
+===============  =======  ======  ======  =========================================
+
+``en_fc`` is staged one group per word, ``0001`` to ``1111``, in FORWARD_ON
+and again when RUN is entered from IDLE, and it drops to ``0000`` at once.
+Codes are never changed by IDLE or FAIL.
+
+OFFSET
+~~~~~~
+
+OFFSET starts from offset 0 and steps every 18 words. The first 2 words of a
+step are discarded, because decisions reach the sequencer two words after
+they are taken, and the next 16 words give 64 decisions. More than 32 ones
+step the offset down by one, otherwise it steps up. The offset runs from
+−31 to +31 and drives ``ofs_code`` in sign and magnitude. A step beyond
+either end ends in FAIL with ``offset_range``.
+
+HYBRID
+~~~~~~
+
+HYBRID starts from ``hyb_code`` 16 and steps every 66 words, of which the
+last 64 (256 decisions) are used. Each decision d taken at UI s, as +1 or
+−1, is multiplied by the sum of the forward bits of UI s − L − 7 to s − L,
+each as +1 or −1, where L is ``ECHO_LAG``. A positive sum over the 256
+decisions steps ``hyb_code`` up, a negative one down, and zero leaves it. A
+step below 0 or above 31 ends in FAIL with ``hybrid_range``. The correlator
+keeps the last four forward words, which covers L from 0 to 63 at every
+phase.
+
+Both calibrations count the reversals of their step direction from the
+start of the state. From the fourth reversal on the code is taken to be
+dithering. Eight steps later, counting the step of the fourth reversal, the
+calibration ends and the code is set to the mean of the eight codes that
+those steps reached, rounded half up. A sign-sign loop dithers around its
+best code by one step or more, so the mean lands nearer to it than the
+last code would.
+
+WAIT_BACK and TRAIN
+~~~~~~~~~~~~~~~~~~~
+
+Any change of ``phase_sel`` restarts the PRBS7 checker for the next 2 words,
+so that no decision taken at the old phase reaches it.
+
+WAIT_BACK starts at the current phase and moves to the next one every 32
+words until the checker holds lock. The time-out is counted from the start
+of the state. The far end talks 8192 words after it first sees its forward
+tails on with pad_ck running, which in a normal bring-up leaves WAIT_BACK
+well inside its time-out. When HYBRID is skipped by an override, WAIT_BACK
+starts 4 words after FORWARD_ON, and ``TIMEOUT_LINK.wait_back_words`` must be
+raised to leave time for the lock.
+
+TRAIN measures phases 0 to 7 in turn, 36 words each. The first 4 words are
+discarded (2 of them flush the checker, which then seeds from the next 7
+decisions). Over the next 32 words (128 decisions) every decision that the
+checker did not confirm counts as an error, including those spent seeding
+after a loss of lock. A phase passes with no error. The trained phase is the
+centre of the longest circular run of passing phases, the lower of the two
+middle phases for an even run, and the run starting at the lowest phase
+when two runs are equally long (phase 3 when all eight pass). TRAIN lasts
+289 words.
+
+Overrides
+~~~~~~~~~
+
+An override enable in ``OVERRIDE`` holds its code at the written value every
+word. OFFSET and HYBRID are skipped, or left at the next word, while their
+override is set. With the phase overridden, WAIT_BACK stays on that phase
+and TRAIN is skipped or left for RUN.
+
+PRBS7 checker
+-------------
+
+The checker follows the far end's PRBS7 (x^7 + x^6 + 1, bit n is bit n − 6
+xor bit n − 7). It seeds itself from 7 received decisions and rejects an
+all-zero seed by taking further decisions until the last 7 are not all
+zero. It then predicts every decision. It holds lock after 32 correct
+predictions in a row and loses it at the first error. It reseeds after 4
+errors in a block of 32 predictions and whenever 8 equal decisions arrive
+in a row, seeding or not, because PRBS7 has no longer run than 7. Errors
+seen while locked are counted in ``ERRORS``, so the end of the far end's
+PRBS7 adds one.
+
+Descrambler
+-----------
+
+The far end sends its payload xor an additive PRBS15 (x^15 + x^14 + 1) that
+starts from all ones at the first bit after its PRBS7, and the first 64
+payload bits are zeros. In RUN and IDLE the descrambler waits until the
+PRBS7 checker has held lock and then lost it. It then loads the next 15
+decisions as its state, skipping an all-zero state, and checks its
+prediction of the following 32 decisions. A wrong prediction makes it load
+a new state. After 32 correct ones it removes the sequence from every
+decision, and ``rx_valid`` is set for every word that it descrambles from
+its first bit. The search ends within 57 bits of the end of the PRBS7, so
+the first valid words still carry zeros of the preamble. While it has not
+yet locked, a new PRBS7 lock sends it back to waiting. Leaving RUN and IDLE
+clears it. ``rx_word`` carries no payload while ``rx_valid`` is low.

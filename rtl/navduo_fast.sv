@@ -1,0 +1,73 @@
+`timescale 1ps/1ps
+
+module navduo_fast (
+  input  logic        clk_2g,
+  input  logic        rst_n,
+  input  logic        word_toggle,
+  input  logic [31:0] tx_bits,
+  input  logic [2:0]  phase_sel,
+  input  logic        bc_dec,
+  output logic [7:0]  d2g,
+  output logic [3:0]  decisions
+);
+
+  logic       toggle_seen;
+  logic       boundary;
+  logic [1:0] byte_index;
+  logic [1:0] byte_now;
+  logic       dec_rise;
+  logic       dec_fall;
+  logic       dec_late;
+  logic       dec_pick;
+
+  // 32:8 stage
+
+  // word_toggle flips at every word edge, so the first 2 GHz edge after it
+  // sees a difference and starts byte 0 of the new word
+  assign boundary = word_toggle ^ toggle_seen;
+  assign byte_now = boundary ? 2'd0 : byte_index;
+
+  always_ff @(posedge clk_2g or negedge rst_n)
+    if (!rst_n) begin
+      toggle_seen <= 1'b0;
+      byte_index  <= 2'd0;
+      d2g         <= 8'd0;
+    end else begin
+      toggle_seen <= word_toggle;
+      byte_index  <= byte_now + 2'd1;
+      d2g         <= tx_bits[8 * byte_now +: 8];
+    end
+
+  // decision capture
+
+  always_ff @(posedge clk_2g or negedge rst_n)
+    if (!rst_n)
+      dec_rise <= 1'b0;
+    else
+      dec_rise <= bc_dec;
+
+  always_ff @(negedge clk_2g or negedge rst_n)
+    if (!rst_n)
+      dec_fall <= 1'b0;
+    else
+      dec_fall <= bc_dec;
+
+  // phases 0 and 1 are caught on the falling edge of their own cycle, so
+  // they wait one more edge to line up with the others
+  always_comb
+    case (phase_sel)
+      3'd0, 3'd1: dec_pick = dec_late;
+      3'd6, 3'd7: dec_pick = dec_fall;
+      default:    dec_pick = dec_rise;
+    endcase
+
+  always_ff @(posedge clk_2g or negedge rst_n)
+    if (!rst_n) begin
+      dec_late  <= 1'b0;
+      decisions <= 4'd0;
+    end else begin
+      dec_late  <= dec_fall;
+      decisions <= {dec_pick, decisions[3:1]};
+    end
+
+endmodule
