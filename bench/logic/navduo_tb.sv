@@ -1,0 +1,81 @@
+`timescale 1ps/1ps
+
+module navduo_tb;
+  localparam int HALF_2G = 250;
+  localparam int SLICER_DELAY = 40;
+
+  logic clk_2g = 1'b0;
+  logic clk_word = 1'b0;
+  logic rst_n = 1'b0;
+  logic reg_we = 1'b0;
+  logic [7:0] reg_addr = '0;
+  logic [31:0] reg_wdata = '0;
+  logic [31:0] tx_word = '0;
+  logic bc_dec = 1'b0;
+
+  wire [31:0] reg_rdata;
+  wire [3:0] rx_word;
+  wire rx_valid;
+  wire [7:0] d2g;
+  wire [3:0] en_fc;
+  wire en_ck;
+  wire en_bc;
+  wire [2:0] post_taps;
+  wire [4:0] hyb_code;
+  wire [5:0] ofs_code;
+  wire [2:0] phase_sel;
+  wire [3:0] state;
+
+  navduo_logic dut (.*);
+
+  // decisions of the coming word, written once a word by the test
+  logic [3:0] dec_next = '0;
+  logic [3:0] dec_word = '0;
+
+  // forward bits as d2g carried them, UI 0 in bit 0
+  logic [31:0] fwd_acc = '0;
+  logic [31:0] fwd_word = '0;
+  logic word_ready = 1'b0;
+  int cycle = 0;
+
+  wire [31:0] outputs = {state, en_fc, en_ck, en_bc, post_taps, hyb_code, ofs_code, phase_sel,
+                         rx_valid, rx_word};
+
+  initial begin
+    #(HALF_2G);
+    forever begin
+      clk_2g = 1'b1;
+      #(HALF_2G);
+      clk_2g = 1'b0;
+      #(HALF_2G);
+    end
+  end
+
+  initial begin
+    #(HALF_2G);
+    forever begin
+      clk_word = 1'b1;
+      #(4 * HALF_2G);
+      clk_word = 1'b0;
+      #(4 * HALF_2G);
+    end
+  end
+
+  // slicer output, valid a clock-to-q after its own phase
+  always @(posedge clk_2g) begin
+    if (cycle == 0)
+      dec_word = dec_next;
+    bc_dec <= #((125 * phase_sel + 1) / 2 + SLICER_DELAY) dec_word[cycle];
+  end
+
+  // the test runs a word at word_ready, after the word's last byte and before the next word edge
+  always @(negedge clk_2g) begin
+    fwd_acc[8 * cycle +: 8] = d2g;
+    if (cycle == 3) begin
+      fwd_word = fwd_acc;
+      word_ready <= #(HALF_2G / 5) 1'b1;
+      word_ready <= #(2 * HALF_2G / 5) 1'b0;
+    end
+    cycle = (cycle + 1) % 4;
+  end
+endmodule

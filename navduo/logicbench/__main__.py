@@ -1,0 +1,109 @@
+"""Runs every case of the logic's testbench and the reset test, and prints failures, cases and reset_unknowns."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+from navduo.logicbench.sim import BenchError, build, run_cases
+from navduo.spicerun import ROOT
+
+CASES = [
+    ("bringup_tt", "tt"),
+    ("bringup_ss", "ss"),
+    ("bringup_ff", "ff"),
+    ("hybrid_range", "tt"),
+    ("offset_range", "tt"),
+    ("r1_silent_then_talking", "tt"),
+    ("r2_residual_echo", "tt"),
+    ("r3_restart_after_fail", "tt"),
+    ("s1_equal_payload", "tt"),
+    ("s2_forward_payload", "tt"),
+    ("s3_idle", "tt"),
+    ("s4_stuck_at_0", "tt"),
+    ("s4_stuck_at_1", "tt"),
+]
+WORKERS = 2
+
+
+def reset_unknowns(directory):
+    result = subprocess.run([sys.executable, "-m", "navduo.resettest", "--work", os.path.join(directory, "resettest")],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr, end="", file=sys.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the reset test failed with exit code {result.returncode}: {result.stderr.strip()}")
+    found = re.findall(r"^reset_unknowns\s*=\s*(\d+)\s*$", result.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the reset test printed no single reset_unknowns figure")
+    return int(found[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "run/logicbench"),
+                        help="run folder")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args(argv)
+
+    cases = [case for case in CASES if not args.case or case[0] in args.case]
+    if not cases:
+        parser.error("no such case")
+    directory = os.path.abspath(args.dir)
+    try:
+        build_dir = os.path.join(directory, "build")
+        build(build_dir)
+    except BenchError as error:
+        sys.exit(f"error: {error}")
+
+    # cases alternate between the simulators, each of which builds a corner's model once
+    groups = [[(name, {"corner": corner}, seed) for seed, (name, corner) in enumerate(cases, start=1)
+               if seed % WORKERS == worker] for worker in range(WORKERS)]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(run_cases, group, build_dir, os.path.join(directory, f"sim{index}"))
+                   for index, group in enumerate(groups) if group]
+        results = {}
+        errors = []
+        for future in futures:
+            try:
+                results.update(future.result())
+            except BenchError as error:
+                errors.append(str(error))
+
+    failed = []
+    lags = {}
+    for name, corner in cases:
+        result = results.get(name)
+        if result is None:
+            failed.append(name)
+            print(f"FAIL {name}: no result")
+            continue
+        print(f"{'PASS' if result['passed'] else 'FAIL'} {name}: {result['text']}")
+        if not result["passed"]:
+            failed.append(name)
+        if "echo_lag" in result:
+            key = tuple(result["echo_lag"][field] for field in ("reset", "used", "model"))
+            lags.setdefault(key, set()).add(corner)
+
+    for (reset, used, model), corners in sorted(lags.items()):
+        action = "kept at" if reset == used else f"written over its reset value {reset} as"
+        print(f"ECHO_LAG {action} {used} UI at {', '.join(sorted(corners))}: the model's echo lag of {model} UI "
+              f"and one word of bench latency")
+    if failed:
+        print("failed cases: " + ", ".join(failed))
+    print(f"failures = {len(failed)}")
+    print(f"cases = {len(cases)}")
+    try:
+        print(f"reset_unknowns = {reset_unknowns(directory)}")
+    except BenchError as error:
+        sys.exit(f"error: {error}")
+    missing = [name for name, _ in cases if name not in results]
+    for error in errors:
+        print(f"error: {error}", file=sys.stderr)
+    if missing:
+        sys.exit(f"error: no result from {', '.join(missing)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+"""Figures that the logic's testbench computes from its traces."""
+
+import numpy as np
+
+
+def bits_of(values):
+    bits = np.asarray(values)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a flat sequence of 0 and 1")
+    return bits.astype(np.uint8)
+
+
+def prbs7_errors(bits):
+    """Bits past the first seven that break x^7 + x^6 + 1."""
+    bits = bits_of(bits)
+    if len(bits) < 8:
+        raise ValueError("at least eight bits are needed to check PRBS7")
+    return int(np.count_nonzero(bits[7:] != (bits[:-7] ^ bits[1:-6])))
+
+
+def best_alignment(received, sent, first, delays):
+    """Delay in bits, and its mismatches, at which received[n] best equals sent[first + n - delay].
+
+    Delays that would reach outside sent are not tried; None when none fits.
+    """
+    received, sent = bits_of(received), bits_of(sent)
+    best = None
+    for delay in delays:
+        start = first - delay
+        if start < 0 or start + len(received) > len(sent):
+            continue
+        mismatches = int(np.count_nonzero(sent[start:start + len(received)] != received))
+        if best is None or mismatches < best[1]:
+            best = (delay, mismatches)
+    return best
+
+
+def restage(groups):
+    """Words until every tail group is on, and whether at most one group came on in each word."""
+    counts = [bin(value & 0xF).count("1") for value in groups]
+    single = all(0 <= later - earlier <= 1 for earlier, later in zip(counts, counts[1:]))
+    for index, count in enumerate(counts):
+        if count == 4:
+            return index, single
+    return None, single
+
+
+def repeats(stream, pattern):
+    """Mismatched bits of stream against the pattern repeated at its best rotation, and that rotation."""
+    stream, pattern = bits_of(stream), bits_of(pattern)
+    if len(pattern) == 0 or len(stream) < len(pattern):
+        raise ValueError("the stream must hold at least one whole pattern")
+    best = None
+    for shift in range(len(pattern)):
+        expected = np.roll(pattern, -shift)[np.arange(len(stream)) % len(pattern)]
+        mismatches = int(np.count_nonzero(stream != expected))
+        if best is None or mismatches < best[0]:
+            best = (mismatches, shift)
+    return best
