@@ -23,6 +23,11 @@ BACK_EDGE = 60e-12
 FORWARD_SEED = 0x2A6B3C1D
 NEIGHBOUR_SEEDS = (0x13579BDF, 0x2468ACE1)
 
+SAVES = ["v(fe_hyb)", "v(fe_ck)", "v(fe_quiet)", "v(fe_drive)", "v(bc_dec)",
+         "v(xslice.lpf_p)", "v(xslice.lpf_n)", "v(xslice.ck_slicer)",
+         "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)",
+         "i(vsense_drv)", "i(vsense_dig)", "i(vquiet)", "i(vnbquiet)"]
+
 # codes from the block sweeps at tt
 CODES = {
     "post": 0,
@@ -33,6 +38,9 @@ CODES = {
 
 # far-end back-channel launch, against the near end's phase 0
 BACK_OFFSET = 0.0
+
+# gdrive in bench/farend.sp, amperes per volt of its drive node
+FAREND_DRIVE_GAIN = 1e-3
 
 
 def bits_of(value, width):
@@ -119,7 +127,7 @@ class Lane:
             lines.append(pwl(f"nbline{index}", f"nb{index}_near", f"nb{index}_vss", times, values, kind="i"))
             lines.append(f"rnbterm{index} nb{index}_near nb{index}_vdd 50")
             lines.append(f"cnbpad{index} nb{index}_near 0 150f")
-            lines.append(f"rnbfar{index} nb{index}_far fe_quiet 50")
+            lines.append(f"rnbfar{index} nb{index}_far nb_quiet 50")
             lines.append(f"cnbfarpad{index} nb{index}_far 0 150f")
             lines.extend(neighbours.source_lines(f"inbsupply{index}", f"nb{index}_vdd", f"nb{index}_vss",
                                                  self.stop, index))
@@ -136,9 +144,6 @@ class Lane:
             + "ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 sel2 sel1 sel0 "
             + "ck2g_dig bc_dec pad_dq pad_ck"
         )
-        saves = ["v(fe_hyb)", "v(fe_ck)", "v(fe_quiet)", "v(bc_dec)", "v(xslice.lpf_p)", "v(xslice.lpf_n)",
-                 "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)",
-                 "i(vsense_drv)", "i(vsense_dig)", "i(vquiet)"]
         if self.standin:
             slice_lines = (f".include {self.corner.header}\n.param wireload={self.wireload}\n"
                            ".param cwire={0.15f*cscale*wireload}\n"
@@ -161,23 +166,33 @@ vsense_dig pkg_dig vdd_dig 0
 xchannel pad_dq nb1_near nb2_near pad_ck fe_dq nb1_far nb2_far fe_ck 0 channel
 xfarend fe_dq fe_ck fe_hyb fe_drive fe_quiet 0 farend
 vquiet fe_quiet 0 {{vdd}}
+* the neighbours' far ends have their own supply, left out of the energy
+vnbquiet nb_quiet 0 {{vdd}}
 
 {self.sources()}
 
 .options method=gear klu
 .tran 0.5p {self.stop:.6e} 0 2p
-.save {' '.join(saves)}
+.save {' '.join(SAVES)}
 .end
 """
 
     def measure(self, plots):
-        plot = next(p for p in plots if "time" in p)
+        plot = next((p for p in plots if "time" in p), None)
+        if plot is None:
+            raise measure.MeasureError("no transient plot in the raw file")
         t = plot["time"]
         if t[-1] < self.stop * 0.999:
             raise measure.MeasureError(f"transient stopped at {t[-1]:.3e} s of {self.stop:.3e} s")
         figures = {}
+        window = self.measure_forward(plot, figures)
+        self.measure_back(plot, window, figures)
+        self.measure_supply(plot, window, figures)
+        return figures
 
-        # forward: slots from the forwarded clock's crossings at the far end
+    def measure_forward(self, plot, figures):
+        """Forward eye and errors on slots from the forwarded clock's crossings at the far end."""
+        t = plot["time"]
         clock = plot["v(fe_ck)"]
         window_start = START + (self.forward_sent - self.compared + WORD_UI) * UI
         level = float(np.mean(clock[t > START]))
@@ -189,53 +204,76 @@ vquiet fe_quiet 0 {{vdd}}
         expected = self.forward_sent - self.compared
         shifts = range(max(0, expected - 16), expected + 16)
         forward_eye = measure.eye(t, plot["v(fe_hyb)"], grid, self.forward, UI, shifts)
-        samples = measure.sample(t, plot["v(fe_hyb)"], grid + forward_eye.centre_phase)
-        decisions = (samples > samples.mean()).astype(np.int8)
-        shift, errors = measure.align(decisions, self.forward, [forward_eye.centre_shift])
+        decisions = measure.decide(t, plot["v(fe_hyb)"], grid + forward_eye.centre_phase, forward_eye.threshold)
+        _, errors = measure.align(decisions, self.forward, [forward_eye.centre_shift])
         figures["forward_errors"] = errors
         figures["forward_bits"] = decisions.size
         figures["forward_eye_mv"] = forward_eye.height * 1e3
         figures["forward_eye_ui"] = forward_eye.width_ui
+        return grid[0], grid[-1] + UI
 
-        # back channel: slicer decisions late in each cycle of its own phase
-        compare_start = grid[0]
-        compare_stop = grid[-1] + UI
-        sel = self.codes["sel"]
-        clock_edges = START + sel * UI + CLOCK_PERIOD * np.arange(int(self.stop / CLOCK_PERIOD) + 1)
-        clock_edges = clock_edges[(clock_edges >= compare_start) & (clock_edges + 0.9 * CLOCK_PERIOD < t[-1])]
-        clock_edges = clock_edges[clock_edges < compare_stop]
-        decisions = measure.decide(t, plot["v(bc_dec)"], clock_edges + 0.9 * CLOCK_PERIOD, self.corner.vdd / 2)
+    def measure_back(self, plot, window, figures):
+        """Back-channel errors and openings at the slicer, inside the forward compare window."""
+        t = plot["time"]
+        compare_start, compare_stop = window
+        slicer_input = plot["v(xslice.lpf_p)"] - plot["v(xslice.lpf_n)"]
         first = int((compare_start - START - BACK_OFFSET) / BACK_UI)
         back_shifts = range(max(0, first - 3), first + 3)
-        shift, errors = measure.align(decisions, self.back, back_shifts)
+
+        # sampling instants: the slicer clock's rising edges, against the slice's own ground
+        vss = plot["v(vss)"]
+        edges = measure.crossings(t, plot["v(xslice.ck_slicer)"] - vss, self.corner.vdd / 2, +1)
+        edges = edges[(edges >= compare_start) & (edges < compare_stop)]
+        edges = edges[edges + 0.9 * CLOCK_PERIOD < t[-1]]
+        expected = int((compare_stop - compare_start) / CLOCK_PERIOD) - 1
+        if edges.size < max(expected, 16) or np.any(np.abs(np.diff(edges) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
+            raise measure.MeasureError(f"the slicer clock gave {edges.size} regular rising edges, "
+                                       f"{expected} expected")
+
+        # the latency comes from the slicer input, so an inverted slicer output counts every bit
+        samples = measure.sample(t, slicer_input, edges)
+        shift, _ = measure.align((samples > 0).astype(np.int8), self.back, back_shifts)
+        decisions = measure.decide(t, plot["v(bc_dec)"] - vss, edges + 0.9 * CLOCK_PERIOD, self.corner.vdd / 2)
+        _, errors = measure.align(decisions, self.back, [shift])
         figures["back_errors"] = errors
         figures["back_bits"] = decisions.size
-        slicer_input = plot["v(xslice.lpf_p)"] - plot["v(xslice.lpf_n)"]
+
+        # eye over a grid of phases, at the slicer's 0 V threshold
         back_grid = START + CLOCK_PERIOD * np.arange(int(self.stop / CLOCK_PERIOD) + 1)
-        back_grid = back_grid[(back_grid >= compare_start) & (back_grid + CLOCK_PERIOD < t[-1])]
-        back_eye = measure.eye(t, slicer_input, back_grid, self.back, BACK_UI,
-                               range(max(0, first - 3), first + 3), steps=100)
+        back_grid = back_grid[(back_grid >= compare_start) & (back_grid + BACK_UI <= compare_stop)]
+        back_eye = measure.eye(t, slicer_input, back_grid, self.back, BACK_UI, back_shifts,
+                               steps=100, threshold=0.0)
         figures["back_eye_mv"] = back_eye.height * 1e3
         figures["back_eye_ui"] = back_eye.width_ui
+        bits = self.back[shift:shift + samples.size]
+        figures["back_sample_mv"] = measure.opening(samples, bits) * 1e3
 
-        # supply ripple on the driver's rail
-        rail = plot["v(vdd_drv)"] - plot["v(vss)"]
+    def measure_supply(self, plot, window, figures):
+        """Ripple on the driver's rail and energy per forward bit over whole word clocks."""
+        t = plot["time"]
+        compare_start, compare_stop = window
+        vss = plot["v(vss)"]
+        rail = plot["v(vdd_drv)"] - vss
         figures["ripple_mvpp"] = measure.peak_to_peak(t, rail, compare_start, compare_stop) * 1e3
 
-        # energy over whole word clocks
-        words = int((compare_stop - compare_start) / CLOCK_PERIOD)
-        energy_start = START + CLOCK_PERIOD * math.ceil((compare_start - START) / CLOCK_PERIOD)
-        energy_stop = energy_start + words * CLOCK_PERIOD
-        slice_power = ((plot["v(vdd_drv)"] - plot["v(vss)"]) * plot["i(vsense_drv)"]
-                       + (plot["v(vdd_dig)"] - plot["v(vss)"]) * plot["i(vsense_dig)"])
-        termination_power = -plot["v(fe_quiet)"] * plot["i(vquiet)"]
+        start, stop, words = measure.whole_periods(compare_start, compare_stop, START, CLOCK_PERIOD)
         bits = words * WORD_UI
-        slice_energy = measure.energy(t, slice_power, energy_start, energy_stop)
-        termination_energy = measure.energy(t, termination_power, energy_start, energy_stop)
-        figures["energy_pj"] = (slice_energy + termination_energy) / bits * 1e12
+        slice_power = (rail * plot["i(vsense_drv)"]
+                       + (plot["v(vdd_dig)"] - vss) * plot["i(vsense_dig)"])
+        termination_power = -plot["v(fe_quiet)"] * plot["i(vquiet)"]
+        slice_energy = measure.energy(t, slice_power, start, stop)
+        termination_energy = measure.energy(t, termination_power, start, stop)
+
+        # The far end's back-channel driver sinks 0 to 2 mA from the line, and its hybrid takes half
+        # of that as flowing through the 50 ohm termination. That half is stated apart and left out
+        # of energy_pj; the other half passes the slice's back termination and stays in its supplies.
+        driver_current = FAREND_DRIVE_GAIN * plot["v(fe_drive)"]
+        driver_energy = measure.energy(t, 0.5 * plot["v(fe_quiet)"] * driver_current, start, stop)
+
+        figures["energy_pj"] = (slice_energy + termination_energy - driver_energy) / bits * 1e12
         figures["energy_slice_pj"] = slice_energy / bits * 1e12
+        figures["energy_farend_driver_pj"] = driver_energy / bits * 1e12
         figures["energy_bits"] = bits
-        return figures
 
 
 def main(argv=None):
@@ -245,6 +283,7 @@ def main(argv=None):
     parser.add_argument("--standin", action="store_true", help="behavioural slice for bench bring-up")
     parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE",
                         help="override a lane code (post, hyb, ofs, sel) for a diagnostic run")
+    parser.add_argument("--raw", metavar="PATH", help="measure the raw file of an earlier run instead of simulating")
     args = parser.parse_args(argv)
     codes = dict(CODES)
     for item in args.code:
@@ -255,8 +294,10 @@ def main(argv=None):
     try:
         corner = spicerun.Corner()
         lane = Lane(corner, codes, args.wireload, args.ui, args.standin)
-        plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane",
-                             required=["v(fe_hyb)", "v(bc_dec)", "i(vsense_drv)"])
+        if args.raw:
+            plots = rawfile.read(args.raw)
+        else:
+            plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane", required=SAVES)
         figures = lane.measure(plots)
     except (spicerun.SimulationError, measure.MeasureError, rawfile.RawError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -59,6 +59,18 @@ def align(received, sent, shifts):
     return best
 
 
+def opening(values, bits):
+    """Lowest value over the ones less the highest over the zeros; negative when they overlap."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    if values.shape != bits.shape:
+        raise MeasureError("samples and bits differ in length")
+    ones, zeros = values[bits == 1], values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("the compared bits are all ones or all zeros")
+    return float(ones.min() - zeros.max())
+
+
 def longest_run(flags, circular=True):
     """Start and length of the longest run of True, wrapping round when circular."""
     flags = np.asarray(flags, dtype=bool)
@@ -83,50 +95,55 @@ def longest_run(flags, circular=True):
 class Eye:
     """Statistics of a data eye folded on a grid of bit-slot start times."""
 
-    def __init__(self, phases, heights, shifts, errors, ui):
+    def __init__(self, phases, heights, margins, shifts, errors, ui, threshold):
         self.phases = phases
         self.heights = heights
+        self.margins = margins
         self.shifts = shifts
         self.errors = errors
         self.ui = ui
-        start, length = longest_run(heights > 0)
-        self.width_ui = length / heights.size
+        self.threshold = threshold
+        start, length = longest_run(margins > 0)
+        self.width_ui = length / margins.size
         if not length:
             # a closed eye is sampled in the middle of its fewest-error phases
             start, length = longest_run(errors == errors.min())
-        self.best = (start + length // 2) % heights.size
+        self.best = (start + length // 2) % margins.size
         self.height = float(heights.max())
         self.centre_phase = float(phases[self.best])
         self.centre_shift = int(shifts[self.best])
 
 
-def eye(t, v, grid, sent, ui, shifts, steps=64):
+def eye(t, v, grid, sent, ui, shifts, steps=64, threshold=None):
     """Fold v on slot start times grid against the sent bits.
 
     Each phase finds its own latency in shifts, so the eye may straddle the
-    grid's slot boundary. The height at a phase is the lowest one less the
-    highest zero; the width is the longest run of phases with a positive
-    height, as a share of the unit interval.
+    grid's slot boundary. The height is the largest opening over the phases.
+    The width is the longest run of phases at which the threshold lies
+    strictly between the ones and the zeros, as a share of the unit interval.
+    Without a threshold the mean of every sample is taken.
     """
     grid = np.asarray(grid, dtype=float)
     sent = np.asarray(sent, dtype=np.int8)
     if grid.size < 16:
         raise MeasureError("too few bit slots for an eye")
     phases = np.arange(steps) * ui / steps
+    values = np.array([sample(t, v, grid + phase) for phase in phases])
+    if threshold is None:
+        threshold = float(values.mean())
     heights = np.empty(steps)
+    margins = np.empty(steps)
     chosen = np.empty(steps, dtype=int)
     errors = np.empty(steps, dtype=int)
-    for index, phase in enumerate(phases):
-        values = sample(t, v, grid + phase)
-        decisions = (values > values.mean()).astype(np.int8)
+    for index in range(steps):
+        decisions = (values[index] > threshold).astype(np.int8)
         shift, errors[index] = align(decisions, sent, shifts)
         bits = sent[shift:shift + grid.size]
-        ones, zeros = values[bits == 1], values[bits == 0]
-        if ones.size == 0 or zeros.size == 0:
-            raise MeasureError("the compared bits are all ones or all zeros")
-        heights[index] = ones.min() - zeros.max()
+        heights[index] = opening(values[index], bits)
+        margins[index] = min(values[index][bits == 1].min() - threshold,
+                             threshold - values[index][bits == 0].max())
         chosen[index] = shift
-    return Eye(phases, heights, chosen, errors, ui)
+    return Eye(phases, heights, margins, chosen, errors, ui, threshold)
 
 
 def decide(t, v, times, threshold):
@@ -150,3 +167,18 @@ def energy(t, power, start, stop):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.concatenate([np.interp([start], t, power), power[inside], np.interp([stop], t, power)])
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def whole_periods(start, stop, origin, period):
+    """The longest span of whole periods, counted from origin, that lies inside [start, stop]."""
+    if stop <= start or period <= 0:
+        raise MeasureError("empty window")
+    # a float error of a femtosecond must not lose a period
+    first = np.ceil((start - origin) / period - 1e-6)
+    last = np.floor((stop - origin) / period + 1e-6)
+    count = int(last - first)
+    if count < 1:
+        raise MeasureError("the window holds no whole period")
+    begin = origin + first * period
+    return begin, begin + count * period, count
+

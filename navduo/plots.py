@@ -43,7 +43,15 @@ def eyes(raw_path, out_path):
     slicer = plot["v(xslice.lpf_p)"] - plot["v(xslice.lpf_n)"]
     starts = lane.START + lane.CLOCK_PERIOD * np.arange(20, int(t[-1] / lane.CLOCK_PERIOD) - 2)
     fold(back, t, slicer, starts, lane.BACK_UI, 2 * lane.BACK_UI, 1e3, count=150)
-    back.set_title("back channel, slicer input")
+    if "v(xslice.ck_slicer)" in plot:
+        vss = plot["v(vss)"]
+        level = float(np.median(plot["v(vdd_dig)"] - vss)) / 2
+        edges = measure.crossings(t, plot["v(xslice.ck_slicer)"] - vss, level, +1)
+        phase = float(np.median(np.mod(edges - lane.START, lane.BACK_UI))) / lane.BACK_UI
+        for instant in (phase - 1, phase, phase + 1):
+            if -0.5 <= instant < 1.5:
+                back.axvline(instant, color="tab:red", lw=0.8)
+    back.set_title("back channel, slicer input, its clock in red")
     back.set_xlabel("back-channel UI from ck2g phase 0")
     back.set_ylabel("mV")
     figure.tight_layout()

@@ -23,28 +23,69 @@ class Plot:
         return self.data[:, self.names.index(key)]
 
 
+def _count(fields, key):
+    try:
+        value = int(fields[key])
+    except (KeyError, ValueError) as error:
+        raise RawError(f"raw header has no valid '{key}'") from error
+    if value < 0:
+        raise RawError(f"raw header gives a negative '{key}'")
+    return value
+
+
 def _header(handle):
+    """Fields and variable names of the next plot, or None at a clean end of file."""
     fields = {}
     variables = []
     while True:
         line = handle.readline()
         if not line:
+            if fields:
+                raise RawError("raw file ends inside a header")
             return None
-        text = line.decode("latin-1").rstrip("\n")
-        if text.lower().startswith("variables:"):
-            count = int(fields.get("no. variables", "0"))
-            for _ in range(count):
+        text = line.decode("latin-1").strip()
+        if not text:
+            continue
+        if ":" not in text:
+            raise RawError(f"garbled raw header line '{text[:40]}'")
+        key, value = (part.strip() for part in text.split(":", 1))
+        key = key.lower()
+        if key == "variables":
+            for index in range(_count(fields, "no. variables")):
                 parts = handle.readline().decode("latin-1").split()
-                if len(parts) < 3:
+                if len(parts) < 3 or parts[0] != str(index):
                     raise RawError("garbled variable list")
                 variables.append(parts[1].lower())
-            continue
-        if text.lower().startswith("binary:") or text.lower().startswith("values:"):
-            fields["format"] = text.split(":")[0].lower()
+        elif key in ("binary", "values"):
+            fields["format"] = key
             return fields, variables
-        if ":" in text:
-            key, value = text.split(":", 1)
-            fields[key.strip().lower()] = value.strip()
+        else:
+            fields[key] = value
+
+
+def _ascii_block(handle, points, width):
+    values = []
+    for point in range(points):
+        row = []
+        while len(row) < width:
+            line = handle.readline().decode("latin-1")
+            if not line:
+                raise RawError("raw file is cut short")
+            parts = line.replace(",", " ").split()
+            if not parts:
+                continue
+            if not row:
+                if parts[0] != str(point):
+                    raise RawError(f"garbled raw values at point {point}")
+                parts = parts[1:]
+            try:
+                row.extend(float(part) for part in parts)
+            except ValueError as error:
+                raise RawError(f"garbled raw value at point {point}") from error
+        if len(row) != width:
+            raise RawError(f"garbled raw values at point {point}")
+        values.append(row)
+    return np.array(values, dtype=float).reshape(points, width)
 
 
 def read(path):
@@ -56,39 +97,29 @@ def read(path):
         raise RawError(f"cannot open raw file {path}: {error}") from error
     with handle:
         while True:
-            parsed = _header(handle)
+            try:
+                parsed = _header(handle)
+            except RawError as error:
+                raise RawError(f"{path}: {error}") from error
             if parsed is None:
                 break
             fields, names = parsed
-            try:
-                count = int(fields["no. variables"])
-                points = int(fields["no. points"])
-            except (KeyError, ValueError) as error:
-                raise RawError("raw header lacks variable or point count") from error
+            count = _count(fields, "no. variables")
+            points = _count(fields, "no. points")
             if count != len(names) or count == 0:
-                raise RawError("raw variable list does not match its count")
+                raise RawError(f"{path}: raw variable list does not match its count")
             complex_values = "complex" in fields.get("flags", "").lower()
-            width = 2 if complex_values else 1
+            width = count * (2 if complex_values else 1)
             if fields["format"] == "binary":
-                size = points * count * width
-                block = np.frombuffer(handle.read(size * 8), dtype="<f8")
-                if block.size != size:
+                block = np.frombuffer(handle.read(points * width * 8), dtype="<f8")
+                if block.size != points * width:
                     raise RawError(f"raw file {path} is cut short")
-                block = block.reshape(points, count * width)
+                block = block.reshape(points, width)
             else:
-                values = []
-                for _ in range(points):
-                    row = []
-                    while len(row) < count * width:
-                        line = handle.readline().decode("latin-1")
-                        if not line:
-                            raise RawError(f"raw file {path} is cut short")
-                        parts = line.replace(",", " ").split()
-                        if len(row) == 0:
-                            parts = parts[1:]
-                        row.extend(float(part) for part in parts)
-                    values.append(row)
-                block = np.array(values, dtype=float)
+                try:
+                    block = _ascii_block(handle, points, width)
+                except RawError as error:
+                    raise RawError(f"{path}: {error}") from error
             if complex_values:
                 block = block[:, 0::2] + 1j * block[:, 1::2]
             plots.append(Plot(fields.get("plotname", ""), names, block.copy()))

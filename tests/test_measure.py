@@ -7,8 +7,9 @@ from navduo.prbs import prbs
 UI = 62.5e-12
 
 
-def nrz(bits, ui, rise, amplitude, start=0.0, step=0.25e-12, jitter=0.0):
-    """Linear-edged NRZ; edge k starts at its slot boundary, moved by +jitter or -jitter as k is even or odd."""
+def nrz(bits, ui, rise, amplitude, start=0.0, step=0.25e-12, jitter=0.0, fall=None, offset=0.0):
+    """Linear-edged NRZ round offset; edge k starts at its slot boundary, moved by +jitter or -jitter as k is even or odd."""
+    fall = rise if fall is None else fall
     t = np.arange(start, start + (len(bits) + 2) * ui, step)
     levels = np.where(np.asarray(bits) > 0, amplitude, -amplitude)
     v = np.full(t.shape, levels[0], dtype=float)
@@ -16,12 +17,13 @@ def nrz(bits, ui, rise, amplitude, start=0.0, step=0.25e-12, jitter=0.0):
         if levels[index] == levels[index - 1]:
             continue
         edge = start + index * ui + (jitter if index % 2 == 0 else -jitter)
-        ramp = np.clip((t - edge) / rise, 0.0, 1.0)
+        length = rise if levels[index] > levels[index - 1] else fall
+        ramp = np.clip((t - edge) / length, 0.0, 1.0)
         mask = t >= edge
         v[mask] = levels[index - 1] + (levels[index] - levels[index - 1]) * ramp[mask]
     tail = t >= start + len(bits) * ui
     v[tail] = levels[-1]
-    return t, v
+    return t, v + offset
 
 
 def slot_grid(count, ui, start=0.0):
@@ -40,6 +42,50 @@ def test_eye_height_and_width_of_clean_nrz():
     assert result.centre_phase == pytest.approx(10e-12 + UI / 2, abs=3e-12)
 
 
+def test_width_at_the_threshold_with_unequal_edges():
+    # 40 ps rises cross 0 V 20 ps into the slot and 10 ps falls cross it at 5 ps,
+    # so the eye at 0 V is shut for 15 ps; the widest extent at any threshold is far wider
+    bits = prbs(7, 260)
+    t, v = nrz(bits, UI, rise=40e-12, fall=10e-12, amplitude=0.05)
+    grid = slot_grid(240, UI, start=10 * UI)
+    result = measure.eye(t, v, grid, bits, UI, shifts=range(0, 20), steps=125, threshold=0.0)
+    assert result.width_ui == pytest.approx(0.756, abs=0.02)
+    assert result.height == pytest.approx(0.10, rel=0.02)
+
+
+def test_width_follows_the_threshold():
+    bits = prbs(7, 260)
+    t, v = nrz(bits, UI, rise=40e-12, fall=40e-12, amplitude=0.05)
+    grid = slot_grid(240, UI, start=10 * UI)
+    centred = measure.eye(t, v, grid, bits, UI, range(20), steps=125, threshold=0.0)
+    high = measure.eye(t, v, grid, bits, UI, range(20), steps=125, threshold=0.025)
+    # at 0 V every edge crosses 20 ps in; at +25 mV rises cross at 30 ps and falls at 10 ps
+    assert centred.width_ui == pytest.approx(1.0, abs=0.02)
+    assert high.width_ui == pytest.approx(1 - 20e-12 / UI, abs=0.02)
+    assert high.height == pytest.approx(centred.height, rel=0.01)
+
+
+def test_threshold_defaults_to_the_mean():
+    bits = prbs(7, 260)
+    t, v = nrz(bits, UI, rise=20e-12, amplitude=0.05, offset=0.3)
+    grid = slot_grid(240, UI, start=10 * UI)
+    result = measure.eye(t, v, grid, bits, UI, range(20), steps=64)
+    assert result.threshold == pytest.approx(0.3, abs=0.005)
+    assert result.width_ui > 0.9
+    shut = measure.eye(t, v, grid, bits, UI, range(20), steps=64, threshold=0.0)
+    assert shut.width_ui == 0
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_height_with_unequal_worsts(offset):
+    # levels of +80 and -20 mV, or +20 and -80 mV: the opening is 100 mV either way
+    bits = prbs(7, 200)
+    t, v = nrz(bits, UI, 20e-12, 0.05, offset=offset)
+    grid = slot_grid(180, UI, start=10 * UI)
+    result = measure.eye(t, v, grid, bits, UI, range(20), steps=64)
+    assert result.height == pytest.approx(0.10, rel=0.02)
+
+
 def test_eye_height_scales_with_amplitude():
     bits = prbs(7, 200)
     grid = slot_grid(180, UI, start=10 * UI)
@@ -53,8 +99,10 @@ def test_inverted_waveform_gives_closed_eye():
     t, v = nrz(bits, UI, 20e-12, 0.05)
     grid = slot_grid(180, UI, start=10 * UI)
     result = measure.eye(t, -v, grid, bits, UI, shifts=[10], steps=32)
-    assert result.height < 0
+    assert result.height == pytest.approx(-0.10, rel=0.02)
     assert result.width_ui == 0
+    # past the edges every bit is wrong at the one latency allowed
+    assert result.errors.max() == 180
 
 
 def test_eye_straddling_the_grid_boundary():
@@ -79,6 +127,24 @@ def test_isi_closes_eye_by_known_amount():
     assert result.height == pytest.approx(0.10 - 2 * 0.2 * 0.05, rel=0.03)
 
 
+@pytest.mark.parametrize("ones, zeros, expected", [
+    ([0.04, 0.01, 0.05], [-0.02, -0.06], 0.03),
+    ([0.05, 0.03, 0.06], [-0.01, -0.04], 0.04),
+    ([0.01, 0.02], [0.03, -0.01], -0.02),
+])
+def test_opening_picks_both_worsts_in_either_order(ones, zeros, expected):
+    for values, bits in ((ones + zeros, [1] * len(ones) + [0] * len(zeros)),
+                         (zeros[::-1] + ones[::-1], [0] * len(zeros) + [1] * len(ones))):
+        assert measure.opening(values, bits) == pytest.approx(expected)
+
+
+def test_opening_needs_both_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.opening([0.1, 0.2], [1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.opening([0.1, 0.2, 0.3], [1, 0])
+
+
 def test_align_finds_planted_errors_exactly():
     sent = prbs(31, 400, seed=0x1F2E3D4C)
     received = sent[37:37 + 300].copy()
@@ -87,6 +153,15 @@ def test_align_finds_planted_errors_exactly():
     shift, errors = measure.align(received, sent, range(0, 80))
     assert shift == 37
     assert errors == 4
+
+
+def test_align_counts_every_bit_of_an_inverted_stream():
+    sent = prbs(31, 400, seed=0x1F2E3D4C)
+    received = 1 - sent[37:37 + 300]
+    assert measure.align(received, sent, [37]) == (37, 300)
+    mostly = received.copy()
+    mostly[:10] ^= 1
+    assert measure.align(mostly, sent, [37]) == (37, 290)
 
 
 @pytest.mark.parametrize("true_shift", [0, 79])
@@ -138,10 +213,41 @@ def test_peak_to_peak_finds_both_extremes(order):
     assert measure.peak_to_peak(t, v, 0, 1e-9) == pytest.approx(0.025)
 
 
+def test_peak_to_peak_ignores_what_lies_outside_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.7 + 0.004 * np.sin(2 * np.pi * 1e9 * t)
+    v[t < 2e-9] -= 0.1
+    assert measure.peak_to_peak(t, v, 3e-9, 9e-9) == pytest.approx(0.008, rel=0.01)
+
+
 def test_energy_of_constant_power():
     t = np.linspace(0, 10e-9, 1001)
     power = np.full(t.shape, 0.0168)
     assert measure.energy(t, power, 2e-9, 6e-9) == pytest.approx(0.0168 * 4e-9)
+
+
+def test_energy_of_a_ramp_between_samples():
+    t = np.linspace(0, 10e-9, 11)
+    power = t * 1e6
+    # the window's ends fall between samples: 1e6 * (6.5^2 - 2.25^2) / 2 * 1e-18
+    assert measure.energy(t, power, 2.25e-9, 6.5e-9) == pytest.approx(1e6 * (6.5e-9 ** 2 - 2.25e-9 ** 2) / 2)
+
+
+@pytest.mark.parametrize("start, stop, expected", [
+    (1.1e-9, 4.05e-9, (1.5e-9, 4.0e-9, 5)),
+    (1.0e-9, 4.0e-9, (1.0e-9, 4.0e-9, 6)),
+    (1.0e-9 + 1e-21, 4.0e-9 - 1e-21, (1.0e-9, 4.0e-9, 6)),
+    (1.49e-9, 3.51e-9, (1.5e-9, 3.5e-9, 4)),
+])
+def test_whole_periods(start, stop, expected):
+    begin, end, count = measure.whole_periods(start, stop, 0.0, 0.5e-9)
+    assert (begin, end) == pytest.approx(expected[:2], abs=1e-18)
+    assert count == expected[2]
+
+
+def test_whole_periods_of_a_short_window_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.whole_periods(1.1e-9, 1.4e-9, 0.0, 0.5e-9)
 
 
 @pytest.mark.parametrize("bad", [
@@ -153,6 +259,8 @@ def test_energy_of_constant_power():
 def test_garbled_waveforms_fail(bad):
     with pytest.raises(measure.MeasureError):
         measure.peak_to_peak(bad[0], bad[1], 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.energy(bad[0], bad[1], 0, 1)
 
 
 def test_sampling_outside_window_fails():
