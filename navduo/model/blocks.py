@@ -1,0 +1,808 @@
+"""Block benches on the transistors at one corner, giving the model's parameters.
+
+Each bench includes the corner through spicerun.Corner().includes() and instantiates the
+blocks through their subcircuit ports. measure() runs them one after the other and
+returns a JSON-serialisable dict whose keys carry their units.
+"""
+
+import pathlib
+
+import numpy as np
+
+from navduo import rawfile, spicerun
+
+UI = 62.5e-12
+CYCLE = 8 * UI
+CHANNEL = spicerun.ROOT / "bench" / "channel.sp"
+FAREND = spicerun.ROOT / "bench" / "farend.sp"
+
+# driver pulse bench
+# every source that drives a gate has its driver's output capacitance, which also keeps
+# ngspice's step control from stalling on the kit's gate charge
+SOURCE_FARAD = 1e-15
+PHI_EDGE = 15e-12
+PHI_OHM = 100
+DATA_EDGE = 30e-12
+DATA_OHM = 200
+MAIN_WINDOW = 12
+POST_WINDOW = 28
+CLOCK_START = 4
+PULSE_SPAN = 600e-12
+PULSE_LEAD = 50e-12
+PULSE_STEP = 1e-12
+PULSE_STOP = 2.7e-9
+FAR_END_SPAN = 1e-9
+BENCH_POST_TAPS = 6
+DRIVER_STEPS = [2e-12, 0.5e-12]
+SEGMENTS = 16
+
+# network sweeps; the echo is taken at these hybrid codes and interpolated in between
+ECHO_CODES = [0, 8, 16, 24, 31]
+NOMINAL_HYB_CODE = 16
+LOW_SWEEP = "dec 10 10meg 200meg"
+HIGH_SWEEP = "lin 200 200meg 40g"
+PAD_MEAN_CURRENT = 4e-3
+REPLICA_MEAN_CURRENT = 1e-3
+SLICER_LOAD_FARAD = 2e-15
+
+# bias settling after idle
+WORD = 4 * CYCLE
+IDLE_TIME = 1e-9
+ENABLE_EDGE = 50e-12
+SETTLE_WORDS = [10, 36]
+# a longer step stalls ngspice at the enable edges
+SETTLE_STEPS = [10e-12, 2e-12]
+SETTLE_SAMPLE = 50e-12
+SETTLED = 0.01
+LINE_DC_OHM = 56.0
+
+# slicer offset search: a window around a guess, then a finer one around the first answer
+OFFSET_CODES = [0, 24, -24]
+SLICER_CM_SHARE = 0.75
+SLICER_SOURCE_OHM = 1000
+CLOCK_OHM = 200
+SLICER_STEPS = [5e-12, 2e-12, 1e-12]
+WARMUP_CYCLES = 2
+COARSE = (64e-3, 8e-3)
+FINE = (5e-3, 1e-3)
+ZERO_WINDOW = (8e-3, 1e-3)
+GUESS_WINDOW = (8e-3, 1e-3)
+NOISE_INT_SHARE = 0.85
+# the trim step measured over corners, a positive code lowering the threshold; only a first guess
+TRIM_GUESS = -2.35e-3
+
+
+def _static(name, level):
+    return [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 1k", f"cw_{name} {name} 0 {{cwire}}"]
+
+
+def _bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def _code_lines(prefix, value, width, vdd):
+    lines = []
+    for index, bit in enumerate(_bits(value, width)):
+        lines += _static(f"{prefix}{index}", f"{vdd * bit:.4f}")
+    return lines
+
+
+def _bias(corner, forward=1, back=1):
+    """Bias block with its enables and the 0.35 V reference through 1 kohm."""
+    vdd = corner.vdd
+    lines = _static("vref", "0.35")
+    for group in range(4):
+        lines += _static(f"en_fc{group}", f"{vdd * forward:.4f}")
+    lines += _static("en_ck", "0")
+    lines += _static("en_bc", f"{vdd * back:.4f}")
+    return lines + _bias_instance(corner)
+
+
+def _bias_instance(corner):
+    ports = subckt_ports(corner, "bias")
+    nets = {port: port for port in ports}
+    nets.update(vdd="vdd", vss="0")
+    return [instance("xbias", "bias", nets, corner)] + _wires([port for port in ports if port.startswith("vb_")])
+
+
+def subckt_ports(corner, cell):
+    """Port order of a cell, read from the corner's netlist or, for the levels above, from spice/."""
+    sources = [corner.netlist] + [spicerun.ROOT / "spice" / f"{level}.sp" for level in spicerun.UPPER_LEVELS]
+    for source in sources:
+        lines = source.read_text().splitlines()
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+                ports = words[2:]
+                for more in lines[index + 1:]:
+                    if not more.startswith("+"):
+                        break
+                    ports += more[1:].split()
+                return [port for port in ports if "=" not in port]
+    raise spicerun.SimulationError(f"no subcircuit {cell} in {corner.netlist}")
+
+
+def instance(name, cell, nets, corner, params=""):
+    """An instance line with its nets given by port name, so that a reordered port list still fits."""
+    ports = subckt_ports(corner, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise spicerun.SimulationError(f"{name}: no net for port {', '.join(missing)} of {cell}")
+    return " ".join([name] + [nets[port] for port in ports] + [cell] + ([params] if params else []))
+
+
+def _wires(nets):
+    return [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
+
+
+def _channel(pad, prefix=""):
+    """The committed ladder from pad to the lane's far end, the neighbours terminated."""
+    p = prefix
+    return [
+        f"x{p}channel {pad} {p}nb1 {p}nb2 {p}ck {p}f_dq {p}f_nb1 {p}f_nb2 {p}f_ck 0 channel",
+        f"x{p}far {p}f_dq {p}f_ck {p}fhyb drive quiet 0 farend",
+        *[f"r{p}{net} {p}{net} {rail} 50" for net, rail in
+          (("nb1", "vdd"), ("nb2", "vdd"), ("ck", "vdd"), ("f_nb1", "quiet"), ("f_nb2", "quiet"))],
+        *[f"c{p}{net} {p}{net} 0 150f" for net in ("nb1", "nb2", "f_nb1", "f_nb2")],
+    ]
+
+
+def _hybrid(pad, rep, prefix, code_prefix="hyb"):
+    """Hybrid loaded with the filter and the slicer's input capacitance."""
+    p = prefix
+    codes = " ".join(f"{code_prefix}{bit}" for bit in (4, 3, 2, 1, 0))
+    return [
+        f"x{p}hybrid {pad} {rep} {codes} vdd vref {p}hyb_p {p}hyb_n 0 hybrid",
+        f"x{p}lpf {p}hyb_p {p}hyb_n vb_bc {p}lpf_p {p}lpf_n vdd 0 lpf",
+        f"c{p}slp {p}lpf_p 0 {SLICER_LOAD_FARAD}",
+        f"c{p}sln {p}lpf_n 0 {SLICER_LOAD_FARAD}",
+        *_wires([f"{p}hyb_p", f"{p}hyb_n", f"{p}lpf_p", f"{p}lpf_n"]),
+    ]
+
+
+def _pad(node, prefix):
+    return [f"r{prefix}term {node} vdd {{50*rscale}}", f"x{prefix}pad {node} vdd 0 pad"]
+
+
+def _run_stepped(build, name, directory, required, steps):
+    """Run a transient deck built for a maximum step, once more at the next step if ngspice stalls.
+
+    The kit's gate charge can stall the step control on a fast edge; a shorter step gets past
+    it and gives a valid run. The attempts are bounded by the list of steps.
+    """
+    for index, step in enumerate(steps):
+        try:
+            return spicerun.run(build(step), name, directory, required=required)
+        except spicerun.SimulationError:
+            log = pathlib.Path(directory) / f"{name}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or index == len(steps) - 1:
+                raise
+    raise spicerun.SimulationError(f"{name}: no step to try")
+
+
+def _plots(plots, kind):
+    found = [plot for plot in plots if kind in plot.name.lower()]
+    if not found:
+        raise spicerun.SimulationError(f"no {kind} plot in the results")
+    return found
+
+
+def _complex_list(values):
+    values = np.asarray(values)
+    return [float(f"{v:.6g}") for v in values.real], [float(f"{v:.6g}") for v in values.imag]
+
+
+def _rounded(values, digits=6):
+    return [float(f"{v:.{digits}g}") for v in np.asarray(values, dtype=float)]
+
+
+# driver, replica and pre-drivers
+
+
+def _window_lines(name, start, stop, vdd):
+    """A CMOS data line high from start to stop through the serializer's output resistance."""
+    points = [(0.0, 0.0), (start, 0.0), (start + DATA_EDGE, vdd), (stop, vdd), (stop + DATA_EDGE, 0.0)]
+    inverse = [(t, vdd - v) for t, v in points]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    inverse_text = " ".join(f"{t:.6e} {v:.4f}" for t, v in inverse)
+    return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {name} {DATA_OHM}",
+            f"c{name} {name} 0 {SOURCE_FARAD}",
+            f"v{name}b {name}b_src 0 pwl({inverse_text})", f"r{name}b {name}b_src {name}b {DATA_OHM}",
+            f"c{name}b {name}b 0 {SOURCE_FARAD}"]
+
+
+def _data_lines(prefix, window, segment, vdd):
+    lines = []
+    for index in range(4):
+        if index == segment:
+            start = window + CLOCK_START
+            lines += _window_lines(f"{prefix}{index}", (start - 1.5) * UI, (start + 1.5) * UI, vdd)
+        else:
+            lines += [f"v{prefix}{index} {prefix}{index}_src 0 0", f"r{prefix}{index} {prefix}{index}_src "
+                      f"{prefix}{index} {DATA_OHM}", f"v{prefix}{index}b {prefix}{index}b_src 0 {vdd:.4f}",
+                      f"r{prefix}{index}b {prefix}{index}b_src {prefix}{index}b {DATA_OHM}"]
+    return lines
+
+
+def _phases(vdd):
+    lines = []
+    for phase in range(4):
+        delay = (phase + CLOCK_START) * UI - PHI_EDGE / 2
+        lines.append(f"vphi{phase} phi{phase}_src 0 pulse(0 {vdd:.4f} {delay:.6e} {PHI_EDGE} {PHI_EDGE} "
+                     f"{UI - PHI_EDGE:.6e} {4 * UI:.6e})")
+        lines.append(f"rphi{phase} phi{phase}_src phi{phase} {PHI_OHM}")
+        lines.append(f"cphi{phase} phi{phase} 0 {SOURCE_FARAD}")
+    return lines + _wires([f"phi{phase}" for phase in range(4)])
+
+
+def _front_end(corner):
+    """Both multiplexers, both pre-drivers, the driver and the replica with their terminations."""
+    mux_line = "vb_mux" if "vb_mux" in subckt_ports(corner, "bias") else "vb_pre"
+    main = " ".join([f"md{k}" for k in range(4)] + [f"md{k}b" for k in range(4)])
+    post = " ".join([f"pd{k}" for k in range(4)] + [f"pd{k}b" for k in range(4)])
+    return [
+        f"xmain {main} phi0 phi1 phi2 phi3 {mux_line} main_p main_n vdd 0 mux4cml",
+        f"xpost {post} phi1 phi2 phi3 phi0 {mux_line} post_p post_n vdd 0 mux4cml",
+        "xpremain main_p main_n vb_pre mp mn vdd 0 predrv",
+        "xprepost post_p post_n vb_pre pp pn vdd 0 predrv",
+        "xdriver mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 drv_pad dum_drv vdd 0 driver size=4",
+        "xreplica mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 rep_drv dum_rep vdd 0 driver size=1",
+        "vsense_pad pad drv_pad 0",
+        "vsense_rep rep rep_drv 0",
+        "rdum_drv dum_drv vdd {25*rscale}",
+        "rdum_rep dum_rep vdd {100*rscale}",
+        *_wires(["main_p", "main_n", "post_p", "post_n", "mp", "mn", "pp", "pn", "rep", "dum_drv", "dum_rep"]),
+    ]
+
+
+def driver_deck(corner, step=2e-12):
+    vdd = corner.vdd
+    return "\n".join([
+        "model driver pulses",
+        corner.includes(),
+        f".include {CHANNEL}",
+        f".include {FAREND}",
+        "vdd vdd 0 {vdd}",
+        "vquiet quiet 0 {vdd}",
+        "vdrive drive 0 1",
+        *_bias(corner),
+        *_code_lines("post", BENCH_POST_TAPS, 3, vdd),
+        *_code_lines("hyb", NOMINAL_HYB_CODE, 5, vdd),
+        *_phases(vdd),
+        *_data_lines("md", MAIN_WINDOW, MAIN_WINDOW % 4, vdd),
+        *_data_lines("pd", POST_WINDOW, (POST_WINDOW - 1) % 4, vdd),
+        *_front_end(corner),
+        *_pad("pad", ""),
+        *_channel("pad"),
+        *_hybrid("pad", "rep", ""),
+        ".options method=gear klu",
+        f".tran 0.5p {PULSE_STOP:.4e} 0 {step:.1e}",
+        ".save i(vsense_pad) i(vsense_rep) v(fhyb) v(pad)",
+        ".end",
+    ]) + "\n"
+
+
+def _pulse(time, current, window, cells):
+    """Change of a current against its level before the window's bit, per cell, from PULSE_LEAD ahead."""
+    start = (window + CLOCK_START) * UI - PULSE_LEAD
+    grid = start + np.arange(int(round(PULSE_SPAN / PULSE_STEP))) * PULSE_STEP
+    base = np.interp(start, time, current)
+    return (np.interp(grid, time, current) - base) / cells
+
+
+def driver_pulses(corner, directory):
+    plots = _run_stepped(lambda step: driver_deck(corner, step), "driver", directory,
+                         ["i(vsense_pad)", "i(vsense_rep)", "v(fhyb)"], DRIVER_STEPS)
+    plot = _plots(plots, "transient")[-1]
+    time = plot["time"].real
+    if time[-1] < PULSE_STOP * 0.999:
+        raise spicerun.SimulationError(f"driver transient stopped at {time[-1]:.3e} s")
+    into_pad = -plot["i(vsense_pad)"].real
+    into_rep = -plot["i(vsense_rep)"].real
+    mains = SEGMENTS - BENCH_POST_TAPS
+    far = plot["v(fhyb)"].real
+    start = (MAIN_WINDOW + CLOCK_START) * UI - PULSE_LEAD
+    grid = start + np.arange(int(round(FAR_END_SPAN / PULSE_STEP))) * PULSE_STEP
+    return {
+        "driver_main_pulse_ma": _rounded(_pulse(time, into_pad, MAIN_WINDOW, mains) * 1e3),
+        "driver_post_pulse_ma": _rounded(_pulse(time, into_pad, POST_WINDOW, BENCH_POST_TAPS) * 1e3),
+        "replica_main_pulse_ma": _rounded(_pulse(time, into_rep, MAIN_WINDOW, mains) * 1e3),
+        "replica_post_pulse_ma": _rounded(_pulse(time, into_rep, POST_WINDOW, BENCH_POST_TAPS) * 1e3),
+        "pulse_step_ps": PULSE_STEP * 1e12,
+        "pulse_lead_ps": PULSE_LEAD * 1e12,
+        "driver_idle_current_ma": float(np.interp(start, time, into_pad) * -1e3),
+        "bench_main_cells": mains,
+        "bench_post_cells": BENCH_POST_TAPS,
+        "bench_far_end_mv": _rounded((np.interp(grid, time, far) - np.interp(start, time, far)) * 1e3, 5),
+        "bench_far_end_step_ps": PULSE_STEP * 1e12,
+    }
+
+
+# pad, replica and echo networks
+
+
+def pad_deck(corner):
+    vdd = corner.vdd
+    balanced = f"{{{vdd:.4f}-1e-3*180*rscale}}"
+    return "\n".join([
+        "model pad networks",
+        corner.includes(),
+        f".include {CHANNEL}",
+        f".include {FAREND}",
+        "vdd vdd 0 {vdd}",
+        "vquiet quiet 0 {vdd}",
+        "vdrive drive 0 1",
+        *_bias(corner),
+        *_code_lines("hyb", NOMINAL_HYB_CODE, 5, vdd),
+        "* pad with the line, no driver: current into pad",
+        f"ip_pad 0 p_pad dc {-PAD_MEAN_CURRENT} ac 1",
+        f"ip_rep 0 p_rep dc {-REPLICA_MEAN_CURRENT}",
+        *_pad("p_pad", "p_"),
+        *_channel("p_pad", "p_"),
+        *_hybrid("p_pad", "p_rep", "p_"),
+        *_wires(["p_rep"]),
+        "* pad with the driver at its mean current, no line",
+        "id_pad 0 d_pad dc 0 ac 1",
+        f"id_rep 0 d_rep dc {-REPLICA_MEAN_CURRENT}",
+        *[f"vd_{gate} d_{gate} 0 {balanced}" for gate in ("mp", "mn", "pp", "pn")],
+        *[f"vd_post{bit} d_post{bit} 0 0" for bit in range(3)],
+        "xd_driver d_mp d_mn d_pp d_pn d_post2 d_post1 d_post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 d_pad d_dum vdd 0 "
+        "driver size=4",
+        "rd_dum d_dum vdd {25*rscale}",
+        *_pad("d_pad", "d_"),
+        *_hybrid("d_pad", "d_rep", "d_"),
+        *_wires(["d_rep", "d_dum"]),
+        "* pad alone, no driver, no line",
+        f"ie_pad 0 e_pad dc {-PAD_MEAN_CURRENT} ac 1",
+        f"ie_rep 0 e_rep dc {-REPLICA_MEAN_CURRENT}",
+        *_pad("e_pad", "e_"),
+        *_hybrid("e_pad", "e_rep", "e_"),
+        *_wires(["e_rep"]),
+        ".op",
+        f".ac {LOW_SWEEP}",
+        f".ac {HIGH_SWEEP}",
+        ".end",
+    ]) + "\n"
+
+
+def replica_deck(corner, raw):
+    vdd = corner.vdd
+    sweeps = []
+    for code in ECHO_CODES:
+        for bit in range(5):
+            sweeps.append(f"alter vhyb{bit} dc = {vdd if (code >> bit) & 1 else 0:.4f}")
+        sweeps += [f"ac {LOW_SWEEP}", f"write {raw} v(rep) v(hyb_p) v(hyb_n)",
+                   f"ac {HIGH_SWEEP}", f"write {raw} v(rep) v(hyb_p) v(hyb_n)"]
+    return "\n".join([
+        "model replica network",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        *_bias(corner, forward=0),
+        *[f"vhyb{bit} hyb{bit} 0 {vdd if (NOMINAL_HYB_CODE >> bit) & 1 else 0:.4f}" for bit in range(5)],
+        "* current into rep, the pad side held by its network",
+        f"ipad 0 pad dc {-PAD_MEAN_CURRENT}",
+        f"irep 0 rep dc {-REPLICA_MEAN_CURRENT} ac 1",
+        *_pad("pad", ""),
+        f"rline pad vdd {LINE_DC_OHM}",
+        *_hybrid("pad", "rep", ""),
+        *_wires(["rep"]),
+        ".op",
+        ".control",
+        "set appendwrite",
+        *sweeps,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _merged(plots, vectors, label):
+    """Join a low and a high sweep into one frequency list."""
+    if len(plots) != 2:
+        raise spicerun.SimulationError(f"{len(plots)} ac plots in {label}, expected 2")
+    low, high = sorted(plots, key=lambda plot: plot["frequency"].real[0])
+    for vector in vectors:
+        if vector not in low or vector not in high:
+            raise spicerun.SimulationError(f"vector {vector} is missing from {label}")
+    freq = np.concatenate([low["frequency"].real[:-1], high["frequency"].real])
+    return freq, {vector: np.concatenate([low[vector][:-1], high[vector]]) for vector in vectors}
+
+
+def networks(corner, directory):
+    vectors = ["v(p_pad)", "v(p_hyb_p)", "v(p_hyb_n)", "v(d_pad)", "v(e_pad)"]
+    plots = spicerun.run(pad_deck(corner), "pads", directory, required=vectors)
+    freq, pads = _merged(_plots(plots, "ac analysis"), vectors, "the pad run")
+
+    raw = directory / "replica_ac.raw"
+    if raw.exists():
+        raw.unlink()
+    spicerun.run(replica_deck(corner, raw), "replica", directory)
+    if not raw.is_file():
+        raise spicerun.SimulationError(f"ngspice wrote no {raw}")
+    sweeps = [plot for plot in rawfile.read(raw) if "frequency" in plot]
+    if len(sweeps) != 2 * len(ECHO_CODES):
+        raise spicerun.SimulationError(f"{len(sweeps)} ac plots for {len(ECHO_CODES)} codes")
+    replicas = []
+    for index in range(len(ECHO_CODES)):
+        replica_freq, values = _merged(sweeps[2 * index:2 * index + 2], ["v(rep)", "v(hyb_p)", "v(hyb_n)"],
+                                       "the replica run")
+        if not np.allclose(replica_freq, freq):
+            raise spicerun.SimulationError("the replica and pad sweeps differ in frequency")
+        replicas.append(values)
+
+    result = {"network_freq_hz": _rounded(freq)}
+
+    def store(name, values):
+        result[name + "_re"], result[name + "_im"] = _complex_list(values)
+
+    store("pad_impedance_ohm", pads["v(d_pad)"])
+    store("pad_network_ohm", pads["v(e_pad)"])
+    store("pad_with_line_ohm", pads["v(p_pad)"])
+    store("echo_pad_ohm", pads["v(p_hyb_p)"] - pads["v(p_hyb_n)"])
+    store("hybrid_pad_gain", (pads["v(p_hyb_p)"] - pads["v(p_hyb_n)"]) / pads["v(p_pad)"])
+    store("replica_impedance_ohm", replicas[ECHO_CODES.index(NOMINAL_HYB_CODE)]["v(rep)"])
+    result["echo_codes"] = list(ECHO_CODES)
+    for code, values in zip(ECHO_CODES, replicas):
+        store(f"echo_replica_ohm_code{code}", values["v(hyb_p)"] - values["v(hyb_n)"])
+    return result
+
+
+# filter response and noise
+
+
+def filter_deck(corner):
+    vdd = corner.vdd
+    cm = f"{{{vdd}*210/294}}"
+    return "\n".join([
+        "model filter",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        *_bias(corner, forward=0),
+        *[f"vofs{bit} ofs{bit} 0 0" for bit in range(6)],
+        "vclk clk 0 0",
+        "* driven at the hybrid's output common mode",
+        f"vcm a_cm 0 {cm}",
+        "vin in 0 dc 0 ac 1",
+        "einp a_inp a_cm in 0 0.5",
+        "einn a_inn a_cm in 0 -0.5",
+        "xa_lpf a_inp a_inn vb_bc a_outp a_outn vdd 0 lpf",
+        "xa_slicer a_outp a_outn clk ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 a_out vdd 0 slicer",
+        "ca_out a_out 0 1f",
+        *_wires(["a_outp", "a_outn"]),
+        "* hybrid, filter and slicer for the noise at the slicer input",
+        *[f"vhyb{bit} hyb{bit} 0 {vdd if (NOMINAL_HYB_CODE >> bit) & 1 else 0:.4f}" for bit in range(5)],
+        f"ib_pad 0 b_pad dc {-PAD_MEAN_CURRENT} ac 1",
+        f"ib_rep 0 b_rep dc {-REPLICA_MEAN_CURRENT}",
+        *_pad("b_pad", "b_"),
+        f"rb_line b_pad vdd {LINE_DC_OHM}",
+        "xb_hybrid b_pad b_rep hyb4 hyb3 hyb2 hyb1 hyb0 vdd vref b_hyb_p b_hyb_n 0 hybrid",
+        "xb_lpf b_hyb_p b_hyb_n vb_bc b_outp b_outn vdd 0 lpf",
+        "xb_slicer b_outp b_outn clk ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 b_out vdd 0 slicer",
+        "cb_out b_out 0 1f",
+        *_wires(["b_rep", "b_hyb_p", "b_hyb_n", "b_outp", "b_outn"]),
+        "* the default solver, since klu breaks .noise",
+        ".options sparse",
+        ".op",
+        f".ac {LOW_SWEEP}",
+        f".ac {HIGH_SWEEP}",
+        ".noise v(b_outp,b_outn) ib_pad dec 20 1meg 40g",
+        ".end",
+    ]) + "\n"
+
+
+def filter_response(corner, directory):
+    plots = spicerun.run(filter_deck(corner), "filter", directory, required=["v(a_outp)", "onoise_spectrum"])
+    vectors = ["v(a_inp)", "v(a_inn)", "v(a_outp)", "v(a_outn)"]
+    freq, values = _merged(_plots(plots, "ac analysis"), vectors, "the filter run")
+    gain = (values["v(a_outp)"] - values["v(a_outn)"]) / (values["v(a_inp)"] - values["v(a_inn)"])
+    totals = _plots(plots, "integrated noise")[-1]
+    name = "v(onoise_total)" if "v(onoise_total)" in totals else "onoise_total"
+    noise = float(abs(totals[name][0]))
+    result = {"filter_freq_hz": _rounded(freq)}
+    result["filter_gain_re"], result["filter_gain_im"] = _complex_list(gain)
+    result["filter_gain_db"] = float(20 * np.log10(abs(gain[0])))
+    result["filter_atten_8g_db"] = float(20 * np.log10(abs(gain[0]) / np.interp(8e9, freq, abs(gain))))
+    result["filter_noise_mv_rms"] = noise * 1e3
+    return result
+
+
+# bias settling after idle
+
+
+def settling_deck(corner, words=None, step=None):
+    """Idle, then en_fc restaged one group per word; with no word count, the settled operating point."""
+    vdd = corner.vdd
+    lines = ["model bias settling", corner.includes(), "vdd vdd 0 {vdd}", "vquiet quiet 0 {vdd}"]
+    lines += _static("vref", "0.35") + _static("en_ck", "0") + _static("en_bc", f"{vdd:.4f}")
+    for group in range(4):
+        rise = IDLE_TIME + group * WORD
+        if words is None:
+            lines.append(f"ven_fc{group} en_fc{group}_src 0 {vdd:.4f}")
+        else:
+            lines.append(f"ven_fc{group} en_fc{group}_src 0 "
+                         f"pwl(0 0 {rise:.6e} 0 {rise + ENABLE_EDGE:.6e} {vdd:.4f})")
+        lines.append(f"ren_fc{group} en_fc{group}_src en_fc{group} 1k")
+        lines += _wires([f"en_fc{group}"])
+    lines += _bias_instance(corner)
+    lines += _code_lines("post", 0, 3, vdd)
+    # a forward zero held on every segment keeps the whole current in the pad
+    for prefix in ("md", "pd"):
+        for index in range(4):
+            lines += [f"v{prefix}{index} {prefix}{index} 0 0", f"v{prefix}{index}b {prefix}{index}b 0 {vdd:.4f}"]
+    lines += [f"vphi{phase} phi{phase} 0 {vdd:.4f}" for phase in range(4)]
+    lines += _front_end(corner)
+    lines += _pad("pad", "")
+    lines += [f"rline pad quiet {LINE_DC_OHM}", "rrep rep vdd {100*rscale}"]
+    if words is None:
+        lines += [".op"]
+    else:
+        stop = IDLE_TIME + words * WORD
+        lines += [".options klu", f".tran 5p {stop:.6e} 0 {step:.3e}", ".save i(vsense_pad)"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def bias_settling(corner, directory):
+    """Driver current after leaving idle; a longer run when the short one has not settled."""
+    plots = spicerun.run(settling_deck(corner), "settled", directory, required=["i(vsense_pad)"])
+    final = float(_plots(plots, "operating point")[-1]["i(vsense_pad)"].real[0])
+    if final <= 0:
+        raise spicerun.SimulationError("the driver draws no current from the pad when settled")
+    for words in SETTLE_WORDS:
+        stop = IDLE_TIME + words * WORD
+        plot = _plots(_run_stepped(lambda step: settling_deck(corner, words, step), f"settling{words}",
+                                   directory, ["i(vsense_pad)"], SETTLE_STEPS), "transient")[-1]
+        time = plot["time"].real
+        if time[-1] < stop * 0.999:
+            raise spicerun.SimulationError(f"settling transient stopped at {time[-1]:.3e} s")
+        grid = IDLE_TIME + np.arange(0, words * WORD - SETTLE_SAMPLE / 2, SETTLE_SAMPLE)
+        current = np.interp(grid, time, plot["i(vsense_pad)"].real)
+        last = current[grid >= stop - WORD]
+        if abs(last / final - 1).max() <= SETTLED:
+            break
+    return {
+        "settling_step_ps": SETTLE_SAMPLE * 1e12,
+        "settling_word_ps": WORD * 1e12,
+        "settling_current_ma": _rounded(current * 1e3),
+        "settling_final_ma": final * 1e3,
+    }
+
+
+# slicer
+
+
+def _crossings(time, values, level):
+    """Rising crossings of a level, linearly interpolated."""
+    index = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    return time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (
+        time[index + 1] - time[index])
+
+
+def _slicer_code(code):
+    magnitude = min(abs(code), 31)
+    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def _staircase(levels, vcm):
+    """Differential levels held for one cycle each, changed in the middle of the precharge phase."""
+    times, points = [0.0], [levels[0]]
+    for index, level in enumerate(levels[1:], start=1):
+        edge = index * CYCLE + CYCLE / 4
+        times += [edge, edge + 10e-12]
+        points += [levels[index - 1], level]
+    positive = " ".join(f"{t:.4e} {vcm + v / 2:.7f}" for t, v in zip(times, points))
+    negative = " ".join(f"{t:.4e} {vcm - v / 2:.7f}" for t, v in zip(times, points))
+    return positive, negative
+
+
+def offset_deck(corner, code, levels, step=5e-12):
+    vdd = corner.vdd
+    vcm = SLICER_CM_SHARE * vdd
+    positive, negative = _staircase(levels, vcm)
+    names = ["o5", "o4", "o3", "o2", "o1", "o0"]
+    stop = (len(levels) + 0.5) * CYCLE
+    # the clock rises in the middle of each level, with the phase selector's output resistance
+    return "\n".join([
+        f"model slicer offset, code {code}",
+        corner.includes(),
+        "vdd vdd 0 {vdd}",
+        f"vclock ckraw 0 pulse(0 {vdd:.4f} {CYCLE / 2 - 12.5e-12:.4e} 25p 25p {CYCLE / 2 - 25e-12:.4e} "
+        f"{CYCLE:.4e})",
+        f"rclock ckraw clk {CLOCK_OHM}",
+        f"cclock clk 0 {SOURCE_FARAD}",
+        *_wires(["clk"]),
+        f"vinp inps 0 pwl({positive})",
+        f"vinn inns 0 pwl({negative})",
+        f"rinp inps inp {SLICER_SOURCE_OHM}",
+        f"rinn inns inn {SLICER_SOURCE_OHM}",
+        "cinp inp 0 2f",
+        "cinn inn 0 2f",
+        *[f"v{name} {name} 0 {vdd * level:.4f}" for name, level in zip(names, _slicer_code(code))],
+        "xslicer inp inn clk o5 o4 o3 o2 o1 o0 out vdd 0 slicer",
+        "nloadp outb out vdd vdd pmos_lvt l=20n nfin=2",
+        "nloadn outb out 0 0 nmos_lvt l=20n nfin=2",
+        "cload out 0 1f",
+        "* gear and a tighter reltol keep the latch's edges from stalling the step control",
+        ".options method=gear reltol=1e-4",
+        f".tran 5p {stop:.4e} 0 {step:.1e}",
+        ".save v(out) v(clk) v(xslicer.intp) v(xslicer.intn)",
+        ".end",
+    ]) + "\n", stop
+
+
+def _decisions(corner, code, levels, directory, label):
+    levels = np.concatenate([np.full(WARMUP_CYCLES, levels[0]), levels])
+    stop = offset_deck(corner, code, levels)[1]
+    plot = _plots(_run_stepped(lambda step: offset_deck(corner, code, levels, step)[0], label, directory,
+                               ["v(out)", "v(clk)"], SLICER_STEPS), "transient")[-1]
+    time = plot["time"].real
+    if time[-1] < stop * 0.999:
+        raise spicerun.SimulationError(f"{label} stopped at {time[-1]:.3e} s")
+    clock = plot["v(clk)"].real
+    half = corner.vdd / 2
+    edges = time[np.flatnonzero((clock[:-1] < half) & (clock[1:] >= half))]
+    if edges.size < levels.size:
+        raise spicerun.SimulationError(f"{label}: {edges.size} clock edges for {levels.size} levels")
+    bits = np.interp(edges[:levels.size] + CYCLE / 2 - 20e-12, time, plot["v(out)"].real) > half
+    return bits[WARMUP_CYCLES:], plot
+
+
+def _threshold(corner, code, centre, window, directory, label):
+    """Input-referred threshold by one staircase; None when it lies outside the window."""
+    span, step = window
+    levels = centre + np.arange(-span, span + step / 2, step)
+    bits, plot = _decisions(corner, code, levels, directory, label)
+    if bits[0] or not bits[-1]:
+        return None, plot
+    if np.count_nonzero(np.diff(bits.astype(int))) != 1:
+        raise spicerun.SimulationError(f"{label}: decisions not monotonic")
+    return float(levels[np.argmax(bits)] - step / 2), plot
+
+
+def slicer_offsets(corner, directory):
+    found = {}
+    zero, plot = _threshold(corner, 0, 0.0, ZERO_WINDOW, directory, "slicer_code0")
+    if zero is None:
+        zero, plot = _threshold(corner, 0, 0.0, COARSE, directory, "slicer_code0_coarse")
+    if zero is None:
+        raise spicerun.SimulationError("slicer threshold at code 0 outside the coarse window")
+    found[0] = zero
+    integration = _integration_time(corner, plot)
+    guess, window = zero + TRIM_GUESS * OFFSET_CODES[1], GUESS_WINDOW
+    for code in OFFSET_CODES[1:]:
+        value, _ = _threshold(corner, code, guess, window, directory, f"slicer_code{code:+d}_fine")
+        if value is None:
+            coarse, _ = _threshold(corner, code, zero, COARSE, directory, f"slicer_code{code:+d}_coarse")
+            if coarse is None:
+                raise spicerun.SimulationError(f"slicer threshold at code {code} outside the coarse window")
+            value, _ = _threshold(corner, code, coarse, FINE, directory, f"slicer_code{code:+d}_fine2")
+            if value is None:
+                raise spicerun.SimulationError(f"slicer threshold at code {code} outside the fine window")
+        found[code] = value
+        guess, window = 2 * zero - value, FINE
+    codes = np.array(sorted(found))
+    thresholds = np.array([found[code] for code in codes])
+    slope, intercept = np.polyfit(codes, thresholds, 1)
+    residual = thresholds - (slope * codes + intercept)
+    return {
+        "slicer_codes": [int(code) for code in codes],
+        "slicer_threshold_mv": _rounded(thresholds * 1e3),
+        "slicer_step_mv": float(slope * 1e3),
+        "slicer_offset_mv": float(intercept * 1e3),
+        "slicer_fit_error_mv": float(abs(residual).max() * 1e3),
+        "slicer_integration_ps": integration * 1e12,
+    }
+
+
+def _integration_time(corner, plot):
+    """Mean time from the clock's mid-rise until the integration nodes fall to half the supply."""
+    time = plot["time"].real
+    clock = plot["v(clk)"].real
+    nodes = (plot["v(xslicer.intp)"].real + plot["v(xslicer.intn)"].real) / 2
+    half = corner.vdd / 2
+    rises = _crossings(time, clock, half)
+    falls = _crossings(time, -nodes, -half)
+    spans = []
+    for rise in rises[WARMUP_CYCLES:]:
+        later = falls[falls > rise]
+        if later.size and later[0] - rise < CYCLE / 2:
+            spans.append(later[0] - rise)
+    if not spans:
+        raise spicerun.SimulationError("the slicer's integration nodes never fell to half the supply")
+    return float(np.mean(spans))
+
+
+def clock_deck(corner, phase, step=5e-12):
+    vdd = corner.vdd
+    lines = ["model slicer clock path", corner.includes(), "vdd vdd 0 {vdd}"]
+    # the other phases are held low, since only the selected one reaches the slicer
+    for index in range(8):
+        if index == phase:
+            lines.append(f"vck{index} ck{index}_src 0 pulse(0 {vdd:.4f} {index * UI:.4e} 15p 15p "
+                         f"{CYCLE / 2 - 15e-12:.4e} {CYCLE:.4e})")
+        else:
+            lines.append(f"vck{index} ck{index}_src 0 0")
+        lines.append(f"rck{index} ck{index}_src ck_in{index} 50")
+        lines.append(f"cck{index} ck_in{index} 0 {SOURCE_FARAD}")
+    inputs = " ".join(f"ck_in{index}" for index in range(8))
+    outputs = " ".join(f"ck{index}" for index in range(8))
+    lines.append(f"xckbuf {inputs} {outputs} ck_dig vdd 0 ckbuf2g")
+    # the serializer's phase pins
+    lines += [f"cser{index} ck{index} 0 1f" for index in range(8)]
+    lines += ["cdig ck_dig 0 5f"]
+    lines += [f"vsel{bit} sel{bit} 0 {vdd * ((phase >> bit) & 1):.4f}" for bit in range(3)]
+    lines.append(f"xphmux {outputs} sel2 sel1 sel0 ck_slicer vdd 0 phmux")
+    lines += [f"vcm cm 0 {{{SLICER_CM_SHARE}*vdd}}", "vofs ofs 0 0"]
+    lines.append("xslicer cm cm ck_slicer ofs ofs ofs ofs ofs ofs out vdd 0 slicer")
+    lines += ["cload out 0 1f", *_wires([f"ck{index}" for index in range(8)] + ["ck_slicer"])]
+    stop = 1.5 * CYCLE
+    lines += [f".tran 5p {stop:.4e} 0 {step:.1e}", f".save v(ck_in{phase}) v(ck_slicer)", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def slicer_clock(corner, directory, phase=1):
+    stop = clock_deck(corner, phase)[1]
+    plot = _plots(_run_stepped(lambda step: clock_deck(corner, phase, step)[0], "slicer_clock", directory,
+                               ["v(ck_slicer)"], SLICER_STEPS), "transient")[-1]
+    time = plot["time"].real
+    if time[-1] < stop * 0.999:
+        raise spicerun.SimulationError(f"clock transient stopped at {time[-1]:.3e} s")
+    half = corner.vdd / 2
+    source = _crossings(time, plot[f"v(ck_in{phase})"].real, half)
+    selected = _crossings(time, plot["v(ck_slicer)"].real, half)
+    # the last pair of edges, after the start-up
+    if source.size < 1 or selected.size < 1:
+        raise spicerun.SimulationError("too few clock edges at the slicer")
+    delay = selected[-1] - source[source < selected[-1]][-1]
+    return {"slicer_clock_delay_ps": float(delay * 1e12)}
+
+
+def noise_deck(corner, clock_level=None):
+    vdd = corner.vdd
+    lines = ["model slicer noise", corner.includes(), "vdd vdd 0 {vdd}",
+             f"vcm cm 0 {{{SLICER_CM_SHARE}*vdd}}", "vin in 0 dc 0 ac 1",
+             "einp inp cm in 0 0.5", "einn inn cm in 0 -0.5",
+             f"vclk clk 0 {0 if clock_level is None else clock_level:.4f}", "vofs ofs 0 0",
+             "xslicer inp inn clk ofs ofs ofs ofs ofs ofs out vdd 0 slicer", "cload out 0 1f",
+             "* the default solver, since klu breaks .noise", ".options sparse"]
+    if clock_level is None:
+        lines += [f".dc vclk 0 {vdd:.4f} 2m", ".save v(xslicer.intp) v(xslicer.intn)"]
+    else:
+        lines += [".op", ".noise v(xslicer.intp,xslicer.intn) vin dec 10 10meg 1g"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def slicer_noise(corner, directory, integration):
+    """Input-referred noise density with the integration nodes held part way down, over 1/(2T)."""
+    sweep = _plots(spicerun.run(noise_deck(corner), "slicer_bias", directory,
+                                required=["v(xslicer.intp)"]), "dc")[-1]
+    level = sweep[sweep.names[0]].real
+    nodes = (sweep["v(xslicer.intp)"].real + sweep["v(xslicer.intn)"].real) / 2
+    target = NOISE_INT_SHARE * corner.vdd
+    below = np.flatnonzero(nodes < target)
+    if below.size == 0 or below[0] == 0:
+        raise spicerun.SimulationError("the slicer's integration nodes never reach the noise bias point")
+    index = below[0]
+    clock = float(np.interp(target, [nodes[index], nodes[index - 1]], [level[index], level[index - 1]]))
+    plots = spicerun.run(noise_deck(corner, clock), "slicer_noise", directory, required=["inoise_spectrum"])
+    density = float(np.median(abs(_plots(plots, "noise spectral")[-1]["inoise_spectrum"])))
+    return {
+        "slicer_noise_density_nv": density * 1e9,
+        "slicer_noise_mv_rms": density * np.sqrt(1 / (2 * integration)) * 1e3,
+        "slicer_noise_clock_v": clock,
+    }
+
+
+def measure(corner, directory):
+    """Every block bench at the corner, in directory; raises SimulationError on any failure."""
+    directory.mkdir(parents=True, exist_ok=True)
+    params = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp,
+              "rscale": corner.rscale, "cscale": corner.cscale}
+    params.update(driver_pulses(corner, directory))
+    params.update(networks(corner, directory))
+    params.update(filter_response(corner, directory))
+    params.update(bias_settling(corner, directory))
+    offsets = slicer_offsets(corner, directory)
+    params.update(offsets)
+    params.update(slicer_clock(corner, directory))
+    params.update(slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12))
+    return params
