@@ -20,9 +20,9 @@ Address  Name              Access  Reset value     Contents
 0x04     ``STATUS``        RO      0x0000_0000     state, fail cause, lock flags, phase
                                                    pass mask
 0x08     ``CODES``         RO      0x0000_0010     every code as driven on the ports
-0x0C     ``ECHO_LAG``      RW      0x0000_000C     echo latency of the hybrid correlation
+0x0C     ``ECHO_LAG``      RW      0x0000_0009     echo latency of the hybrid correlation
 0x10     ``OVERRIDE``      RW      0x0000_0000     enable and value of each calibrated code
-0x14     ``POST_TAPS``     RW      0x0000_0000     post-cursor segments
+0x14     ``POST_TAPS``     RW      0x0000_0002     post-cursor segments
 0x18     ``ERRORS``        RW      0x0000_0000     PRBS7 errors, any write clears
 0x1C     ``TIMEOUT_CAL``   RW      0x1000_0800     time-outs of OFFSET and HYBRID
 0x20     ``TIMEOUT_LINK``  RW      0x0800_2000     time-outs of WAIT_BACK and TRAIN

@@ -1,4 +1,5 @@
-"""The whole lane at one corner: slice, package, channel and far end in one transient."""
+"""The whole lane at one corner: block benches, model and the logic's training, then slice,
+package, channel and far end in one transient on the codes that the training found."""
 
 import argparse
 import math
@@ -28,7 +29,7 @@ SAVES = ["v(fe_hyb)", "v(fe_ck)", "v(fe_quiet)", "v(fe_drive)", "v(bc_dec)",
          "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)",
          "i(vsense_drv)", "i(vsense_dig)", "i(vquiet)", "i(vnbquiet)"]
 
-# codes from the block sweeps at tt
+# codes for --fixed-codes and --raw, from the block sweeps at tt
 CODES = {
     "post": 0,
     "hyb": 15,
@@ -276,32 +277,67 @@ vnbquiet nb_quiet 0 {{vdd}}
         figures["energy_bits"] = bits
 
 
+def trained_codes(corner, post_taps):
+    """Block benches and model at the corner, then the logic's bring-up against that model."""
+    from navduo import logicbench, model
+
+    params, figures = model.run(corner, corner.dir / "model", post_taps=post_taps)
+    codes = logicbench.train(params, corner.dir / "train")
+    if codes["post"] != post_taps:
+        raise spicerun.SimulationError(f"the logic's post_taps {codes['post']} differs from the model's {post_taps}")
+    return codes, figures
+
+
+def signed(code):
+    return -(code & 31) if code & 32 else code & 31
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wireload", type=float, default=1.0)
     parser.add_argument("--ui", type=int, default=FORWARD_SENT, help="forward UI sent")
     parser.add_argument("--standin", action="store_true", help="behavioural slice for bench bring-up")
+    parser.add_argument("--fixed-codes", action="store_true",
+                        help="skip the block benches, model and training, and use the fixed codes")
     parser.add_argument("--code", action="append", default=[], metavar="NAME=VALUE",
                         help="override a lane code (post, hyb, ofs, sel) for a diagnostic run")
     parser.add_argument("--raw", metavar="PATH", help="measure the raw file of an earlier run instead of simulating")
     args = parser.parse_args(argv)
-    codes = dict(CODES)
+    overrides = {}
     for item in args.code:
         name, _, value = item.partition("=")
-        if name not in codes or not value.isdigit():
+        if name not in CODES or not value.isdigit():
             parser.error(f"bad code {item}")
-        codes[name] = int(value)
+        overrides[name] = int(value)
+    from navduo.logicbench import BenchError
+    from navduo.model.link import DEFAULT_POST_TAPS
+
     try:
         corner = spicerun.Corner()
+        model_figures = {}
+        if args.raw or args.fixed_codes:
+            codes = dict(CODES)
+        else:
+            codes, model_figures = trained_codes(corner, DEFAULT_POST_TAPS)
+        codes.update(overrides)
         lane = Lane(corner, codes, args.wireload, args.ui, args.standin)
         if args.raw:
             plots = rawfile.read(args.raw)
         else:
             plots = spicerun.run(lane.deck(), "lane", corner.dir / "lane", required=SAVES)
         figures = lane.measure(plots)
-    except (spicerun.SimulationError, measure.MeasureError, rawfile.RawError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, rawfile.RawError, BenchError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+
+    for name in ("hyb", "ofs", "sel", "post"):
+        figures[f"code_{name}"] = signed(codes[name]) if name == "ofs" else codes[name]
+    if model_figures:
+        model_eye = model_figures["model_forward_eye_mv"]
+        figures["model_forward_eye_mv"] = model_eye
+        figures["model_forward_margin_mv"] = model_figures["forward_margin_mv"]
+        figures["model_back_eye_mv"] = model_figures["model_back_eye_mv"]
+        figures["model_eye_error_pct"] = abs(model_eye - figures["forward_eye_mv"]) / figures["forward_eye_mv"] * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

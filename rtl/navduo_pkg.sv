@@ -27,9 +27,9 @@ package navduo_pkg;
     CAUSE_TRAIN_TIMEOUT   = 4'd7
   } cause_t;
 
-  // reset values, to be set from the model
-  localparam logic [2:0] POST_TAPS_RESET = 3'd0;
-  localparam logic [5:0] ECHO_LAG_RESET  = 6'd12;
+  // reset values from the model at tt (make model-params)
+  localparam logic [2:0] POST_TAPS_RESET = 3'd2;
+  localparam logic [5:0] ECHO_LAG_RESET  = 6'd9;
 
   localparam logic [15:0] TIMEOUT_OFFSET_RESET    = 16'd2048;
   localparam logic [15:0] TIMEOUT_HYBRID_RESET    = 16'd4096;
