@@ -55,87 +55,88 @@ noutp out qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={dv_noutp}  $ 2 fins drive 
 noutn out qb vss vss nmos_lvt l=20n nfin=2 delvtrand={dv_noutn}  $ matches noutp
 
 * trim sign
+* a positive code (o5 low) loads intn and so raises the decisions, as the offset search expects
 nsgnp o5b o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nsgnp}  $ minimum logic
 nsgnn o5b o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nsgnn}  $ minimum logic
 
 * trim enables, low to switch a capacitor in
 * every enable ends in an inverter, so that both sides hold their switch gates alike whatever the sign
 nselp0pa selp0 o0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp0pa}  $ minimum logic
-nselp0pb selp0 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp0pb}  $ minimum logic
+nselp0pb selp0 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp0pb}  $ minimum logic
 nselp0na selp0 o0 selp0m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp0na}  $ minimum logic
-nselp0nb selp0m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp0nb}  $ minimum logic
+nselp0nb selp0m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp0nb}  $ minimum logic
 nselbp0p selbp0 selp0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbp0p}  $ minimum logic
 nselbp0n selbp0 selp0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbp0n}  $ minimum logic
 nenp0p enp0 selbp0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenp0p}  $ minimum logic
 nenp0n enp0 selbp0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenp0n}  $ minimum logic
 nselp1pa selp1 o1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp1pa}  $ minimum logic
-nselp1pb selp1 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp1pb}  $ minimum logic
+nselp1pb selp1 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp1pb}  $ minimum logic
 nselp1na selp1 o1 selp1m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp1na}  $ minimum logic
-nselp1nb selp1m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp1nb}  $ minimum logic
+nselp1nb selp1m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp1nb}  $ minimum logic
 nselbp1p selbp1 selp1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbp1p}  $ minimum logic
 nselbp1n selbp1 selp1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbp1n}  $ minimum logic
 nenp1p enp1 selbp1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenp1p}  $ minimum logic
 nenp1n enp1 selbp1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenp1n}  $ minimum logic
 nselp2pa selp2 o2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp2pa}  $ minimum logic
-nselp2pb selp2 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp2pb}  $ minimum logic
+nselp2pb selp2 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp2pb}  $ minimum logic
 nselp2na selp2 o2 selp2m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp2na}  $ minimum logic
-nselp2nb selp2m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp2nb}  $ minimum logic
+nselp2nb selp2m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp2nb}  $ minimum logic
 nselbp2p selbp2 selp2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbp2p}  $ minimum logic
 nselbp2n selbp2 selp2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbp2n}  $ minimum logic
 nenp2p enp2 selbp2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenp2p}  $ minimum logic
 nenp2n enp2 selbp2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenp2n}  $ minimum logic
 nselp3pa selp3 o3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp3pa}  $ minimum logic
-nselp3pb selp3 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp3pb}  $ minimum logic
+nselp3pb selp3 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp3pb}  $ minimum logic
 nselp3na selp3 o3 selp3m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp3na}  $ minimum logic
-nselp3nb selp3m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp3nb}  $ minimum logic
+nselp3nb selp3m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp3nb}  $ minimum logic
 nselbp3p selbp3 selp3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbp3p}  $ minimum logic
 nselbp3n selbp3 selp3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbp3n}  $ minimum logic
 nenp3p enp3 selbp3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenp3p}  $ minimum logic
 nenp3n enp3 selbp3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenp3n}  $ minimum logic
 nselp4pa selp4 o4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp4pa}  $ minimum logic
-nselp4pb selp4 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp4pb}  $ minimum logic
+nselp4pb selp4 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselp4pb}  $ minimum logic
 nselp4na selp4 o4 selp4m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp4na}  $ minimum logic
-nselp4nb selp4m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp4nb}  $ minimum logic
+nselp4nb selp4m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselp4nb}  $ minimum logic
 nselbp4p selbp4 selp4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbp4p}  $ minimum logic
 nselbp4n selbp4 selp4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbp4n}  $ minimum logic
 nenp4p enp4 selbp4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenp4p}  $ minimum logic
 nenp4n enp4 selbp4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenp4n}  $ minimum logic
 nseln0pa seln0 o0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln0pa}  $ minimum logic
-nseln0pb seln0 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln0pb}  $ minimum logic
+nseln0pb seln0 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln0pb}  $ minimum logic
 nseln0na seln0 o0 seln0m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln0na}  $ minimum logic
-nseln0nb seln0m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln0nb}  $ minimum logic
+nseln0nb seln0m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln0nb}  $ minimum logic
 nselbn0p selbn0 seln0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbn0p}  $ minimum logic
 nselbn0n selbn0 seln0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbn0n}  $ minimum logic
 nenn0p enn0 selbn0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenn0p}  $ minimum logic
 nenn0n enn0 selbn0 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenn0n}  $ minimum logic
 nseln1pa seln1 o1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln1pa}  $ minimum logic
-nseln1pb seln1 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln1pb}  $ minimum logic
+nseln1pb seln1 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln1pb}  $ minimum logic
 nseln1na seln1 o1 seln1m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln1na}  $ minimum logic
-nseln1nb seln1m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln1nb}  $ minimum logic
+nseln1nb seln1m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln1nb}  $ minimum logic
 nselbn1p selbn1 seln1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbn1p}  $ minimum logic
 nselbn1n selbn1 seln1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbn1n}  $ minimum logic
 nenn1p enn1 selbn1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenn1p}  $ minimum logic
 nenn1n enn1 selbn1 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenn1n}  $ minimum logic
 nseln2pa seln2 o2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln2pa}  $ minimum logic
-nseln2pb seln2 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln2pb}  $ minimum logic
+nseln2pb seln2 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln2pb}  $ minimum logic
 nseln2na seln2 o2 seln2m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln2na}  $ minimum logic
-nseln2nb seln2m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln2nb}  $ minimum logic
+nseln2nb seln2m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln2nb}  $ minimum logic
 nselbn2p selbn2 seln2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbn2p}  $ minimum logic
 nselbn2n selbn2 seln2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbn2n}  $ minimum logic
 nenn2p enn2 selbn2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenn2p}  $ minimum logic
 nenn2n enn2 selbn2 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenn2n}  $ minimum logic
 nseln3pa seln3 o3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln3pa}  $ minimum logic
-nseln3pb seln3 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln3pb}  $ minimum logic
+nseln3pb seln3 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln3pb}  $ minimum logic
 nseln3na seln3 o3 seln3m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln3na}  $ minimum logic
-nseln3nb seln3m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln3nb}  $ minimum logic
+nseln3nb seln3m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln3nb}  $ minimum logic
 nselbn3p selbn3 seln3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbn3p}  $ minimum logic
 nselbn3n selbn3 seln3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbn3n}  $ minimum logic
 nenn3p enn3 selbn3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenn3p}  $ minimum logic
 nenn3n enn3 selbn3 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nenn3n}  $ minimum logic
 nseln4pa seln4 o4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln4pa}  $ minimum logic
-nseln4pb seln4 o5 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln4pb}  $ minimum logic
+nseln4pb seln4 o5b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nseln4pb}  $ minimum logic
 nseln4na seln4 o4 seln4m vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln4na}  $ minimum logic
-nseln4nb seln4m o5 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln4nb}  $ minimum logic
+nseln4nb seln4m o5b vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nseln4nb}  $ minimum logic
 nselbn4p selbn4 seln4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nselbn4p}  $ minimum logic
 nselbn4n selbn4 seln4 vss vss nmos_lvt l=20n nfin=1 delvtrand={dv_nselbn4n}  $ minimum logic
 nenn4p enn4 selbn4 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={dv_nenn4p}  $ minimum logic

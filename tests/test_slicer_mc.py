@@ -1,0 +1,359 @@
+import importlib.util
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from navduo import rawfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "tests" / "cases" / "slicer_mc_cells.spice"
+VDD = 0.7
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("slicer_mc", ROOT / "bench" / "slicer_mc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+mc = load_bench()
+
+
+def delvtrand_of(text, device):
+    for line in text.splitlines():
+        if line.split() and line.split()[0] == device:
+            match = re.search(r"delvtrand=(\S+)", line)
+            return None if match is None else float(match.group(1))
+    raise AssertionError(f"no device {device}")
+
+
+# netlist rewrite
+
+def test_mismatch_reaches_every_transistor_of_the_named_cells_only():
+    text, draws = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=1)
+    assert set(draws) == {"hybrid", "lpf", "slicer"}
+    assert set(draws["slicer"]) == {"ninp", "ninn", "nout"}
+    for cell, devices in draws.items():
+        for device, value in devices.items():
+            assert delvtrand_of(text, device) == pytest.approx(value, rel=1e-5)
+    assert delvtrand_of(text, "nref") is None
+    assert "{dv_" not in text.split(".subckt slicer")[1].split(".ends")[0].split("\n", 1)[1]
+    assert "ra rep vdd {341*rscale}" in text
+    assert "$ matches ninp" in text
+
+
+def test_mismatch_sigma_falls_with_the_root_of_the_fin_count():
+    devices = [f"nf{fins}_{index} d g s b nmos_lvt l=20n nfin={fins}" for fins in (1, 4, 16) for index in range(400)]
+    text = ".subckt slicer d g s b\n" + "\n".join(devices) + "\n.ends slicer\n"
+    _, draws = mc.add_mismatch(text, ("slicer",), seed=7)
+    for fins in (1, 4, 16):
+        values = np.array([value for name, value in draws["slicer"].items() if name.startswith(f"nf{fins}_")])
+        assert values.std() == pytest.approx(30e-3 / np.sqrt(fins), rel=0.1)
+        assert abs(values.mean()) < 4 * 30e-3 / np.sqrt(fins) / np.sqrt(len(values))
+
+
+def test_mismatch_is_fixed_by_its_seed():
+    first, _ = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=3)
+    again, _ = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=3)
+    other, _ = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=4)
+    assert first == again
+    assert first != other
+
+
+def test_mismatch_fails_on_a_missing_cell():
+    text = CELLS.read_text().replace(".subckt lpf", ".subckt filter")
+    with pytest.raises(mc.MeasurementError, match="lpf"):
+        mc.add_mismatch(text, mc.MISMATCH_CELLS, seed=1)
+
+
+@pytest.mark.parametrize("garbled", [
+    "n1a outn inp t1 vss nmos_slvt l=20n    $ pair",
+    "n1a outn inp t1 vss nmos_slvt l=20n nfin={fins}    $ pair",
+    "n1a outn inp t1 vss nmos_slvt l=20n nfin=0    $ pair",
+])
+def test_mismatch_fails_on_a_device_without_a_fin_count(garbled):
+    line = "n1a outn inp t1 vss nmos_slvt l=20n nfin=22    $ pair"
+    text = CELLS.read_text()
+    assert line in text
+    with pytest.raises(mc.MeasurementError, match="nfin"):
+        mc.add_mismatch(text.replace(line, garbled), mc.MISMATCH_CELLS, seed=1)
+
+
+def test_mismatch_fails_on_an_instance_it_cannot_reach():
+    text = CELLS.read_text().replace("c1a outp vss", "xinner outp vss inner\nc1a outp vss")
+    with pytest.raises(mc.MeasurementError, match="xinner"):
+        mc.add_mismatch(text, mc.MISMATCH_CELLS, seed=1)
+
+
+def test_bias_ports_are_read_from_the_netlist():
+    ports = mc.subckt_ports(CELLS.read_text(), "bias")
+    assert ports == ["vref", "en_bc", "vb_bc", "vb_spare", "vdd", "vss"]
+    lines = mc.Network(None, ports).bias_instance()
+    assert lines[0] == "xbias vref en_bc vb_bc vb_spare vdd_dig 0 bias"
+    assert any(line.startswith("cload_vb_spare vb_spare 0") for line in lines)
+    with pytest.raises(mc.MeasurementError, match="trim"):
+        mc.Network(None, ports[:-1] + ["trim", "vss"]).bias_instance()
+    with pytest.raises(mc.MeasurementError, match="bias"):
+        mc.subckt_ports(CELLS.read_text().replace(".subckt bias", ".subckt bandgap"), "bias")
+
+
+# offset code on the pins
+
+@pytest.mark.parametrize("code, pins", [
+    (0, [0, 0, 0, 0, 0, 0]),
+    (5, [0, 0, 0, 1, 0, 1]),
+    (-5, [1, 0, 0, 1, 0, 1]),
+    (16, [0, 1, 0, 0, 0, 0]),
+    (-31, [1, 1, 1, 1, 1, 1]),
+])
+def test_code_is_sign_and_magnitude(code, pins):
+    assert mc.signed_to_pins(code) == pins
+    assert mc.pins_to_signed(pins) == code
+
+
+@pytest.mark.parametrize("code", [32, -32, 2.5])
+def test_code_out_of_range_fails(code):
+    with pytest.raises(mc.MeasurementError):
+        mc.signed_to_pins(code)
+
+
+def test_ngspice_sets_the_code_pins(tmp_path):
+    deck = ["code pins"]
+    for bit in range(6):
+        deck += [f"vofs{bit} ofs{bit} 0 0", f"rofs{bit} ofs{bit} 0 1k"]
+    deck += [".control", mc.BIT_OF, "let code = -13", *mc.set_code_lines(VDD), "op",
+             "print " + " ".join(f"v(ofs{bit})" for bit in range(6)), "let code = 22",
+             *mc.set_code_lines(VDD), "op", "print " + " ".join(f"v(ofs{bit})" for bit in range(6)),
+             ".endc", ".end"]
+    path = tmp_path / "pins.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, check=True,
+                            cwd=tmp_path)
+    values = re.findall(r"v\(ofs(\d)\)\s*=\s*(\S+)", result.stdout)
+    assert len(values) == 12
+    levels = [int(float(value) > VDD / 2) for _, value in values]
+    by_bit = [dict(zip((int(bit) for bit, _ in values[k:k + 6]), levels[k:k + 6])) for k in (0, 6)]
+    assert mc.pins_to_signed([by_bit[0][bit] for bit in (5, 4, 3, 2, 1, 0)]) == -13
+    assert mc.pins_to_signed([by_bit[1][bit] for bit in (5, 4, 3, 2, 1, 0)]) == 22
+
+
+# the logic's search
+
+def rising(boundary):
+    """Decisions that rise with the code: zeros up to boundary, ones above."""
+    return lambda code: 0 if code <= boundary else mc.DECISIONS
+
+
+def test_search_ends_on_the_far_code_of_its_dither():
+    assert mc.offset_search(rising(12), 0) == (13, "done")
+    assert mc.offset_search(rising(-8), 0) == (-8, "done")
+    assert mc.offset_search(rising(0), 0) == (1, "done")
+    assert mc.offset_search(rising(-1), 0) == (-1, "done")
+
+
+def test_search_counts_eight_reversals():
+    visited = []
+
+    def decide(code):
+        visited.append(code)
+        return rising(2)(code)
+
+    assert mc.offset_search(decide, 0) == (3, "done")
+    assert visited == [0, 1, 2, 3, 2, 3, 2, 3, 2, 3, 2]
+
+
+def test_search_runs_to_the_limit_when_the_trim_works_backwards():
+    falling = lambda code: mc.DECISIONS if code <= 4 else 0  # noqa: E731
+    assert mc.offset_search(falling, 0) == (-31, "limit")
+    assert mc.offset_search(rising(40), 0) == (31, "limit")
+    assert mc.offset_search(rising(-40), 0) == (-31, "limit")
+
+
+def test_search_steps_up_on_a_tie_and_down_on_a_majority():
+    assert mc.offset_search(lambda code: 32 if code < 5 else 33, 0) == (5, "done")
+    assert mc.offset_search(lambda code: 33 if code > -5 else 32, 0) == (-5, "done")
+
+
+def test_search_rejects_a_count_beyond_its_decisions():
+    with pytest.raises(mc.MeasurementError):
+        mc.offset_search(lambda code: 65, 0)
+
+
+def test_walk_decisions_extend_to_every_code():
+    ones_at = mc.monotone_decisions([-5, -4, -3], [False, False, True])
+    assert [ones_at(code) for code in (-31, -5, -4, -3, 0, 31)] == [0, 0, 0, 64, 64, 64]
+    assert mc.offset_search(ones_at, 0) == (-4, "done")
+    ones_at = mc.monotone_decisions([7, 8, 9], [False, False, True])
+    assert mc.offset_search(ones_at, 0) == (9, "done")
+
+
+@pytest.mark.parametrize("codes, decisions", [
+    ([1, 2, 1], [False, True, True]),
+    ([1, 2, 3], [False, True, False]),
+    ([], []),
+    ([31, 32], [False, True]),
+])
+def test_walk_decisions_that_contradict_fail(codes, decisions):
+    with pytest.raises(mc.MeasurementError):
+        mc.monotone_decisions(codes, decisions)
+
+
+# threshold and worst
+
+def test_threshold_lies_between_the_closest_opposite_decisions():
+    centre, half = mc.threshold_bracket([1e-3, 2e-3, 3e-3, 4e-3], [False, False, True, True])
+    assert centre == pytest.approx(2.5e-3)
+    assert half == pytest.approx(0.5e-3)
+    centre, half = mc.threshold_bracket([4e-3, 1e-3, 2.8e-3, 2e-3], [True, False, True, False])
+    assert centre == pytest.approx(2.4e-3)
+    assert half == pytest.approx(0.4e-3)
+    centre, _ = mc.threshold_bracket([-4e-3, -1e-3], [False, True])
+    assert centre == pytest.approx(-2.5e-3)
+
+
+@pytest.mark.parametrize("levels, decisions", [
+    ([1e-3, 2e-3], [True, True]),
+    ([1e-3, 2e-3], [False, False]),
+    ([1e-3, 2e-3], [True, False]),
+    ([1e-3], [True, False]),
+])
+def test_threshold_that_cannot_be_placed_fails(levels, decisions):
+    with pytest.raises(mc.MeasurementError):
+        mc.threshold_bracket(levels, decisions)
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert mc.worst([0.5e-3, -2e-3, 1e-3]) == pytest.approx(2e-3)
+    assert mc.worst([-2e-3, 1e-3, 0.5e-3]) == pytest.approx(2e-3)
+    assert mc.worst([1e-3, 3e-3]) == pytest.approx(3e-3)
+    assert mc.worst([3e-3, 1e-3]) == pytest.approx(3e-3)
+    with pytest.raises(mc.MeasurementError):
+        mc.worst([])
+    with pytest.raises(mc.MeasurementError):
+        mc.worst([1e-3, np.nan])
+
+
+def test_rising_crossings_skip_falling_edges():
+    time = np.linspace(0, 2e-9, 2001)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * (time - 0.25e-9))
+    crossings = mc.rising_crossings(time, wave, 0.35)
+    assert crossings == pytest.approx([0.25e-9, 1.25e-9], abs=1e-13)
+
+
+# reading a search
+
+def search_plot(steps, vdd=VDD):
+    """A search run: steps of (code, test, slicer input, decision), one slicer cycle each."""
+    period = mc.PERIOD
+    time = np.arange(0, (len(steps) + 1) * period, 1e-12)
+    columns = {name: np.zeros_like(time) for name in mc.SEARCH_VECTORS}
+    for index, (code, test, diff, decision) in enumerate(steps):
+        start = 100e-12 + index * period
+        here = (time >= start - 200e-12) & (time < start + period - 200e-12)
+        pins = mc.signed_to_pins(code)
+        for bit, level in zip((5, 4, 3, 2, 1, 0), pins):
+            columns[f"v(ofs{bit})"][here] = level * vdd
+        columns["v(testp)"][here] = 0.5 + test / 2
+        columns["v(testn)"][here] = 0.5 - test / 2
+        columns["v(lpf_p)"][here] = 0.5 + diff / 2
+        columns["v(lpf_n)"][here] = 0.5 - diff / 2
+        clock = (time >= start) & (time < start + period / 2)
+        columns["v(ck_slicer)"][clock] = vdd
+        settled = (time >= start + 100e-12) & (time < start + period + 100e-12)
+        columns["v(bc_dec)"][settled] = vdd * decision
+    names = ["time", *columns]
+    data = np.column_stack([time, *columns.values()])
+    return rawfile.Plot("Transient Analysis", names, data)
+
+
+WALK = [(-5, 0.0, 27.5e-3, 0), (-4, 0.0, 27.5e-3, 0), (-3, 0.0, 27.5e-3, 1)]
+STEPS = [(-4, 0.75e-3, 27.8e-3, 0), (-4, 1.1e-3, 29.0e-3, 0), (-4, 1.3e-3, 29.7e-3, 0), (-4, 1.4e-3, 30.1e-3, 1)]
+
+
+def test_search_reads_codes_inputs_and_decisions():
+    search = mc.cycles(search_plot(WALK + STEPS), VDD)
+    assert list(search["code"]) == [-5, -4, -3, -4, -4, -4, -4]
+    assert search["test"] == pytest.approx([0, 0, 0, 0.75e-3, 1.1e-3, 1.3e-3, 1.4e-3], abs=1e-9)
+    assert search["diff"] == pytest.approx([27.5e-3] * 3 + [27.8e-3, 29.0e-3, 29.7e-3, 30.1e-3], abs=1e-9)
+    assert list(search["decision"]) == [False, False, True, False, False, False, True]
+
+
+def test_search_gives_the_offset_with_its_sign():
+    result = mc.judge_search("case", mc.cycles(search_plot(WALK + STEPS), VDD))
+    assert result["code"] == -4
+    assert not result["limit"]
+    assert result["threshold"] == pytest.approx(29.9e-3)
+    assert result["offset_off"] == pytest.approx(27.5e-3 - 29.9e-3)
+    mirrored = [(-code, -test, -diff, 1 - decision) for code, test, diff, decision in WALK + STEPS]
+    result = mc.judge_search("case", mc.cycles(search_plot(mirrored), VDD))
+    assert result["code"] == 4
+    assert result["offset_off"] == pytest.approx(29.9e-3 - 27.5e-3)
+
+
+def test_search_stepped_at_another_code_than_the_logic_ends_on_fails():
+    wrong = [(-3, test, diff, decision) for _, test, diff, decision in STEPS]
+    with pytest.raises(mc.MeasurementError, match="stepped"):
+        mc.judge_search("case", mc.cycles(search_plot(WALK + wrong), VDD))
+
+
+def test_search_at_a_code_limit_is_reported():
+    walk = [(29, 0.0, 20e-3, 0), (30, 0.0, 20e-3, 0), (31, 0.0, 20e-3, 0)]
+    steps = [(31, 30e-3, 45e-3, 0), (31, 60e-3, 70e-3, 1), (31, 45e-3, 62e-3, 1)]
+    result = mc.judge_search("case", mc.cycles(search_plot(walk + steps), VDD))
+    assert result["limit"]
+    assert result["code"] == 31
+    assert result["offset_off"] == pytest.approx(20e-3 - 53.5e-3)
+
+
+def test_search_missing_a_vector_fails():
+    plot = search_plot(WALK + STEPS)
+    names = [name for name in plot.names if name != "v(ofs3)"]
+    data = plot.data[:, [plot.names.index(name) for name in names]]
+    with pytest.raises(rawfile.RawError):
+        mc.cycles(rawfile.Plot("Transient Analysis", names, data), VDD)
+
+
+def test_search_without_test_steps_fails():
+    with pytest.raises(mc.MeasurementError):
+        mc.judge_search("case", mc.cycles(search_plot(WALK), VDD))
+
+
+# forward signal on
+
+def forward_runs(offset, leak, threshold, flip=False):
+    time = np.arange(0, 3e-9, 1e-12)
+    echo = 5e-3 * np.sin(2 * np.pi * 1.3e9 * time)
+    added = offset + leak / 2 * np.sin(2 * np.pi * 1e9 * time)
+    clock = np.where((time % mc.PERIOD) < mc.PERIOD / 2, VDD, 0.0)
+    clock[time < 100e-12] = 0.0
+    diff = echo + added
+    decision = np.zeros_like(time)
+    for edge in np.arange(0, 3e-9, mc.PERIOD):
+        level = np.interp(edge, time, diff)
+        decided = (level > threshold) != flip
+        decision[(time >= edge + 100e-12) & (time < edge + mc.PERIOD + 100e-12)] = VDD * decided
+    run = {"time": time, "clock": clock, "decision": decision, "diff": diff}
+    reference = {"time": time, "clock": clock, "decision": decision, "diff": echo}
+    return run, reference
+
+
+def test_forward_offset_and_leak_are_what_mismatch_adds():
+    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3)
+    searched = {"threshold": 1e-3, "resolution": 0.2e-3}
+    result = mc.judge_forward("case", run, reference, searched, VDD, 0.45e-9, 2.45e-9)
+    assert result["offset_on"] == pytest.approx(2e-3, abs=0.02e-3)
+    assert result["leak"] == pytest.approx(2e-3, rel=0.01)
+    assert result["forward_cycles"] == 4
+    result = mc.judge_forward("case", reference, run, {"threshold": -1e-3, "resolution": 0.2e-3}, VDD,
+                              0.45e-9, 2.45e-9)
+    assert result["offset_on"] == pytest.approx(-2e-3, abs=0.02e-3)
+
+
+def test_forward_decisions_against_the_threshold_fail():
+    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3, flip=True)
+    with pytest.raises(mc.MeasurementError, match="disagree"):
+        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3}, VDD, 0.45e-9, 2.45e-9)
