@@ -16,7 +16,10 @@ $(VENV)/.installed: requirements.txt
 lane: venv
 	signoff sim signoff/navduo.toml lane --corner $(CORNER)
 
-test: unit signoff pending
+# the pending list is printed whether signoff passes or not, and a failure still fails
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 unit: venv
 	python3 -m pytest -q tests
@@ -35,3 +38,32 @@ review: $(REVIEWS)
 $(REVIEWS): venv
 	mkdir -p build/review
 	signoff sim signoff/navduo.toml $@ --corner $(CORNER) | tee build/review/$@_$(CORNER).txt
+
+# tail currents against design at one corner, and every block's short bench at the crossed corners
+.PHONY: tails crossed
+tails: venv
+	mkdir -p build/review
+	@status=0; signoff sim signoff/navduo.toml tails --corner $(CORNER) > build/review/tails_$(CORNER).txt || status=1; \
+	cat build/signoff/navduo.sim.tails/spec/tails/$(CORNER)/command.log >> build/review/tails_$(CORNER).txt || status=1; \
+	cat build/review/tails_$(CORNER).txt; exit $$status
+
+crossed: venv
+	mkdir -p build/review
+	@status=0; python3 bench/crossed.py --jobs 2 > build/review/crossed.txt || status=1; \
+	cat build/review/crossed.txt; exit $$status
+
+RTL := rtl/navduo_pkg.sv $(filter-out rtl/navduo_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+.PHONY: rtl-lint
+rtl-lint:
+	mkdir -p run/rtl
+	iverilog -g2012 -o run/rtl/lint.vvp -s navduo_logic $(RTL)
+	cd run/rtl && TMPDIR=/tmp yosys -q -l yosys.log -p 'read_slang $(addprefix $(CURDIR)/,$(RTL)); synth -top navduo_logic; check -assert; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_*'
+
+# block parameters of the three corners for the logic's testbench, written to navduo/model/params
+.PHONY: model-params
+model-params: venv
+	@for corner in tt ss ff; do \
+	  eval $$(python3 -m navduo.devenv $$corner run/model/params/$$corner) && \
+	  python3 -m navduo.model.generate navduo/model/params/$$corner.json || exit 1; \
+	done

@@ -26,14 +26,18 @@ UI = 62.5e-12
 PHASE = 1
 CLOCK_EDGE = 15e-12
 CLOCK_OHMS = 50
-# rising edge of the selected phase at its source
-FIRST_EDGE = 300e-12
+# rising edge of the selected phase at its source in the search
+FIRST_EDGE = 120e-12
 # the search changes codes and test levels this long after the slicer clock falls, inside precharge
-CHANGE_AFTER_FALL = 150e-12
+CHANGE_AFTER_FALL = 75e-12
 # the first code is set before the first edge, from the operating point
 ESTIMATE_AT = 20e-12
-# largest time step; a run that ngspice cannot converge at the first is run again at the second
-STEPS = (4e-12, 2e-12)
+# largest time steps, each tried when ngspice gives up at the one before. The search's decisions
+# sit at the threshold and resolve late, and above 4 ps most seeds fail while the latch flips;
+# the forward run resolves its decisions early and converges at 6 ps. A seed that fails at 4 ps
+# mostly passes at 3.5 ps, which costs less than going straight to 2 ps.
+SEARCH_STEPS = (4e-12, 3.5e-12, 2e-12)
+FORWARD_STEPS = (6e-12, 4e-12, 2e-12)
 
 HYB_CODE = 15
 SELECT = PHASE
@@ -45,7 +49,11 @@ DECISIONS = 64
 REVERSALS = 8
 TIMEOUT_STEPS = 2048 // 18
 CODE_LIMIT = 31
-TRIM_STEP = 2e-3
+
+# where the walk starts: the trim step seen at the slicer input and the weights of the slicer's
+# pairs, fitted over the seeds of all three corners; they set only the start, never the result
+ESTIMATE_STEP = 2.6e-3
+ESTIMATE_WEIGHTS = ((1.0, "ninp", "ninn"), (0.22, "nlatn", "nlatp"))
 
 # walk and test-input staircase inside one transient, one slicer cycle each; the filter lags a
 # step of its input by more than the 100 ps left before the next edge, so a bisection of the test
@@ -64,14 +72,18 @@ FORWARD_PAD = 8e-3
 FORWARD_REP = 2e-3
 FORWARD_EDGE = 15e-12
 FORWARD_SEED = 0x35
-FORWARD_START = 300e-12
-FORWARD_CYCLES = 4
-# the first cycle with forward data is left out of the figures
-FORWARD_SKIP_CYCLES = 1
+FORWARD_START = 40e-12
+# tanh edges with the 10 to 90 % time of a 15 ps linear ramp
+EDGE_TAU = 0.8 * FORWARD_EDGE / math.log(9)
+# first slicer edge with the forward signal on, once the filter has settled on the pattern
+FORWARD_FIRST_EDGE = 540e-12
+FORWARD_CYCLES = 3
+FORWARD_TAIL = 75e-12
 
 
-SEARCH_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", "v(testp)", "v(testn)",
-                  *[f"v(ofs{bit})" for bit in range(6)]]
+CODE_VECTORS = [f"v(ofs{bit})" for bit in range(6)]
+SEARCH_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", "v(testp)", "v(testn)", *CODE_VECTORS]
+FORWARD_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", *CODE_VECTORS]
 
 
 class MeasurementError(Exception):
@@ -140,6 +152,58 @@ def add_mismatch(text, cells, seed, sigma=SIGMA_ONE_FIN):
         if not draws:
             raise MeasurementError(f"subcircuit {cell} holds no transistor")
     return "\n".join(out) + "\n", found
+
+
+def line_ladder(text, line="ck", name="channel_line"):
+    """One uncoupled line of the channel ladder as a subcircuit of its own, ports n, f and ref.
+
+    The clock line has the data line's per-unit-length values and its total capacitance, without
+    the coupling to the neighbours.
+    """
+    inside = False
+    found = False
+    kept = {}
+    couplings = []
+    lines = []
+    for raw in join_continuations(text):
+        tokens = raw.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == "channel":
+            if f"n_{line}" not in tokens or f"f_{line}" not in tokens or "ref" not in tokens:
+                raise MeasurementError(f"the channel ladder has no ports for line {line}")
+            inside = found = True
+            continue
+        if not inside or not head or head.startswith("*"):
+            continue
+        if head == ".ends":
+            inside = False
+        elif head[0] in "rlc" and len(tokens) == 4:
+            nodes = [node.lower() for node in tokens[1:3]]
+            if all(node in (f"n_{line}", f"f_{line}", "ref") or node.startswith(f"{line}_") for node in nodes):
+                kept[head] = nodes
+                ports = {f"n_{line}": "n", f"f_{line}": "f"}
+                lines.append(" ".join([tokens[0], *(ports.get(node, node) for node in nodes), tokens[3]]))
+            elif any(node in (f"n_{line}", f"f_{line}") or node.startswith(f"{line}_") for node in nodes):
+                raise MeasurementError(f"{tokens[0]} couples line {line} to another line")
+        elif head[0] == "k" and len(tokens) == 4:
+            couplings.append(tokens[:3])
+        else:
+            raise MeasurementError(f"unexpected line in the channel ladder: '{raw.strip()[:60]}'")
+    if not found:
+        raise MeasurementError("no subcircuit channel in the ladder")
+    for coupling, first, second in couplings:
+        if first.lower() in kept or second.lower() in kept:
+            raise MeasurementError(f"{coupling} couples line {line} to another line")
+    series = [head for head, nodes in kept.items() if head[0] in "rl" and "ref" not in nodes]
+    if not series or not any("ref" in nodes for nodes in kept.values()):
+        raise MeasurementError(f"line {line} of the channel ladder holds no sections")
+    return "\n".join([f".subckt {name} n f ref", *lines, f".ends {name}"]) + "\n"
+
+
+def pair_estimate(draws):
+    """Input-referred offset of the slicer's pairs from their draws, in volts at the slicer input."""
+    # a positive delvtrand lowers the threshold in these models, so on ninp it raises the decisions
+    return sum(weight * (draws.get(plus, 0.0) - draws.get(minus, 0.0)) for weight, plus, minus in ESTIMATE_WEIGHTS)
 
 
 def signed_to_pins(code):
@@ -237,9 +301,10 @@ def worst(values):
 
 
 class Network:
-    def __init__(self, corner, bias_ports):
+    def __init__(self, corner, bias_ports, line=None):
         self.corner = corner
         self.bias_ports = bias_ports
+        self.line = line
 
     def bias_instance(self):
         nodes = []
@@ -270,8 +335,7 @@ class Network:
             f".include {netlist}",
             ".param wireload=1",
             ".param cwire={0.15f*cscale*wireload}",
-            f".include {ROOT / 'bench' / 'channel.sp'}",
-            f".include {ROOT / 'bench' / 'farend.sp'}",
+            *([f".include {self.line}", f".include {ROOT / 'bench' / 'farend.sp'}"] if forward else []),
             "",
             "vdrv vdd_drv 0 {vdd}",
             "vdig vdd_dig 0 {vdd}",
@@ -296,9 +360,10 @@ class Network:
 
         # the selected 2 GHz phase; the other seven are held low to save time steps, since they
         # reach the slicer only through the selector's off gates
+        first = FORWARD_FIRST_EDGE if forward else FIRST_EDGE
         for phase in range(8):
             if phase == PHASE:
-                source = (f"pulse(0 {vdd} {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+                source = (f"pulse(0 {vdd} {first:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
                           f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
             else:
                 source = "0"
@@ -312,15 +377,13 @@ class Network:
             f"vquiet quiet 0 {FAR_QUIET}",
         ]
         if forward:
+            # the data line runs alone on the ladder's uncoupled line, a quarter of the matrix;
+            # against the coupled ladder it moves the common mode at the filter input by at most
+            # 0.46 mV of its 194 mVpp (seeds 1 and 2 at tt)
             lines += [
-                "xchannel pad nb1 nb2 ckline far_dq far_nb1 far_nb2 far_ck 0 channel",
+                "xline pad far_dq 0 channel_line",
                 "xfar far_dq far_ck far_hyb far_drive quiet 0 farend",
                 "vfar far_drive 0 1",
-                "rnb1 nb1 quiet 50",
-                "rnb2 nb2 quiet 50",
-                "rckline ckline quiet 50",
-                "rfar_nb1 far_nb1 quiet 50",
-                "rfar_nb2 far_nb2 quiet 50",
                 *forward_sources(self.stop_forward()),
             ]
         else:
@@ -355,28 +418,42 @@ class Network:
         return "\n".join(lines)
 
     def stop_forward(self):
-        return FIRST_EDGE + (FORWARD_CYCLES - 1) * PERIOD + PERIOD / 2 + CHANGE_AFTER_FALL
+        return FORWARD_FIRST_EDGE + (FORWARD_CYCLES - 1) * PERIOD + DECIDED_AFTER * PERIOD + FORWARD_TAIL
+
+
+def forward_edges(full, stop):
+    """Steps of one forward current, a zero pulling the current, as (centre time, step); it starts at its mean."""
+    count = int((stop - FORWARD_START) / UI) + 1
+    level = full / 2
+    edges = []
+    for index, bit in enumerate(prbs(7, count, FORWARD_SEED)):
+        new = 0.0 if bit else full
+        if new != level:
+            edges.append((FORWARD_START + index * UI + FORWARD_EDGE / 2, new - level))
+            level = new
+    return edges
+
+
+def forward_current(full, edges, time):
+    """The current that forward_sources writes, at the given times."""
+    time = np.asarray(time, dtype=float)
+    current = np.full(time.shape, full / 2)
+    for centre, step in edges:
+        current += step / 2 * (1 + np.tanh((time - centre) / EDGE_TAU))
+    return current
 
 
 def forward_sources(stop):
-    """Pad and replica currents of the forward PRBS, quarter scale at the replica; a zero pulls the current."""
-    count = int((stop - FORWARD_START) / UI) + 1
-    bits = prbs(7, count, FORWARD_SEED)
+    """Pad and replica currents of the forward PRBS, quarter scale at the replica."""
+    # smooth edges set no breakpoints, which saves a fifth of the forward run's time points, and
+    # move the nominal slicer input by 0.012 mV at most against linear ones
     lines = []
-    for name, node, full in (("ipad", "pad", FORWARD_PAD), ("irep", "rep", FORWARD_REP)):
-        # the drive starts at its mean, so the ac coupling holds its settled level
-        times, values = [0.0], [full / 2]
-        for index, bit in enumerate(bits):
-            level = 0.0 if bit else full
-            if level != values[-1]:
-                at = FORWARD_START + index * UI
-                times += [at, at + FORWARD_EDGE]
-                values += [values[-1], level]
-        pairs = [f"{t:.6e} {v:.5e}" for t, v in zip(times, values)]
-        lines.append(f"{name} {node} 0 pwl(")
-        for first in range(0, len(pairs), 8):
-            lines.append("+ " + " ".join(pairs[first:first + 8]))
-        lines.append("+ )")
+    for name, node, full in (("bpad", "pad", FORWARD_PAD), ("brep", "rep", FORWARD_REP)):
+        terms = [f"{step / 2:+.6g}*(1+tanh((time-{centre:.6e})/{EDGE_TAU:.4e}))"
+                 for centre, step in forward_edges(full, stop)]
+        lines.append(f"{name} {node} 0 i = {full / 2:.6g}")
+        for first in range(0, len(terms), 4):
+            lines.append("+ " + " ".join(terms[first:first + 4]))
     return lines
 
 
@@ -392,15 +469,17 @@ def set_code_lines(vdd):
 
 
 def cycle_lines():
-    return ["delete all", "stop when time > $&tnext", "resume", "let tnext = tnext + period",
-            "let last = length(time) - 1", "let dec = v(bc_dec)[last]"]
+    # a transient that ngspice gave up on stops short of its break, and quitting there leaves no
+    # raw file while the log tells why
+    return ["delete all", "stop when time > $&tnext", "resume", "let last = length(time) - 1",
+            "if time[last] lt tnext", "  quit", "end", "let tnext = tnext + period", "let dec = v(bc_dec)[last]"]
 
 
 def indent(lines):
     return ["  " + line for line in lines]
 
 
-def search_control(corner, pair_estimate, test_bias, raw, step):
+def search_control(corner, estimate, test_bias, raw, step):
     """ngspice commands that walk the code as the logic does, then step the test input at its final code.
 
     With the forward signal off the circuit is static and noiseless, so one slicer cycle stands for
@@ -422,7 +501,7 @@ def search_control(corner, pair_estimate, test_bias, raw, step):
         f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
         "",
         "* first code from the operating point",
-        f"let code = floor(-(v(lpf_p)[0] - v(lpf_n)[0] + {pair_estimate:.6e}) / {TRIM_STEP:.6e} + 0.5)",
+        f"let code = floor(-(v(lpf_p)[0] - v(lpf_n)[0] + {estimate:.6e}) / {ESTIMATE_STEP:.6e} + 0.5)",
         f"if code gt {CODE_LIMIT}", f"  let code = {CODE_LIMIT}", "end",
         f"if code lt {-CODE_LIMIT}", f"  let code = {-CODE_LIMIT}", "end",
         *set_code_lines(vdd),
@@ -503,9 +582,11 @@ class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.netlist_text = corner.netlist.read_text()
-        self.network = Network(corner, subckt_ports(self.netlist_text, "bias"))
         self.directory = corner.dir / "slicer_mc"
         self.directory.mkdir(parents=True, exist_ok=True)
+        line = self.directory / "channel_line.sp"
+        line.write_text(line_ladder((ROOT / "bench" / "channel.sp").read_text()))
+        self.network = Network(corner, subckt_ports(self.netlist_text, "bias"), line)
 
     def operating_point(self, name, forward):
         deck = [f"slicer bench operating point, {name}",
@@ -538,20 +619,20 @@ class Bench:
         self.nodeset_on = self.nodesets(on)
         self.reference = self.forward_run("nominal_forward", self.corner.netlist, 0)
 
-    def run(self, deck, name, required):
+    def run(self, deck, name, required, steps):
         """One run at the first time step that converges; returns its last plot and the retries."""
-        for index, step in enumerate(STEPS):
+        for index, step in enumerate(steps):
             try:
                 return spicerun.run(deck(step), name, self.directory, required=required)[-1], index
             except spicerun.SimulationError:
                 log = self.directory / f"{name}.log"
                 text = log.read_text(errors="replace").lower() if log.is_file() else ""
-                if "timestep too small" not in text or step == STEPS[-1]:
+                if "timestep too small" not in text or step == steps[-1]:
                     raise
                 log.rename(self.directory / f"{name}_step{index}.log")
 
     def forward_run(self, name, netlist, code):
-        """Four slicer cycles with the forward PRBS on, the far end silent and no test input, at one code."""
+        """Three slicer cycles with the forward PRBS on, the far end silent and no test input, at one code."""
         stop = self.network.stop_forward()
 
         def deck(step):
@@ -559,34 +640,19 @@ class Bench:
                 f"slicer bench with the forward signal on, {name}",
                 self.network.text(netlist, True, code),
                 *self.nodeset_on,
-                ".save v(ck_slicer) v(bc_dec) v(lpf_p) v(lpf_n)",
+                ".save " + " ".join(FORWARD_VECTORS),
                 f".tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
                 ".end",
             ]) + "\n"
 
-        plot, retries = self.run(deck, name, ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)"])
-        time = np.real(plot["time"])
-        if time[-1] < stop * 0.999:
-            raise MeasurementError(f"{name}: transient stopped at {time[-1]:.4e} s")
-        return {
-            "time": time,
-            "clock": np.real(plot["v(ck_slicer)"]),
-            "decision": np.real(plot["v(bc_dec)"]),
-            "diff": np.real(plot["v(lpf_p)"] - plot["v(lpf_n)"]),
-            "retries": retries,
-        }
+        plot, retries = self.run(deck, name, FORWARD_VECTORS, FORWARD_STEPS)
+        return dict(waves(name, plot, self.corner.vdd, stop), retries=retries)
 
     def seed(self, seed):
         name = f"seed{seed:02d}"
         text, draws = add_mismatch(self.netlist_text, MISMATCH_CELLS, seed)
         netlist = self.directory / f"{name}_cells.spice"
         netlist.write_text(text)
-
-        # a positive delvtrand lowers the threshold in these models, so on ninp it raises the decisions;
-        # the weights come from a fit over the tt seeds and only set where the walk starts
-        drawn = draws["slicer"]
-        pair_estimate = sum(weight * (drawn.get(plus, 0.0) - drawn.get(minus, 0.0))
-                            for weight, plus, minus in ((0.8, "ninp", "ninn"), (0.15, "nlatn", "nlatp")))
 
         raw = self.directory / f"{name}_search.raw"
 
@@ -596,22 +662,38 @@ class Bench:
                 self.network.text(netlist, False, 0, self.test_bias),
                 *self.nodeset_off,
                 ".save " + " ".join(SEARCH_VECTORS),
-                *search_control(self.corner, pair_estimate, self.test_bias, raw, step),
+                *search_control(self.corner, pair_estimate(draws["slicer"]), self.test_bias, raw, step),
                 ".end",
             ]) + "\n"
 
-        plot, retries = self.run(deck, f"{name}_search", SEARCH_VECTORS)
+        plot, retries = self.run(deck, f"{name}_search", SEARCH_VECTORS, SEARCH_STEPS)
         result = judge_search(name, cycles(plot, self.corner.vdd))
 
         forward = self.forward_run(f"{name}_forward", netlist, result["code"])
         result.update(judge_forward(name, forward, self.reference, result, self.corner.vdd,
-                                    FORWARD_START + FORWARD_SKIP_CYCLES * PERIOD, self.network.stop_forward()))
+                                    FORWARD_FIRST_EDGE, self.network.stop_forward()))
         result["seed"] = seed
         result["retries"] = retries + forward["retries"]
         return result
 
 
-def judge_forward(name, run, reference, searched, vdd, start, stop):
+def waves(name, plot, vdd, stop):
+    """Slicer clock, decision, input and offset code of a run with the forward signal on."""
+    time = np.real(plot["time"])
+    if time[-1] < stop * 0.999:
+        raise MeasurementError(f"{name}: transient stopped at {time[-1]:.4e} s")
+    high = {bit: np.real(plot[f"v(ofs{bit})"]) > vdd / 2 for bit in range(6)}
+    magnitude = sum(high[bit].astype(int) << bit for bit in range(5))
+    return {
+        "time": time,
+        "clock": np.real(plot["v(ck_slicer)"]),
+        "decision": np.real(plot["v(bc_dec)"]),
+        "diff": np.real(plot["v(lpf_p)"] - plot["v(lpf_n)"]),
+        "code": np.where(high[5], -magnitude, magnitude),
+    }
+
+
+def judge_forward(name, run, reference, searched, vdd, start, stop, count=FORWARD_CYCLES):
     """Offset and common-mode leak at the slicer input with the forward signal on.
 
     The nominal circuit's run with the same stimulus carries the same echo and no offset, so the
@@ -622,8 +704,13 @@ def judge_forward(name, run, reference, searched, vdd, start, stop):
     added = np.interp(grid, run["time"], run["diff"]) - np.interp(grid, reference["time"], reference["diff"])
     edges = rising_crossings(run["time"], run["clock"], half)
     edges = edges[(edges >= start) & (edges + DECIDED_AFTER * PERIOD <= stop)]
-    if len(edges) < 2:
-        raise MeasurementError(f"{name}: {len(edges)} slicer cycles with the forward signal on")
+    if len(edges) < count:
+        raise MeasurementError(f"{name}: {len(edges)} slicer cycles with the forward signal on, "
+                               f"{count} expected")
+    held = run["code"][np.searchsorted(run["time"], edges)]
+    if (held != searched["code"]).any():
+        raise MeasurementError(f"{name}: the forward run holds code {held[held != searched['code']][0]}, "
+                               f"not the searched {searched['code']}")
     level = np.interp(edges, run["time"], run["diff"])
     decisions = np.interp(edges + DECIDED_AFTER * PERIOD, run["time"], run["decision"]) > half
 

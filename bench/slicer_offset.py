@@ -113,6 +113,40 @@ def threshold(corner, code, vcm, label):
     return centre, currents[0]
 
 
+def trim_summary(untrimmed, top, bottom):
+    """Step, sign and range of the trim from the thresholds at codes 0, 31 and -31.
+
+    The sign is that of the threshold's move for a positive code; -1 means a positive code lowers
+    the threshold and raises the decisions.
+    """
+    slope = (top - bottom) / 62
+    if not np.isfinite([untrimmed, top, bottom]).all() or slope == 0:
+        raise SimulationError("the trim does not move the threshold")
+    if (top - untrimmed) * (untrimmed - bottom) <= 0:
+        raise SimulationError("the untrimmed threshold lies outside the trim range")
+    return {
+        "step": abs(slope),
+        "sign": 1 if slope > 0 else -1,
+        "range": min(abs(top - untrimmed), abs(untrimmed - bottom)),
+    }
+
+
+def best_code(measure, untrimmed, step, sign):
+    """Code whose threshold lies closest to zero."""
+    # the step shrinks towards the ends of the range, so walk from the guess to the sign change
+    best = int(np.clip(round(-sign * untrimmed / step), -31, 31))
+    while measure(best) != 0:
+        # a positive threshold needs the code that lowers it
+        neighbour = best - sign if measure(best) > 0 else best + sign
+        if not -31 <= neighbour <= 31:
+            break
+        if np.sign(measure(neighbour)) != np.sign(measure(best)):
+            best = min(best, neighbour, key=lambda code: abs(measure(code)))
+            break
+        best = neighbour
+    return best
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vcm", type=float, default=0.5, help="input common mode in volts")
@@ -128,28 +162,17 @@ def main():
             return found[code][0]
 
         untrimmed = measure(0)
-        top = measure(31)
-        bottom = measure(-31)
-        step = (top - bottom) / 62
-
-        # the step shrinks towards the ends of the range, so walk from the guess to the sign change
-        best = int(np.clip(round(-untrimmed / step), -31, 31))
-        while measure(best) != 0:
-            neighbour = best - 1 if measure(best) > 0 else best + 1
-            if not -31 <= neighbour <= 31:
-                break
-            if np.sign(measure(neighbour)) != np.sign(measure(best)):
-                best = min(best, neighbour, key=lambda code: abs(measure(code)))
-                break
-            best = neighbour
+        trim = trim_summary(untrimmed, measure(31), measure(-31))
+        best = best_code(measure, untrimmed, trim["step"], trim["sign"])
         current = found[0][1]
     except SimulationError as error:
         print(f"slicer_offset: {error}", file=sys.stderr)
         return 1
 
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.3f}")
-    print(f"trim_step_mv = {step * 1e3:.3f}")
-    print(f"trim_range_mv = {min(top - untrimmed, untrimmed - bottom) * 1e3:.2f}")
+    print(f"trim_step_mv = {trim['step'] * 1e3:.3f}")
+    print(f"trim_sign = {trim['sign']}")
+    print(f"trim_range_mv = {trim['range'] * 1e3:.2f}")
     print(f"best_code = {best}")
     print(f"offset_trimmed_mv = {abs(found[best][0]) * 1e3:.3f}")
     print(f"slicer_current_ma = {current * 1e3:.4f}")

@@ -96,6 +96,36 @@ Slicer
 - At ss and code 31 one integration node precharged only to 0.629 V, and
   decisions near the threshold toggled with the previous decision. The
   precharge devices grew from 4 to 12 fins.
+- The trim's sign ran against the logic's offset search. With the sign bit
+  clear the trim capacitors loaded intp, so a positive code raised the
+  threshold by 2.0 mV a step at tt and lowered the decisions, while the logic
+  steps the code down on a majority of ones. In the mismatch bench the search
+  walked to code -31 on both seeds tried at tt and stopped 58 and 63 mV from
+  balance. The sign bit now steers the capacitors to intn for a positive
+  code, which raises the decisions.
+- The mismatch bench changed the test input 100 ps before the slicer edge,
+  while the filter was still settling on the previous step, and the
+  thresholds it bracketed moved by up to 0.9 mV with that timing. Holding
+  each level for three cycles on the five seeds that moved most put their
+  thresholds within 0.02 mV of the brackets of a search that changes 175 ps
+  before the edge, and up to 0.49 mV outside the old brackets. The search
+  changes 75 ps after the clock falls now.
+- With a largest time step above 4 ps ngspice gave up on six of eight
+  searches, each while a decision near the threshold resolved late and the
+  latch flipped, and a run never recovered from that first rejected step.
+  The search stays at 4 ps and retries at 3.5 and 2 ps. The forward run
+  resolves its decisions early and runs at 6 ps.
+- A lumped pad load in the forward run (the back termination, the pad and
+  56 ohm to the far end's supply) moved the offsets of seeds 1 and 2 by
+  less than 0.05 mV, but the echo at the filter input by up to 18 mV of
+  37 mVpp and the leak by 0.6 mVpp, because the replica's lead network is
+  fitted to the ladder. The forward run uses the ladder's uncoupled line
+  instead, which keeps the common mode at the filter input within 0.46 mV.
+- The trim bench walked from its linear guess as if the threshold rose with
+  the code. After the sign swap it falls, so the walk ran away from the
+  best code and the step and range came out negative. The walk follows the
+  measured sign, and the step and range are printed as magnitudes beside
+  trim_sign.
 
 Hybrid and filter
 -----------------
@@ -167,3 +197,206 @@ Lane
   the echo left by an uncalibrated hybrid. The rest is the filter's gain,
   3.9 dB at ss against 6 dB. The row stays open until the logic's hybrid
   calibration sets the code at each corner.
+
+Logic
+-----
+
+- Icarus 13 rejects a conditional operator between two constants of the
+  sequencer's state enum ("This assignment requires an explicit cast"),
+  while slang accepts it. Those transitions are written as if and else.
+- The dither test first read a continuous assignment that was itself fed
+  from the sequencer's always_comb block. Verilator reported it as circular
+  combinational logic (UNOPTFLAT), and the reversal is now computed inside
+  the block.
+- Icarus prints "constant selects in always_* processes are not fully
+  supported" for every bit select read in an always_comb block. The block
+  is then sensitive to the whole vector, which changes nothing in the
+  results, so the messages are left in the compile log.
+
+Lane measurements
+-----------------
+
+- The energy counted the far-end terminations of both neighbour lines,
+  which returned to the same quiet supply as the data line, and the half of
+  the far end's back-channel current that passes the data line's
+  termination. The neighbours' far ends now have their own supply, which no
+  figure reads (3.91 mA or 0.171 pJ/b in the 1184-UI lane at tt). The far
+  end's half is printed as energy_farend_driver_pj and left out of
+  energy_pj. It is taken as half because the far end's hybrid assumes that
+  split. A fit of the termination current against the driver current and
+  the forward bits, over the 128 back-channel bits of that run, gave 0.56,
+  so about 0.003 pJ/b of the driver stays in energy_pj. The same lane reads
+  0.945 pJ/b, where the old sum read 1.138 pJ/b.
+- The eye width was the longest run of phases with a positive opening, each
+  at its own best threshold, which is the widest extent of the eye. PRBS7 of
+  ±50 mV with 40 ps rises and 10 ps falls read 0.81 UI where the eye at 0 V
+  is 0.76 UI wide. The width is now taken at one threshold: the mean of the
+  samples for the forward eye and 0 V differential for the back channel.
+  The tt lane's forward eye is 0.66 UI wide at its threshold, where the old
+  width read 0.70 UI.
+- The back-channel eye was the best of a continuous phase grid and ran past
+  the compared window, while the slicer samples only on its own clock. The
+  lane now saves the slicer clock and prints back_sample_mv, the opening at
+  its rising edges, beside the eye. Both are bounded to the forward
+  channel's compared window. At tt with phase_sel 1 the opening at the
+  slicer's edges is 52.6 mV against an eye of 53.8 mV.
+- Back-channel errors were counted at the latency with the fewest errors,
+  so an inverted slicer output read about half its bits wrong. The latency
+  now comes from the slicer input at the same edges, and the decisions are
+  compared at that latency alone.
+- The raw reader accepted a file that ended inside a plot's header and
+  skipped header lines without a colon, so the binary data of an aborted run
+  could pass as an empty plot. Both now fail.
+- The measurement tests let broken copies of the code pass. The tests were
+  rewritten so that each of these copies fails at least one of them: height
+  as twice the smaller of the two worsts, errors forgiven as the smaller of e
+  and n − e, ripple or energy without v(vss), ripple over the whole run,
+  energy over part of a word, back width doubled, height as its absolute
+  value, the back eye taken single-ended, the old width, the neighbours'
+  terminations on the quiet supply, the far end's driver counted, the
+  back-channel opening at the falling edges, the back grid unbounded, and
+  word bits or codes reversed on their pins.
+
+Tail bias
+---------
+
+Figures in this section come from the transistors, from ``make tails`` and
+``bench/review/r12_ser8to4.py`` at the corner named, and from
+``python3 bench/crossed.py`` at the crossed corners.
+
+- The rank clock's pass gate in ser8to4 (nnr3) had its gate and source
+  swapped, so only the PMOS pulled rkn low and it stopped at 0.173 V at ss.
+  It is wired as the pass gate in mux2latch, and rkn now reaches -4 mV at ss
+  (r12_ser8to4, 184 bits without error).
+- Every tail sat in triode and was mirrored from a one-fin diode at a drain
+  voltage of about 0.55 V, so the tails fell 22 to 25 % from tt to ss where
+  the line current fell 16 %. The hand corrections of the tail sizes (62
+  fins, 96 fins, 20 % over the mirror ratio) only held at tt. Each tail stack
+  now has a replica in the bias block at 1/n of its current: pair, switch and
+  tail at the block's own fin densities, with the pair drain held at the
+  block's low output level by a scaled load. A loop holds the load tap at
+  vdd less 0.2 V times vref/0.35 V, so the replica carries the design
+  current, and every line copies the master diode of its loop through a
+  matched PMOS. There are three loops: mux4cml and the forwarded clock's
+  buffer (one stack), predrv, and drvcell. The tails are now within 0.4 % of
+  design at tt, 1.4 % at ss and 0.2 % at ff in the operating point.
+- The swing reference is a branch of 40 kohm from vdd through a pass device
+  and 70 kohm to vss, whose amplifier holds the lower end at vref. With an
+  NMOS pass device the amplifier's output sat 50 to 140 mV from its diode
+  and the reference was up to 5.4 mV off. A PMOS pass device of 24 fins in
+  weak inversion with rvt load diodes keeps the amplifier balanced, and the
+  reference is within 0.8 mV at every corner with vref at plus and minus
+  3 %.
+- A one-stage loop amplifier left 5.6 mV at the load tap at ss, 2.5 % of the
+  current, because the line PMOS current doubles from tt to ss while the
+  amplifier's load current is fixed. The amplifier has a second stage, and
+  both stages take their current from one bias diode, so the first stage
+  stays balanced and the error is under 1 mV.
+- The two-stage loops oscillated: the lines ran between 0.26 and 0.54 V in
+  a bias transient at tt, because the Miller zero lay in the right half
+  plane below the crossover. A 100 kohm nulling resistor then put a
+  left-half-plane zero at 10 MHz that held the loop gain flat at 16 dB up to
+  the gigahertz poles, and the loops still rang at ff. The second stage now
+  runs at four times the first stage's current with a 10 kohm nulling
+  resistor and 200 fF. An ac break at the line PMOS gate gives phase margins
+  above 90 degrees with crossovers of 4.5 to 120 MHz at every corner,
+  crossed corners included.
+- At 1 mA the multiplexer could not carry its current at ss with resistors
+  15 % low: its pair and switch dropped 0.32 V of the 0.36 V below the low
+  output, the tail kept 28 mV, the loop railed and the tail came out 11 %
+  low. The multiplexer runs at 0.75 mA with 480 ohm loads, the same 0.36 V
+  swing, and the forwarded clock's buffer uses the same stack at the same
+  current. The pre-driver tail grew to 320 fins for the same corner, where
+  160 fins put its line at 0.59 V and its line PMOS in triode.
+- The line PMOS had 4 fins and ran at 17 uA on the multiplexer line at ss,
+  below its saturation voltage. With 8 fins and tails wide enough for lines
+  of 0.22 to 0.46 V, every forward line PMOS keeps at least 53 mV above its
+  saturation voltage at every corner, crossed corners included.
+- One-fin lvt line diodes at the lower line voltages carried only 1 to 2 uA,
+  and the multiplexer line took over 50 ns to wake into 200 fF. The
+  multiplexer lines have two-fin slvt diodes, the pre-driver line a one-fin
+  slvt diode, and the forward lines 100 fF. Each tail reaches 2 % of its
+  current 8.5 to 10.5 ns after its group is enabled at tt and 9.4 to 12.8 ns
+  at ss.
+- The serializer bench loaded each output with 3 fF, while the two
+  multiplexers present 2 x 64 fins of slvt gate and kick it at every pulse
+  edge. With the multiplexers, their pulse generator and their bias in the
+  bench, the slowest output edge (10 to 90 %) at ss is 69 ps against 45 ps
+  with 3 fF, the delay reaches 98.4 ps against the 93.75 ps window, and the
+  kicks reach 0.88 V and -0.08 V, so 9 edges cross mid-rail more than once.
+  No bit of 184 is wrong. The previous multiplexer with 72-fin pairs gives
+  97.4 ps in the same bench. The fix belongs to the 4-fin output stage of
+  mux2latch, which must be sized for this load, and is not made yet.
+- The back-channel line is left as the filter uses it, a one-fin lvt diode
+  at 25 uA. Its 16-fin PMOS runs 52 mV inside triode at ss, which the
+  reference drain at 0.56 V copies, so the line is 2.9 % low at ss.
+
+Statistical model
+-----------------
+
+- A vector fit of the four-port channel to 100 GHz with common poles grew
+  without bound above its band (|S21| of 90 at 100 GHz from 16 complex
+  poles), and the pulse from its poles rang at the line's delay. The fit
+  runs from 1 MHz to 40 GHz and every model transfer is zero above 40 GHz.
+  The fitted pulse then lies within 1.6 % of its peak from an FFT of S21 to
+  100 GHz, nearly all of it from the band limit.
+- The slicer's offset staircase stalled ngspice ("timestep too small" at the
+  clock node) at a 5 ps step, first with a CMOS inverter as the clock
+  driver and then with a resistive source alone. Every bench source that
+  drives a gate now carries 1 fF of output capacitance, and a transient
+  that still stalls is run again at a shorter step (2 ps and then 1 ps for
+  the slicer, 2 ps for the bias settling, 0.5 ps for the driver). At ff the
+  slicer's runs at 5 ps stall every time.
+- The bias settling run stalled at the enable edges with steps of 20 to
+  50 ps under gear and trap alike, and with the reference driven stiffly.
+  It runs at 10 ps.
+- A DC operating point of the slicer with its clock high put the
+  integration nodes at 33 mV and the input pair in triode, so the
+  input-referred noise read 360 nV/rtHz. The noise bias point is a clock
+  level at which the tail holds the integration nodes at 0.85 of the
+  supply, which gives 8.5 nV/rtHz at tt.
+
+
+Model against the lane
+----------------------
+
+- The model's forward eye read 105.8 mV at tt with ``post_taps`` 0 against
+  70.3 mV in the tt lane of the blocks of commit 96d9d27 (1024 compared
+  bits), 50 % apart. Both rails of that lane moved 160 mVpp against board
+  ground while their difference moved 17 mVpp, and the bounce reached the
+  far end through the 50 ohm back termination and the pad capacitor. With
+  the share computed from the lane's own rails taken out, the lane's eye
+  opened to 87.8 mV, and with FEXT and the back channel's leak taken out
+  as well, to 98.2 mV. The model had no bounce at all and left FEXT and the
+  leak out of its compared height. The supply network of
+  ``navduo.model.supply`` now gives the bounce, and every interference term
+  enters the height.
+- The bounce comes mostly from line currents returning through the shared
+  package's 200 pH. On ``vss`` the supply network gives 9.1 and 9.4 mV rms
+  from the two neighbours' lines, 7.8 mV from the slice's data and 4.0 mV
+  from its forwarded clock, against 0.6 mV from each neighbour's supply
+  current. Return bumps of the slice's own, or a back termination and pad
+  referenced to the far end's ground, would lower it where the forward eye
+  needs it.
+- The model's compared height was the worst case over every cursor, which
+  a run of 1024 bits does not come near: at tt the worst case of the same
+  distributions lies 21 to 25 mV below the opening that 1024 bits reach. The
+  compared height is now that opening.
+- The model sampled the back channel's leak at one position of a forward
+  bit in the 2 GHz cycle. Its cursors sum to 3.7 to 6.3 mV depending on the
+  position, so the eye is now the mixture of all eight positions.
+- The driver's pulses came from one isolated bit on each multiplexer. In a
+  PRBS the multiplexers' switched tails make a bit's current depend on its
+  neighbours, and the far-end pulse fitted from the lane peaked 8 % below
+  the model's. The driver bench now sends independent PRBS15 on the main
+  and the post multiplexer and fits the pulses by least squares, which
+  lowers the peak by 2.3 %. Driving the phases from ``ckbuf4g`` with the
+  forwarded clock's load, or the data through the serializer's output
+  inverters, moved the average pulse by less than 0.7 %.
+- After these changes the model stays 17.8 % (``post_taps`` 0) and 21.4 %
+  (``post_taps`` 2) above the two tt lanes, against the 20 % of the
+  agreement row. The lane's rails sit 15 mV closer together than the
+  benches' supply (1.5 % of the pulse), the chain of current, pad network
+  and fitted line peaks 2.6 % above the ladder's own far end in the driver
+  bench, and the lane samples on forwarded-clock crossings that move 2.3 ps
+  rms with the same bounce. None of these is in the model yet.

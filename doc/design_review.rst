@@ -28,29 +28,36 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - The far end idles at mid level (half its current to the line) and
        the filter input is ac-coupled.
-     - The far-end model idles at mid level (``bench/farend.sp``). The
-       block bench after OFFSET and the logic case of a silent, then
-       talking far end are not built yet.
+     - The far-end model idles at mid level (``bench/farend.sp`` and the
+       testbench's far end). Logic case R1 of ``python3 -m
+       navduo.logicbench``: with 30 mV of added offset the far end talks
+       after 8192 words, RUN is reached and the trimmed threshold lies
+       0.68 mV from mid-eye (model, tt).
    * - R2
      - WAIT_BACK ended on transitions from a slicer dithering on residual
        echo, long before the far end talked.
      - serious
      - WAIT_BACK ends on PRBS7 lock.
-     - Not built yet (logic).
+     - Logic case R2: with 5 mVpp of echo that no code removes and the far
+       end silent for 8192 words, the sequencer waits in WAIT_BACK until
+       the far end talks, then reaches RUN.
    * - R3
      - A restart found the far end already talking, so HYBRID could not
        converge.
      - serious
      - Every start passes LINK_RESET, which silences the far end. S2
        moves the reset signal out of the data.
-     - Not built yet (logic and the far end's reset detector).
+     - Logic case R3: a start that ends in FAIL (offset_range), then a new
+       start with the far end already talking. LINK_RESET silences it and
+       RUN is reached.
    * - R4
      - With the replica tied to vdd_drv alone, the supply difference between
        the two ends put 35 mV at the slicer at ss and ff.
      - serious
      - Both hybrid paths are ac-coupled into the filter, corner below 5 MHz.
-     - ``spice/hybrid.sp`` couples both paths. The 30-seed OFFSET search at
-       ss and ff is not built yet (slicer bench).
+     - ``spice/hybrid.sp`` couples both paths. The slicer bench
+       (``bench/slicer_mc.py``, row slicer_offset) runs the OFFSET search on
+       30 mismatch seeds at tt, ss and ff, and no seed ends on a code limit.
    * - R5
      - Half of the vdd_drv ripple reached the filter input.
      - serious
@@ -107,7 +114,10 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - The far end scrambles its payload with a long additive sequence and
        the logic descrambles it. A model case sends thousands of equal
        payload bits.
-     - Not built yet (far-end scrambler, logic and model case).
+     - The testbench's far end scrambles its payload with an additive
+       PRBS15 and the logic's descrambler removes it. Logic case S1 sends
+       about 8400 payload bits, 4096 of them equal in one run, against the
+       link model, with no error.
    * - S2
      - Forward payload of alternating 0xFFFF and 0x0000 pixels equals the
        in-band reset pattern, so the far end falls silent while the near
@@ -115,7 +125,8 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - The reset is signalled outside the data, by stopping pad_ck for 32
        words, and pad_ck runs in RUN and IDLE.
-     - Not built yet (logic and the far end's reset detector).
+     - Logic case S2: 1016 words of forward payload that repeats 16 ones
+       and 16 zeros in RUN, with no far-end reset and no back-channel error.
    * - S3
      - IDLE turned en_ck off, so the far end lost its only timing reference
        and the untracked back channel drifted by half a bit in 2.5 us at
@@ -123,8 +134,8 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - IDLE keeps en_ck and the forwarded clock on and switches off only the
        data and replica tails. The clock's current counts in idle power.
-     - The slice has its own en_ck and bias line for the forwarded clock.
-       The logic's IDLE state is not built yet.
+     - Logic case S3: in IDLE the forwarded clock, the back channel and
+       every code stay on, and the tails return one group a word.
    * - S4
      - With the far end silent and the trimmed offset towards zero, every
        decision is 0, a PRBS7 checker seeded from the data locks on all
@@ -132,4 +143,5 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - The checker rejects an all-zero seed and any run longer than 7 bits,
        in WAIT_BACK and TRAIN. Logic cases with decisions stuck at 0 and 1.
-     - Not built yet (logic).
+     - Logic cases S4 stuck at 0 and stuck at 1: no lock, FAIL with cause
+       no_back_channel at the 8192-word time-out.

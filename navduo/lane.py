@@ -250,12 +250,19 @@ vnbquiet nb_quiet 0 {{vdd}}
         figures["back_sample_mv"] = measure.opening(samples, bits) * 1e3
 
     def measure_supply(self, plot, window, figures):
-        """Ripple on the driver's rail and energy per forward bit over whole word clocks."""
+        """Ripple and bounce of the driver's rail, and energy per forward bit over whole word clocks."""
         t = plot["time"]
         compare_start, compare_stop = window
         vss = plot["v(vss)"]
         rail = plot["v(vdd_drv)"] - vss
         figures["ripple_mvpp"] = measure.peak_to_peak(t, rail, compare_start, compare_stop) * 1e3
+
+        # bounce of each rail against board ground, which the line and the far end are referenced to
+        bounce = {name: measure.peak_to_peak(t, plot[f"v({name})"], compare_start, compare_stop) * 1e3
+                  for name in ("vss", "vdd_drv")}
+        figures["bounce_mvpp"] = max(bounce.values())
+        figures["bounce_vss_mvpp"] = bounce["vss"]
+        figures["bounce_drv_mvpp"] = bounce["vdd_drv"]
 
         start, stop, words = measure.whole_periods(compare_start, compare_stop, START, CLOCK_PERIOD)
         bits = words * WORD_UI
@@ -335,6 +342,7 @@ def main(argv=None):
     if model_figures:
         model_eye = model_figures["model_forward_eye_mv"]
         figures["model_forward_eye_mv"] = model_eye
+        figures["model_forward_eye_worst_mv"] = model_figures["model_forward_eye_worst_mv"]
         figures["model_forward_margin_mv"] = model_figures["forward_margin_mv"]
         figures["model_back_eye_mv"] = model_figures["model_back_eye_mv"]
         figures["model_eye_error_pct"] = abs(model_eye - figures["forward_eye_mv"]) / figures["forward_eye_mv"] * 100

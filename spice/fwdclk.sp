@@ -1,11 +1,12 @@
-.subckt fwdclk ckp ckn vb pad vdd vss
+.subckt fwdclk ckp ckn vb vbuf pad vdd vss
 
-* cml buffer
-nbufp outn ckp bufcs vss nmos_lvt l=20n nfin=48   $ full cmos input, wide for tail headroom
-nbufn outp ckn bufcs vss nmos_lvt l=20n nfin=48   $ matches nbufp
-nbuftail bufcs vb vss vss nmos_lvt l=20n nfin=40   $ about 0.7 ma at tt, tail in triode at ss
-rbufp vdd outp {520*rscale}   $ keeps 0.3 v of swing at ss for the output pair
-rbufn vdd outn {520*rscale}   $ matches rbufp
+* cml buffer, three quarters of the mux4cml stack at its fin densities
+nbufp outn ckp bufsrc vss nmos_slvt l=20n nfin=48   $ 48 fins keep the clock buffer's load as it was, 48 times the bias replica
+nbufn outp ckn bufsrc vss nmos_slvt l=20n nfin=48   $ matches nbufp
+nbufsw bufsrc vdd bufcs vss nmos_slvt l=20n nfin=48   $ always on, stands for the mux4cml pulse switch
+nbuftail bufcs vbuf vss vss nmos_slvt l=20n nfin=192   $ 48 times the bias replica tail, 0.5625 ma
+rbufp vdd outp {640*rscale}   $ 0.36 v swing, the level the bias loop holds
+rbufn vdd outn {640*rscale}   $ matches rbufp
 
 * output segment, post tail off
 xcell outp outn vss vss vdd vss vb pad dum vss drvcell size=32
@@ -14,6 +15,7 @@ rdum vdd dum {25*rscale}   $ dummy load, same as the data driver
 
 cwoutp outp vss {cwire}
 cwoutn outn vss {cwire}
+cwbufsrc bufsrc vss {cwire}
 cwbufcs bufcs vss {cwire}
 cwdum dum vss {cwire}
 .ends fwdclk

@@ -6,7 +6,7 @@ nnr1 rk1 ck4 vss vss nmos_rvt l=20n nfin=1 $ min load on the phase
 npr1 rk1 ck4 vdd vdd pmos_rvt l=20n nfin=1 $ min load on the phase
 nnr2 rkp rk1 vss vss nmos_rvt l=20n nfin=4 $ drives 32 fins of rank gates
 npr2 rkp rk1 vdd vdd pmos_rvt l=20n nfin=4 $ drives 32 fins of rank gates
-nnr3 rkn rk1 vdd vss nmos_rvt l=20n nfin=4 $ pass gate matching the rkp inverter
+nnr3 rkn vdd rk1 vss nmos_rvt l=20n nfin=4 $ pass gate matching the rkp inverter
 npr3 rkn vss rk1 vdd pmos_rvt l=20n nfin=4 $ pass gate matching the rkp inverter
 
 * dummy gates on the other phases

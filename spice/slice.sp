@@ -15,14 +15,14 @@ xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 
 
 * bias lines
 xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3
-+ vb_pre vb_ck vb_bc vdd_dig vss bias
++ vb_pre vb_ck vb_bc vb_mux vb_ckbuf vdd_dig vss bias
 
 * 8:4 and 4:1
 xser d2g0 d2g1 d2g2 d2g3 d2g4 d2g5 d2g6 d2g7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
 + s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdd_dig vss ser8to4
-xmain s0 s1 s2 s3 sb0 sb1 sb2 sb3 phi0 phi1 phi2 phi3 vb_pre main_p main_n vdd_dig vss mux4cml
+xmain s0 s1 s2 s3 sb0 sb1 sb2 sb3 phi0 phi1 phi2 phi3 vb_mux main_p main_n vdd_dig vss mux4cml
 * the post mux sees each bit one ui later
-xpost s0 s1 s2 s3 sb0 sb1 sb2 sb3 phi1 phi2 phi3 phi0 vb_pre post_p post_n vdd_dig vss mux4cml
+xpost s0 s1 s2 s3 sb0 sb1 sb2 sb3 phi1 phi2 phi3 phi0 vb_mux post_p post_n vdd_dig vss mux4cml
 
 * pre-drivers, driver and replica
 xpremain main_p main_n vb_pre mp mn vdd_drv vss predrv
@@ -49,7 +49,7 @@ xphmux ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sel2 sel1 sel0 ck_slicer vdd_dig vss phmu
 xslicer lpf_p lpf_n ck_slicer ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 bc_dec vdd_dig vss slicer
 
 * forwarded clock
-xfwdclk ckq0 ckq2 vb_ck pad_ck vdd_drv vss fwdclk
+xfwdclk ckq0 ckq2 vb_ck vb_ckbuf pad_ck vdd_drv vss fwdclk
 
 * decoupling
 xdecap_drv vdd_drv vss decap c=324p
@@ -101,4 +101,6 @@ cw_vb_fc3 vb_fc3 vss {cwire}
 cw_vb_pre vb_pre vss {cwire}
 cw_vb_ck vb_ck vss {cwire}
 cw_vb_bc vb_bc vss {cwire}
+cw_vb_mux vb_mux vss {cwire}
+cw_vb_ckbuf vb_ckbuf vss {cwire}
 .ends slice

@@ -30,7 +30,8 @@ def nrz(t, bits, first, period, high, low, rise, fall=None):
 
 def synthetic_plot(bench, forward_flips=(), back_flips=(), forward_offset=0.0, invert_forward=False,
                    back_rise=200e-12, back_fall=50e-12, invert_slicer_input=False, invert_slicer_output=False,
-                   common_mode=0.0, neighbour_current=0.01, farend_drive=1.0, slicer_clock=True):
+                   common_mode=0.0, neighbour_current=0.01, farend_drive=1.0, slicer_clock=True,
+                   vss_swing=0.02, rail_swing=0.008, rail_tracking=1.0):
     t = np.arange(0, bench.stop + 5e-12, 0.5e-12)
 
     # forward: 30 ps rises and 10 ps falls, so the eye at mid level is shut 10 ps of the ui
@@ -72,8 +73,8 @@ def synthetic_plot(bench, forward_flips=(), back_flips=(), forward_offset=0.0, i
     quiet = 0.01 + 0.5 * drive * lane_module.FAREND_DRIVE_GAIN + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
 
     # both rails move with vss, start-up droop and current before the window
-    vss = 0.03 + 0.01 * np.sin(2 * np.pi * 300e6 * t)
-    rail = vss + 0.69 + 0.004 * np.sin(2 * np.pi * 460e6 * t)
+    vss = 0.03 + vss_swing / 2 * np.sin(2 * np.pi * 300e6 * t)
+    rail = 0.72 + rail_tracking * (vss - 0.03) + rail_swing / 2 * np.sin(2 * np.pi * 460e6 * t)
     rail[t < 0.8 * START] -= 0.08
     word_phase = np.mod(t - START, PERIOD)
     pulse = 0.04 * np.clip(np.minimum(word_phase, 110e-12 - word_phase) / 10e-12, 0, 1)
@@ -182,6 +183,28 @@ def test_common_mode_leaves_the_back_channel_alone(bench):
     disturbed = bench.measure([synthetic_plot(bench, common_mode=0.06)])
     for name in ("back_eye_mv", "back_eye_ui", "back_sample_mv", "back_errors"):
         assert disturbed[name] == pytest.approx(clean[name], abs=1e-9)
+
+
+def test_bounce_is_each_rail_against_board_ground(bench):
+    # 40 mVpp on vss carries both rails, and vdd_drv adds 8 mVpp of ripple that the window
+    # sees at an unknown phase, so its own swing lies between 32 and 48 mVpp
+    figures = bench.measure([synthetic_plot(bench, vss_swing=0.04)])
+    assert figures["ripple_mvpp"] == pytest.approx(8, rel=0.02)
+    assert figures["bounce_vss_mvpp"] == pytest.approx(40, rel=0.02)
+    assert 32 * 0.98 < figures["bounce_drv_mvpp"] < 48 * 1.02
+    assert figures["bounce_mvpp"] == max(figures["bounce_vss_mvpp"], figures["bounce_drv_mvpp"])
+
+
+@pytest.mark.parametrize("vss_swing, tracking", [(0.04, 0.25), (0.01, 3.0)])
+def test_bounce_takes_the_larger_rail_either_way(bench, vss_swing, tracking):
+    # vdd_drv moves by tracking times the swing of vss, in phase
+    figures = bench.measure([synthetic_plot(bench, vss_swing=vss_swing, rail_swing=0.0, rail_tracking=tracking)])
+    drv_swing = tracking * vss_swing
+    assert figures["bounce_vss_mvpp"] == pytest.approx(vss_swing * 1e3, rel=0.02)
+    assert figures["bounce_drv_mvpp"] == pytest.approx(drv_swing * 1e3, rel=0.02)
+    # the start-up droop of 80 mV lies before the window and must not count
+    assert figures["bounce_mvpp"] == pytest.approx(max(vss_swing, drv_swing) * 1e3, rel=0.02)
+    assert figures["ripple_mvpp"] == pytest.approx(abs(drv_swing - vss_swing) * 1e3, rel=0.02)
 
 
 def test_neighbour_current_leaves_energy_unchanged(bench):

@@ -36,16 +36,58 @@ def test_crossings_are_interpolated():
     assert list(blocks._crossings(time, -values, -0.25)) == pytest.approx([2.75])
 
 
-def test_pulse_is_the_change_per_cell_from_its_lead():
-    time = np.arange(0, 3e-9, 1e-12)
-    window = 10
-    start = (window + blocks.CLOCK_START) * blocks.UI
-    current = 5e-3 + np.where((time >= start) & (time < start + blocks.UI), 2e-3, 0.0)
-    pulse = blocks._pulse(time, current, window, 4)
-    lead = int(round(blocks.PULSE_LEAD / blocks.PULSE_STEP))
-    assert pulse[0] == pytest.approx(0.0)
-    assert pulse[lead + 30] == pytest.approx(0.5e-3)
-    assert pulse.sum() * blocks.PULSE_STEP == pytest.approx(0.5e-3 * blocks.UI, rel=0.03)
+def trapezoid(times, height, width, edge):
+    return height * (np.clip(times / edge, 0, 1) - np.clip((times - width) / edge, 0, 1))
+
+
+def linear_response(time, origin, symbols, shapes, level):
+    values = np.full(time.shape, level)
+    for stream, shape in zip(symbols, shapes):
+        for window, symbol in enumerate(stream):
+            values += symbol * shape(time - origin - window * blocks.UI)
+    return values
+
+
+@pytest.mark.parametrize("heights", [(2e-3, -0.5e-3), (-0.5e-3, 2e-3)])
+def test_fit_recovers_two_pulses_and_the_level(heights):
+    symbols = blocks.driver_symbols()
+    origin = 1e-9
+    time = np.arange(0, origin + (len(symbols[0]) + 2) * blocks.UI, 0.5e-12)
+    shapes = [lambda t, h=h, w=w: trapezoid(t, h, w, 20e-12) for h, w in zip(heights, (62.5e-12, 180e-12))]
+    values = linear_response(time, origin, symbols, shapes, 5e-3)
+    times, (main, post), levels, residual = blocks.fit_pulses(time, values, origin, symbols, (-1, 6))
+    assert residual < 1e-9
+    assert levels == pytest.approx(5e-3, abs=1e-9)
+    for pulse, shape in zip((main, post), shapes):
+        assert np.max(abs(pulse - shape(times))) < 1e-3 * max(abs(h) for h in heights)
+    # one bit of one against zeros is twice the symbol's pulse, per cell
+    against = blocks._one_against_zeros(times, main, 300e-12, 4)
+    assert against[int(round((blocks.PULSE_LEAD + 40e-12) / blocks.PULSE_STEP))] == pytest.approx(heights[0] / 2)
+
+
+def test_fit_fails_on_equal_streams_or_too_few_windows():
+    main, _ = blocks.driver_symbols()
+    time = np.arange(0, 6e-9, 1e-12)
+    values = np.zeros(time.shape)
+    with pytest.raises(spicerun.SimulationError):
+        blocks.fit_pulses(time, values, 1e-9, [main, main], (-1, 6))
+    with pytest.raises(spicerun.SimulationError):
+        blocks.fit_pulses(time, values, 1e-9, [main[:20], main[:20] * -1], (-1, 12))
+
+
+def test_lines_hold_each_bit_from_1_5_ui_before_its_window():
+    symbols = np.array([1.0, -1.0, -1.0, 1.0, -1.0, 1.0, 1.0, 1.0])
+    for prefix, offset in (("md", 0), ("pd", 1)):
+        lines = blocks._data_lines(prefix, symbols, 0.7, offset=offset)
+        for window, symbol in enumerate(symbols):
+            line = (window + blocks.PRBS_START - offset) % 4
+            source = next(text for text in lines if text.startswith(f"v{prefix}{line} "))
+            words = source[source.index("(") + 1:source.index(")")].split()
+            times, levels = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+            opening = (blocks.CLOCK_START + blocks.PRBS_START + window) * blocks.UI
+            assert np.interp(opening - 1.5 * blocks.UI + blocks.DATA_EDGE, times, levels) == pytest.approx(
+                0.7 if symbol > 0 else 0.0)
+            assert np.interp(opening + 2.4 * blocks.UI, times, levels) == pytest.approx(0.7 if symbol > 0 else 0.0)
 
 
 def test_trim_code_is_sign_and_magnitude():

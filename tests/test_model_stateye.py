@@ -80,3 +80,60 @@ def test_garbled_input_fails():
         stateye.statistical_eye(flat(0.05), lambda phase: np.array([np.nan]), PHASES)
     with pytest.raises(stateye.EyeError):
         stateye.statistical_eye(flat(0.05), none, PHASES[:1])
+
+
+def test_repeating_levels_close_the_eye_by_their_spread():
+    def positions(phase):
+        return [(np.zeros(0), 0.005), (np.zeros(0), -0.005)]
+
+    eye = stateye.statistical_eye(flat(0.05), none, PHASES, noise=0.0, jitter=0.0, ber=1e-3, positions=positions)
+    assert eye.height == pytest.approx(0.09)
+    assert eye.opening == pytest.approx(0.09, abs=2 * stateye.VOLTAGE_STEP)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_position_sets_the_height_either_way(order):
+    places = [(np.array([0.003]), 0.005), (np.zeros(0), -0.005)][::order]
+    eye = stateye.statistical_eye(flat(0.05), none, PHASES, noise=0.0, jitter=0.0, positions=lambda phase: places)
+    # ones reach down to 45 mV at the second place, zeros up to -42 mV at the first
+    assert eye.height == pytest.approx(0.087)
+    # half of the ones lie at 45 mV and a quarter each at 52 and 58 mV, the zeros mirror them about
+    # their own levels, so the tails at 1e-3 sit 45 mV and 42 mV from the threshold
+    assert eye.opening == pytest.approx(0.087, abs=2 * stateye.VOLTAGE_STEP)
+
+
+def test_opening_at_the_compared_bits_lies_inside_the_worst_case():
+    # twelve cursors of 1 mV: a sum of -12 mV has probability 1/4096, -10 mV or less 13/4096
+    cursors = np.full(12, 1e-3)
+    eye = stateye.statistical_eye(flat(0.05), lambda phase: cursors, PHASES, noise=0.0, jitter=0.0,
+                                  ber=stateye.compared_tail())
+    assert eye.height == pytest.approx(2 * (0.05 - 0.012))
+    assert eye.opening == pytest.approx(2 * (0.05 - 0.010), abs=2 * stateye.VOLTAGE_STEP)
+
+
+def test_compared_tail_follows_the_lane():
+    from navduo import lane
+
+    assert stateye.COMPARED_BITS == lane.FORWARD_SENT - lane.FORWARD_LEAD
+    # the lowest of 512 ones falls below this level in half of all runs
+    assert (1 - stateye.compared_tail()) ** 512 == pytest.approx(0.5)
+    assert stateye.compared_tail(2048) < stateye.compared_tail() < stateye.compared_tail(512)
+
+
+def test_extra_sum_joins_the_spread():
+    levels, cdf = stateye.spread([3e-3], 1e-3, stateye.interference([1.2e-3]))
+    direct_levels, direct = stateye.spread([3e-3, 1.2e-3], 1e-3)
+    assert np.interp(direct_levels, levels, cdf) == pytest.approx(direct, abs=1e-9)
+
+
+def test_empty_or_garbled_positions_fail():
+    with pytest.raises(stateye.EyeError):
+        stateye.statistical_eye(flat(0.05), none, PHASES, positions=lambda phase: [])
+    with pytest.raises(stateye.EyeError):
+        stateye.statistical_eye(flat(0.05), none, PHASES, positions=lambda phase: [(np.zeros(0), np.nan)])
+
+
+def test_equal_positions_weigh_as_one():
+    places = [(np.zeros(0), 0.0)] * 4
+    eye = stateye.statistical_eye(flat(0.05), none, PHASES, noise=SIGMA, jitter=0.0, positions=lambda phase: places)
+    assert eye.margin == pytest.approx(0.05 - 7.034 * SIGMA, abs=20e-6)

@@ -324,7 +324,92 @@ def test_search_without_test_steps_fails():
 
 # forward signal on
 
-def forward_runs(offset, leak, threshold, flip=False):
+LADDER = """* two lines, one coupled to a neighbour
+.subckt channel n_dq n_nb1 n_ck f_dq f_nb1 f_ck ref
+rdq_1 n_dq dq_1_0 0.25
+ldq_1 dq_1_0 f_dq 1.2e-10
+rnb1_1 n_nb1 nb1_1_0 0.25
+lnb1_1 nb1_1_0 f_nb1 1.2e-10
+knb1_1 ldq_1 lnb1_1 0.08
+rck_1 n_ck ck_1_0 0.25
+lck_1 ck_1_0 ck_1 1.2e-10
+rsck_1_0 ck_1 f_ck 0.5
+cdq_0 n_dq ref 2.6e-14
+cmnb1_0 n_dq n_nb1 2e-15
+cck_0 n_ck ref 3.0e-14
+cck_1 ck_1 ref
++ 6.1e-14
+.ends channel
+"""
+
+
+def test_line_ladder_keeps_one_line_and_renames_its_ports():
+    text = mc.line_ladder(LADDER)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt channel_line n f ref" and lines[-1] == ".ends channel_line"
+    assert lines[1:-1] == ["rck_1 n ck_1_0 0.25", "lck_1 ck_1_0 ck_1 1.2e-10", "rsck_1_0 ck_1 f 0.5",
+                           "cck_0 n ref 3.0e-14", "cck_1 ck_1 ref 6.1e-14"]
+    assert "dq" not in text and "nb1" not in text
+
+
+@pytest.mark.parametrize("change, match", [
+    ("cck_0 n_ck ref 3.0e-14", "cmck_0 n_ck n_dq 3.0e-14"),
+    ("knb1_1 ldq_1 lnb1_1 0.08", "knb1_1 ldq_1 lck_1 0.08"),
+    ("rsck_1_0 ck_1 f_ck 0.5", "rsck_1_0 ck_1 f_ck 0.5 tc=1"),
+    (".subckt channel n_dq", ".subckt lines n_dq"),
+])
+def test_line_ladder_that_is_coupled_or_garbled_fails(change, match):
+    with pytest.raises(mc.MeasurementError):
+        mc.line_ladder(LADDER.replace(change, match))
+    with pytest.raises(mc.MeasurementError, match="no ports"):
+        mc.line_ladder(LADDER, line="clock")
+
+
+def test_line_ladder_reads_the_committed_channel():
+    text = mc.line_ladder((ROOT / "bench" / "channel.sp").read_text())
+    body = text.splitlines()[1:-1]
+    total = sum(float(line.split()[3]) for line in body if line.split()[0].startswith("cck_"))
+    assert 1.4e-12 < total < 1.7e-12
+    series = sum(float(line.split()[3]) for line in body if re.match(r"rck_\d+$", line.split()[0]))
+    assert series == pytest.approx(6.0, rel=0.01)
+
+
+def test_forward_current_starts_at_its_mean_and_follows_the_prbs():
+    stop = 20 * mc.UI
+    edges = mc.forward_edges(8e-3, stop)
+    assert mc.forward_current(8e-3, edges, [0.0])[0] == pytest.approx(4e-3, rel=1e-6)
+    bits = mc.prbs(7, 19, mc.FORWARD_SEED)
+    assert bits.min() == 0 and bits.max() == 1
+    middles = mc.FORWARD_START + (np.arange(19) + 0.5) * mc.UI
+    assert mc.forward_current(8e-3, edges, middles) == pytest.approx(np.where(bits, 0.0, 8e-3), abs=5e-6)
+    assert all(abs(step) == pytest.approx(8e-3) for _, step in edges[1:])
+
+
+def test_forward_edges_take_as_long_as_the_linear_ramp():
+    edges = mc.forward_edges(8e-3, 20 * mc.UI)
+    centre, step = edges[1]
+    time = np.linspace(centre - 30e-12, centre + 30e-12, 60001)
+    current = mc.forward_current(8e-3, [(centre, step)], time) - 4e-3
+    fraction = current / step
+    rise = time[np.argmax(fraction >= 0.9)] - time[np.argmax(fraction >= 0.1)]
+    assert rise == pytest.approx(0.8 * mc.FORWARD_EDGE, rel=0.01)
+
+
+def test_forward_sources_write_every_edge():
+    lines = mc.forward_sources(20 * mc.UI)
+    pad = [line for line in lines[:lines.index(next(l for l in lines if l.startswith("brep")))]]
+    assert pad[0] == f"bpad pad 0 i = {4e-3:.6g}"
+    assert sum(line.count("tanh") for line in pad) == len(mc.forward_edges(8e-3, 20 * mc.UI))
+
+
+def test_pair_estimate_follows_the_input_pair_with_its_sign():
+    assert mc.pair_estimate({"ninp": 10e-3, "ninn": 0.0}) == pytest.approx(10e-3)
+    assert mc.pair_estimate({"ninp": 0.0, "ninn": 10e-3}) == pytest.approx(-10e-3)
+    assert mc.pair_estimate({"nlatn": 10e-3, "nlatp": 0.0}) == pytest.approx(2.2e-3)
+    assert mc.pair_estimate({"ninp": 4e-3, "ninn": 4e-3, "nother": 0.1}) == pytest.approx(0.0)
+
+
+def forward_runs(offset, leak, threshold, flip=False, code=-4):
     time = np.arange(0, 3e-9, 1e-12)
     echo = 5e-3 * np.sin(2 * np.pi * 1.3e9 * time)
     added = offset + leak / 2 * np.sin(2 * np.pi * 1e9 * time)
@@ -336,19 +421,20 @@ def forward_runs(offset, leak, threshold, flip=False):
         level = np.interp(edge, time, diff)
         decided = (level > threshold) != flip
         decision[(time >= edge + 100e-12) & (time < edge + mc.PERIOD + 100e-12)] = VDD * decided
-    run = {"time": time, "clock": clock, "decision": decision, "diff": diff}
-    reference = {"time": time, "clock": clock, "decision": decision, "diff": echo}
+    codes = np.full(time.size, code)
+    run = {"time": time, "clock": clock, "decision": decision, "diff": diff, "code": codes}
+    reference = {"time": time, "clock": clock, "decision": decision, "diff": echo, "code": codes * 0}
     return run, reference
 
 
 def test_forward_offset_and_leak_are_what_mismatch_adds():
     run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3)
-    searched = {"threshold": 1e-3, "resolution": 0.2e-3}
+    searched = {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}
     result = mc.judge_forward("case", run, reference, searched, VDD, 0.45e-9, 2.45e-9)
     assert result["offset_on"] == pytest.approx(2e-3, abs=0.02e-3)
     assert result["leak"] == pytest.approx(2e-3, rel=0.01)
     assert result["forward_cycles"] == 4
-    result = mc.judge_forward("case", reference, run, {"threshold": -1e-3, "resolution": 0.2e-3}, VDD,
+    result = mc.judge_forward("case", reference, run, {"threshold": -1e-3, "resolution": 0.2e-3, "code": 0}, VDD,
                               0.45e-9, 2.45e-9)
     assert result["offset_on"] == pytest.approx(-2e-3, abs=0.02e-3)
 
@@ -356,4 +442,30 @@ def test_forward_offset_and_leak_are_what_mismatch_adds():
 def test_forward_decisions_against_the_threshold_fail():
     run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3, flip=True)
     with pytest.raises(mc.MeasurementError, match="disagree"):
-        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3}, VDD, 0.45e-9, 2.45e-9)
+        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
+                         0.45e-9, 2.45e-9)
+
+
+def test_forward_run_at_another_code_or_too_short_fails():
+    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3)
+    with pytest.raises(mc.MeasurementError, match="code -4"):
+        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": 4}, VDD,
+                         0.45e-9, 2.45e-9)
+    with pytest.raises(mc.MeasurementError, match="expected"):
+        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
+                         0.45e-9, 1.45e-9)
+
+
+def test_forward_waves_read_the_code_and_fail_when_cut_short():
+    time = np.arange(0, 2e-9, 1e-12)
+    pins = mc.signed_to_pins(-6)
+    columns = {"v(ck_slicer)": np.zeros_like(time), "v(bc_dec)": np.zeros_like(time),
+               "v(lpf_p)": np.full_like(time, 0.51), "v(lpf_n)": np.full_like(time, 0.5)}
+    for bit, level in zip((5, 4, 3, 2, 1, 0), pins):
+        columns[f"v(ofs{bit})"] = np.where(time > 30e-12, level * VDD, 0.0)
+    plot = rawfile.Plot("Transient Analysis", ["time", *columns], np.column_stack([time, *columns.values()]))
+    result = mc.waves("case", plot, VDD, 1.9e-9)
+    assert result["code"][0] == 0 and result["code"][-1] == -6
+    assert result["diff"] == pytest.approx(np.full(time.size, 0.01))
+    with pytest.raises(mc.MeasurementError, match="stopped"):
+        mc.waves("case", plot, VDD, 2.5e-9)

@@ -22,7 +22,6 @@ CLOCK_EDGE = 15e-12
 DATA_EDGE = 20e-12
 CLOCK_SOURCE_OHM = 50
 DATA_SOURCE_OHM = 200
-LOAD = 3e-15
 WORDS = 24
 SEED = 12
 SETTLE_WORDS = 1
@@ -57,10 +56,21 @@ def clock_source(phase):
     )
 
 
+def quarter_clock_source(phase):
+    delay = FIRST_EDGE + phase * UI - CLOCK_EDGE / 2
+    width = 2 * UI - CLOCK_EDGE
+    return (
+        f"vck4g{phase} ck4gs{phase} 0 pulse(0 {{vdd}} {delay * 1e12:.2f}p {CLOCK_EDGE * 1e12:.1f}p "
+        f"{CLOCK_EDGE * 1e12:.1f}p {width * 1e12:.2f}p {4 * UI * 1e12:.1f}p)\n"
+        f"rck4g{phase} ck4gs{phase} ck4g{phase} {CLOCK_SOURCE_OHM}"
+    )
+
+
 def deck(corner, words):
     stop = FIRST_EDGE + (WORDS + 2) * CYCLE
     saved = [f"v(ck{k})" for k in range(8)]
     saved += [f"v(s{m}) v(sb{m})" for m in range(4)]
+    saved += ["v(xser.rkp)", "v(xser.rkn)"]
     lines = [
         "r12 ser8to4 bench",
         corner.includes(),
@@ -72,10 +82,19 @@ def deck(corner, words):
     outputs = " ".join(f"s{m}" for m in range(4)) + " " + " ".join(f"sb{m}" for m in range(4))
     lines.append(f"xser {pins} {outputs} vdd 0 ser8to4")
 
-    # two cml data-pair gates on every output
-    for m in range(4):
-        lines.append(f"cls{m} s{m} 0 {LOAD}")
-        lines.append(f"clsb{m} sb{m} 0 {LOAD}")
+    # both cml multiplexers on the outputs, with their pulses from ckbuf4g and their tails biased
+    lines += [
+        "vload vload 0 {vdd}",
+        "vvref vref_src 0 0.35",
+        "rvref vref_src vref 1k",
+        "ven en_src 0 {vdd}",
+        "ren en_src en 1k",
+        "xbias vref en en en en en en vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc vb_mux vb_ckbuf vload 0 bias",
+        "xckbuf4g ck4g0 ck4g1 ck4g2 ck4g3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vload 0 ckbuf4g",
+        f"xmain {outputs} phi0 phi1 phi2 phi3 vb_mux main_p main_n vload 0 mux4cml",
+        f"xpost {outputs} phi1 phi2 phi3 phi0 vb_mux post_p post_n vload 0 mux4cml",
+    ]
+    lines += [quarter_clock_source(m) for m in range(4)]
 
     lines += [
         f".tran {TIME_STEP} {stop} 0 {TIME_STEP}",
@@ -85,11 +104,36 @@ def deck(corner, words):
     return "\n".join(lines) + "\n", stop
 
 
-def crossings(time, wave, level):
+def crossings(time, wave, level, direction=0):
+    """Times at which wave crosses level: every crossing, or only rising (1) or falling (-1) ones."""
     above = wave > level
     index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_times(time, wave, low, high):
+    """10 to 90 % times of the complete rising and falling edges of a rail-to-rail signal."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not np.all(np.isfinite(wave)):
+        raise ValueError("waveform is empty, garbled or differs in length from its time")
+    edges = []
+    for direction, start_level, end_level in ((1, low, high), (-1, high, low)):
+        starts = crossings(time, wave, start_level, direction)
+        ends = crossings(time, wave, end_level, direction)
+        backs = crossings(time, wave, start_level, -direction)
+        for start in starts:
+            later = ends[ends > start]
+            if not later.size:
+                continue
+            # an edge that turns back through its start level before its end is a glitch, not an edge
+            if np.any((backs > start) & (backs < later[0])):
+                continue
+            edges.append(later[0] - start)
+    return np.array(edges)
 
 
 def main():
@@ -101,7 +145,7 @@ def main():
     words = make_words()
     text, stop = deck(corner, words)
     needed = [f"v(ck{k})" for k in range(2, 6)] + [f"v(s{m})" for m in range(4)]
-    needed += [f"v(sb{m})" for m in range(4)] + ["i(vser)"]
+    needed += [f"v(sb{m})" for m in range(4)] + ["i(vser)", "v(xser.rkp)", "v(xser.rkn)"]
     try:
         plots = spicerun.run(text, "r12_ser8to4", corner.dir / "r12_ser8to4", required=needed)
     except Exception as error:
@@ -154,6 +198,22 @@ def main():
                 if true_side != bool(expected) or comp_side == bool(expected):
                     errors += 1
 
+    # rank clock levels; both legs must reach the rails
+    settled = time > FIRST_EDGE + SETTLE_WORDS * CYCLE
+    rank_low = max(float(np.min(np.real(plot[name])[settled])) for name in ("v(xser.rkp)", "v(xser.rkn)"))
+    rank_high = min(float(np.max(np.real(plot[name])[settled])) for name in ("v(xser.rkp)", "v(xser.rkn)"))
+
+    # slowest 10 to 90 % output edge
+    edges = []
+    for m in range(4):
+        for name in (f"v(s{m})", f"v(sb{m})"):
+            edges += list(edge_times(time[settled], np.real(plot[name])[settled], 0.1 * corner.vdd,
+                                     0.9 * corner.vdd))
+    if not edges:
+        print("r12: no complete output edge found", file=sys.stderr)
+        return 1
+    edge = max(edges)
+
     # supply current over whole cycles after the first words
     supply = np.real(plot["i(vser)"])
     start = FIRST_EDGE + 2 * CYCLE
@@ -166,6 +226,9 @@ def main():
     print(f"r12_glitches = {glitches}")
     print(f"ser_delay_min_ps = {delays.min() * 1e12:.1f}")
     print(f"ser_delay_max_ps = {delays.max() * 1e12:.1f}")
+    print(f"ser_edge_max_ps = {edge * 1e12:.1f}")
+    print(f"rank_clock_low_mv = {rank_low * 1e3:.1f}")
+    print(f"rank_clock_high_mv = {rank_high * 1e3:.1f}")
     print(f"ser_current_ma = {current * 1e3:.4f}")
     return 0
 

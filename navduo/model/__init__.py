@@ -3,7 +3,7 @@
 import json
 import pathlib
 
-from navduo.model import blocks, pulses, stateye, wake
+from navduo.model import blocks, pulses, stateye, supply, wake
 from navduo.model.link import DEFAULT_POST_TAPS, echo_lag
 
 POST_TAP_RANGE = range(0, 7)
@@ -18,13 +18,14 @@ def figures(params, post_taps=DEFAULT_POST_TAPS):
     window, eye = wake.current_window(link, post_taps)
     words, known = wake.wake_words(wake.word_margins(share, step, word, window), share, step, word)
     back = stateye.back(link, clock_delay, post_taps)
-    by_taps = {taps: stateye.forward(link, taps).margin for taps in POST_TAP_RANGE}
+    by_taps = {taps: stateye.forward(link, taps, heights=False).margin for taps in POST_TAP_RANGE}
     best_taps = max(by_taps, key=by_taps.get)
 
     return {
         "forward_margin_mv": eye.margin * 1e3,
         "wake_words": words,
-        "model_forward_eye_mv": eye.height * 1e3,
+        "model_forward_eye_mv": eye.opening * 1e3,
+        "model_forward_eye_worst_mv": eye.height * 1e3,
         "model_back_eye_mv": back["height"] * 1e3,
         "wake_settled": int(known),
         "wake_share_low": window[0] if window else 0.0,
@@ -46,5 +47,6 @@ def run(corner, directory, post_taps=DEFAULT_POST_TAPS):
     """Block benches at the corner in directory, then the model; returns (params, figures)."""
     directory = pathlib.Path(directory).resolve()
     params = blocks.measure(corner, directory)
+    params.update(supply.network(corner, directory / "supply"))
     (directory / "params.json").write_text(json.dumps(params, indent=0) + "\n")
     return params, figures(params, post_taps)

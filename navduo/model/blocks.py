@@ -10,6 +10,8 @@ import pathlib
 import numpy as np
 
 from navduo import rawfile, spicerun
+from navduo.model.link import DEFAULT_POST_TAPS
+from navduo.prbs import prbs
 
 UI = 62.5e-12
 CYCLE = 8 * UI
@@ -24,15 +26,22 @@ PHI_EDGE = 15e-12
 PHI_OHM = 100
 DATA_EDGE = 30e-12
 DATA_OHM = 200
-MAIN_WINDOW = 12
-POST_WINDOW = 28
 CLOCK_START = 4
 PULSE_SPAN = 600e-12
 PULSE_LEAD = 50e-12
 PULSE_STEP = 1e-12
-PULSE_STOP = 2.7e-9
-FAR_END_SPAN = 1e-9
-BENCH_POST_TAPS = 6
+FAR_END_SPAN = 800e-12
+# the lane's operating point, so that the pulses carry the driver's compression there
+BENCH_POST_TAPS = DEFAULT_POST_TAPS
+# independent PRBS on the main and the post multiplexer, and the windows that the fit uses
+PRBS_ORDER = 15
+PRBS_SEEDS = (0x2F1B, 0x5A63)
+PRBS_START = 8
+PRBS_WINDOWS = 64
+CURRENT_CURSORS = (-1, 9)
+FAR_END_CURSORS = (-1, 12)
+FIT_STEP = 0.5e-12
+FIT_CONDITION = 50.0
 DRIVER_STEPS = [2e-12, 0.5e-12]
 SEGMENTS = 16
 
@@ -200,28 +209,37 @@ def _rounded(values, digits=6):
 # driver, replica and pre-drivers
 
 
-def _window_lines(name, start, stop, vdd):
-    """A CMOS data line high from start to stop through the serializer's output resistance."""
-    points = [(0.0, 0.0), (start, 0.0), (start + DATA_EDGE, vdd), (stop, vdd), (stop + DATA_EDGE, 0.0)]
-    inverse = [(t, vdd - v) for t, v in points]
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    inverse_text = " ".join(f"{t:.6e} {v:.4f}" for t, v in inverse)
-    return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {name} {DATA_OHM}",
-            f"c{name} {name} 0 {SOURCE_FARAD}",
-            f"v{name}b {name}b_src 0 pwl({inverse_text})", f"r{name}b {name}b_src {name}b {DATA_OHM}",
-            f"c{name}b {name}b 0 {SOURCE_FARAD}"]
+def driver_symbols():
+    """Symbols of +1 and -1 for the main and the post multiplexer, one per window from PRBS_START."""
+    return [2.0 * prbs(PRBS_ORDER, PRBS_WINDOWS, seed=seed) - 1 for seed in PRBS_SEEDS]
 
 
-def _data_lines(prefix, window, segment, vdd):
+def _line_lines(name, levels, vdd):
+    """A CMOS data line and its complement through the serializer's output resistance."""
+    points = [(0.0, levels[0][1])]
+    for (_, before), (at, after) in zip(levels[:-1], levels[1:]):
+        if after != before:
+            points += [(at, before), (at + DATA_EDGE, after)]
+    lines = []
+    for suffix, invert in (("", False), ("b", True)):
+        text = " ".join(f"{t:.6e} {vdd * (1 - v if invert else v):.4f}" for t, v in points)
+        node = f"{name}{suffix}"
+        lines += [f"v{node} {node}_src 0 pwl({text})", f"r{node} {node}_src {node} {DATA_OHM}",
+                  f"c{node} {node} 0 {SOURCE_FARAD}"]
+    return lines
+
+
+def _data_lines(prefix, symbols, vdd, offset=0):
+    """Each line carries the bit of its windows from 1.5 UI before the window until 1.5 UI before
+    the next one, as the serializer holds it; the post multiplexer's line k serves window k + 1."""
     lines = []
     for index in range(4):
-        if index == segment:
-            start = window + CLOCK_START
-            lines += _window_lines(f"{prefix}{index}", (start - 1.5) * UI, (start + 1.5) * UI, vdd)
-        else:
-            lines += [f"v{prefix}{index} {prefix}{index}_src 0 0", f"r{prefix}{index} {prefix}{index}_src "
-                      f"{prefix}{index} {DATA_OHM}", f"v{prefix}{index}b {prefix}{index}b_src 0 {vdd:.4f}",
-                      f"r{prefix}{index}b {prefix}{index}b_src {prefix}{index}b {DATA_OHM}"]
+        levels = [(0.0, 0.0)]
+        for window, symbol in enumerate(symbols):
+            if (window + PRBS_START - offset) % 4 == index:
+                at = (CLOCK_START + PRBS_START + window - 1.5) * UI
+                levels.append((at, 1.0 if symbol > 0 else 0.0))
+        lines += _line_lines(f"{prefix}{index}", levels, vdd)
     return lines
 
 
@@ -258,6 +276,7 @@ def _front_end(corner):
 
 def driver_deck(corner, step=2e-12):
     vdd = corner.vdd
+    main, post = driver_symbols()
     return "\n".join([
         "model driver pulses",
         corner.includes(),
@@ -270,25 +289,58 @@ def driver_deck(corner, step=2e-12):
         *_code_lines("post", BENCH_POST_TAPS, 3, vdd),
         *_code_lines("hyb", NOMINAL_HYB_CODE, 5, vdd),
         *_phases(vdd),
-        *_data_lines("md", MAIN_WINDOW, MAIN_WINDOW % 4, vdd),
-        *_data_lines("pd", POST_WINDOW, (POST_WINDOW - 1) % 4, vdd),
+        *_data_lines("md", main, vdd),
+        *_data_lines("pd", post, vdd, offset=1),
         *_front_end(corner),
         *_pad("pad", ""),
         *_channel("pad"),
         *_hybrid("pad", "rep", ""),
         ".options method=gear klu",
-        f".tran 0.5p {PULSE_STOP:.4e} 0 {step:.1e}",
+        f".tran 0.5p {driver_stop():.4e} 0 {step:.1e}",
         ".save i(vsense_pad) i(vsense_rep) v(fhyb) v(pad)",
         ".end",
     ]) + "\n"
 
 
-def _pulse(time, current, window, cells):
-    """Change of a current against its level before the window's bit, per cell, from PULSE_LEAD ahead."""
-    start = (window + CLOCK_START) * UI - PULSE_LEAD
-    grid = start + np.arange(int(round(PULSE_SPAN / PULSE_STEP))) * PULSE_STEP
-    base = np.interp(start, time, current)
-    return (np.interp(grid, time, current) - base) / cells
+def driver_stop():
+    return (CLOCK_START + PRBS_START + PRBS_WINDOWS + 2) * UI
+
+
+def fit_pulses(time, values, origin, symbols, cursors, step=FIT_STEP):
+    """Pulses of a linear response to symbol streams, fitted by least squares phase by phase.
+
+    Window n of every stream starts at origin + n UI. The sample at origin + n UI + phase is
+    taken as a constant plus symbols[s][n - k] times pulse s at k UI + phase, for k from
+    cursors[0] to cursors[1]. Returns the times of the pulses against their window's start,
+    one pulse per stream, the constant at each phase and the rms residual at the worst phase.
+    """
+    first, last = cursors
+    count = min(len(stream) for stream in symbols)
+    rows = np.arange(max(last, 0), count + min(first, 0))
+    if rows.size < 1.5 * (len(symbols) * (last - first + 1) + 1):
+        raise spicerun.SimulationError("too few windows for the pulse fit")
+    lags = np.arange(first, last + 1)
+    design = np.column_stack([np.ones(rows.size)] + [np.asarray(stream, dtype=float)[rows - lag]
+                                                     for stream in symbols for lag in lags])
+    if np.linalg.cond(design) > FIT_CONDITION:
+        raise spicerun.SimulationError("the symbol streams are too alike for the pulse fit")
+    phases = np.arange(int(round(UI / step))) * step
+    pulses = np.zeros((len(symbols), lags.size, phases.size))
+    constants, residual = [], 0.0
+    for index, phase in enumerate(phases):
+        samples = np.interp(origin + rows * UI + phase, time, values)
+        coefficients, *_ = np.linalg.lstsq(design, samples, rcond=None)
+        pulses[:, :, index] = coefficients[1:].reshape(len(symbols), lags.size)
+        constants.append(coefficients[0])
+        residual = max(residual, float(np.std(samples - design @ coefficients)))
+    times = (lags[:, None] * UI + phases[None, :]).ravel()
+    return times, [pulse.ravel() for pulse in pulses], np.array(constants), residual
+
+
+def _one_against_zeros(times, pulse, span, cells):
+    """A fitted symbol pulse as the response to one bit of one against zeros, per cell, from PULSE_LEAD ahead."""
+    grid = -PULSE_LEAD + np.arange(int(round(span / PULSE_STEP))) * PULSE_STEP
+    return 2 * np.interp(grid, times, pulse) / cells
 
 
 def driver_pulses(corner, directory):
@@ -296,27 +348,32 @@ def driver_pulses(corner, directory):
                          ["i(vsense_pad)", "i(vsense_rep)", "v(fhyb)"], DRIVER_STEPS)
     plot = _plots(plots, "transient")[-1]
     time = plot["time"].real
-    if time[-1] < PULSE_STOP * 0.999:
+    if time[-1] < driver_stop() * 0.999:
         raise spicerun.SimulationError(f"driver transient stopped at {time[-1]:.3e} s")
-    into_pad = -plot["i(vsense_pad)"].real
-    into_rep = -plot["i(vsense_rep)"].real
+    symbols = driver_symbols()
+    origin = (CLOCK_START + PRBS_START) * UI
     mains = SEGMENTS - BENCH_POST_TAPS
-    far = plot["v(fhyb)"].real
-    start = (MAIN_WINDOW + CLOCK_START) * UI - PULSE_LEAD
-    grid = start + np.arange(int(round(FAR_END_SPAN / PULSE_STEP))) * PULSE_STEP
-    return {
-        "driver_main_pulse_ma": _rounded(_pulse(time, into_pad, MAIN_WINDOW, mains) * 1e3),
-        "driver_post_pulse_ma": _rounded(_pulse(time, into_pad, POST_WINDOW, BENCH_POST_TAPS) * 1e3),
-        "replica_main_pulse_ma": _rounded(_pulse(time, into_rep, MAIN_WINDOW, mains) * 1e3),
-        "replica_post_pulse_ma": _rounded(_pulse(time, into_rep, POST_WINDOW, BENCH_POST_TAPS) * 1e3),
+    result = {}
+    for name, values in (("driver", -plot["i(vsense_pad)"].real), ("replica", -plot["i(vsense_rep)"].real)):
+        times, (main, post), levels, _ = fit_pulses(time, values, origin, symbols, CURRENT_CURSORS)
+        result[f"{name}_main_pulse_ma"] = _rounded(_one_against_zeros(times, main, PULSE_SPAN, mains) * 1e3)
+        result[f"{name}_post_pulse_ma"] = _rounded(_one_against_zeros(times, post, PULSE_SPAN, BENCH_POST_TAPS) * 1e3)
+        if name == "driver":
+            # every symbol at -1 is a zero on every cell, the pad's idle current
+            phases = levels.size
+            idle = levels[0] - main[::phases].sum() - post[::phases].sum()
+    times, (far, _), _, far_residual = fit_pulses(time, plot["v(fhyb)"].real, origin, symbols, FAR_END_CURSORS)
+    result.update({
         "pulse_step_ps": PULSE_STEP * 1e12,
         "pulse_lead_ps": PULSE_LEAD * 1e12,
-        "driver_idle_current_ma": float(np.interp(start, time, into_pad) * -1e3),
+        "driver_idle_current_ma": float(-idle * 1e3),
         "bench_main_cells": mains,
         "bench_post_cells": BENCH_POST_TAPS,
-        "bench_far_end_mv": _rounded((np.interp(grid, time, far) - np.interp(start, time, far)) * 1e3, 5),
+        "bench_far_end_mv": _rounded(_one_against_zeros(times, far, FAR_END_SPAN, 1) * 1e3, 5),
         "bench_far_end_step_ps": PULSE_STEP * 1e12,
-    }
+        "bench_far_end_residual_mv": far_residual * 1e3,
+    })
+    return result
 
 
 # pad, replica and echo networks

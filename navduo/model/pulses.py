@@ -8,6 +8,7 @@ and time zero sits at index 0. Transfers roll off from 30 GHz and are zero above
 
 import numpy as np
 
+from navduo import neighbours
 from navduo.model import channel
 
 STEP = 0.5e-12
@@ -23,6 +24,11 @@ BACK_CURRENT = 1e-3
 BACK_EDGE = 60e-12
 NEIGHBOUR_CURRENT = 4e-3
 NEIGHBOUR_EDGE = 15e-12
+NEIGHBOUR_LAUNCH = 0.3 * UI
+# the forwarded clock's output cell carries half the main tail, eight segments
+CLOCK_SEGMENTS = 8
+CLOCK_PERIOD_UI = 4
+SUPPLY_SOURCES = ["dq", "ck", "nb1", "nb2", "supply1", "supply2"]
 
 
 class ParameterError(Exception):
@@ -94,6 +100,32 @@ def measured(params, name, freq, axis="network_freq_hz"):
     return np.where(freq <= points[-1], magnitude * np.exp(1j * phase), 0)
 
 
+def linear(params, name, freq, axis):
+    """A complex transfer from its _re and _im lists, interpolated in real and imaginary parts.
+
+    Used where the transfer passes near zero, which a magnitude interpolation cannot follow.
+    Below the lowest swept frequency it is held; above the highest it is zero.
+    """
+    points = _values(params, axis)
+    real, imag = _values(params, name + "_re"), _values(params, name + "_im")
+    if not points.shape == real.shape == imag.shape or points.size < 4 or np.any(np.diff(points) <= 0):
+        raise ParameterError(f"parameter {name} does not match {axis}")
+    if not np.all(np.isfinite(real)) or not np.all(np.isfinite(imag)):
+        raise ParameterError(f"parameter {name} holds non-finite values")
+    freq = np.asarray(freq, dtype=float)
+    value = np.interp(freq, points, real) + 1j * np.interp(freq, points, imag)
+    return np.where(freq <= points[-1], value, 0)
+
+
+def spectrum_at(values, step, start, freq):
+    """Spectrum of samples taken every step from time start, linear in between, at any frequencies."""
+    values = np.asarray(values, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    times = start + np.arange(values.size) * step
+    terms = np.exp(-2j * np.pi * np.outer(freq, times)) @ values
+    return terms * step * np.sinc(freq * step) ** 2
+
+
 class Link:
     """The link's transfers at one corner on the band-limited grid."""
 
@@ -129,6 +161,23 @@ class Link:
         self.echo_replica = {code: measured(params, f"echo_replica_ohm_code{code}", self.freq)
                              for code in self.codes}
         self.filter = measured(params, "filter_gain", self.freq, axis="filter_freq_hz")
+        self.segment_samples = (_values(params, "driver_main_pulse_ma") * 1e-3, step, -lead)
+
+        # far-end share of the rail bounce; only the forward eye needs it
+        self.bounce = {}
+        if "supply_freq_hz" in params:
+            self.bounce = {name: linear(params, f"bounce_{name}_ohm", self.freq, "supply_freq_hz")
+                           for name in SUPPLY_SOURCES}
+
+    def bounce_transfer(self, name, freq=None):
+        """Far-end hybrid output per ampere of one lane current, through the rails alone."""
+        if name not in SUPPLY_SOURCES:
+            raise ParameterError(f"no supply source {name}")
+        if name not in self.bounce:
+            raise ParameterError("the supply network parameters are missing")
+        if freq is None:
+            return self.bounce[name]
+        return linear(self.params, f"bounce_{name}_ohm", freq, "supply_freq_hz")
 
     def full(self, band_values):
         # a raised-cosine roll-off below the 40 GHz edge keeps the cut from ringing on fast edges
@@ -145,8 +194,13 @@ class Link:
         return (SEGMENTS - post_taps) * main + post_taps * post * delay(self.freq, UI)
 
     def forward(self, post_taps):
-        """Far-end hybrid output for one forward bit, time zero at its multiplexer window."""
-        return waveform(self.full(self.driver_current(post_taps) * self.outgoing[:, 2, 0]))
+        """Far-end hybrid output for one forward bit, time zero at its multiplexer window.
+
+        The driver's current into its pad also flows back through the package, so the rails
+        move with it and add their share through the back termination.
+        """
+        return waveform(self.full(self.driver_current(post_taps)
+                                  * (self.outgoing[:, 2, 0] + self.bounce_transfer("dq"))))
 
     def replica_transfer(self, code):
         """Hybrid output per ampere into the replica node; its inverse is linear in the code's conductance."""
@@ -182,10 +236,39 @@ class Link:
         source = trapezoid(self.freq, NEIGHBOUR_CURRENT, UI, NEIGHBOUR_EDGE)
         return waveform(self.full(source * self.incoming[:, 0, 1] * self.pad_gain * self.filter))
 
-    def fext(self):
-        """Far-end hybrid output for one neighbour bit of +4 mA at its near end."""
+    def fext(self, neighbour=1):
+        """Far-end hybrid output for one neighbour bit of +4 mA at its near end.
+
+        The neighbour's line current returns through the package, so its bounce is added.
+        """
         source = trapezoid(self.freq, NEIGHBOUR_CURRENT, UI, NEIGHBOUR_EDGE)
-        return waveform(self.full(source * self.incoming[:, 2, 1]))
+        return waveform(self.full(source * (self.incoming[:, 2, 1] + self.bounce_transfer(f"nb{neighbour}"))))
+
+    def neighbour_supply(self, neighbour):
+        """Far-end hybrid output for one bit of +2 mA in a neighbour's 2 Gb/s supply current."""
+        source = trapezoid(self.freq, neighbours.DATA_SWING / 2, 1 / neighbours.DATA_RATE, neighbours.DATA_EDGE)
+        return waveform(self.full(source * self.bounce_transfer(f"supply{neighbour}")))
+
+    def periodic(self, times, phi_delay):
+        """Far-end hybrid output of the currents that repeat every 4 UI, at the given times.
+
+        Time zero is the start of a phi0 window. The forwarded clock's cell sends a one in the
+        windows of phi0 and phi1 and is taken as eight segments of the driver's own pulse. The
+        neighbours' current spikes start at every 4 GHz clock edge, phi_delay before the windows.
+        """
+        period = CLOCK_PERIOD_UI * UI
+        harmonics = np.arange(1, int(round(BAND * period))) / period
+        taper = np.clip((BAND - harmonics) / (BAND - TAPER_START), 0, 1)
+        segment = spectrum_at(*self.segment_samples, harmonics)
+        clock = CLOCK_SEGMENTS * segment * (1 + np.exp(-2j * np.pi * harmonics * UI))
+        spike = trapezoid(harmonics, neighbours.SPIKE_PEAK, neighbours.SPIKE_WIDTH / 2, neighbours.SPIKE_WIDTH / 2)
+        spikes = spike * (1 + np.exp(-2j * np.pi * harmonics * 2 * UI)) * np.exp(2j * np.pi * harmonics * phi_delay)
+        coefficient = (clock * self.bounce_transfer("ck", harmonics)
+                       + spikes * (self.bounce_transfer("supply1", harmonics)
+                                   + self.bounce_transfer("supply2", harmonics))) / period
+        coefficient *= 0.5 - 0.5 * np.cos(np.pi * taper)
+        times = np.asarray(times, dtype=float)
+        return 2 * np.real(np.exp(2j * np.pi * np.outer(times, harmonics)) @ coefficient)
 
     def back_leak(self):
         """Far-end hybrid output for one far-end bit of +1 mA, which its hybrid takes as 25 ohm."""

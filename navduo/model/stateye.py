@@ -71,9 +71,16 @@ def gaussian_kernel(sigma, step=VOLTAGE_STEP):
     return np.diff(stats.norm.cdf(edges / sigma))
 
 
-def spread(cursors, noise):
-    """Levels and cumulative probabilities of sum(s_k c_k) + n."""
-    levels, pdf = interference(cursors)
+def spread(cursors, noise, extra=None, base=None):
+    """Levels and cumulative probabilities of sum(s_k c_k) + n.
+
+    extra, the levels and probabilities of a further independent sum, is convolved in. base,
+    when given, is interference(cursors) already computed.
+    """
+    levels, pdf = interference(cursors) if base is None else base
+    if extra is not None:
+        pdf = np.clip(signal.fftconvolve(pdf, extra[1]), 0, None)
+        levels = levels[0] + extra[0][0] + np.arange(pdf.size) * VOLTAGE_STEP
     kernel = gaussian_kernel(noise)
     pdf = np.clip(signal.fftconvolve(pdf, kernel), 0, None)
     reach = (kernel.size - 1) // 2
@@ -104,26 +111,34 @@ def contour(grid, tail, ber=BER):
 class Eye:
     """Margins of one eye over a span of phases."""
 
-    def __init__(self, phases, margins, heights):
+    def __init__(self, phases, margins, heights, openings):
         self.phases = phases
         self.margins = margins
         self.heights = heights
+        self.openings = openings
         best = int(np.argmax(margins))
         self.margin = float(margins[best])
         self.phase = float(phases[best])
         self.height = float(np.max(heights))
         self.height_phase = float(phases[int(np.argmax(heights))])
+        self.opening = float(np.max(openings))
+        self.opening_phase = float(phases[int(np.argmax(openings))])
 
 
 def statistical_eye(main_cursor, other_cursors, phases, noise=NOISE, jitter=JITTER, ber=BER,
-                    scale=1.0, shift=0.0):
+                    scale=1.0, shift=0.0, positions=None):
     """Distance from the zero threshold to the ber contour at each phase.
 
     main_cursor(phase) gives c_0, other_cursors(phase) every other cursor, symbol units.
-    The signal is scaled by scale and moved by shift before the noise is added, which is
-    how a tail current short of its final value shows at a fixed threshold. phases must be
-    evenly spaced; the jitter mixture uses the phases within JITTER_SPAN sigma, so the
-    first and last few carry no margin.
+    positions(phase), when given, lists equally likely bit positions as pairs of further
+    cursors and a level added to the symbol, for interference that depends on where the bit
+    lies in a repeating pattern. The signal is scaled by scale and moved by shift before the
+    noise is added, which is how a tail current short of its final value shows at a fixed
+    threshold. phases must be evenly spaced; the jitter mixture uses the phases within
+    JITTER_SPAN sigma, so the first and last few carry no margin.
+
+    The eye carries the margin (the nearer contour), the opening (both contours together)
+    and the worst-case height, 2 c_0 less the whole reach of the interference.
     """
     phases = np.asarray(phases, dtype=float)
     if phases.size < 2:
@@ -131,27 +146,50 @@ def statistical_eye(main_cursor, other_cursors, phases, noise=NOISE, jitter=JITT
     phase_step = phases[1] - phases[0]
     mains = np.array([main_cursor(phase) for phase in phases]) * scale
     others = [np.asarray(other_cursors(phase), dtype=float) * scale for phase in phases]
-    if not np.all(np.isfinite(mains)) or not all(np.all(np.isfinite(other)) for other in others):
+    places = []
+    for phase in phases:
+        found = [(np.zeros(0), 0.0)] if positions is None else positions(phase)
+        if not found:
+            raise EyeError("no bit positions")
+        places.append([(np.asarray(cursors, dtype=float) * scale, float(level) * scale) for cursors, level in found])
+    values = [mains] + others + [cursors for place in places for cursors, _ in place]
+    values.append(np.array([level for place in places for _, level in place]))
+    if not all(np.all(np.isfinite(value)) for value in values):
         raise EyeError("a cursor is not finite")
-    reach_v = max(abs(mains).max() + max(abs(o).sum() for o in others) + abs(shift), 1e-3)
+    reach_v = max(abs(main) + abs(other).sum() + max(abs(c).sum() + abs(level) for c, level in place)
+                  for main, other, place in zip(mains, others, places)) + abs(shift)
+    reach_v = max(reach_v, 1e-3)
     grid = np.arange(-reach_v - NOISE_SPAN * noise - 1e-3, reach_v + NOISE_SPAN * noise + 1e-3, VOLTAGE_STEP)
-    ones = np.empty((phases.size, grid.size))
-    zeros = np.empty((phases.size, grid.size))
-    for index, (main, other) in enumerate(zip(mains, others)):
-        levels, cdf = spread(other, noise)
-        ones[index] = np.interp(grid, levels + main + shift, cdf, left=0.0, right=1.0)
-        # zeros are ones mirrored about the threshold with the shift reversed
-        zeros[index] = np.interp(grid, levels + main - shift, cdf, left=0.0, right=1.0)
+    ones = np.zeros((phases.size, grid.size))
+    zeros = np.zeros((phases.size, grid.size))
+    lowest = np.empty(phases.size)
+    for index, (main, other, place) in enumerate(zip(mains, others, places)):
+        reaches = []
+        base = interference(other)
+        for cursors, level in place:
+            extra = interference(cursors) if cursors.size else None
+            spread_levels, cdf = spread(other, noise, extra, base)
+            ones[index] += np.interp(grid, spread_levels + main + shift + level, cdf, left=0.0, right=1.0)
+            # zeros are ones mirrored about the threshold, with the shift and the level reversed
+            zeros[index] += np.interp(grid, spread_levels + main - shift - level, cdf, left=0.0, right=1.0)
+            reaches.append((abs(cursors).sum(), level))
+        ones[index] /= len(place)
+        zeros[index] /= len(place)
+        spread_reach = abs(other).sum()
+        lowest[index] = (min(level - reach for reach, level in reaches)
+                         - max(level + reach for reach, level in reaches)) - 2 * spread_reach
     weights = jitter_weights(jitter, phase_step)
     reach = (weights.size - 1) // 2
     margins = np.full(phases.size, -np.inf)
+    openings = np.full(phases.size, -np.inf)
     for index in range(reach, phases.size - reach):
         window = slice(index - reach, index + reach + 1)
         one = contour(grid, weights @ ones[window], ber)
         zero = contour(grid, weights @ zeros[window], ber)
         margins[index] = min(one, zero)
-    heights = np.array([2 * (main - abs(other).sum()) for main, other in zip(mains, others)])
-    return Eye(phases, margins, heights)
+        openings[index] = one + zero
+    heights = 2 * mains + lowest
+    return Eye(phases, margins, heights, openings)
 
 
 def q_factor(ber=BER):
@@ -167,54 +205,85 @@ POST_CURSORS = 64
 BACK_CURSORS = 16
 ECHO_CURSORS = 96
 NEIGHBOURS = 2
+POSITIONS = 8
+# forward bits that the lane compares
+COMPARED_BITS = 1024
 
 
 def forward_cursors(link, post_taps):
-    """Cursor functions of the far-end hybrid output: the forward pulse, FEXT and the back channel's leak.
+    """Cursor functions of the far-end hybrid output.
 
-    Symbols of the forward pulse are bits taken as +1 and -1, so every cursor is half the pulse.
+    Every symbol joins the sum as +1 or -1: the forward bits through their pulse (half the
+    pulse each), both neighbours' lines through FEXT and the rails, and the 2 Gb/s currents
+    of the back channel's leak and of both neighbours' supplies. The 2 Gb/s bits and the
+    currents that repeat every 4 UI (the forwarded clock, the neighbours' spikes) are timed
+    from the 4 GHz clock edges, as in the lane, so each of the eight positions of a forward
+    bit in a 2 GHz cycle sees its own set. Returns the main, other and ISI cursor functions,
+    the positions and the time of the pulse's peak.
     """
-    from navduo.model.pulses import BACK_UI, STEP, UI
+    from navduo.model.link import PHI_DELAY
+    from navduo.model.pulses import BACK_UI, NEIGHBOUR_LAUNCH, STEP, UI
 
     main = link.forward(post_taps) / 2
-    fext = link.fext()
-    leak = link.back_leak()
+    fexts = [link.fext(neighbour) for neighbour in range(1, NEIGHBOURS + 1)]
+    slow = [link.back_leak()] + [link.neighbour_supply(neighbour) for neighbour in range(1, NEIGHBOURS + 1)]
     others = np.concatenate([np.arange(-PRE_CURSORS, 0), np.arange(1, POST_CURSORS + 1)]) * UI
     aggressors = np.arange(-PRE_CURSORS, POST_CURSORS + 1) * UI
     back = np.arange(-1, BACK_CURSORS) * BACK_UI
+    places = np.arange(POSITIONS) * UI
 
     def main_cursor(phase):
         return float(sample(main, STEP, phase))
 
     def other_cursors(phase):
-        return np.concatenate([sample(main, STEP, phase + others),
-                               *[sample(fext, STEP, phase + aggressors) for _ in range(NEIGHBOURS)],
-                               sample(leak, STEP, phase + back)])
+        crosstalk = [sample(fext, STEP, phase + PHI_DELAY - NEIGHBOUR_LAUNCH + aggressors) for fext in fexts]
+        return np.concatenate([sample(main, STEP, phase + others), *crosstalk])
+
+    def positions(phase):
+        levels = link.periodic(phase + places, PHI_DELAY)
+        levels = levels - levels.mean()
+        return [(np.concatenate([sample(wave, STEP, phase + PHI_DELAY + place + back) for wave in slow]), level)
+                for place, level in zip(places, levels)]
 
     def isi_cursors(phase):
         return sample(main, STEP, phase + others)
 
     peak = float(np.argmax(main[:main.size // 2]) * STEP)
-    return main_cursor, other_cursors, isi_cursors, peak
+    return main_cursor, other_cursors, isi_cursors, positions, peak
 
 
-def forward(link, post_taps, noise=NOISE, jitter=JITTER):
-    """Margin at BER 1e-12 and the worst-case ISI height without noise, at the far-end hybrid output.
+def compared_tail(bits=COMPARED_BITS):
+    """Tail probability at which the lane's compared bits place their extreme sample.
+
+    The lowest of n samples of ones lies below the level of tail probability p in half of
+    all runs when 1 - (1 - p)^n = 1/2, with n half the compared bits.
+    """
+    return 1 - 0.5 ** (2 / bits)
+
+
+def forward(link, post_taps, noise=NOISE, jitter=JITTER, heights=True):
+    """Margin at BER 1e-12, and the eye heights that the lane's compared bits would show.
 
     The best phase is found on a coarse grid without jitter, and the margin is then taken
-    with jitter on the fine grid around it.
+    with jitter on the fine grid around it. The heights come from the same distributions
+    without noise or jitter, which the lane's transient does not have: the opening at the
+    compared bits' tail and the worst case. Without heights only the margin is found.
     """
     from navduo.model.pulses import UI
 
-    main_cursor, other_cursors, isi_cursors, peak = forward_cursors(link, post_taps)
+    main_cursor, other_cursors, _, positions, peak = forward_cursors(link, post_taps)
     coarse = np.arange(peak - UI / 2, peak + UI / 2, COARSE_STEP)
-    rough = statistical_eye(main_cursor, other_cursors, coarse, noise, 0.0)
+    rough = statistical_eye(main_cursor, other_cursors, coarse, noise, 0.0, positions=positions)
     extra = JITTER_SPAN * jitter + PHASE_STEP
     phases = np.arange(rough.phase - COARSE_STEP - extra, rough.phase + COARSE_STEP + extra, PHASE_STEP)
-    eye = statistical_eye(main_cursor, other_cursors, phases, noise, jitter)
-    heights = [2 * (main_cursor(phase) - abs(isi_cursors(phase)).sum()) for phase in coarse]
-    eye.height = float(max(heights))
-    eye.height_phase = float(coarse[int(np.argmax(heights))])
+    eye = statistical_eye(main_cursor, other_cursors, phases, noise, jitter, positions=positions)
+    if not heights:
+        return eye
+    quiet = statistical_eye(main_cursor, other_cursors, coarse, 0.0, 0.0, ber=compared_tail(), positions=positions)
+    eye.height = quiet.height
+    eye.height_phase = quiet.height_phase
+    eye.opening = quiet.opening
+    eye.opening_phase = quiet.opening_phase
     return eye
 
 

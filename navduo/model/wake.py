@@ -40,12 +40,12 @@ def current_share(params):
 
 def margin_at(link_cursors, settled, scale, noise, jitter):
     """Margin at the settled phase with the signal scaled and moved as a short tail current does."""
-    main_cursor, other_cursors, isi_cursors = link_cursors
+    main_cursor, other_cursors, isi_cursors, positions = link_cursors
     reach = int(np.ceil(stateye.JITTER_SPAN * jitter / stateye.PHASE_STEP)) + 1
     phases = settled.phase + np.arange(-reach, reach + 1) * stateye.PHASE_STEP
     swing = main_cursor(settled.phase) + isi_cursors(settled.phase).sum()
     eye = stateye.statistical_eye(main_cursor, other_cursors, phases, noise, jitter,
-                                  scale=scale, shift=(1 - scale) * swing)
+                                  scale=scale, shift=(1 - scale) * swing, positions=positions)
     return eye.margins[reach]
 
 
@@ -55,8 +55,8 @@ def current_window(link, post_taps, noise=stateye.NOISE, jitter=stateye.JITTER):
     Each bound comes from a bisection of BISECTIONS steps; the margin falls away from a
     share of one on either side.
     """
-    main_cursor, other_cursors, isi_cursors, _ = stateye.forward_cursors(link, post_taps)
-    cursors = (main_cursor, other_cursors, isi_cursors)
+    main_cursor, other_cursors, isi_cursors, positions, _ = stateye.forward_cursors(link, post_taps)
+    cursors = (main_cursor, other_cursors, isi_cursors, positions)
     settled = stateye.forward(link, post_taps, noise, jitter)
     if settled.margin <= 0:
         return None, settled

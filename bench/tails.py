@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+"""Tail currents of mux4cml, predrv, drvcell and fwdclk against their design currents, and the pad swing."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from navduo import rawfile, spicerun  # noqa: E402
+
+NOMINAL_VREF = 0.35
+UI = 62.5e-12
+CLOCK_PERIOD = 4 * UI
+CLOCK_EDGE = 15e-12
+START = 0.2e-9
+SETTLE_CYCLES = 4
+MEASURED_CYCLES = 8
+TIME_STEP = 1e-12
+
+# device, current at tt with vref at 0.35 V; cells 0 to 2 carry the post tap in the op deck
+TAILS = {
+    "mux_main": ("xmain.ntail", 0.75e-3),
+    "mux_post": ("xpost.ntail", 0.75e-3),
+    "predrv_main": ("xpremain.ntail", 2.0e-3),
+    "predrv_post": ("xprepost.ntail", 2.0e-3),
+    "drvcell_main": ("xdriver.xcell3.ntail", 0.5e-3),
+    "drvcell_post": ("xdriver.xcell0.ntail", 0.5e-3),
+    "drvcell_group1": ("xdriver.xcell7.ntail", 0.5e-3),
+    "drvcell_group2": ("xdriver.xcell11.ntail", 0.5e-3),
+    "drvcell_group3": ("xdriver.xcell15.ntail", 0.5e-3),
+    "replica_main": ("xreplica.xcell3.ntail", 0.125e-3),
+    "replica_post": ("xreplica.xcell0.ntail", 0.125e-3),
+    "fwdclk_buffer": ("xfwdclk.nbuftail", 0.5625e-3),
+    "fwdclk_cell": ("xfwdclk.xcell.ntail", 4.0e-3),
+}
+PULSED = ("mux_main", "mux_post", "predrv_main", "drvcell_main", "fwdclk_buffer", "fwdclk_cell")
+# line pmos of the bias block and the line it feeds
+LINE_MIRRORS = {
+    "nmfc0": "vb_fc0", "nmfc1": "vb_fc1", "nmfc2": "vb_fc2", "nmfc3": "vb_fc3", "nmck": "vb_ck",
+    "nmlpre": "vb_pre", "nmmux": "vb_mux", "nmckbuf": "vb_ckbuf",
+}
+# forward groups wake one word apart, as the logic restages them after idle
+WAKE_START = 2e-9
+WAKE_STEP = 2e-9
+WAKE_STOP = 50e-9
+WAKE_TOLERANCE = 0.02
+WAKE_TAILS = {"mux_main": 0, "predrv_main": 0, "drvcell_main": 0, "drvcell_group1": 1,
+              "drvcell_group2": 2, "drvcell_group3": 3}
+BIAS_BUDGET = 0.2e-3
+BC_LINE = 25e-6
+
+# mux segment data, so the mux output runs two UI high and two UI low
+SEGMENT_DATA = (1, 1, 0, 0)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def ammeter(trace):
+    return f"@n.{trace}[ids]"
+
+
+def raw_name(saved):
+    if saved.endswith("[ids]"):
+        return f"i({saved})"
+    if saved.startswith("@"):
+        return f"v({saved})"
+    return saved
+
+
+def design_current(nominal, vref, rscale):
+    return nominal * vref / NOMINAL_VREF / rscale
+
+
+def cycle_mean(time, wave, start, period, cycles):
+    """Mean of a waveform over whole cycles from start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size:
+        raise MeasureError("waveform and time differ in length or are empty")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError("waveform holds a value that is not finite")
+    end = start + cycles * period
+    if cycles < 1 or start < time[0] or end > time[-1] * (1 + 1e-9):
+        raise MeasureError("the measured cycles are not inside the run")
+    grid = np.linspace(start, end, 200 * cycles + 1)
+    return float(np.trapezoid(np.interp(grid, time, wave), grid) / (end - start))
+
+
+def swing(time, wave, start, period, cycles):
+    """Settled peak-to-peak level of a waveform with long plateaus, averaged over whole cycles."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size:
+        raise MeasureError("waveform and time differ in length or are empty")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError("waveform holds a value that is not finite")
+    if cycles < 1 or start < time[0] or start + cycles * period > time[-1] * (1 + 1e-9):
+        raise MeasureError("the measured cycles are not inside the run")
+    heights = []
+    for cycle in range(cycles):
+        grid = np.linspace(start + cycle * period, start + (cycle + 1) * period, 400, endpoint=False)
+        samples = np.interp(grid, time, wave)
+        heights.append(np.percentile(samples, 90) - np.percentile(samples, 10))
+    return float(np.mean(heights))
+
+
+def settling_time(time, wave, final, tolerance, start):
+    """Time from start after which a waveform stays within tolerance of its final value."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not np.all(np.isfinite(wave)):
+        raise MeasureError("waveform is empty, garbled or differs in length from its time")
+    if not final > 0 or start < time[0] or start >= time[-1]:
+        raise MeasureError("no valid final value or start")
+    outside = np.nonzero(np.abs(wave - final) > tolerance * final)[0]
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError("the waveform never settles inside the run")
+    if not outside.size or time[outside[-1]] < start:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def worst_error_pct(measured, design):
+    """Largest relative error of any tail, in percent, and the tail that has it."""
+    if not measured or set(measured) != set(design):
+        raise MeasureError("measured and design tails differ")
+    worst_name, worst = None, -1.0
+    for name in sorted(measured):
+        if not np.isfinite(measured[name]) or design[name] <= 0:
+            raise MeasureError(f"tail {name} has no valid figure")
+        error = abs(measured[name] / design[name] - 1) * 100
+        if error > worst:
+            worst_name, worst = name, error
+    return worst, worst_name
+
+
+def bias_and_blocks(corner, vref, post_taps, wake=False):
+    statics = {} if wake else {f"en_fc{group}": 1 for group in range(4)}
+    statics.update(en_ck=1, en_bc=1)
+    for index, level in enumerate(((post_taps >> 2) & 1, (post_taps >> 1) & 1, post_taps & 1)):
+        statics[f"post{2 - index}"] = level
+    lines = [
+        corner.includes(),
+        "vdig vdd_dig 0 {vdd}",
+        "vdrv vdd_drv 0 {vdd}",
+        "vbiassupply vdd_bias 0 {vdd}",
+        f"vvref vref_src 0 {vref}",
+        "rvref vref_src vref 1k",
+    ]
+    for name, level in statics.items():
+        lines.append(f"v{name} {name}_src 0 {{vdd*{level}}}")
+        lines.append(f"r{name} {name}_src {name} 1k")
+    if wake:
+        for group in range(4):
+            at = WAKE_START + group * WAKE_STEP
+            lines.append(f"ven_fc{group} en_fc{group}_src 0 pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {{vdd}})")
+            lines.append(f"ren_fc{group} en_fc{group}_src en_fc{group} 1k")
+    lines += [
+        "xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc",
+        "+ vb_mux vb_ckbuf vdd_bias 0 bias",
+        # the filter's two lvt tails of 14 fins and its feedback and common-mode tails on vb_bc
+        "nlpfload lpfd vb_bc 0 0 nmos_lvt l=20n nfin=35",
+        "vlpfd lpfd 0 0.2",
+        "xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vdd_dig 0 ckbuf4g",
+    ]
+    # segment data from the serializer's output stage, about 1.5 kohm
+    for segment, level in enumerate(SEGMENT_DATA):
+        lines.append(f"vd{segment} d{segment}_src 0 {{vdd*{level}}}")
+        lines.append(f"rd{segment} d{segment}_src d{segment} 1.5k")
+        lines.append(f"vdb{segment} db{segment}_src 0 {{vdd*{1 - level}}}")
+        lines.append(f"rdb{segment} db{segment}_src db{segment} 1.5k")
+    data = " ".join(f"d{k}" for k in range(4)) + " " + " ".join(f"db{k}" for k in range(4))
+    lines += [
+        f"xmain {data} phi0 phi1 phi2 phi3 vb_mux main_p main_n vdd_dig 0 mux4cml",
+        f"xpost {data} phi1 phi2 phi3 phi0 vb_mux post_p post_n vdd_dig 0 mux4cml",
+        "xpremain main_p main_n vb_pre mp mn vdd_drv 0 predrv",
+        "xprepost post_p post_n vb_pre pp pn vdd_drv 0 predrv",
+        "xdriver mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 pad_dq dum_drv vdd_drv 0 driver size=4",
+        "xreplica mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 rep dum_rep vdd_drv 0 driver size=1",
+        "xfwdclk ckq0 ckq2 vb_ck vb_ckbuf pad_ck vdd_drv 0 fwdclk",
+
+        # terminations and pads as in the slice
+        "rterm pad_dq vdd_drv {50*rscale}",
+        "rdum_drv dum_drv vdd_drv {25*rscale}",
+        "rdum_rep dum_rep vdd_drv {100*rscale}",
+        "xpad_dq pad_dq vdd_drv 0 pad",
+        "xpad_ck pad_ck vdd_drv 0 pad",
+        # the hybrid's replica load at code 16 and its replica pad
+        "rhybrid rep vdd_drv {100*rscale}",
+        "chybrid rep 0 {37.5f*cscale}",
+
+        # a 15 ps line of three sections to the far end, 50 ohm to a quiet 0.7 V and 150 fF
+        "vquiet quiet 0 0.7",
+    ]
+    for pad in ("dq", "ck"):
+        previous = f"pad_{pad}"
+        for section in range(3):
+            node = f"line_{pad}{section}"
+            lines.append(f"l{pad}{section} {previous} {node} 250p")
+            lines.append(f"c{pad}{section} {node} 0 100f")
+            previous = node
+        lines.append(f"rfar_{pad} {previous} quiet 50")
+        lines.append(f"cfar_{pad} {previous} 0 150f")
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in (
+        "main_p", "main_n", "post_p", "post_n", "mp", "mn", "pp", "pn", "rep",
+        "phi0", "phi1", "phi2", "phi3", "ckq0", "ckq1", "ckq2", "ckq3",
+        "vb_fc0", "vb_fc1", "vb_fc2", "vb_fc3", "vb_pre", "vb_ck", "vb_bc", "vb_mux", "vb_ckbuf")]
+    return lines
+
+
+def static_clocks():
+    # phi0 alone high: ck0 and ck3 high, ck1 and ck2 low
+    lines = []
+    for phase, level in enumerate((1, 0, 0, 1)):
+        lines.append(f"vck{phase} ck_src{phase} 0 {{vdd*{level}}}")
+        lines.append(f"rck{phase} ck_src{phase} ck4g_in{phase} 50")
+    return lines
+
+
+def op_deck(corner, vref):
+    lines = ["tails operating point", *bias_and_blocks(corner, vref, post_taps=3), *static_clocks()]
+    saves = [ammeter(device) for device, _ in TAILS.values()]
+    saves += ["i(vbiassupply)", "@n.xbias.ndbc[ids]", "@n.xbias.nmbc[vdssat]", "v(vb_bc)"]
+    saves += [f"@n.xbias.{device}[vdssat]" for device in LINE_MIRRORS]
+    saves += [f"v({line})" for line in LINE_MIRRORS.values()]
+    lines += [".save " + " ".join(saves), ".op", ".end"]
+    return "\n".join(lines) + "\n", [raw_name(name) for name in saves]
+
+
+def tran_deck(corner, vref):
+    lines = ["tails transient", *bias_and_blocks(corner, vref, post_taps=0)]
+
+    # the clocks run from the operating point on, so no tail starts from off
+    for phase in range(4):
+        rise = (START + phase * UI) % CLOCK_PERIOD
+        if rise > CLOCK_PERIOD / 2:
+            first, levels = rise - CLOCK_PERIOD / 2, "{vdd} 0"
+        else:
+            first, levels = rise, "0 {vdd}"
+        lines.append(f"vck{phase} ck_src{phase} 0 pulse({levels} {first:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                     f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})")
+        lines.append(f"rck{phase} ck_src{phase} ck4g_in{phase} 50")
+    stop = START + (SETTLE_CYCLES + MEASURED_CYCLES + 1) * CLOCK_PERIOD
+    saves = [ammeter(TAILS[name][0]) for name in PULSED]
+    saves += ["v(pad_dq)", "v(pad_ck)", "v(vb_mux)", "v(vb_pre)", "v(vb_fc0)", "v(vb_ck)", "v(vb_ckbuf)"]
+    lines += [
+        ".options method=gear",
+        f".tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}",
+        ".save " + " ".join(saves),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", [raw_name(name) for name in saves], stop
+
+
+def mirror_margin(plot, device, line, vdd):
+    """Drain-source voltage of a line pmos less its saturation voltage."""
+    drain = float(np.real(plot[f"v({line})"][0]))
+    saturation = abs(float(np.real(plot[f"v(@n.xbias.{device}[vdssat])"][0])))
+    return vdd - drain - saturation
+
+
+def wake_deck(corner, vref):
+    lines = ["tails wake", *bias_and_blocks(corner, vref, post_taps=0, wake=True), *static_clocks()]
+    saves = [ammeter(TAILS[name][0]) for name in WAKE_TAILS]
+    lines += [
+        f".tran 10p {WAKE_STOP:.4e} 0 50p",
+        ".save " + " ".join(saves),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", [raw_name(name) for name in saves]
+
+
+def plot_with(plots, vector, kind):
+    for plot in plots:
+        if vector in plot and (kind in plot) == (kind == "time"):
+            return plot
+    raise MeasureError(f"no {kind} plot holds {vector}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--vref", type=float, default=NOMINAL_VREF, help="reference voltage in V")
+    args = parser.parse_args(argv)
+    try:
+        corner = spicerun.Corner()
+        directory = corner.dir / "tails"
+        text, saves = op_deck(corner, args.vref)
+        op = spicerun.run(text, "tails_op", directory, required=saves)
+        text, saves, stop = tran_deck(corner, args.vref)
+        tran = spicerun.run(text, "tails_tran", directory, required=saves)
+        text, wake_saves = wake_deck(corner, args.vref)
+        wake = spicerun.run(text, "tails_wake", directory, required=wake_saves)
+    except (spicerun.SimulationError, rawfile.RawError) as error:
+        print(f"tails: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        plot = plot_with(op, raw_name(ammeter(TAILS["mux_main"][0])), "op")
+        measured, design = {}, {}
+        for name, (device, nominal) in TAILS.items():
+            measured[name] = abs(float(np.real(plot[raw_name(ammeter(device))][0])))
+            design[name] = design_current(nominal, args.vref, corner.rscale)
+        worst, worst_name = worst_error_pct(measured, design)
+        bias_current = abs(float(np.real(plot["i(vbiassupply)"][0])))
+        bc_line = abs(float(np.real(plot["i(@n.xbias.ndbc[ids])"][0])))
+        margins = [mirror_margin(plot, device, line, corner.vdd) for device, line in LINE_MIRRORS.items()]
+        bc_margin = mirror_margin(plot, "nmbc", "vb_bc", corner.vdd)
+
+        wave = plot_with(tran, "v(pad_dq)", "time")
+        time = np.real(wave["time"])
+        if time[-1] < stop * 0.999:
+            raise MeasureError(f"transient stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        window = START + SETTLE_CYCLES * CLOCK_PERIOD
+        pulsed = {}
+        for name in PULSED:
+            current = np.abs(np.real(wave[raw_name(ammeter(TAILS[name][0]))]))
+            pulsed[name] = cycle_mean(time, current, window, CLOCK_PERIOD, MEASURED_CYCLES)
+        pulsed_worst, pulsed_worst_name = worst_error_pct(pulsed, {name: design[name] for name in PULSED})
+        pad_swing = swing(time, np.real(wave["v(pad_dq)"]), window, CLOCK_PERIOD, MEASURED_CYCLES)
+        clock_swing = swing(time, np.real(wave["v(pad_ck)"]), window, CLOCK_PERIOD, MEASURED_CYCLES)
+        wave_wake = plot_with(wake, wake_saves[0], "time")
+        time_wake = np.real(wave_wake["time"])
+        if time_wake[-1] < WAKE_STOP * 0.999:
+            raise MeasureError("the wake run stopped early")
+        wake_times = {}
+        for name, group in WAKE_TAILS.items():
+            current = np.abs(np.real(wave_wake[raw_name(ammeter(TAILS[name][0]))]))
+            wake_times[name] = settling_time(time_wake, current, measured[name], WAKE_TOLERANCE,
+                                             WAKE_START + group * WAKE_STEP)
+        mux_line = np.real(wave["v(vb_mux)"])
+        settled = time > window
+        mux_line_ripple = float(np.ptp(mux_line[settled]))
+    except (MeasureError, rawfile.RawError) as error:
+        print(f"tails: {error}", file=sys.stderr)
+        return 1
+
+    print(f"tails: worst tail {worst_name}, worst pulsed tail {pulsed_worst_name}", file=sys.stderr)
+    for name in TAILS:
+        print(f"{name}_ua = {measured[name] * 1e6:.2f}")
+        print(f"{name}_design_ua = {design[name] * 1e6:.2f}")
+    for name in PULSED:
+        print(f"{name}_pulsed_ua = {pulsed[name] * 1e6:.2f}")
+    print(f"tail_error_max_pct = {worst:.2f}")
+    print(f"pulsed_error_max_pct = {pulsed_worst:.2f}")
+    print(f"bias_current_ua = {bias_current * 1e6:.2f}")
+    print(f"bias_budget_ua = {BIAS_BUDGET * 1e6:.0f}")
+    print(f"bc_line_ua = {bc_line * 1e6:.3f}")
+    print(f"bc_line_design_ua = {design_current(BC_LINE, args.vref, corner.rscale) * 1e6:.3f}")
+    print(f"line_mirror_margin_mv = {min(margins) * 1e3:.1f}")
+    print(f"bc_mirror_margin_mv = {bc_margin * 1e3:.1f}")
+    print(f"pad_swing_mvpp = {pad_swing * 1e3:.2f}")
+    print(f"pad_ck_swing_mvpp = {clock_swing * 1e3:.2f}")
+    print(f"mux_line_ripple_mv = {mux_line_ripple * 1e3:.3f}")
+    for name, value in wake_times.items():
+        print(f"wake_{name}_ns = {value * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
