@@ -110,11 +110,12 @@ Slicer
   thresholds within 0.02 mV of the brackets of a search that changes 175 ps
   before the edge, and up to 0.49 mV outside the old brackets. The search
   changes 75 ps after the clock falls now.
-- With a largest time step above 4 ps ngspice gave up on six of eight
-  searches, each while a decision near the threshold resolved late and the
-  latch flipped, and a run never recovered from that first rejected step.
-  The search stays at 4 ps and retries at 3.5 and 2 ps. The forward run
-  resolves its decisions early and runs at 6 ps.
+- With a largest time step of 6 ps ngspice gave up on six of eight
+  searches at tt, each while the latch flipped after a decision near the
+  threshold, and a run never recovered from that first rejected step. At
+  4 ps it still gives up on about one seed in seven at tt and one in three
+  at ff. The bench keeps 4 ps and retries at 3.5 ps, where most of those
+  pass, before 2 ps.
 - A lumped pad load in the forward run (the back termination, the pad and
   56 ohm to the far end's supply) moved the offsets of seeds 1 and 2 by
   less than 0.05 mV, but the echo at the filter input by up to 18 mV of
@@ -279,7 +280,11 @@ Figures in this section come from the transistors, from ``make tails`` and
   current, and every line copies the master diode of its loop through a
   matched PMOS. There are three loops: mux4cml and the forwarded clock's
   buffer (one stack), predrv, and drvcell. The tails are now within 0.4 % of
-  design at tt, 1.4 % at ss and 0.2 % at ff in the operating point.
+  design at tt, 1.4 % at ss and 0.2 % at ff in the operating point, and
+  within 2.3 % at the crossed corners and with vref 3 % high or low. Pulse
+  switched over 32 UI, they are within 2.3 %, 3.3 % and 1.5 %. The pad swing
+  is 207.3 mVpp at tt and 188.5 mVpp at ss, 9.1 % lower, because the far
+  end's 50 ohm does not follow the die's resistors.
 - The swing reference is a branch of 40 kohm from vdd through a pass device
   and 70 kohm to vss, whose amplifier holds the lower end at vref. With an
   NMOS pass device the amplifier's output sat 50 to 140 mV from its diode
@@ -298,9 +303,10 @@ Figures in this section come from the transistors, from ``make tails`` and
   left-half-plane zero at 10 MHz that held the loop gain flat at 16 dB up to
   the gigahertz poles, and the loops still rang at ff. The second stage now
   runs at four times the first stage's current with a 10 kohm nulling
-  resistor and 200 fF. An ac break at the line PMOS gate gives phase margins
-  above 90 degrees with crossovers of 4.5 to 120 MHz at every corner,
-  crossed corners included.
+  resistor and 200 fF. An ac analysis of the bias block alone, with each
+  loop broken at its master PMOS gate, gives phase margins above 90 degrees
+  with crossovers of 4.5 to 120 MHz at tt, ss, ff and the four crossed
+  process corners.
 - At 1 mA the multiplexer could not carry its current at ss with resistors
   15 % low: its pair and switch dropped 0.32 V of the 0.36 V below the low
   output, the tail kept 28 mV, the loop railed and the tail came out 11 %
@@ -328,8 +334,9 @@ Figures in this section come from the transistors, from ``make tails`` and
   97.4 ps in the same bench. The fix belongs to the 4-fin output stage of
   mux2latch, which must be sized for this load, and is not made yet.
 - The back-channel line is left as the filter uses it, a one-fin lvt diode
-  at 25 uA. Its 16-fin PMOS runs 52 mV inside triode at ss, which the
-  reference drain at 0.56 V copies, so the line is 2.9 % low at ss.
+  at 25 uA. Its 16-fin PMOS runs 52 mV inside triode at ss and 98 mV at ss
+  with resistors 15 % low. The reference drain at 0.56 V copies the line
+  voltage, so the line is 2.9 % low at ss.
 
 Statistical model
 -----------------
@@ -394,9 +401,11 @@ Model against the lane
   forwarded clock's load, or the data through the serializer's output
   inverters, moved the average pulse by less than 0.7 %.
 - After these changes the model stays 17.8 % (``post_taps`` 0) and 21.4 %
-  (``post_taps`` 2) above the two tt lanes, against the 20 % of the
-  agreement row. The lane's rails sit 15 mV closer together than the
-  benches' supply (1.5 % of the pulse), the chain of current, pad network
-  and fitted line peaks 2.6 % above the ladder's own far end in the driver
-  bench, and the lane samples on forwarded-clock crossings that move 2.3 ps
-  rms with the same bounce. None of these is in the model yet.
+  (``post_taps`` 2) above the two tt lanes of commit 96d9d27, and 19.5 %
+  above the tt lane of commit 51dbddf (71.8 mV against 85.8 mV),
+  against the 20 % of the agreement row. The lane's rails sit 15 mV closer
+  together than the benches' supply (1.5 % of the pulse), the chain of
+  current, pad network and fitted line peaks 2.6 % above the ladder's own
+  far end in the driver bench, and the lane samples on forwarded-clock
+  crossings that move 2.3 ps rms with the same bounce. None of these is in
+  the model yet.

@@ -145,3 +145,190 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
        in WAIT_BACK and TRAIN. Logic cases with decisions stuck at 0 and 1.
      - Logic cases S4 stuck at 0 and stuck at 1: no lock, FAIL with cause
        no_back_channel at the 8192-word time-out.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read again as netlists, decks and measurement
+code, and its blocks were rerun alone. Rows L1 to L13 are its findings.
+Figures come from the transistors unless the model is named. The lane run
+named "lane tt" is ``python3 -m navduo.lane`` at tt on the codes that the
+logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
+1184 UI sent, 1024 forward and 128 back-channel bits compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The filter's gain and f0 are products of gm and R on devices in
+       triode: 6.16 dB and 1.16 GHz at tt, 3.88 dB and 0.76 GHz at ss.
+     - serious
+     - Not repaired yet. A filter with a constant-gm bias on its own
+       resistor type, saturated tails and loads is being designed (design
+       notes, Back-channel filter).
+     - ``make r8_lpf`` at every corner. The back-channel eye at ss stays in
+       ``signoff/pending``.
+   * - L2
+     - Every tail sat in triode under a one-fin diode at 0.55 V, so the
+       tails fell 22 to 25 % from tt to ss.
+     - serious
+     - Each tail stack has a replica in the bias block held at the block's
+       own output level by a loop on vref, and every line copies it.
+     - ``make tails``: every tail within 0.4 % of design at tt, 1.4 % at ss
+       and 0.2 % at ff. Lane tt: 0 errors in 1024 forward bits.
+   * - L3
+     - The rank pass gate nnr3 in ser8to4 had gate and source swapped and
+       pulled rkn only to 0.173 V at ss.
+     - serious
+     - Wired as the pass gate in mux2latch.
+     - ``make r12_ser8to4`` at tt, ss and ff: rkn reaches -4 mV at ss, 184
+       bits without error.
+   * - L4
+     - Only ckq0 and ckq2 drive the forwarded clock, so the phi windows
+       differ by 4.2 ps and the data crossings wander with a two-UI period.
+     - serious
+     - Repaired in a later change (matched loads on ckq1 and ckq3).
+     - Listed in ``signoff/pending`` (phi_windows).
+   * - L5
+     - The replica supply filter holds 800 pF, 1.18 nF on die in all.
+     - minor
+     - Repaired in a later change.
+     - Listed in ``signoff/pending`` (replica_supply_filter).
+   * - L6
+     - The bias line mirrors sat in triode at ss, and vref was exact at
+       every corner.
+     - minor
+     - Line PMOS devices of 8 fins with tails sized for lines of 0.22 to
+       0.46 V keep at least 53 mV above saturation. The back-channel line
+       is left as the filter uses it and is 2.9 % low at ss.
+     - ``make crossed``: every block's short bench at the crossed corners
+       and with vref at 0.3395 and 0.3605 V.
+   * - L7
+     - Energy counted the neighbour lines' terminations and half of the far
+       end's driver.
+     - serious
+     - The neighbours' terminations have their own supply, left out, and
+       the far-end driver's share is printed apart.
+     - ``tests/test_lane_measure.py``: a change of neighbour current leaves
+       energy_pj unchanged. Lane tt: 0.909 pJ/b in all, 0.785 pJ/b for the
+       slice's supplies, 0.022 pJ/b for the far end's driver (left out).
+   * - L8
+     - Eye width was the eye's widest extent, each phase at its own best
+       threshold.
+     - serious
+     - Width at the receiver's decision level.
+     - ``tests/test_measure.py``: PRBS7 with 40 ps rise and 10 ps fall reads
+       0.766 UI at 0 V.
+   * - L9
+     - The back-channel eye was the best of 100 phases, unbounded, and the
+       slicer clock was not saved.
+     - serious
+     - The slicer clock is saved and the opening at its own rising edges is
+       printed as back_sample_mv, both bounded to the compared window.
+     - Lane tt: back eye 54.9 mV and 0.85 UI, back_sample_mv 52.1 mV.
+   * - L10
+     - Broken copies of the measurements passed every test.
+     - serious
+     - A test for each broken copy, and raw files whole, cut and garbled in
+       ``tests/cases/``.
+     - The unit tests. Each of 24 broken copies was run against them in a
+       scratch copy and each failed at least one test.
+   * - L11
+     - Both rails move about 144 mVpp against board ground at ss, and about
+       half reaches the line.
+     - minor
+     - Repaired in a later change. The lane prints bounce_mvpp beside the
+       ripple.
+     - Lane tt: bounce_mvpp 162 mV. Listed in ``signoff/pending``
+       (rail_bounce).
+   * - L12
+     - The forward signal is common mode at the filter input, and mismatch
+       turns part of it into difference.
+     - minor
+     - The slicer bench drives the forward signal on pad and replica and
+       prints the differential leak.
+     - Slicer bench at tt, ss and ff: forward_leak_mv 2.6, 3.2 and 4.3 mV
+       over 30 seeds.
+   * - L13
+     - mux2latch's output stage has 4 fins against about 144 fins of CML
+       gate, so its edges take 50 to 54 ps at ss.
+     - minor
+     - Repaired in a later change. With the real multiplexer load the
+       slowest edge reaches 69 ps at ss and the delay 98.4 ps against a
+       93.75 ps window, with no bit wrong in 184.
+     - Listed in ``signoff/pending`` (mux2latch_output).
+
+Crossed corners
+---------------
+
+Each block's short bench was run once at corners that the specification's
+ranges allow beyond the three locked ones, by ``make crossed``
+(``bench/crossed.py``, two benches at a time, 2026-12-20): ss devices at
+0 °C and 0.665 V (ss_cold), ff devices at 105 °C and 0.665 V (ff_hot), ss
+devices with resistors 15 % low and capacitors 10 % low (ss_rlow), ff
+devices with resistors 15 % high and capacitors 10 % high (ff_rhigh), and tt
+with vref 3 % low and high. Every figure comes from the transistors. The
+locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tails: worst tail error, pulsed
+     - r12_ser8to4: latest output
+     - r7_hybrid: mismatch
+     - slicer_trim
+     - r6_supply
+   * - ss_cold
+     - 0.32 %, 3.66 %
+     - 92.9 ps, 13 double crossings
+     - 2.16 % (misses 2 %)
+     - void
+     - 0.974 ohm, 15.4 mVpp
+   * - ff_hot
+     - 1.35 %, 1.69 %
+     - 69.5 ps
+     - 1.68 %
+     - void
+     - 13.8 mVpp
+   * - ss_rlow
+     - 2.32 %, 4.48 %
+     - 96.5 ps (misses 93.75 ps)
+     - 1.86 %
+     - void
+     - 13.8 mVpp
+   * - ff_rhigh
+     - 0.14 %, 0.89 %
+     - 56.1 ps
+     - 2.17 % (misses 2 %)
+     - 0.05 mV after trim
+     - 15.4 mVpp
+   * - tt, vref 0.3395 V
+     - 0.39 %, pad 201.6 mVpp
+     - not run
+     - not run
+     - not run
+     - not run
+   * - tt, vref 0.3605 V
+     - 0.33 %, pad 213.1 mVpp
+     - not run
+     - not run
+     - not run
+     - not run
+
+The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
+error at any crossed corner, but its latest output edge misses the 93.75 ps
+window at ss_rlow as it does at ss (98.4 ps), which finding L13 repairs. The
+hybrid's best code misses the 2 % match at ss_cold and ff_rhigh. The
+slicer_trim results at ss_cold, ff_hot and ss_rlow are void, because those
+runs took a copy of the bench from before the trim's sign was matched to the
+logic and walked to code -31. The filter bench (r8_lpf) did not run at the
+crossed corners, because the crossed-corner script passes a vref argument
+that the committed filter bench does not take. The vref rows ran the tail
+bench only. Each miss and each bench not run stands in ``signoff/pending``.

@@ -140,10 +140,10 @@ repeating, far end     8 I_seg B_ck for the clock pattern, plus the triangles
 
 The driver's own output is part of its measured current, so its pad sees the pad network
 without the driver. Between the measured codes the inverse of E_rep is interpolated
-linearly in the code, as the replica load's conductance is. B is a transfer of the supply network. I_far is 1 mA with 60 ps edges
-for 500 ps, I_nb is 4 mA with 15 ps edges for one UI and I_sup is 2 mA with 30 ps edges
-for 500 ps, so each is one symbol. The
-inverse FFT runs on 2^17 points of 0.5 ps.
+linearly in the code, as the replica load's conductance is. B is a transfer of the supply
+network. I_far is 1 mA with 60 ps edges for 500 ps, I_nb is 4 mA with 15 ps edges for one
+UI and I_sup is 2 mA with 30 ps edges for 500 ps, so each is one symbol. The inverse FFT
+runs on 2^17 points of 0.5 ps.
 
 Statistical eye
 ---------------
@@ -203,8 +203,8 @@ Results
 -------
 
 Model figures from the model bench, ``python3 -m navduo.model``, run at each corner on the
-blocks of the working tree of this change with ``post_taps`` 2, the reset value that the
-model gives the logic. The margins are estimates with 1 mV rms noise and 0.5 ps rms jitter,
+blocks and model of commit 51dbddf with ``post_taps`` 2, the reset value that the model
+gives the logic. The margins are estimates with 1 mV rms noise and 0.5 ps rms jitter,
 and the eye heights are taken for 1024 compared bits without noise. The parameters in
 ``navduo/model/params`` are older (single-bit driver pulses) and carry the supply network
 only, so they give somewhat higher forward eyes.
@@ -233,44 +233,45 @@ Agreement with the lane
 -----------------------
 
 The lane prints ``model_eye_error_pct``, the distance of ``model_forward_eye_mv`` from its
-own ``forward_eye_mv`` as a share of the latter. Two tt lanes on the blocks of commit
-96d9d27 were taken apart for it, each 1184 forward UI of which 1024 are compared, with
-``hyb_code`` 15, ``ofs_code`` 0 and ``phase_sel`` 1 fixed. The model figures come from the
-block benches of this package on the same blocks with the supply network.
+own ``forward_eye_mv`` as a share of the latter. Three tt lanes were taken apart for it,
+each 1184 forward UI of which 1024 are compared. Two ran on the blocks of commit 96d9d27
+with ``hyb_code`` 15, ``ofs_code`` 0 and ``phase_sel`` 1 fixed, and their model figures
+come from this package's block benches on the same blocks. The third is the lane command,
+``python3 -m navduo.lane``, on commit 51dbddf with the codes that the logic found on the
+model (``hyb_code`` 16, ``ofs_code`` 0, ``phase_sel`` 1); it took 51 CPU minutes.
 
-==================================================  ===================  ===================
-Figure at tt                                        ``post_taps`` 0      ``post_taps`` 2
-==================================================  ===================  ===================
-lane ``forward_eye_mv`` (transistors)               70.3 mV              75.2 mV
-lane ``bounce_vss_mvpp``, ``bounce_drv_mvpp``       160, 163 mVpp        160, 163 mVpp
-lane eye with the bounce of its own rails removed   87.8 mV              96.7 mV
-and with FEXT and the leak removed as well          98.2 mV              106.7 mV
-``model_forward_eye_mv`` (model)                    82.8 mV              91.3 mV
-``model_forward_eye_worst_mv`` (model)              57.6 mV              70.3 mV
-``model_eye_error_pct``                             17.8                 21.4
-==================================================  ===================  ===================
+==================================================  ============  ============  ============
+Figure at tt                                        96d9d27,      96d9d27,      51dbddf,
+                                                    post 0        post 2        post 2
+==================================================  ============  ============  ============
+lane ``forward_eye_mv`` (transistors)               70.3 mV       75.2 mV       71.8 mV
+lane ``bounce_vss_mvpp``, ``bounce_drv_mvpp``       160, 163      160, 163      159, 162
+lane eye with the bounce of its own rails removed   87.8 mV       96.7 mV       93.5 mV
+and with FEXT and the leak removed as well          98.2 mV       106.7 mV      104.0 mV
+``model_forward_eye_mv`` (model)                    82.8 mV       91.3 mV       85.8 mV
+``model_forward_eye_worst_mv`` (model)              57.6 mV       70.3 mV       64.8 mV
+``model_eye_error_pct``                             17.8          21.4          19.5
+==================================================  ============  ============  ============
 
 The rails moved 160 mVpp against board ground while their difference moved 17 mVpp. A
-least-squares pulse of 55 cursors fitted to the lane's far-end output leaves 6.1 mV rms.
-The bounce, computed from the lane's own rails through the back termination and the pad
-capacitor, FEXT and the leak take that down to 2.5 mV rms, with regression gains of 1.17,
-1.09 and 1.01 on the three. The supply network driven by the lane's own bit sequences puts
-4.2 mV rms of bounce at the far end against 3.9 mV from the lane's rails, with a
-correlation of 0.94. The neighbours' line currents give most of it (2.4 and 2.5 mV rms),
-then the slice's own data (2.1 mV) and its forwarded clock (1.1 mV). The neighbours' supply
-currents give 0.2 mV each.
+least-squares pulse of 55 cursors fitted to the lane's far-end output leaves 6.0 to 6.1 mV
+rms. The bounce, computed from the lane's own rails through the back termination and the
+pad capacitor, FEXT and the leak take that down to 2.4 to 2.5 mV rms, with regression
+gains of 1.14 to 1.17, 1.09 to 1.12 and 1.01 to 1.03 on the three. The supply network
+driven by the lane's own bit sequences puts 4.1 to 4.2 mV rms of bounce at the far end
+against 3.9 mV from the lane's rails, with a correlation of 0.94. The neighbours' line
+currents give most of it (2.4 and 2.5 mV rms), then the slice's own data (2.1 mV) and its
+forwarded clock (1.1 mV). The neighbours' supply currents give 0.2 mV each.
 
-The model is still high by 12 to 16 mV, and the difference lies in the transmitter's pulse.
-At ``post_taps`` 2 the model's pulse peaks at 66.4 mV per symbol at the far end against
-62.2 mV in a fit to the lane, and its long-run swing is 73.7 against 71.2 mV. With the
-lane's own fitted pulse in place of the model's, the model's bounce, FEXT and leak on the
-lane's bit sequences give an eye of 79.7 mV against the lane's 76.7 mV on the same ideal
-sampling grid. Three parts are known and left out of the model. The lane's rails sit
-15 mV closer together than the benches' supply, which lowers the pulse by 1.5 % (the
-driver bench at 0.685 V). The chain of measured current, pad network and fitted line peaks
-2.6 % above the ladder's own far end in the driver bench, of which the line's fit above
-20 GHz accounts for 0.6 %. The lane samples on the forwarded clock's crossings, which move
-by 2.3 ps rms with the same bounce, and that costs the lane 1.5 to 2.4 mV. Driving the
+The model is still high by 12 to 16 mV, and most of the difference lies in the
+transmitter's pulse. In the lane of commit 51dbddf the model's pulse peaks at 64.4 mV per
+symbol at the far end against 60.9 mV in a fit to the lane, and its long-run swing is 71.8
+against 69.6 mV. Three parts are known and left out of the model. The lane's rails sit 15
+mV closer together than the benches' supply, which lowers the pulse by 1.5 % (the driver
+bench at 0.685 V). The chain of measured current, pad network and fitted line peaks 2.6 %
+above the ladder's own far end in the driver bench, of which the line's fit above 20 GHz
+accounts for 0.6 %. The lane samples on the forwarded clock's crossings, which move by 2.3
+ps rms with the same bounce, and that costs the lane 1.5 to 2.4 mV. Driving the
 multiplexers' phases from ``ckbuf4g`` with the forwarded clock's load, or their data
-through the serializer's 4-fin output inverters, left the average pulse within 0.7 % of
-the bench's.
+through the serializer's 4-fin output inverters, left the average pulse within 0.7 % of the
+bench's.

@@ -45,37 +45,34 @@ The design-review runs and their figures are in [doc/design_review.rst](doc/desi
 
 `signoff` is a tool the project needs: it judges the benches against the specification's limits, which sit in `signoff/navduo.limits.toml`, an unchanged copy of the locked file. Only `SIGNOFF PASS`, its last line, is signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PDK_ROOT`, Python 3.11, and `signoff` on the PATH. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest) are installed into `build/venv` from `requirements.txt`.
+The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang for `make rtl-lint`, Python 3.11, and `signoff` on the PATH. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) are installed into `build/venv` from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the whole transistor lane at tt (`CORNER=ss` or `ff` for the others), printing its figures |
+| `make lane` | the lane at tt (`CORNER=ss` or `ff` for the others): block benches, model, the logic's training, then the transistor deck |
+| `make model`, `make slicer`, `make logic` | the model bench, the slicer's mismatch bench and the logic's testbench, as the sign-off runs them |
 | `make test` | the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list, as CI does |
 | `make review` | the design-review runs at tt (`make r7_hybrid` for one of them) |
+| `make tails` | every tail's current against its design current at one corner |
+| `make crossed` | each block's short bench at the crossed corners (slow and cold, fast and hot at low supply, passives against devices, vref at plus and minus 3 %) |
+| `make rtl-lint` | the logic through Icarus and a Yosys synthesis, failing on a latch |
+| `make model-params` | regenerates `navduo/model/params/*.json`, the block parameters of the three corners that the logic's testbench uses |
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
 
 ## Lane codes
 
-The logic that trains the link is not built yet, so the lane runs with codes fixed in `navduo/lane.py` from block sweeps at tt:
-
-| Code | Value | Chosen from |
-|---|---|---|
-| `post_taps` | 0 | the driver's tap sweep at tt, 25.9 mV of swing per post segment; the forward eye at tt is open without a post tap |
-| `hyb_code` | 15 | `make r7_hybrid`, the code with the smallest pad-to-replica mismatch from 50 MHz to 1 GHz at tt |
-| `ofs_code` | 0 | `make slicer_trim`, the best code of the nominal slicer at tt |
-| `phase_sel` | 1 | the back-channel eye of the lane at tt, whose centre lies 112 ps after phase 0 |
-
-The same codes are used at ss and ff, where the logic would find its own.
+The lane takes its codes from the logic: at each corner the logic is brought up in Icarus against the link model built from that corner's block benches, and the codes it reads back in RUN go to the transistor deck. `post_taps` is the reset value of the POST_TAPS register (2), which the model gives the best forward margin at tt and ss. `python3 -m navduo.lane --fixed-codes` runs the deck on the fixed codes in `navduo/lane.py` instead, and `--code NAME=VALUE` overrides one code for a diagnostic run.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block; `ser8to4`, `driver` and `slice` are the levels above the leaf cells |
-| `bench/` | channel generator and its generated ladder, package, far end, review and trim benches |
-| `navduo/` | lane bench command, measurements (eye, bit compare, supply), PRBS, raw-file reader |
-| `tests/` | unit tests of the measurement code, the channel and the lane's figure extraction |
-| `doc/` | block ports, design review, design notes |
+| `rtl/` | the logic (SystemVerilog): sequencer, register block, PRBS generators and checkers, descrambler, calibrations, 32:8 stage |
+| `bench/` | channel generator and its generated ladder, package, far end, slicer, tail and crossed-corner benches, review benches, the logic's testbench |
+| `navduo/` | lane bench command, measurements, raw-file reader, the statistical model (`navduo/model`), the logic's testbench runner (`navduo/logicbench`), the reset test |
+| `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the reset test's testbench |
+| `doc/` | block ports, registers, logic, model, design review, design notes |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
