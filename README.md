@@ -19,23 +19,32 @@ Ports, supply domains and signal conventions of every block are listed in [doc/b
 
 ## Results
 
-Every figure below comes from the transistors: the lane bench's command, `python3 -m navduo.lane`, run at each corner on 2026-12-19 with the codes listed further down, the same command that `signoff run` calls. Each lane run simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. The statistical model, which will give the rates at 1e-12, is not built yet.
+The figures below come from one `signoff run` of commit b8123a2, the run that `.ci/run` makes, on 2026-12-20. Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| forward errors / bits compared | 0 | 0 / 1024 | 0 / 1024 | 0 / 1024 |
-| back-channel errors / bits compared | 0 | 0 / 128 | 0 / 128 | 0 / 128 |
-| forward eye at the far-end hybrid output | 50 mV, 0.55 UI at ss | 70.3 mV, 0.70 UI | 64.7 mV, 0.72 UI | 94.5 mV, 0.73 UI |
-| back-channel eye at the slicer input | 30 mV, 0.5 UI | 53.8 mV, 0.90 UI | **25.3 mV**, 0.71 UI | 41.8 mV, 0.79 UI |
-| ripple on vdd_drv, neighbours switching | 25 mVpp | 17.5 mVpp | 18.3 mVpp | 16.7 mVpp |
-| energy per forward bit, slice and far-end terminations | 1.6 pJ/b at tt | 1.14 pJ/b | 0.88 pJ/b | 1.44 pJ/b |
-| energy per forward bit, slice supplies only | | 0.82 pJ/b | 0.60 pJ/b | 1.09 pJ/b |
+| Figure | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| forward errors / bits compared | transistors | 0 | 0 / 1024 | 0 / 1024 | 0 / 1024 |
+| back-channel errors / bits compared | transistors | 0 | 0 / 128 | 0 / 128 | 0 / 128 |
+| forward eye at the far-end hybrid output, 1024 bits | transistors | 50 mV and 0.55 UI at ss | 71.8 mV, 0.70 UI | 80.9 mV, 0.73 UI | 93.4 mV, 0.72 UI |
+| back-channel eye at the slicer input, 128 bits | transistors | 30 mV and 0.5 UI (stretch 45 mV) | 54.9 mV, 0.85 UI | 31.1 mV, 0.76 UI | 56.6 mV, 0.85 UI |
+| back-channel opening at the slicer clock (not a row) | transistors |  | 52.1 mV | 25.9 mV | 55.8 mV |
+| ripple on vdd_drv, neighbours switching | transistors | 25 mVpp | 17.2 mVpp | 18.4 mVpp | 16.2 mVpp |
+| rail bounce against board ground (not a row) | transistors |  | 162 mVpp | 146 mVpp | 171 mVpp |
+| energy per forward bit, slice and far-end terminations | transistors | 1.6 pJ/b at tt (stretch 1.0) | 0.909 pJ/b | 0.749 pJ/b | 1.124 pJ/b |
+| energy per forward bit, slice supplies only | transistors |  | 0.785 pJ/b | 0.638 pJ/b | 0.984 pJ/b |
+| forward margin at BER 1e-12 | model | 15 mV | 31.1 mV | 23.7 mV | 35.8 mV |
+| words from leaving idle to error-free | model | 32 words | 5 | 6 | 5 |
+| forward eye over 1024 bits, model against lane | model | within 20 % | 85.8 mV, 19.5 % | 70.4 mV, 13.0 % | 98.9 mV, 5.9 % |
+| slicer offset after trim, worst of 30 seeds | transistors | 10 mV | 3.92 mV, 0 seeds at a code limit | 3.58 mV, 0 seeds at a code limit | 3.92 mV, 0 seeds at a code limit |
+| codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 3, 2 | 19, +0, 0, 2 |
 
-The back-channel eye misses its limit at ss. The lane runs every corner with the codes found at tt, and at ss the hybrid's best code is 11, not 15, while the filter's gain falls to 3.9 dB. The same lane at ss with hyb_code 11 (`python3 -m navduo.lane --code hyb=11`) gives 30.9 mV and 0.85 UI. The stretch rows (back-channel eye of 45 mV, energy of 1.0 pJ/b) are not met.
+Every binding row of the lane is met at tt, ss and ff on the codes that the logic found. The back-channel eye at ss keeps little margin, because the filter still loses gain at ss (finding L1), which is not repaired yet. The model's forward eye differs from the lane's by 19.5 % at tt, 13.0 % at ss, 5.9 % at ff. The lane prints the rail bounce against board ground as bounce_mvpp (162 mVpp at tt, 146 mVpp at ss, 171 mVpp at ff), finding L11. The stretch energy of 1.0 pJ/b is met at tt, and the stretch back-channel eye of 45 mV is missed at ss. Rows and parts that are not met or not built stand in `signoff/pending`.
+
+The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 13 cases with 0 failures, and its reset test found 0 unknown outputs.
 
 ![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
 
-The eyes above come from the tt lane run, plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
+The eyes above come from the tt lane run of the previous blocks (commit a550a2c, codes fixed at tt), plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
 
 ![Channel loss and NEXT](doc/img/channel.png)
 
