@@ -65,7 +65,7 @@ BENCHES = {
                                  "line_mirror_margin_mv", "bias_current_ua"], verdict_tails, True),
     "r12_ser8to4": ("bench/review/r12_ser8to4.py", ["r12_errors", "r12_bits", "ser_delay_min_ps",
                                                     "ser_delay_max_ps", "rank_clock_low_mv"], verdict_r12, False),
-    "r8_lpf": ("bench/review/r8_lpf.py", ["lpf_gain_db", "lpf_f0_ghz", "lpf_atten_8g_db"], verdict_lpf, True),
+    "r8_lpf": ("bench/review/r8_lpf.py", ["lpf_gain_db", "lpf_f0_ghz", "lpf_atten_8g_db"], verdict_lpf, False),
     "slicer_trim": ("bench/slicer_offset.py", ["offset_untrimmed_mv", "trim_step_mv", "trim_range_mv",
                                                "offset_trimmed_mv"],
                     verdict_slicer, False),

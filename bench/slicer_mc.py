@@ -68,6 +68,10 @@ QUIET_TEST = 1e-6
 DECIDED_AFTER = 0.55
 DECISION_MARGIN = 0.5e-3
 
+# the back-channel line's stand-in is fitted over this band, ten points a decade
+LINE_BAND = (1e6, 20e9)
+LINE_POINTS = 10
+
 FORWARD_PAD = 8e-3
 FORWARD_REP = 2e-3
 FORWARD_EDGE = 15e-12
@@ -75,10 +79,14 @@ FORWARD_SEED = 0x35
 FORWARD_START = 40e-12
 # tanh edges with the 10 to 90 % time of a 15 ps linear ramp
 EDGE_TAU = 0.8 * FORWARD_EDGE / math.log(9)
-# first slicer edge with the forward signal on, once the filter has settled on the pattern
-FORWARD_FIRST_EDGE = 540e-12
-FORWARD_CYCLES = 3
-FORWARD_TAIL = 75e-12
+# first slicer edge with the forward signal on, once the filter has settled on the pattern; two cycles
+# from 290 ps moved the offsets by at most 0.32 mV at tt and 0.43 mV at ss against three from 540 ps
+FORWARD_FIRST_EDGE = 290e-12
+FORWARD_CYCLES = 2
+FORWARD_TAIL = 60e-12
+# the forward edges set most time points through the truncation error; reltol 2e-3 takes a quarter
+# of the iterations away and moved no offset by more than 0.006 mV, and the reference run shares it
+FORWARD_RELTOL = 2e-3
 
 
 CODE_VECTORS = [f"v(ofs{bit})" for bit in range(6)]
@@ -300,11 +308,79 @@ def worst(values):
     return float(np.abs(values).max())
 
 
+def line_fit(frequency, impedance, tolerance=0.02):
+    """Resistance and capacitance in parallel that match a line's impedance over the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 3:
+        raise MeasurementError("line impedance and frequencies do not pair up")
+    if not (np.isfinite(frequency).all() and np.isfinite(impedance).all()) or (frequency <= 0).any():
+        raise MeasurementError("line impedance or frequencies not finite")
+    admittance = 1 / impedance
+    ohms = 1 / admittance.real[np.argmin(frequency)]
+    farads = float(np.median(admittance.imag / (2 * np.pi * frequency)))
+    if not (ohms > 0 and farads > 0):
+        raise MeasurementError(f"line of {ohms:.4g} ohm and {farads:.4g} F")
+    fitted = ohms / (1 + 2j * np.pi * frequency * ohms * farads)
+    misfit = float(np.max(np.abs(fitted - impedance) / np.abs(impedance)))
+    if misfit > tolerance:
+        raise MeasurementError(f"the line departs from one resistance and capacitance by {misfit:.1%}")
+    return float(ohms), farads
+
+
 class Network:
-    def __init__(self, corner, bias_ports, line=None):
+    def __init__(self, corner, bias_ports, line=None, lpf_ports=()):
         self.corner = corner
         self.bias_ports = bias_ports
         self.line = line
+        self.lpf_ports = lpf_ports
+        # (volts, ohms, farads) of the back-channel line by forward mode, once measured
+        self.standin = {}
+
+    def lpf_instance(self):
+        nodes = {"inp": "hyb_p", "inn": "hyb_n", "vb": "vb_bc", "outp": "lpf_p",
+                 "outn": "lpf_n", "vdd": "vdd_dig", "vss": "0"}
+        unknown = [port for port in self.lpf_ports if port not in nodes]
+        if not self.lpf_ports:
+            raise MeasurementError("no filter ports")
+        if unknown:
+            raise MeasurementError("filter port " + ", ".join(unknown) + " has no connection in this bench")
+        return "xlpf " + " ".join(nodes[port] for port in self.lpf_ports) + " lpf"
+
+    def standin_lines(self, forward):
+        volts, ohms, farads = self.standin[forward]
+        return [f"vline_bc line_bc 0 {volts:.6f}", f"rline_bc line_bc vb_bc {ohms:.6g}",
+                f"cline_bc vb_bc 0 {farads:.6g}"]
+
+    def statics(self, forward):
+        vdd = self.corner.vdd
+        statics = {f"en_fc{group}": int(forward) for group in range(4)}
+        statics.update(en_ck=1, en_bc=1)
+        statics.update({f"hyb{bit}": (HYB_CODE >> bit) & 1 for bit in range(5)})
+        statics.update({f"sel{bit}": (SELECT >> bit) & 1 for bit in range(3)})
+
+        # static codes and enables through 1 kohm, as the logic drives them
+        lines = []
+        for name, level in statics.items():
+            lines.append(f"v{name} {name}_src 0 {vdd * level:.4f}")
+            lines.append(f"r{name} {name}_src {name} 1k")
+        return lines
+
+    def line_deck(self, netlist, forward):
+        """The bias block alone with a unit ac current into the back-channel line."""
+        return [
+            f".include {self.corner.header}",
+            f".include {netlist}",
+            ".param wireload=1",
+            ".param cwire={0.15f*cscale*wireload}",
+            "vdig vdd_dig 0 {vdd}",
+            "vvref vref_src 0 0.35",
+            "rvref vref_src vref 1k",
+            *self.statics(forward),
+            *self.bias_instance(),
+            "iline 0 vb_bc dc 0 ac 1",
+            f".ac dec {LINE_POINTS} {LINE_BAND[0]:.3e} {LINE_BAND[1]:.3e}",
+        ]
 
     def bias_instance(self):
         nodes = []
@@ -326,10 +402,6 @@ class Network:
 
     def text(self, netlist, forward, code, test_bias=None):
         vdd = self.corner.vdd
-        statics = {f"en_fc{group}": int(forward) for group in range(4)}
-        statics.update(en_ck=1, en_bc=1)
-        statics.update({f"hyb{bit}": (HYB_CODE >> bit) & 1 for bit in range(5)})
-        statics.update({f"sel{bit}": (SELECT >> bit) & 1 for bit in range(3)})
         lines = [
             f".include {self.corner.header}",
             f".include {netlist}",
@@ -341,12 +413,8 @@ class Network:
             "vdig vdd_dig 0 {vdd}",
             "vvref vref_src 0 0.35",
             "rvref vref_src vref 1k",
+            *self.statics(forward),
         ]
-
-        # static codes and enables through 1 kohm, as the logic drives them
-        for name, level in statics.items():
-            lines.append(f"v{name} {name}_src 0 {vdd * level:.4f}")
-            lines.append(f"r{name} {name}_src {name} 1k")
 
         # the offset code starts at mid scale, so every run shares the nominal operating point
         for index, level in enumerate(signed_to_pins(code)):
@@ -391,10 +459,12 @@ class Network:
             # hybrid's bias, so the line is left out and the far end's termination stands in
             lines += ["rfar pad quiet 50", "ipad pad 0 0", "irep rep 0 0"]
 
-        lines += self.bias_instance()
+        # the bias block is static, so the transients hold its line at the block's own operating point
+        # and impedance; its transistors took about 45 % of every transient's time
+        lines += self.standin_lines(forward) if forward in self.standin else self.bias_instance()
         lines += [
             "xhybrid pad rep hyb4 hyb3 hyb2 hyb1 hyb0 vdd_drv vref hyb_p hyb_n 0 hybrid",
-            "xlpf hyb_p hyb_n vb_bc lpf_p lpf_n vdd_dig 0 lpf",
+            self.lpf_instance(),
             "xphmux ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sel2 sel1 sel0 ck_slicer vdd_dig 0 phmux",
             "xslicer lpf_p lpf_n ck_slicer ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 bc_dec vdd_dig 0 slicer",
             "nloadp dec_b bc_dec vdd_dig vdd_dig pmos_lvt l=20n nfin=2",
@@ -586,7 +656,8 @@ class Bench:
         self.directory.mkdir(parents=True, exist_ok=True)
         line = self.directory / "channel_line.sp"
         line.write_text(line_ladder((ROOT / "bench" / "channel.sp").read_text()))
-        self.network = Network(corner, subckt_ports(self.netlist_text, "bias"), line)
+        self.network = Network(corner, subckt_ports(self.netlist_text, "bias"), line,
+                               subckt_ports(self.netlist_text, "lpf"))
 
     def operating_point(self, name, forward):
         deck = [f"slicer bench operating point, {name}",
@@ -609,11 +680,31 @@ class Bench:
         values = dict(values)
         values.update({"xslicer.q": 0.0, "xslicer.qb": vdd, "xslicer.qm": vdd, "xslicer.qbm": vdd,
                        "bc_dec": 0.0, "dec_b": vdd})
-        return [f".nodeset v({node})={value:.6g}" for node, value in values.items()]
+        # nodes of the bias block stay out, since the transients hold its line by a stand-in
+        outside = {port for port in self.network.bias_ports if port.startswith("vb_") and port != "vb_bc"}
+        return [f".nodeset v({node})={value:.6g}" for node, value in values.items()
+                if not node.startswith("xbias.") and node not in outside]
+
+    def line(self, name, forward):
+        """The bias block's back-channel line as a source behind its own resistance and capacitance."""
+        deck = [f"slicer bench back-channel line, {name}", *self.network.line_deck(self.corner.netlist, forward),
+                ".op", ".end"]
+        plots = spicerun.run("\n".join(deck) + "\n", name, self.directory, required=["v(vb_bc)"])
+        sweeps = [plot for plot in plots if "frequency" in plot.names]
+        points = [plot for plot in plots if "frequency" not in plot.names and "time" not in plot.names]
+        if len(sweeps) != 1 or len(points) != 1:
+            raise MeasurementError(f"{name}: expected one operating point and one ac sweep")
+        ohms, farads = line_fit(np.real(sweeps[0]["frequency"]), sweeps[0]["v(vb_bc)"])
+        volts = float(np.real(points[0]["v(vb_bc)"][0]))
+        if not 0 < volts < self.corner.vdd:
+            raise MeasurementError(f"{name}: line at {volts:.4f} V")
+        return volts, ohms, farads
 
     def prepare(self):
         off = self.operating_point("nominal_off_op", forward=False)
         on = self.operating_point("nominal_on_op", forward=True)
+        self.network.standin = {forward: self.line(f"line_{mode}", forward)
+                                for forward, mode in ((False, "off"), (True, "on"))}
         self.test_bias = (off["hyb_p"] + off["hyb_n"]) / 2
         self.nodeset_off = self.nodesets(off)
         self.nodeset_on = self.nodesets(on)
@@ -640,6 +731,7 @@ class Bench:
                 f"slicer bench with the forward signal on, {name}",
                 self.network.text(netlist, True, code),
                 *self.nodeset_on,
+                f".options reltol={FORWARD_RELTOL:g}",
                 ".save " + " ".join(FORWARD_VECTORS),
                 f".tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
                 ".end",
@@ -694,7 +786,7 @@ def waves(name, plot, vdd, stop):
 
 
 def judge_forward(name, run, reference, searched, vdd, start, stop, count=FORWARD_CYCLES):
-    """Offset and common-mode leak at the slicer input with the forward signal on.
+    """Offset, common-mode leak and decisions against the forward-off threshold with the forward signal on.
 
     The nominal circuit's run with the same stimulus carries the same echo and no offset, so the
     difference of the two is what mismatch adds: its mean is the offset's level and its swing the leak.
@@ -713,19 +805,55 @@ def judge_forward(name, run, reference, searched, vdd, start, stop, count=FORWAR
                                f"not the searched {searched['code']}")
     level = np.interp(edges, run["time"], run["diff"])
     decisions = np.interp(edges + DECIDED_AFTER * PERIOD, run["time"], run["decision"]) > half
-
-    # the threshold found with the forward signal off must still split these decisions
+    zero = float(added.mean())
     threshold = searched["threshold"]
-    clear = np.abs(level - threshold) > 2 * searched["resolution"] + DECISION_MARGIN
-    wrong = clear & (decisions != (level > threshold))
-    if wrong.any():
-        raise MeasurementError(f"{name}: {wrong.sum()} decisions with the forward signal on disagree "
-                               "with the threshold found with it off")
+    against, bound = contradiction_bound(level, decisions, zero, threshold,
+                                         2 * searched["resolution"] + DECISION_MARGIN)
     return {
-        "offset_on": float(added.mean()) - threshold,
+        "offset_on": zero - threshold,
+        "against": against,
+        "bound": bound,
         "leak": float(np.ptp(added)),
         "forward_cycles": len(edges),
     }
+
+
+def contradiction_bound(levels, decisions, zero, threshold, clearance):
+    """Decisions with the forward signal on that the forward-off threshold cannot explain, and the least
+    offset they prove.
+
+    A decision against the threshold at a level clear of it means the threshold had moved past that
+    level at that edge. Where the level lies beyond the zero-input level on the side the threshold
+    moved to, the offset at that edge is at least their distance. Returns the count and the largest
+    such distance, zero when there are none.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size == 0:
+        raise MeasurementError("forward levels and decisions do not pair up")
+    if decisions.dtype != bool:
+        raise MeasurementError("forward decisions are not ones and zeros")
+    if not (np.isfinite(levels).all() and math.isfinite(zero) and math.isfinite(threshold)):
+        raise MeasurementError("forward levels, zero level or threshold not finite")
+    if not clearance >= 0:
+        raise MeasurementError(f"clearance of {clearance} V")
+
+    # a zero above the threshold puts the threshold above the level, a one below it beneath
+    above = levels > threshold + clearance
+    below = levels < threshold - clearance
+    against = (above & ~decisions) | (below & decisions)
+    if not against.any():
+        return 0, 0.0
+    side = np.where(decisions, -1.0, 1.0)
+    beyond = side[against] * (levels[against] - zero)
+    return int(against.sum()), float(max(beyond.max(), 0.0))
+
+
+def trimmed_offset(results):
+    """Worst offset with the forward signal on over the seeds, never below what a seed's decisions prove."""
+    # each offset is widened by the half-width of its bracket, and raised to the least offset that
+    # decisions against the forward-off threshold prove
+    return worst([max(abs(result["offset_on"]) + result["resolution"], result["bound"]) for result in results])
 
 
 def cycles(plot, vdd):
@@ -799,10 +927,12 @@ def main():
         print(f"seed {result['seed']:2d}: start {result['start']:+3d}, code {result['code']:+3d}"
               f"{' at its limit' if result['limit'] else ''}, offset {result['offset_on'] * 1e3:+7.3f} mV"
               f" (forward off {result['offset_off'] * 1e3:+7.3f} mV, bracket {result['resolution'] * 1e3:.3f} mV),"
-              f" leak {result['leak'] * 1e3:.3f} mVpp")
-    # each offset is widened by the half-width of its bracket, so the figure is never optimistic
+              f" leak {result['leak'] * 1e3:.3f} mVpp"
+              + (f", {result['against']} decisions against the threshold, offset at least "
+                 f"{result['bound'] * 1e3:.3f} mV" if result["against"] else ""))
     print(f"seeds = {len(results)}")
-    print(f"offset_trimmed_mv = {worst([abs(r['offset_on']) + r['resolution'] for r in results]) * 1e3:.3f}")
+    print(f"offset_trimmed_mv = {trimmed_offset(results) * 1e3:.3f}")
+    print(f"forward_decisions_against = {sum(r['against'] for r in results)}")
     print(f"offset_trimmed_forward_off_mv = "
           f"{worst([abs(r['offset_off']) + r['resolution'] for r in results]) * 1e3:.3f}")
     print(f"offset_bracket_mv = {worst([r['resolution'] for r in results]) * 1e3:.3f}")

@@ -32,12 +32,16 @@ Signal conventions
 The forward unit interval is 62.5 ps. A forward bit of one puts ``pad_dq``
 high, at ``vdd_drv``, and a zero pulls it 200 mV lower. Differential CML pairs
 are named ``outp`` and ``outn``, and ``outp`` is the high side for a one.
-CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages:
-each is the gate of a diode-connected ``nmos_lvt`` with ``nfin=1`` carrying
-25 uA, so a tail of ``nmos_lvt`` with N fins at the same drain voltage carries
-N times 25 uA, and a disabled line sits at ``vss``. Note that a tail with its
-drain at 0.2 to 0.25 V carries only 80 to 87 % of that per fin, so tails are
-sized about 20 % above the ratio.
+CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages,
+and a disabled line sits at ``vss``. The back-channel line ``vb_bc`` is the gate
+of a diode-connected ``nmos_lvt`` with ``nfin=1`` carrying 25 uA from the
+V-to-I loop (I = vref/R). Every forward line is set by a replica loop in the
+bias block: a branch copies one tail stack at a fraction of its fins, with its
+pair drain at the block's low output level, and the loop holds that branch's
+load drop at the swing reference, so the tail carries its design current at its
+own drain voltage. There are three loops (``mux4cml`` with the forwarded
+clock's buffer, ``predrv`` and ``drvcell``), and each enabled line copies its
+loop's master diode.
 
 Ports
 -----
@@ -68,10 +72,12 @@ slicer      ``inp inn clk o5 o4 o3 o2 o1 o0 out vdd vss`` with                  
             ``dv_<device>``                                                      ``out`` is high for ``inp > inn``;
                                                                                  ``dv_<device>`` sets ``delvtrand``
 phmux       ``ck0..ck7 s2 s1 s0 out vdd vss``                                    selects ``ck_sel``
-bias        ``vref en_fc0..en_fc3 en_ck en_bc vb_fc0..vb_fc3 vb_pre vb_ck        ``vb_pre`` follows ``en_fc0``
-            vb_bc vdd vss``
-fwdclk      ``ckp ckn vb pad vdd vss``                                           CML buffer and a ``drvcell`` of
-                                                                                 ``size=32`` (4 mA)
+bias        ``vref en_fc0..en_fc3 en_ck en_bc vb_fc0..vb_fc3 vb_pre vb_ck        ``vb_pre`` and ``vb_mux`` follow
+            vb_bc vb_mux vb_ckbuf vdd vss``                                      ``en_fc0``, ``vb_ckbuf`` follows
+                                                                                 ``en_ck``
+fwdclk      ``ckp ckn vb vbuf pad vdd vss``                                      CML buffer on ``vbuf`` and a
+                                                                                 ``drvcell`` of ``size=32`` (4 mA)
+                                                                                 on ``vb``
 pad         ``p vdd vss``                                                        150 fF with its ESD devices
 decap       ``top bot`` with ``c``                                               damped on-die decoupling of ``c``
                                                                                  in all (324 pF and 54 pF)

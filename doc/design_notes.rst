@@ -128,6 +128,31 @@ Slicer
   measured sign, and the step and range are printed as magnitudes beside
   trim_sign.
 
+- With the planted trim-weight fault at ss, one decision of seed 8 with the
+  forward signal on fell 5.5 mV beyond the threshold found with it off, and
+  the mismatch bench stopped without a figure. Such a decision shows that the
+  threshold moved past its level at that edge. The bench counts these
+  decisions (forward_decisions_against) and raises the seed's offset to the
+  distance between the zero-input level and that level.
+- The bias block's transistors took about 45 % of every transient of the
+  mismatch bench while they only held static lines. The transients now hold
+  vb_bc with a source at the block's open-circuit voltage behind the
+  resistance and capacitance fitted to the block's own line impedance at the
+  corner (6.91 kohm and 201 fF at tt), and the bench fails if one pole misses
+  the impedance by more than 2 %. The operating points still include the
+  block. Offsets with the forward signal off moved by at most 0.002 mV.
+- The forward run waited 540 ps for its first slicer edge and ran three
+  cycles. Two cycles from 290 ps with reltol 2e-3 moved the offsets by at
+  most 0.32 mV at tt and 0.44 mV at ss (seed-to-seed spread 1.6 mV rms).
+  With the stand-in this took the bench from 14.3 to 6.1 CPU s per seed at
+  tt and from 14.2 to 7.8 at ss, measured side by side on the filter of the
+  previous change. In the shorter window seeds 9 and 16 at ss each place one
+  decision against the forward-off threshold, which bounds their offsets at
+  2.50 and 2.53 mV.
+- A search step larger than 4 ps was tried again with the stand-in. At tt,
+  2 of 10 searches gave up at 5 ps and 5 of 10 at 6 ps, so the search keeps
+  4 ps, then 3.5 ps, then 2 ps.
+
 Hybrid and filter
 -----------------
 
@@ -140,12 +165,41 @@ Hybrid and filter
 - One common-mode loop shared by both stages left the first stage 80 mV low
   at ss. Each stage has its own loop.
 - The two-pole filter gave only 27.8 dB below its DC gain at 8 GHz at ff.
-  An input pole near 5 GHz (1.5 kohm and 15 fF) brings it to 30.8 dB.
+  An input pole near 7 GHz (1.5 kohm and 15 fF) brings it to 30.8 dB.
 - The first lead network was fitted for 25 fF of filter input capacitance
   and matched the pad to 3.1 %. The filter presents about 15.6 fF, and the
   refitted network matches to 1.21 % at tt.
 - A flat compensated pad path matched worse (2.3 %) than a fitted RC in
   the pad path (5.02 kohm parallel to 84.7 fF), which was kept.
+- Finding L1, first attempt: a gm-C biquad whose every tail sits on one line
+  set by a transconductance loop, in which a 6-fin replica pair with 25 mV
+  between its gates must deliver the charge that a 4.55 fF capacitor takes
+  every cycle of a 2 GHz phase, so that f0 follows the clock and a ratio of
+  capacitors. Alone on its clock (r8_lpf, transistors) it gave 6.25, 5.50
+  and 6.31 dB, f0 1.19, 1.25 and 1.21 GHz and 36.9, 37.5 and 35.5 dB at
+  8 GHz at tt, ss and ff, and met the three figures at the four crossed
+  corners and with vref at 3 % either side. In the ss lane (transistors,
+  codes 12, +0, 2, 2 from the logic, the tuning loop started from its
+  settled voltages, 1024 forward and 128 back-channel bits) the back-channel
+  eye opened to 51.6 mV, against 31.1 mV with the committed filter, with no
+  error in either direction. It did not land, for two
+  reasons. In the slicer bench at tt (30 seeds) the offset code started
+  anywhere from -27 to +31 and two seeds ended on the trim's limit, with
+  76 mV left, because the PMOS loads of the first integrator run at low
+  current density with a gm several times that of the damping pair, so their
+  mismatch reaches the output magnified. And the replica pair's own offset
+  is comparable with its 25 mV reference: one sigma (17.3 mV) on one of its
+  devices moved f0 at tt from 1.19 GHz to 0.76 GHz, or to 3.40 GHz with the
+  other sign (r8_lpf). The model bench on the attempt's block figures gave a
+  back-channel eye of 46.4, 35.5 and 27.2 mV at tt, ss and ff, against
+  39.2, 20.3 and 31.9 mV with the committed filter in the same model, so the
+  ss eye gained and the ff eye lost, where 23 to 26 mVpp of forward echo
+  reach the filter. Integrating on gate capacitance instead, with gm
+  following 1/R, would hold f0 within about 4 % at ss and ff but move it
+  +41 % and -29 % at the crossed corners that set the resistors against the
+  devices (estimated from measured capacitance per fin). The next attempt
+  needs a reference of a few hundred millivolts across a degenerated pair
+  and loads that carry less gm than the pairs they serve.
 
 Channel, package and supply
 ---------------------------

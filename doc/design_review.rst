@@ -169,11 +169,13 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - The filter's gain and f0 are products of gm and R on devices in
        triode: 6.16 dB and 1.16 GHz at tt, 3.88 dB and 0.76 GHz at ss.
      - serious
-     - Not repaired yet. A filter with a constant-gm bias on its own
-       resistor type, saturated tails and loads is being designed (design
-       notes, Back-channel filter).
-     - ``make r8_lpf`` at every corner. The back-channel eye at ss stays in
-       ``signoff/pending``.
+     - Not repaired yet. A first attempt, a gm-C biquad tuned by a switched
+       capacitor on a 2 GHz phase, met the three figures at every corner
+       but left two of 30 mismatch seeds on the trim's limit and tunes
+       against a 25 mV reference that its own mismatch rivals (design
+       notes, Hybrid and filter).
+     - ``make r8_lpf`` at every corner and ``make crossed``. Listed in
+       ``signoff/pending`` (lpf_gain_ss).
    * - L2
      - Every tail sat in triode under a one-fin diode at 0.55 V, so the
        tails fell 22 to 25 % from tt to ss.
@@ -289,25 +291,25 @@ locked corners are unchanged.
      - 0.32 %, 3.66 %
      - 92.9 ps, 13 double crossings
      - 2.16 % (misses 2 %)
-     - void
+     - 0.05 mV, range 57.4 mV
      - 0.974 ohm, 15.4 mVpp
    * - ff_hot
      - 1.35 %, 1.69 %
      - 69.5 ps
      - 1.68 %
-     - void
+     - 0.05 mV, range 69.6 mV
      - 13.8 mVpp
    * - ss_rlow
      - 2.32 %, 4.48 %
      - 96.5 ps (misses 93.75 ps)
      - 1.86 %
-     - void
+     - 0.05 mV, range 67.8 mV
      - 13.8 mVpp
    * - ff_rhigh
      - 0.14 %, 0.89 %
      - 56.1 ps
      - 2.17 % (misses 2 %)
-     - 0.05 mV after trim
+     - 0.05 mV, range 61.1 mV
      - 15.4 mVpp
    * - tt, vref 0.3395 V
      - 0.39 %, pad 201.6 mVpp
@@ -326,9 +328,13 @@ The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
 error at any crossed corner, but its latest output edge misses the 93.75 ps
 window at ss_rlow as it does at ss (98.4 ps), which finding L13 repairs. The
 hybrid's best code misses the 2 % match at ss_cold and ff_rhigh. The
-slicer_trim results at ss_cold, ff_hot and ss_rlow are void, because those
-runs took a copy of the bench from before the trim's sign was matched to the
-logic and walked to code -31. The filter bench (r8_lpf) did not run at the
-crossed corners, because the crossed-corner script passes a vref argument
-that the committed filter bench does not take. The vref rows ran the tail
-bench only. Each miss and each bench not run stands in ``signoff/pending``.
+slicer trims to within one step at every crossed corner, with a range of
+57.4 to 69.6 mV. The filter bench (r8_lpf, ac on the transistors) gives
+6.31 dB and 0.98 GHz at ss_cold, 4.32 dB and 1.52 GHz at ff_hot, 1.62 dB
+and 1.30 GHz at ss_rlow and 8.50 dB and 1.22 GHz at ff_rhigh, with 32 to
+42 dB at 8 GHz, so its gain misses 6 dB by more than 1 dB at three crossed
+corners and f0 misses 1.2 GHz by more than 20 % at ff_hot, as finding L1
+expects. vref reaches the slice only through the bias block, whose every
+line the tail bench measures, so the vref rows ran the tail bench. The
+filter bench biases its line from a fixed 25 uA, and the other benches
+carry no vref. Each miss stands in ``signoff/pending``.

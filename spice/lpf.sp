@@ -1,7 +1,7 @@
 .subckt lpf inp inn vb outp outn vdd vss
 
 * input pole
-rina inp ip {1.5k*rscale}  $ with cina, a third pole near 5 ghz for the 8 ghz rejection at ff
+rina inp ip {1.5k*rscale}  $ with cina, a third pole near 7 ghz for the 8 ghz rejection at ff
 rinb inn in {1.5k*rscale}  $ matches rina
 cina ip vss {15f*cscale}   $ with rina
 cinb in vss {15f*cscale}   $ matches cina

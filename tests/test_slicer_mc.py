@@ -2,6 +2,7 @@ import importlib.util
 import pathlib
 import re
 import subprocess
+import types
 
 import numpy as np
 import pytest
@@ -99,6 +100,75 @@ def test_bias_ports_are_read_from_the_netlist():
         mc.Network(None, ports[:-1] + ["trim", "vss"]).bias_instance()
     with pytest.raises(mc.MeasurementError, match="bias"):
         mc.subckt_ports(CELLS.read_text().replace(".subckt bias", ".subckt bandgap"), "bias")
+
+
+LPF_PORTS = ["inp", "inn", "vb", "outp", "outn", "vdd", "vss"]
+
+
+def test_filter_instance_follows_the_port_list():
+    ports = mc.subckt_ports(CELLS.read_text(), "bias")
+    assert mc.Network(None, ports, None, LPF_PORTS).lpf_instance() == \
+        "xlpf hyb_p hyb_n vb_bc lpf_p lpf_n vdd_dig 0 lpf"
+    swapped = LPF_PORTS[:3] + ["outn", "outp"] + LPF_PORTS[5:]
+    assert mc.Network(None, ports, None, swapped).lpf_instance() == \
+        "xlpf hyb_p hyb_n vb_bc lpf_n lpf_p vdd_dig 0 lpf"
+    with pytest.raises(mc.MeasurementError, match="tune"):
+        mc.Network(None, ports, None, LPF_PORTS + ["tune"]).lpf_instance()
+    with pytest.raises(mc.MeasurementError, match="filter"):
+        mc.Network(None, ports).lpf_instance()
+
+
+def test_filter_in_the_tree_has_a_connection_for_every_port():
+    ports = mc.subckt_ports((ROOT / "spice" / "lpf.sp").read_text(), "lpf")
+    line = mc.Network(None, [], None, ports).lpf_instance()
+    assert len(line.split()) == len(ports) + 2
+
+
+def one_pole(frequency, ohms, farads):
+    return ohms / (1 + 2j * np.pi * frequency * ohms * farads)
+
+
+def test_line_fit_returns_the_resistance_and_capacitance_of_a_pole():
+    frequency = np.logspace(6, 10.3, 44)
+    assert mc.line_fit(frequency, one_pole(frequency, 6.9e3, 200e-15)) == \
+        (pytest.approx(6.9e3, rel=1e-3), pytest.approx(200e-15, rel=1e-3))
+    assert mc.line_fit(frequency[::-1], one_pole(frequency[::-1], 3e3, 450e-15)) == \
+        (pytest.approx(3e3, rel=1e-3), pytest.approx(450e-15, rel=1e-3))
+
+
+def test_line_fit_rejects_a_line_that_is_not_one_pole():
+    frequency = np.logspace(6, 10.3, 44)
+    with pytest.raises(mc.MeasurementError, match="departs"):
+        mc.line_fit(frequency, 2e3 + one_pole(frequency, 5e3, 200e-15))
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "negative", "inductive"])
+def test_line_fit_of_garbled_input_fails(change):
+    frequency = np.logspace(6, 10.3, 44)
+    impedance = one_pole(frequency, 6.9e3, 200e-15)
+    if change == "short":
+        frequency = frequency[:-1]
+    elif change == "nan":
+        impedance[5] = np.nan
+    elif change == "negative":
+        impedance = -impedance
+    else:
+        impedance = np.conj(impedance)
+    with pytest.raises(mc.MeasurementError):
+        mc.line_fit(frequency, impedance)
+
+
+def test_transients_hold_the_line_by_its_stand_in_once_measured():
+    corner = types.SimpleNamespace(vdd=VDD, header="header.spice")
+    network = mc.Network(corner, mc.subckt_ports(CELLS.read_text(), "bias"), None, LPF_PORTS)
+    text = network.text("cells.spice", False, 0, 0.5)
+    assert "\nxbias vref" in text and "rline_bc" not in text
+    network.standin = {False: (0.5366, 6914.5, 201.6e-15)}
+    lines = network.text("cells.spice", False, 0, 0.5).splitlines()
+    assert not any(line.startswith(("xbias", "cload_vb")) for line in lines)
+    assert "vline_bc line_bc 0 0.536600" in lines
+    assert "rline_bc line_bc vb_bc 6914.5" in lines
+    assert "cline_bc vb_bc 0 2.016e-13" in lines
 
 
 # offset code on the pins
@@ -409,7 +479,7 @@ def test_pair_estimate_follows_the_input_pair_with_its_sign():
     assert mc.pair_estimate({"ninp": 4e-3, "ninn": 4e-3, "nother": 0.1}) == pytest.approx(0.0)
 
 
-def forward_runs(offset, leak, threshold, flip=False, code=-4):
+def forward_runs(offset, leak, threshold, flipped=(), code=-4):
     time = np.arange(0, 3e-9, 1e-12)
     echo = 5e-3 * np.sin(2 * np.pi * 1.3e9 * time)
     added = offset + leak / 2 * np.sin(2 * np.pi * 1e9 * time)
@@ -419,7 +489,7 @@ def forward_runs(offset, leak, threshold, flip=False, code=-4):
     decision = np.zeros_like(time)
     for edge in np.arange(0, 3e-9, mc.PERIOD):
         level = np.interp(edge, time, diff)
-        decided = (level > threshold) != flip
+        decided = (level > threshold) != any(abs(edge - flip) < 1e-13 for flip in flipped)
         decision[(time >= edge + 100e-12) & (time < edge + mc.PERIOD + 100e-12)] = VDD * decided
     codes = np.full(time.size, code)
     run = {"time": time, "clock": clock, "decision": decision, "diff": diff, "code": codes}
@@ -439,11 +509,71 @@ def test_forward_offset_and_leak_are_what_mismatch_adds():
     assert result["offset_on"] == pytest.approx(-2e-3, abs=0.02e-3)
 
 
-def test_forward_decisions_against_the_threshold_fail():
-    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3, flip=True)
-    with pytest.raises(mc.MeasurementError, match="disagree"):
-        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
-                         0.45e-9, 2.45e-9)
+def test_forward_decision_against_the_threshold_is_counted_and_bounds_the_offset():
+    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3, flipped=(1.0e-9,))
+    level = np.interp(1.0e-9, run["time"], run["diff"])
+    assert level > 6e-3
+    result = mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
+                              0.45e-9, 2.45e-9)
+    assert result["against"] == 1
+    assert result["offset_on"] == pytest.approx(2e-3, abs=0.02e-3)
+    assert result["bound"] == pytest.approx(level - 3e-3, abs=0.02e-3)
+    result["seed"], result["resolution"] = 1, 0.2e-3
+    assert mc.trimmed_offset([result]) == pytest.approx(level - 3e-3, abs=0.02e-3)
+
+
+def test_forward_decisions_that_agree_prove_nothing():
+    run, reference = forward_runs(offset=3e-3, leak=2e-3, threshold=1e-3)
+    result = mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
+                              0.45e-9, 2.45e-9)
+    assert result["against"] == 0
+    assert result["bound"] == 0.0
+
+
+def test_contradiction_bound_takes_the_level_beyond_zero_on_the_side_the_threshold_moved():
+    # a zero at 5 mV puts the threshold above 5 mV, 4 mV from the zero level of 1 mV
+    assert mc.contradiction_bound([5e-3, 1e-3, -2e-3], [False, True, False], 1e-3, 0.0, 0.5e-3) == \
+        (1, pytest.approx(4e-3))
+    # mirrored: a one at -6 mV puts it below -6 mV, 5 mV from the zero level of -1 mV
+    assert mc.contradiction_bound([-6e-3, -1e-3, 2e-3], [True, False, True], -1e-3, 0.0, 0.5e-3) == \
+        (1, pytest.approx(5e-3))
+    # a threshold moved towards the zero level proves no offset
+    assert mc.contradiction_bound([2e-3], [False], 4e-3, 0.0, 0.5e-3) == (1, 0.0)
+    # inside the clearance a decision is not held against the threshold
+    assert mc.contradiction_bound([0.4e-3, -0.4e-3], [False, True], 0.0, 0.0, 0.5e-3) == (0, 0.0)
+
+
+def test_contradiction_bound_is_the_largest_in_either_order():
+    levels, decisions = [5e-3, -7e-3], [False, True]
+    assert mc.contradiction_bound(levels, decisions, 0.0, 0.0, 0.5e-3) == (2, pytest.approx(7e-3))
+    assert mc.contradiction_bound(levels[::-1], decisions[::-1], 0.0, 0.0, 0.5e-3) == (2, pytest.approx(7e-3))
+    levels, decisions = [9e-3, -3e-3], [False, True]
+    assert mc.contradiction_bound(levels, decisions, 0.0, 0.0, 0.5e-3) == (2, pytest.approx(9e-3))
+    assert mc.contradiction_bound(levels[::-1], decisions[::-1], 0.0, 0.0, 0.5e-3) == (2, pytest.approx(9e-3))
+
+
+@pytest.mark.parametrize("levels, decisions, zero", [
+    ([1e-3, 2e-3], [True], 0.0),
+    ([], [], 0.0),
+    ([1e-3, np.nan], [True, False], 0.0),
+    ([1e-3, 2e-3], [True, False], np.nan),
+    ([1e-3, 2e-3], [0.7, 0.0], 0.0),
+])
+def test_contradiction_bound_of_garbled_input_fails(levels, decisions, zero):
+    with pytest.raises(mc.MeasurementError):
+        mc.contradiction_bound(levels, decisions, zero, 0.0, 0.5e-3)
+
+
+def test_trimmed_offset_takes_the_bound_where_it_is_larger_in_either_order():
+    plain = {"offset_on": -3e-3, "resolution": 0.25e-3, "bound": 0.0}
+    proven = {"offset_on": 1e-3, "resolution": 0.25e-3, "bound": 6e-3}
+    small = {"offset_on": 1e-3, "resolution": 0.25e-3, "bound": 2e-3}
+    assert mc.trimmed_offset([plain, proven]) == pytest.approx(6e-3)
+    assert mc.trimmed_offset([proven, plain]) == pytest.approx(6e-3)
+    assert mc.trimmed_offset([plain, small]) == pytest.approx(3.25e-3)
+    assert mc.trimmed_offset([small, plain]) == pytest.approx(3.25e-3)
+    with pytest.raises(mc.MeasurementError):
+        mc.trimmed_offset([])
 
 
 def test_forward_run_at_another_code_or_too_short_fails():
@@ -453,7 +583,10 @@ def test_forward_run_at_another_code_or_too_short_fails():
                          0.45e-9, 2.45e-9)
     with pytest.raises(mc.MeasurementError, match="expected"):
         mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
-                         0.45e-9, 1.45e-9)
+                         0.45e-9, 0.95e-9)
+    with pytest.raises(mc.MeasurementError, match="expected"):
+        mc.judge_forward("case", run, reference, {"threshold": 1e-3, "resolution": 0.2e-3, "code": -4}, VDD,
+                         0.45e-9, 1.45e-9, count=3)
 
 
 def test_forward_waves_read_the_code_and_fail_when_cut_short():

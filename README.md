@@ -44,7 +44,7 @@ The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 
 
 ![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
 
-The eyes above come from the tt lane run of the previous blocks (commit a550a2c, codes fixed at tt), plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
+The eyes above come from a tt lane run of commit 25eb65a, whose slice this commit leaves unchanged (`signoff sim signoff/navduo.toml lane --corner tt`, transistors, on the logic's codes 16, +0, 1, 2, with 1024 forward and 128 back-channel bits compared), plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
 
 ![Channel loss and NEXT](doc/img/channel.png)
 
