@@ -200,6 +200,28 @@ Hybrid and filter
   devices (estimated from measured capacitance per fin). The next attempt
   needs a reference of a few hundred millivolts across a degenerated pair
   and loads that carry less gm than the pairs they serve.
+- Finding L1, second attempt: each stage load is a resistor to vdd that
+  carries half the current beside a PMOS driven by a five-transistor
+  common-mode amplifier against 0.66 vdd, so each PMOS has well under its
+  pair's gm (1.13 against 2.05 mS in the first stage). The loop gain is near
+  2, so the DC gain is mostly the ratio of the first pair to the feedback
+  pair (29 against 10 fins). Each capacitor is split 40/60 between a
+  capacitor and nmos_lvt gate capacitance, which moves against cscale over
+  the corners, and vb_bc comes from a constant-gm reference (a 32- and
+  256-fin slvt pair and an 11 kohm resistor) into a 4-fin diode. With the
+  bias block, r8_lpf (transistors) gave 6.47, 5.26 and 6.85 dB, f0 1.22,
+  1.07 and 1.37 GHz, 37.0, 40.6 and 33.7 dB at 8 GHz and 0.73, 0.72 and
+  0.86 mA at tt, ss and ff, and the slicer bench (30 seeds) 4.48, 5.65 and
+  4.90 mV with no seed on the trim's limit. The gain still missed at two
+  crossed corners, 4.01 dB at ss with resistors 15 % low and 7.46 dB at ff
+  with resistors 15 % high (the r8 deck at those corners, not make
+  crossed), because the devices' output conductance takes a share of each
+  load that does not follow the resistors. More line current does not help
+  at ss (25 to 34 uA moved the gain from 5.37 to 5.22 dB). It was built
+  and measured on a copy and has not been run in the lane or in r5, r6, r7
+  and the tail bench, so it did not land. The committed filter, measured
+  the same way with the bench's ideal 25 uA line, gives 7.06 dB and
+  1.62 GHz at ff as well as its misses at ss.
 
 Channel, package and supply
 ---------------------------

@@ -172,8 +172,11 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - Not repaired yet. A first attempt, a gm-C biquad tuned by a switched
        capacitor on a 2 GHz phase, met the three figures at every corner
        but left two of 30 mismatch seeds on the trim's limit and tunes
-       against a 25 mV reference that its own mismatch rivals (design
-       notes, Hybrid and filter).
+       against a 25 mV reference that its own mismatch rivals. A second,
+       with resistor and PMOS loads, part gate capacitance and a
+       constant-gm line, met them at tt, ss and ff with the slicer bench
+       passing, but not at two crossed corners, and has not run in the
+       lane (design notes, Hybrid and filter).
      - ``make r8_lpf`` at every corner and ``make crossed``. Listed in
        ``signoff/pending`` (lpf_gain_ss).
    * - L2
