@@ -175,8 +175,9 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
        against a 25 mV reference that its own mismatch rivals. A second,
        with resistor and PMOS loads, part gate capacitance and a
        constant-gm line, met them at tt, ss and ff with the slicer bench
-       passing, but not at two crossed corners, and has not run in the
-       lane (design notes, Hybrid and filter).
+       passing and a 52.3 mV back-channel eye in the ss lane, but not at
+       two crossed corners, and has not run in the tt and ff lanes (design
+       notes, Hybrid and filter).
      - ``make r8_lpf`` at every corner and ``make crossed``. Listed in
        ``signoff/pending`` (lpf_gain_ss).
    * - L2
