@@ -217,12 +217,14 @@ Hybrid and filter
   with resistors 15 % high (the r8 deck at those corners, not make
   crossed), because the devices' output conductance takes a share of each
   load that does not follow the resistors. More line current does not help
-  at ss (25 to 34 uA moved the gain from 5.37 to 5.22 dB). In the ss lane
-  (transistors, codes 12, +0, 2, 2 from the logic, 1024 forward and 128
-  back-channel bits) it opened the back-channel eye to 52.3 mV against
-  31.1 mV, with no error in either direction and 0.756 pJ/b. It has not
-  run in the lane at tt and ff or in r5, r6, r7 and the tail bench, so it
-  did not land. The committed filter, measured
+  at ss (25 to 34 uA moved the gain from 5.37 to 5.22 dB). In the lanes
+  (transistors, on the logic's codes, 1024 forward and 128 back-channel
+  bits each) it opened the back-channel eye to 63.0, 52.3 and 60.4 mV at
+  tt, ss and ff, against 54.9, 31.1 and 56.6 mV with the committed filter,
+  with no error in either direction and 0.911 pJ/b at tt. r7_hybrid at ss
+  matched to 2.02 % (code 11). It has not run in r5, r6 and the tail
+  bench, and the logic's model parameters were not regenerated for it, so
+  it did not land with the signoff run of this change. The committed filter, measured
   the same way with the bench's ideal 25 uA line, gives 7.06 dB and
   1.62 GHz at ff as well as its misses at ss.
 

@@ -175,8 +175,8 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
        against a 25 mV reference that its own mismatch rivals. A second,
        with resistor and PMOS loads, part gate capacitance and a
        constant-gm line, met them at tt, ss and ff with the slicer bench
-       passing and a 52.3 mV back-channel eye in the ss lane, but not at
-       two crossed corners, and has not run in the tt and ff lanes (design
+       passing and back-channel eyes of 63.0, 52.3 and 60.4 mV in the
+       lanes at tt, ss and ff, but not at two crossed corners (design
        notes, Hybrid and filter).
      - ``make r8_lpf`` at every corner and ``make crossed``. Listed in
        ``signoff/pending`` (lpf_gain_ss).
