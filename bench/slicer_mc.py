@@ -80,7 +80,7 @@ FORWARD_START = 40e-12
 # tanh edges with the 10 to 90 % time of a 15 ps linear ramp
 EDGE_TAU = 0.8 * FORWARD_EDGE / math.log(9)
 # first slicer edge with the forward signal on, once the filter has settled on the pattern; two cycles
-# from 290 ps moved the offsets by at most 0.32 mV at tt and 0.43 mV at ss against three from 540 ps
+# from 290 ps moved the offsets by at most 0.32 mV at tt and 0.44 mV at ss against three from 540 ps
 FORWARD_FIRST_EDGE = 290e-12
 FORWARD_CYCLES = 2
 FORWARD_TAIL = 60e-12
