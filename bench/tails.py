@@ -51,7 +51,6 @@ WAKE_TOLERANCE = 0.02
 WAKE_TAILS = {"mux_main": 0, "predrv_main": 0, "drvcell_main": 0, "drvcell_group1": 1,
               "drvcell_group2": 2, "drvcell_group3": 3}
 BIAS_BUDGET = 0.2e-3
-BC_LINE = 25e-6
 
 # mux segment data, so the mux output runs two UI high and two UI low
 SEGMENT_DATA = (1, 1, 0, 0)
@@ -164,8 +163,8 @@ def bias_and_blocks(corner, vref, post_taps, wake=False):
     lines += [
         "xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc",
         "+ vb_mux vb_ckbuf vdd_bias 0 bias",
-        # the filter's two lvt tails of 14 fins and its feedback and common-mode tails on vb_bc
-        "nlpfload lpfd vb_bc 0 0 nmos_lvt l=20n nfin=35",
+        # the filter's lvt tails of 14, 17 and 14 fins and its common-mode tails of 2 on vb_bc
+        "nlpfload lpfd vb_bc 0 0 nmos_lvt l=20n nfin=49",
         "vlpfd lpfd 0 0.2",
         "xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vdd_dig 0 ckbuf4g",
     ]
@@ -351,7 +350,6 @@ def main(argv=None):
     print(f"bias_current_ua = {bias_current * 1e6:.2f}")
     print(f"bias_budget_ua = {BIAS_BUDGET * 1e6:.0f}")
     print(f"bc_line_ua = {bc_line * 1e6:.3f}")
-    print(f"bc_line_design_ua = {design_current(BC_LINE, args.vref, corner.rscale) * 1e6:.3f}")
     print(f"line_mirror_margin_mv = {min(margins) * 1e3:.1f}")
     print(f"bc_mirror_margin_mv = {bc_margin * 1e3:.1f}")
     print(f"pad_swing_mvpp = {pad_swing * 1e3:.2f}")

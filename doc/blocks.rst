@@ -34,8 +34,8 @@ high, at ``vdd_drv``, and a zero pulls it 200 mV lower. Differential CML pairs
 are named ``outp`` and ``outn``, and ``outp`` is the high side for a one.
 CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages,
 and a disabled line sits at ``vss``. The back-channel line ``vb_bc`` is the gate
-of a diode-connected ``nmos_lvt`` with ``nfin=1`` carrying 25 uA from the
-V-to-I loop (I = vref/R). Every forward line is set by a replica loop in the
+of a diode-connected ``nmos_lvt`` with ``nfin=4`` carrying 25 uA at tt from a
+constant-gm reference, so that the filter's gm tracks its resistors. Every forward line is set by a replica loop in the
 bias block: a branch copies one tail stack at a fraction of its fins, with its
 pair drain at the block's low output level, and the loop holds that branch's
 load drop at the swing reference, so the tail carries its design current at its

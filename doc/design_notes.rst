@@ -214,19 +214,51 @@ Hybrid and filter
   0.86 mA at tt, ss and ff, and the slicer bench (30 seeds) 4.48, 5.65 and
   4.90 mV with no seed on the trim's limit. The gain still missed at two
   crossed corners, 4.01 dB at ss with resistors 15 % low and 7.46 dB at ff
-  with resistors 15 % high (the r8 deck at those corners, not make
-  crossed), because the devices' output conductance takes a share of each
-  load that does not follow the resistors. More line current does not help
-  at ss (25 to 34 uA moved the gain from 5.37 to 5.22 dB). In the lanes
-  (transistors, on the logic's codes, 1024 forward and 128 back-channel
-  bits each) it opened the back-channel eye to 63.0, 52.3 and 60.4 mV at
-  tt, ss and ff, against 54.9, 31.1 and 56.6 mV with the committed filter,
-  with no error in either direction and 0.911 pJ/b at tt. r7_hybrid at ss
-  matched to 2.02 % (code 11). It has not run in r5, r6 and the tail
-  bench, and the logic's model parameters were not regenerated for it, so
-  it did not land with the signoff run of this change. The committed filter, measured
-  the same way with the bench's ideal 25 uA line, gives 7.06 dB and
+  with resistors 15 % high (make crossed). More line current does not
+  help at ss (25 to 34 uA moved the gain from 5.37 to 5.22 dB). In the
+  lanes (transistors, on the logic's codes, 1024 forward and 128
+  back-channel bits each) it opened the back-channel eye to 63.0, 52.3 and
+  60.4 mV at tt, ss and ff, against 54.9, 31.1 and 56.6 mV with the filter
+  before it, with no error in either direction and 0.911 pJ/b at tt.
+  r7_hybrid at ss matched to 2.02 % (code 11). The filter before it,
+  measured the same way with the bench's ideal 25 uA line, gave 7.06 dB and
   1.62 GHz at ff as well as its misses at ss.
+- Finding L1, third attempt. The second attempt's gain was (gm1/gmf)
+  L/(1+L) with a loop gain L near 2 that followed gm R. At ss with
+  resistors 15 % low the tail current rose only 24 % for 26 % less
+  resistance, and gm/Id of the input pair fell 13 % at the higher density,
+  so gm1 rose 8 % and L fell from 1.79 to 1.25. The devices' output
+  conductance took a smaller share of the load there, not a larger one.
+  The gain is now set by a resistor tap and a matched pair. The second
+  stage's load is tapped at 0.45 of the output swing, and the feedback pair
+  takes its gates from the tap. The input and feedback pairs have 126 fins
+  each on equal tails, so both run in weak inversion and their gm stay
+  within 2 % of each other at every corner, and a loop gain of 7 to 16
+  leaves 0.87 to 0.94 of the ratio 1/0.45. The feedback pair is rvt to stay
+  saturated at the tap voltage, and the input pair is lvt so that the
+  forward common mode leaves it saturated. The capacitors keep the 40/60
+  split with gate capacitance, with the first time constant about ten
+  times the second. The common-mode amplifier pairs have 12 fins, because
+  a 3-fin pair's offset moved the first stage's common mode 82 mV at ss on
+  one mismatch seed and turned the forward common mode into a 9 mVpp
+  difference. r8_lpf (transistors) gives 6.18, 5.92 and 6.19 dB, f0 1.181,
+  1.053 and 1.347 GHz, 38.1, 41.4 and 34.6 dB at 8 GHz and 0.30, 0.32 and
+  0.35 mA at tt, ss and ff, and 5.80 to 6.25 dB with f0 0.990 to 1.409 GHz
+  at the four crossed corners (make crossed), so f0 keeps only 2 to 3 % to
+  its limits at ss_cold and ss_rlow. The slicer bench (30 seeds) reads
+  3.81, 4.15 and 3.97 mV with no seed on the trim's limit. The gain at a
+  40 mV input is 0.97 of its small-signal value, and a step overshoots 13 %
+  at tt and 18 % at ff with resistors 15 % high. This filter is the one in
+  the slice.
+- The third filter's 126-fin lvt input pair adds about 2.3 fF to the input
+  capacitance that the hybrid's lead network was fitted to (18.9 against
+  16.6 fF per side at tt and 17.8 against 15.3 fF at ff at 105 C, from an
+  ac run of each filter alone driven at 0.5 V common mode, transistors).
+  The hybrid's best match moved from 2.16 % at ss at 0 C and 2.17 % at ff
+  with resistors 15 % high to 2.46 % at ff at 105 C and 2.11 % at ss with
+  resistors 15 % low (make crossed), and stayed at 1.23 % at tt. Refitting
+  the lead network to the new load, or taking the 2.3 fF out of the input
+  pole's capacitor, was not tried yet.
 
 Channel, package and supply
 ---------------------------
@@ -414,10 +446,15 @@ Figures in this section come from the transistors, from ``make tails`` and
   No bit of 184 is wrong. The previous multiplexer with 72-fin pairs gives
   97.4 ps in the same bench. The fix belongs to the 4-fin output stage of
   mux2latch, which must be sized for this load, and is not made yet.
-- The back-channel line is left as the filter uses it, a one-fin lvt diode
-  at 25 uA. Its 16-fin PMOS runs 52 mV inside triode at ss and 98 mV at ss
-  with resistors 15 % low. The reference drain at 0.56 V copies the line
-  voltage, so the line is 2.9 % low at ss.
+- The back-channel line was a one-fin lvt diode at 25 uA from the V-to-I
+  loop, and its 16-fin slvt PMOS ran 52 mV inside triode at ss and 98 mV at
+  ss with resistors 15 % low, so the line was 2.9 % low at ss. The line now
+  comes from a constant-gm reference into a 4-fin diode, and its PMOS is an
+  lvt device near weak inversion. The tail bench (transistors) gives 25.0,
+  26.5 and 28.9 uA at tt, ss and ff with the PMOS 230, 132 and 287 mV above
+  saturation, and 34.4 uA with 89 mV at ss with resistors 15 % low
+  (make crossed). The bias block draws 190, 186 and 219 uA at tt, ss and
+  ff, against 185 uA at tt before.
 
 Statistical model
 -----------------

@@ -77,13 +77,13 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - An RC lead network fitted to the pad load from the committed ladder,
        and a wider hyb_code.
-     - ``make r7_hybrid``: 1.21 % worst mismatch from 50 MHz to 1 GHz at code 15, and 2.35 mVpp of echo at the pad over 4096 UI after 128 UI of settling, at tt. At ss and ff the best codes are 11 and 19 with 2.04 % and 2.14 %, which miss the 2 % target (1024 UI echo runs gave 3.28 and 3.32 mVpp)
+     - ``make r7_hybrid``: 1.23 % worst mismatch from 50 MHz to 1 GHz at code 15, and 1.56 mVpp of echo at the pad over 4096 UI after 128 UI of settling, at tt. At ss and ff the best codes are 11 and 18 with 1.82 % and 2.24 % and 3.51 and 3.73 mVpp of echo, so ff misses the 2 % target
    * - R8
      - RC spread moved the filter poles, and the attenuation at 8 GHz fell
        below 30 dB at ff.
      - minor
      - Biquad with Q near 0.7, at least 28 dB at 8 GHz at every corner.
-     - ``make r8_lpf``: gain 6.16 dB, f0 1.245 GHz, Q about 0.67 and 36.6 dB below DC gain at 8 GHz at tt; 42.9 dB at ss and 30.8 dB at ff. The ss gain is 3.91 dB against 6 dB nominal
+     - ``make r8_lpf``: gain 6.18 dB, f0 1.181 GHz, Q about 1.0 and 38.1 dB below DC gain at 8 GHz at tt; 41.4 dB at ss and 34.6 dB at ff
    * - R9
      - The back-channel budget left out NEXT and supply coupling.
      - minor
@@ -169,17 +169,16 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - The filter's gain and f0 are products of gm and R on devices in
        triode: 6.16 dB and 1.16 GHz at tt, 3.88 dB and 0.76 GHz at ss.
      - serious
-     - Not repaired yet. A first attempt, a gm-C biquad tuned by a switched
-       capacitor on a 2 GHz phase, met the three figures at every corner
-       but left two of 30 mismatch seeds on the trim's limit and tunes
-       against a 25 mV reference that its own mismatch rivals. A second,
-       with resistor and PMOS loads, part gate capacitance and a
-       constant-gm line, met them at tt, ss and ff with the slicer bench
-       passing and back-channel eyes of 63.0, 52.3 and 60.4 mV in the
-       lanes at tt, ss and ff, but not at two crossed corners (design
-       notes, Hybrid and filter).
-     - ``make r8_lpf`` at every corner and ``make crossed``. Listed in
-       ``signoff/pending`` (lpf_gain_ss).
+     - The gain is set by a resistor tap on the second stage's load and
+       two matched weak-inversion pairs, each capacitor is part gate
+       capacitance, and the line comes from a constant-gm reference. It
+       was the third attempt. A switched-capacitor tuned biquad left two
+       of 30 mismatch seeds on the trim's limit, and a gm-R design missed
+       the gain at two crossed corners (design notes, Hybrid and filter).
+     - ``make r8_lpf``: 6.18, 5.92 and 6.19 dB, f0 1.181, 1.053 and
+       1.347 GHz at tt, ss and ff, and 5.80 to 6.25 dB with f0 0.990 to
+       1.409 GHz at the crossed corners. Slicer bench 3.81, 4.15 and
+       3.97 mV.
    * - L2
      - Every tail sat in triode under a one-fin diode at 0.55 V, so the
        tails fell 22 to 25 % from tt to ss.
@@ -212,7 +211,8 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - minor
      - Line PMOS devices of 8 fins with tails sized for lines of 0.22 to
        0.46 V keep at least 53 mV above saturation. The back-channel line
-       is left as the filter uses it and is 2.9 % low at ss.
+       comes from a constant-gm reference, and its PMOS keeps 132 mV above
+       saturation at ss and 89 mV at ss with resistors 15 % low.
      - ``make crossed``: every block's short bench at the crossed corners
        and with vref at 0.3395 and 0.3605 V.
    * - L7
@@ -289,34 +289,40 @@ locked corners are unchanged.
      - tails: worst tail error, pulsed
      - r12_ser8to4: latest output
      - r7_hybrid: mismatch
+     - r8_lpf: gain, f0
      - slicer_trim
      - r6_supply
    * - ss_cold
      - 0.32 %, 3.66 %
      - 92.9 ps, 13 double crossings
-     - 2.16 % (misses 2 %)
+     - 1.88 %
+     - 6.24 dB, 0.990 GHz
      - 0.05 mV, range 57.4 mV
      - 0.974 ohm, 15.4 mVpp
    * - ff_hot
      - 1.35 %, 1.69 %
      - 69.5 ps
-     - 1.68 %
+     - 2.46 % (misses 2 %)
+     - 5.81 dB, 1.390 GHz
      - 0.05 mV, range 69.6 mV
      - 13.8 mVpp
    * - ss_rlow
      - 2.32 %, 4.48 %
      - 96.5 ps (misses 93.75 ps)
-     - 1.86 %
+     - 2.11 % (misses 2 %)
+     - 5.80 dB, 1.409 GHz
      - 0.05 mV, range 67.8 mV
      - 13.8 mVpp
    * - ff_rhigh
      - 0.14 %, 0.89 %
      - 56.1 ps
-     - 2.17 % (misses 2 %)
+     - 1.88 %
+     - 6.25 dB, 1.016 GHz
      - 0.05 mV, range 61.1 mV
      - 15.4 mVpp
    * - tt, vref 0.3395 V
      - 0.39 %, pad 201.6 mVpp
+     - not run
      - not run
      - not run
      - not run
@@ -327,18 +333,23 @@ locked corners are unchanged.
      - not run
      - not run
      - not run
+     - not run
+
+The tail, hybrid and filter columns were run again after the filter and
+the back-channel line were redesigned (finding L1). The serializer, slicer
+and supply benches neither hold the filter nor use the back-channel line,
+and their columns come from the run before.
 
 The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
 error at any crossed corner, but its latest output edge misses the 93.75 ps
 window at ss_rlow as it does at ss (98.4 ps), which finding L13 repairs. The
-hybrid's best code misses the 2 % match at ss_cold and ff_rhigh. The
-slicer trims to within one step at every crossed corner, with a range of
-57.4 to 69.6 mV. The filter bench (r8_lpf, ac on the transistors) gives
-6.31 dB and 0.98 GHz at ss_cold, 4.32 dB and 1.52 GHz at ff_hot, 1.62 dB
-and 1.30 GHz at ss_rlow and 8.50 dB and 1.22 GHz at ff_rhigh, with 32 to
-42 dB at 8 GHz, so its gain misses 6 dB by more than 1 dB at three crossed
-corners and f0 misses 1.2 GHz by more than 20 % at ff_hot, as finding L1
-expects. vref reaches the slice only through the bias block, whose every
+hybrid's best code misses the 2 % match at ff_hot and ss_rlow. The filter
+presents about 2.3 fF more input capacitance than the one the hybrid's lead
+network was fitted to, which moved the misses from ss_cold (2.16 %) and
+ff_rhigh (2.17 %) to these two corners. The filter meets its gain, f0 and
+8 GHz rejection at every crossed corner, with at least 33.8 dB at 8 GHz,
+and f0 keeps 2 to 3 % to its limits at ss_cold and ss_rlow. The slicer
+trims to within one step at every crossed corner, with a range of 57.4 to
+69.6 mV. vref reaches the slice only through the bias block, whose every
 line the tail bench measures, so the vref rows ran the tail bench. The
-filter bench biases its line from a fixed 25 uA, and the other benches
-carry no vref. Each miss stands in ``signoff/pending``.
+other benches carry no vref. Each miss stands in ``signoff/pending``.

@@ -164,12 +164,22 @@ ndckbuf vb_ckbuf vb_ckbuf vss vss nmos_slvt l=20n nfin=2   $ same as ndcml
 noffckbuf vb_ckbuf enb_ck vss vss nmos_rvt l=20n nfin=1   $ pulls the line to vss when off
 cdckbuf vb_ckbuf vss {100f*cscale}   $ holds the tail gate kicks to a few mv and wakes the line in about 10 ns
 
-* back-channel line, a one-fin lvt diode at 25 ua
-ntnbc gbc en_bc ota vss nmos_lvt l=20n nfin=1   $ static pass, minimum
-ntpbc gbc enb_bc ota vdd pmos_lvt l=20n nfin=1   $ static pass, minimum
+* back-channel line, from a constant-gm reference
+* the current through rgm is about n vt ln 8 / rgm, so it rises with temperature and falls with the
+* resistors. a copy of vref / r instead raised the filter current 20 % at ff and put its f0 over the limit.
+ngma gma gma vss vss nmos_slvt l=20n nfin=32   $ 32 fins hold the threshold mismatch of the pair to about 8 % of the 66 mv across rgm
+ngmb gmp gma gms vss nmos_slvt l=20n nfin=256   $ eight times ngma, weak inversion
+rgm gms vss {11k*rscale}   $ about 6 ua at tt
+ngmpa gma gmp vdd vdd pmos_lvt l=20n nfin=4   $ about 1.5 ua per fin
+ngmpb gmp gmp vdd vdd pmos_lvt l=20n nfin=4   $ matches ngmpa
+rgmsu vdd gmsu {200k*rscale}   $ start-up pull-up, 3.5 ua
+ngmsuoff gmsu gma vss vss nmos_slvt l=20n nfin=16   $ pulls the start-up node low once the loop runs
+ngmsu gmp gmsu gma vss nmos_slvt l=20n nfin=1   $ start-up, off when the loop runs
+ntnbc gbc en_bc gmp vss nmos_lvt l=20n nfin=1   $ static pass, minimum
+ntpbc gbc enb_bc gmp vdd pmos_lvt l=20n nfin=1   $ static pass, minimum
 nupbc gbc en_bc vdd vdd pmos_lvt l=20n nfin=1   $ holds the mirror off, minimum
-nmbc vb_bc gbc vdd vdd pmos_slvt l=20n nfin=16   $ four times nref
-ndbc vb_bc vb_bc vss vss nmos_lvt l=20n nfin=1   $ line reference, one fin at 25 ua
+nmbc vb_bc gbc vdd vdd pmos_lvt l=20n nfin=16   $ four times ngmpb
+ndbc vb_bc vb_bc vss vss nmos_lvt l=20n nfin=4   $ line reference at 6.25 ua per fin, so the filter tails run at low density with about 0.2 v
 noffbc vb_bc enb_bc vss vss nmos_rvt l=20n nfin=1   $ pulls the line to vss when off
 cdbc vb_bc vss {200f*cscale}   $ tail gate kicks under 1 mv, wake under 10 ns
 
@@ -227,4 +237,8 @@ cwgplpre gplpre vss {cwire}
 cwgmux gmux vss {cwire}
 cwgckbuf gckbuf vss {cwire}
 cwgbc gbc vss {cwire}
+cwgma gma vss {cwire}
+cwgms gms vss {cwire}
+cwgmp gmp vss {cwire}
+cwgmsu gmsu vss {cwire}
 .ends bias

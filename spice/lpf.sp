@@ -1,52 +1,71 @@
 .subckt lpf inp inn vb outp outn vdd vss
 
 * input pole
-rina inp ip {1.5k*rscale}  $ with cina, a third pole near 7 ghz for the 8 ghz rejection at ff
+rina inp ip {1.5k*rscale}  $ with cina, a third pole near 5 ghz for the 8 ghz rejection at ff
 rinb inn in {1.5k*rscale}  $ matches rina
 cina ip vss {15f*cscale}   $ with rina
 cinb in vss {15f*cscale}   $ matches cina
 
 * first integrator
-ntail1 t1 vb vss vss nmos_lvt l=20n nfin=14    $ about 0.26 ma at 0.2 v tail headroom
-n1a s1n ip t1 vss nmos_slvt l=20n nfin=22      $ 6 ua per fin for the highest gm/id
-n1b s1p in t1 vss nmos_slvt l=20n nfin=22      $ matches n1a
-nl1a s1p pg1 vdd vdd pmos_lvt l=20n nfin=24    $ carries half of ntail1 and ntailf at about 0.2 v drop
-nl1b s1n pg1 vdd vdd pmos_lvt l=20n nfin=24    $ matches nl1a
-r1a s1p cm1 {1.85k*rscale}                     $ sets the stage gain with the device output conductance
-r1b s1n cm1 {1.85k*rscale}                     $ matches r1a, centre tap senses the common mode
-c1a s1p vss {152f*cscale}                      $ first pole, sets f0 with c2a
-c1b s1n vss {152f*cscale}                      $ matches c1a
+* vb carries 6.25 ua per fin, so every tail here runs at that density
+ntail1 t1 vb vss vss nmos_lvt l=20n nfin=14    $ about 84 ua, the same as ntailf
+n1a s1n ip t1 vss nmos_lvt l=20n nfin=126      $ about 0.35 ua per fin, weak inversion, so its gm equals that of nfa at every corner; 126 fins for the offset
+n1b s1p in t1 vss nmos_lvt l=20n nfin=126      $ matches n1a
+nl1a s1p x1 vdd vdd pmos_lvt l=20n nfin=40     $ carries what r1a does not, about 30 ua at tt; 40 fins for the offset
+nl1b s1n x1 vdd vdd pmos_lvt l=20n nfin=40     $ matches nl1a
+r1a vdd s1p {4.2k*rscale}                      $ load, and about two thirds of the dc current, so nl1a adds little offset
+r1b vdd s1n {4.2k*rscale}                      $ matches r1a
+rs1a s1p cm1 {60k*rscale}                      $ common-mode sense, light against r1a
+rs1b s1n cm1 {60k*rscale}                      $ matches rs1a
+* gate capacitance falls at ss and rises at ff, against cscale, so each stage splits its
+* capacitance 40/60 between a capacitor and a gate and keeps it within a few percent
+c1a s1p vss {203.4f*cscale}                    $ with nmc1a, about ten times the second time constant, so q stays near 1 at a loop gain near 12
+nmc1a vss s1p vss vss nmos_lvt l=20n nfin=4947 $ gate capacitance, 307 ff at 0.5 v
+c1b s1n vss {203.4f*cscale}                    $ matches c1a
+nmc1b vss s1n vss vss nmos_lvt l=20n nfin=4947 $ matches nmc1a
 
 * second integrator
-ntail2 t2 vb vss vss nmos_lvt l=20n nfin=14    $ same as ntail1
-n2a outn s1p t2 vss nmos_slvt l=20n nfin=22    $ same as n1a
-n2b outp s1n t2 vss nmos_slvt l=20n nfin=22    $ matches n2a
-nl2a outp pg vdd vdd pmos_lvt l=20n nfin=19    $ carries half of ntail2 at about 0.2 v drop
-nl2b outn pg vdd vdd pmos_lvt l=20n nfin=19    $ matches nl2a
-r2a outp cm {1.85k*rscale}                     $ same as r1a
-r2b outn cm {1.85k*rscale}                     $ matches r2a
-c2a outp vss {152f*cscale}                     $ second pole, the slicer adds about 2 ff
-c2b outn vss {152f*cscale}                     $ matches c2a
+ntail2 t2 vb vss vss nmos_lvt l=20n nfin=17    $ about 0.1 ma, more than the loads carry at ff so the common-mode loop keeps control
+n2a outn s1p t2 vss nmos_slvt l=20n nfin=66    $ weak inversion like n1a
+n2b outp s1n t2 vss nmos_slvt l=20n nfin=66    $ matches n2a
+nl2a outp x2 vdd vdd pmos_lvt l=20n nfin=3     $ about 9 ua at tt and more at ss
+nl2b outn x2 vdd vdd pmos_lvt l=20n nfin=3     $ matches nl2a
+r2a vdd fbp {2.498k*rscale}                    $ upper part of the 5.55 k load, 0.45 of it, so fbp carries 0.45 of the output swing
+r2b vdd fbn {2.498k*rscale}                    $ matches r2a
+r2c fbp outp {3.053k*rscale}                   $ lower part of the load
+r2d fbn outn {3.053k*rscale}                   $ matches r2c
+rs2a outp cm {60k*rscale}                      $ same as rs1a
+rs2b outn cm {60k*rscale}                      $ matches rs2a
+c2a outp vss {13.6f*cscale}                    $ with nmc2a, the slicer and the pair drains add about 8 ff
+nmc2a vss outp vss vss nmos_lvt l=20n nfin=330 $ gate capacitance, 20 ff at 0.5 v
+c2b outn vss {13.6f*cscale}                    $ matches c2a
+nmc2b vss outn vss vss nmos_lvt l=20n nfin=330 $ matches nmc2a
 
 * loop feedback
-ntailf tf vb vss vss nmos_lvt l=20n nfin=3     $ loop gain near 1 for q near 0.7
-nfa s1p outp tf vss nmos_slvt l=20n nfin=5     $ low current density like the main pairs
-nfb s1n outn tf vss nmos_slvt l=20n nfin=5     $ matches nfa
+* the dc gain is 1/0.45 times a loop gain term of 0.87 to 0.94, set by the tap and by two pairs
+* at the same current and fin count, so it does not follow the resistor corner
+ntailf tf vb vss vss nmos_lvt l=20n nfin=14    $ same as ntail1, so nfa steers no further than n1a and the loop stays linear
+nfa s1p fbp tf vss nmos_rvt l=20n nfin=126     $ same size as n1a; rvt because fbp sits near 0.6 v, and tf near 0.3 v keeps it saturated
+nfb s1n fbn tf vss nmos_rvt l=20n nfin=126     $ matches nfa
 
 * common-mode reference
-rref1 vdd ref {35k*rscale}   $ ref at 0.75 vdd, about 5 ua
+rref1 vdd ref {54k*rscale}   $ ref at 0.66 vdd, which leaves the loads 0.22 v at ss
 rref2 ref vss {105k*rscale}  $ with rref1
 cref ref vss {50f*cscale}    $ quiets the divider
 
-* common-mode feedback, one loop per stage
-ntailc1 tc1 vb vss vss nmos_lvt l=20n nfin=2  $ 40 ua is enough for the slow cm loop
-nc1a vdd cm1 tc1 vss nmos_slvt l=20n nfin=3   $ sense side
-nc1b pg1 ref tc1 vss nmos_slvt l=20n nfin=3   $ matches nc1a
-nd1 pg1 pg1 vdd vdd pmos_lvt l=20n nfin=2     $ mirror into nl1a and nl1b, ratio 12
+* common-mode feedback, one amplifier per stage driving the load gates
+ntailc1 tc1 vb vss vss nmos_lvt l=20n nfin=2  $ about 11 ua
+nc1a da1 cm1 tc1 vss nmos_lvt l=20n nfin=12   $ lvt keeps tc1 low, so x1 reaches the load gate level at ss; 12 fins hold the stage common-mode offset near 12 mv
+nc1b x1 ref tc1 vss nmos_lvt l=20n nfin=12    $ matches nc1a
+nd1a da1 da1 vdd vdd pmos_lvt l=20n nfin=8    $ mirror load, sized with nc1a
+nd1b x1 da1 vdd vdd pmos_lvt l=20n nfin=8     $ matches nd1a
+cx1 x1 vss {50f*cscale}                       $ dominant pole of the common-mode loop
 ntailc2 tc2 vb vss vss nmos_lvt l=20n nfin=2  $ same as ntailc1
-nc2a vdd cm tc2 vss nmos_slvt l=20n nfin=3    $ sense side
-nc2b pg ref tc2 vss nmos_slvt l=20n nfin=3    $ matches nc2a
-nd2 pg pg vdd vdd pmos_lvt l=20n nfin=2       $ mirror into nl2a and nl2b
+nc2a da2 cm tc2 vss nmos_lvt l=20n nfin=12    $ same as nc1a
+nc2b x2 ref tc2 vss nmos_lvt l=20n nfin=12    $ matches nc2a
+nd2a da2 da2 vdd vdd pmos_lvt l=20n nfin=8    $ same as nd1a
+nd2b x2 da2 vdd vdd pmos_lvt l=20n nfin=8     $ matches nd2a
+cx2 x2 vss {50f*cscale}                       $ same as cx1
 
 * wiring
 cw1 t1 vss {cwire}
@@ -56,11 +75,15 @@ cw4 tc1 vss {cwire}
 cw5 tc2 vss {cwire}
 cw6 cm1 vss {cwire}
 cw7 cm vss {cwire}
-cw8 pg1 vss {cwire}
-cw9 pg vss {cwire}
+cw8 da1 vss {cwire}
+cw9 da2 vss {cwire}
 cw10 ref vss {cwire}
 cw11 s1p vss {cwire}
 cw12 s1n vss {cwire}
 cw13 ip vss {cwire}
 cw14 in vss {cwire}
+cw15 x1 vss {cwire}
+cw16 x2 vss {cwire}
+cw17 fbp vss {cwire}
+cw18 fbn vss {cwire}
 .ends lpf

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Back-channel filter AC response and supply current (R8)."""
+"""Back-channel filter AC response and supply current (R8), biased from the bias block's vb_bc line."""
 
 import pathlib
 import sys
@@ -22,16 +22,17 @@ def response(corner, directory):
         "r8 lpf ac",
         corner.includes(),
         "vdd vdd 0 {vdd}",
-        "ibias 0 vb 25u",
-        "nbias vb vb 0 0 nmos_lvt l=20n nfin=1",
-        ".nodeset v(vb)=0.5",
+        "vvref vref_src 0 0.35",
+        "rvref vref_src vref 1k",
+        "xbias vref 0 0 0 0 vdd vdd vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb vb_mux vb_ckbuf vdd 0 bias",
         f"vcm cm 0 {INPUT_CM}",
         "vin in 0 dc 0 ac 1",
         "einp inp_s cm in 0 0.5",
         "einn inn_s cm in 0 -0.5",
         f"rinp inp_s inp {SOURCE_OHM}",
         f"rinn inn_s inn {SOURCE_OHM}",
-        "xlpf inp inn vb outp outn vdd 0 lpf",
+        "vlpf vdd vdd_lpf 0",
+        "xlpf inp inn vb outp outn vdd_lpf 0 lpf",
         "nslicerp slicer_d outp slicer_s 0 nmos_lvt l=20n nfin=4",
         "nslicern slicer_d outn slicer_s 0 nmos_lvt l=20n nfin=4",
         "vslicerd slicer_d 0 {vdd}",
@@ -40,10 +41,10 @@ def response(corner, directory):
         ".ac dec 50 10meg 20g",
         ".end",
     ]
-    plots = spicerun.run("\n".join(deck) + "\n", "r8_ac", directory, required=["v(outp)", "v(outn)", "i(vdd)"])
+    plots = spicerun.run("\n".join(deck) + "\n", "r8_ac", directory, required=["v(outp)", "v(outn)", "i(vlpf)"])
     op = [plot for plot in plots if "frequency" not in plot and "time" not in plot][0]
     ac = [plot for plot in plots if "frequency" in plot][0]
-    return ac["frequency"].real, ac["v(outp)"] - ac["v(outn)"], -op["i(vdd)"].real[0]
+    return ac["frequency"].real, ac["v(outp)"] - ac["v(outn)"], op["i(vlpf)"].real[0]
 
 
 def biquad_fit(freq, gain):
