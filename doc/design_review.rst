@@ -62,7 +62,7 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - Half of the vdd_drv ripple reached the filter input.
      - serious
      - The replica load is split between vdd_drv and a filtered copy.
-     - ``make r5_supply``: 0.93 mVpp at the filter input, worst of 100 MHz to 1 GHz, at tt (0.79 at ss, 1.28 at ff); limit 2 mVpp
+     - ``make r5_supply``: 0.91 mVpp at the filter input, worst of 100 MHz to 1 GHz, at tt (0.77 at ss, 1.27 at ff); limit 2 mVpp
    * - R6
      - 100 pF of decap against the shared package loop resonated at 460 MHz
        with 25 to 30 mVpp of ripple.
@@ -259,7 +259,7 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - minor
      - The slicer bench drives the forward signal on pad and replica and
        prints the differential leak.
-     - Slicer bench at tt, ss and ff: forward_leak_mv 2.6, 3.2 and 4.3 mV
+     - Slicer bench at tt, ss and ff: forward_leak_mv 1.3, 3.7 and 5.0 mV
        over 30 seeds.
    * - L13
      - mux2latch's output stage has 4 fins against about 144 fins of CML

@@ -203,24 +203,23 @@ Results
 -------
 
 Model figures from the model bench, ``python3 -m navduo.model``, run at each corner on the
-blocks and model of commit 51dbddf with ``post_taps`` 2, the reset value that the model
-gives the logic. The margins are estimates with 1 mV rms noise and 0.5 ps rms jitter,
-and the eye heights are taken for 1024 compared bits without noise. The parameters in
-``navduo/model/params`` are older (single-bit driver pulses) and carry the supply network
-only, so they give somewhat higher forward eyes.
+blocks and model of commit 0dfa1f3 in its signoff run, with ``post_taps`` 2, the reset value
+that the model gives the logic. The margins are estimates with 1 mV rms noise and 0.5 ps rms
+jitter, and the eye heights are taken for 1024 compared bits without noise. The parameters in
+``navduo/model/params`` were written by ``make model-params`` from the cells of the same commit.
 
 ================================  ==========  ==========  ==========
 Figure                            tt          ss          ff
 ================================  ==========  ==========  ==========
-``forward_margin_mv``             31.1        23.7        35.8
+``forward_margin_mv``             31.0        23.6        35.7
 ``wake_words``                    5           6           5
-``model_forward_eye_mv``          85.8        70.4        98.9
-``model_forward_eye_worst_mv``    64.8        50.8        73.9
-``model_back_eye_mv``             39.4        20.0        32.1
-best ``post_taps`` (its margin)   3 (32.7)    3 (25.6)    2 (35.8)
+``model_forward_eye_mv``          85.7        70.3        98.8
+``model_forward_eye_worst_mv``    64.7        50.7        73.8
+``model_back_eye_mv``             42.3        41.8        28.2
+best ``post_taps`` (its margin)   3 (32.7)    3 (25.6)    2 (35.7)
 ``hyb_code`` with least echo      15          11          18
-worst-case echo at that code      7.6 mVpp    7.3 mVpp    25.6 mVpp
-``phase_sel`` of the back eye     1           2           7
+worst-case echo at that code      8.8 mVpp    12.8 mVpp   26.5 mVpp
+``phase_sel`` of the back eye     7           2           7
 ``echo_lag_ui``                   9           9           8
 slicer trim step                  -2.30 mV    -2.42 mV    -2.34 mV
 ================================  ==========  ==========  ==========
