@@ -454,7 +454,9 @@ Figures in this section come from the transistors, from ``make tails`` and
   26.5 and 28.9 uA at tt, ss and ff with the PMOS 230, 132 and 287 mV above
   saturation, and 34.4 uA with 89 mV at ss with resistors 15 % low
   (make crossed). The bias block draws 190, 186 and 219 uA at tt, ss and
-  ff, against 185 uA at tt before.
+  ff, against 185 uA at tt before, so it stays inside its 0.2 mA budget at
+  tt and ss and exceeds it by 19 uA at ff, where every vref/R line runs
+  18 % high by design.
 
 Statistical model
 -----------------
