@@ -163,9 +163,9 @@ def bias_and_blocks(corner, vref, post_taps, wake=False):
     lines += [
         "xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc",
         "+ vb_mux vb_ckbuf vdd_bias 0 bias",
-        # the filter's lvt tails of 14, 17 and 14 fins and its common-mode tails of 2 on vb_bc
-        "nlpfload lpfd vb_bc 0 0 nmos_lvt l=20n nfin=49",
-        "vlpfd lpfd 0 0.2",
+        # the filter itself loads vb_bc, its inputs at the hybrid's 0.5 v bias
+        "vlpfin lpfin 0 0.5",
+        "xlpf lpfin lpfin vb_bc lpf_p lpf_n vdd_dig 0 lpf",
         "xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vdd_dig 0 ckbuf4g",
     ]
     # segment data from the serializer's output stage, about 1.5 kohm

@@ -35,11 +35,11 @@ are named ``outp`` and ``outn``, and ``outp`` is the high side for a one.
 CMOS signals swing rail to rail. Bias lines (``vb_*``) are NMOS gate voltages,
 and a disabled line sits at ``vss``. The back-channel line ``vb_bc`` is the gate
 of a diode-connected ``nmos_lvt`` with ``nfin=4`` carrying 25 uA at tt from a
-constant-gm reference, so that the filter's gm tracks its resistors. Every forward line is set by a replica loop in the
-bias block: a branch copies one tail stack at a fraction of its fins, with its
-pair drain at the block's low output level, and the loop holds that branch's
-load drop at the swing reference, so the tail carries its design current at its
-own drain voltage. There are three loops (``mux4cml`` with the forwarded
+constant-gm reference, so that the filter's gm tracks its resistors. Every
+forward line is set by a replica loop in the bias block: a branch copies one
+tail stack at a fraction of its fins, with its pair drain at the block's low
+output level, and the loop holds that branch's load drop at the swing
+reference, so the tail carries its design current at its own drain voltage. There are three loops (``mux4cml`` with the forwarded
 clock's buffer, ``predrv`` and ``drvcell``), and each enabled line copies its
 loop's master diode.
 

@@ -256,7 +256,8 @@ Hybrid and filter
   ac run of each filter alone driven at 0.5 V common mode, transistors).
   The hybrid's best match moved from 2.16 % at ss at 0 C and 2.17 % at ff
   with resistors 15 % high to 2.46 % at ff at 105 C and 2.11 % at ss with
-  resistors 15 % low (make crossed), and stayed at 1.23 % at tt. Refitting
+  resistors 15 % low (make crossed), from 2.04 and 2.14 % to 1.82 and
+  2.24 % at ss and ff, and from 1.21 to 1.23 % at tt (r7_hybrid). Refitting
   the lead network to the new load, or taking the 2.3 fF out of the input
   pole's capacitor, was not tried yet.
 

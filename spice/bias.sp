@@ -1,18 +1,18 @@
 .subckt bias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc
 + vb_mux vb_ckbuf vdd vss
 
-* v-to-i loop for the back-channel line
-* rtop lifts the reference drain to about the line voltage, so both mirror branches
-* see the same drain voltage. the loop still sets i = vref/rlow.
+* v-to-i loop, i = vref/rlow, which biases the replica loops' amplifiers through nbiasp
+* rtop lifts the reference drain to about 0.56 v. it was sized when this loop also fed the
+* back-channel line, which now has its own constant-gm reference below.
 ninp ota vref ocs vss nmos_slvt l=20n nfin=2   $ slvt so 0.75 ua per fin leaves 0.15 v on the tail resistor
 ninn oda sense ocs vss nmos_slvt l=20n nfin=2   $ matches ninp
 nlda oda oda vdd vdd pmos_lvt l=20n nfin=1   $ minimum, 1.6 ua
 nldb ota oda vdd vdd pmos_lvt l=20n nfin=1   $ matches nlda
 rtail ocs vss {50k*rscale}   $ about 3 ua for the ota
 ccomp ota vdd {500f*cscale}   $ dominant pole, and keeps the mirror gate on vdd
-nref top ota vdd vdd pmos_slvt l=20n nfin=4   $ 6.25 ua, a quarter of one line at the same density
+nref top ota vdd vdd pmos_slvt l=20n nfin=4   $ 6.25 ua
 rtop top sense {34k*rscale}   $ lifts the reference drain to 0.56 v, near the line voltage at ss
-rlow sense vss {58k*rscale}   $ 6.25 ua with the ota offset, so 25 ua per line at tt
+rlow sense vss {58k*rscale}   $ 6.25 ua with the ota offset
 
 * swing reference, vdd less 0.2 v times vref / 0.35 v
 rswing vdd swing {40k*rscale}   $ 0.2 v at 5 ua
