@@ -458,6 +458,11 @@ Figures in this section come from the transistors, from ``make tails`` and
   ff, against 185 uA at tt before, so it stays inside its 0.2 mA budget at
   tt and ss and exceeds it by 19 uA at ff, where every vref/R line runs
   18 % high by design.
+- The tail bench loaded vb_bc with one device whose fins were counted by
+  hand from the filter's tails, and the count went stale when the filter
+  changed (35 fins against 126 in the second filter). The bench now
+  instantiates the filter itself on the line, and the tt figures did not
+  move.
 
 Statistical model
 -----------------
