@@ -1,13 +1,17 @@
 """Lays out a corner's header, cell netlist and .spiceinit as signoff would, for work outside it.
 
     eval $(python3 -m navduo.devenv tt run/mine)
+
+It also writes corner.inc, which every deck of bench/blocks includes, so that a deck runs by hand:
+
+    cd run/mine && ngspice -b ../../bench/blocks/lpf.sp
 """
 
 import pathlib
 import sys
 import tomllib
 
-from navduo.spicerun import ROOT, UPPER_LEVELS
+from navduo.spicerun import ROOT, UPPER_LEVELS, corner_include
 
 
 def main(argv):
@@ -35,6 +39,8 @@ def main(argv):
         if path.stem not in UPPER_LEVELS:
             cells.append(path.read_text())
     (directory / "cells.spice").write_text("* cells\n" + "\n".join(cells))
+    (directory / "corner.inc").write_text(
+        corner_include(directory / "header.spice", directory / "cells.spice", benches=True) + "\n")
     (directory / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 from navduo import rawfile
@@ -45,17 +46,51 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
     def includes(self, wireload=1.0):
-        lines = [
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".param wireload={wireload}",
-            ".param cwire={0.15f*cscale*wireload}",
-        ]
-        for level in UPPER_LEVELS:
-            path = ROOT / "spice" / f"{level}.sp"
-            if path.is_file():
-                lines.append(f".include {path}")
-        return "\n".join(lines)
+        return corner_include(self.header, self.netlist, wireload)
+
+
+# bench subcircuits that corner.inc adds for the decks of bench/blocks
+BENCH_LIBRARIES = ["channel", "package", "farend"]
+
+
+def corner_include(header, netlist, wireload=1.0, benches=False):
+    """Header, cells and the levels above, as a deck includes them; with benches, corner.inc."""
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        f".param wireload={wireload}",
+        ".param cwire={0.15f*cscale*wireload}",
+    ]
+    for level in UPPER_LEVELS:
+        path = ROOT / "spice" / f"{level}.sp"
+        if path.is_file():
+            lines.append(f".include {path}")
+    if benches:
+        lines += [f".include {ROOT / 'bench' / name}.sp" for name in BENCH_LIBRARIES]
+    return "\n".join(lines)
+
+
+def plain_deck(path, **params):
+    """Text of a committed deck, with some of its own .param lines set to other values."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    text = path.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(f".param {name}={value}", text)
+        if count != 1:
+            raise SimulationError(f"{path} has {count} lines '.param {name}=', one expected")
+    return text
+
+
+def run_plain(path, name, directory, corner, wireload=1.0, params=None, required=()):
+    """Run a committed deck of bench/ in directory, with the corner's corner.inc beside it."""
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    include = corner_include(corner.header, corner.netlist, wireload, benches=True)
+    (directory / "corner.inc").write_text(include + "\n")
+    return run(plain_deck(path, **(params or {})), name, directory, required=required)
 
 
 def run(deck_text, name, directory, required=()):
