@@ -57,6 +57,14 @@ crossed: venv
 	@status=0; python3 bench/crossed.py --jobs 2 > build/review/crossed.txt || status=1; \
 	cat build/review/crossed.txt; exit $$status
 
+# lanes and model at tt, ss and ff with every wire load doubled; JOBS runs side by side
+JOBS ?= 2
+.PHONY: wireload
+wireload: venv
+	mkdir -p build/wireload
+	@status=0; python3 bench/wireload.py --jobs $(JOBS) > build/wireload/report.txt || status=1; \
+	cat build/wireload/report.txt; exit $$status
+
 RTL := rtl/navduo_pkg.sv $(filter-out rtl/navduo_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
 .PHONY: rtl-lint

@@ -7,7 +7,6 @@ import contextlib
 import io
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -15,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from navduo import devenv  # noqa: E402
+from navduo.figures import FigureError, read as read_figures  # noqa: E402
 
 NOMINAL_VREF = 0.35
 
@@ -74,9 +74,6 @@ BENCHES = {
     "r6_supply": ("bench/review/r6_supply.py", ["r6_zmax_ohm", "r6_ripple_mvpp"], verdict_supply, False),
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
 class CornerError(Exception):
     pass
 
@@ -114,18 +111,6 @@ def layout(name, directory):
     return environment, changes.get("vref", NOMINAL_VREF)
 
 
-def figures_of(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise CornerError(f"garbled figure line '{line.strip()}'") from error
-    return figures
-
-
 def run_bench(bench, environment, vref, log):
     command, shown, works, takes_vref = BENCHES[bench]
     arguments = [sys.executable, str(ROOT / command)]
@@ -136,8 +121,8 @@ def run_bench(bench, environment, vref, log):
     if result.returncode != 0:
         return "fails to run", {}, False
     try:
-        figures = figures_of(result.stdout)
-    except CornerError as error:
+        figures = read_figures(result.stdout)
+    except FigureError as error:
         return str(error), {}, False
     missing = [name for name in shown if name not in figures]
     if missing:

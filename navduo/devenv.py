@@ -14,14 +14,13 @@ import tomllib
 from navduo.spicerun import ROOT, UPPER_LEVELS, corner_include
 
 
-def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: python3 -m navduo.devenv CORNER DIR")
-    corner_name, directory = argv[1], pathlib.Path(argv[2]).resolve()
+def layout(corner_name, directory):
+    """Write the corner's files into directory and return the environment signoff would set."""
+    directory = pathlib.Path(directory).resolve()
     limits = tomllib.loads((ROOT / "signoff" / "navduo.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if corner_name not in corners:
-        sys.exit(f"no corner {corner_name}")
+        raise KeyError(f"no corner {corner_name}")
     corner = corners[corner_name]
     directory.mkdir(parents=True, exist_ok=True)
     process = corner["process"].upper()
@@ -46,10 +45,27 @@ def main(argv):
         "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
     )
     params = corner.get("params", {})
-    print(f"export SIGNOFF_HEADER={directory}/header.spice SIGNOFF_NETLIST={directory}/cells.spice "
-          f"SIGNOFF_DIR={directory} SIGNOFF_CORNER={corner_name} SIGNOFF_VDD={corner['vdd']} "
-          f"SIGNOFF_TEMP={corner['temp']} SIGNOFF_RSCALE={params.get('rscale', 1)} "
-          f"SIGNOFF_CSCALE={params.get('cscale', 1)} SPICE_USERINIT_DIR={directory}")
+    return {
+        "SIGNOFF_HEADER": f"{directory}/header.spice",
+        "SIGNOFF_NETLIST": f"{directory}/cells.spice",
+        "SIGNOFF_DIR": str(directory),
+        "SIGNOFF_CORNER": corner_name,
+        "SIGNOFF_VDD": str(corner["vdd"]),
+        "SIGNOFF_TEMP": str(corner["temp"]),
+        "SIGNOFF_RSCALE": str(params.get("rscale", 1)),
+        "SIGNOFF_CSCALE": str(params.get("cscale", 1)),
+        "SPICE_USERINIT_DIR": str(directory),
+    }
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m navduo.devenv CORNER DIR")
+    try:
+        exports = layout(argv[1], argv[2])
+    except KeyError as error:
+        sys.exit(error.args[0])
+    print("export " + " ".join(f"{name}={value}" for name, value in exports.items()))
 
 
 if __name__ == "__main__":

@@ -284,11 +284,11 @@ vnbquiet nb_quiet 0 {{vdd}}
         figures["energy_bits"] = bits
 
 
-def trained_codes(corner, post_taps):
-    """Block benches and model at the corner, then the logic's bring-up against that model."""
+def trained_codes(corner, post_taps, wireload=1.0):
+    """Block benches and model at the corner and wire load, then the logic's bring-up against that model."""
     from navduo import logicbench, model
 
-    params, figures = model.run(corner, corner.dir / "model", post_taps=post_taps)
+    params, figures = model.run(corner, corner.dir / "model", post_taps=post_taps, wireload=wireload)
     codes = logicbench.train(params, corner.dir / "train")
     if codes["post"] != post_taps:
         raise spicerun.SimulationError(f"the logic's post_taps {codes['post']} differs from the model's {post_taps}")
@@ -301,7 +301,10 @@ def signed(code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--wireload", type=float, default=1.0)
+    parser.add_argument("--wireload", type=float, default=1.0,
+                        help="factor on every wire capacitor, in the lane and in the block benches")
+    parser.add_argument("--codes-wireload", type=float, metavar="FACTOR",
+                        help="train on block benches at this wire load instead (default: --wireload)")
     parser.add_argument("--ui", type=int, default=FORWARD_SENT, help="forward UI sent")
     parser.add_argument("--standin", action="store_true", help="behavioural slice for bench bring-up")
     parser.add_argument("--fixed-codes", action="store_true",
@@ -325,7 +328,8 @@ def main(argv=None):
         if args.raw or args.fixed_codes:
             codes = dict(CODES)
         else:
-            codes, model_figures = trained_codes(corner, DEFAULT_POST_TAPS)
+            codes_wireload = args.wireload if args.codes_wireload is None else args.codes_wireload
+            codes, model_figures = trained_codes(corner, DEFAULT_POST_TAPS, codes_wireload)
         codes.update(overrides)
         lane = Lane(corner, codes, args.wireload, args.ui, args.standin)
         if args.raw:

@@ -40,13 +40,6 @@ def test_layout_fails_on_a_header_without_the_line(tmp_path, monkeypatch):
         crossed.layout("ss_cold", tmp_path / "cold")
 
 
-def test_figures_skip_notes_and_fail_on_garbled_values():
-    text = "tails: worst tail mux_main\nmux_main_ua = 751.2\npad_swing_mvpp = -2e2\n"
-    assert crossed.figures_of(text) == {"mux_main_ua": 751.2, "pad_swing_mvpp": -200.0}
-    with pytest.raises(crossed.CornerError):
-        crossed.figures_of(text + "bad = 1.2.3\n")
-
-
 def test_tail_verdict_at_the_limit_and_beyond():
     figures = {"tail_error_max_pct": 5.0, "line_mirror_margin_mv": 10.0, "bias_current_ua": 150.0}
     assert crossed.verdict_tails(figures)

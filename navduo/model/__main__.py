@@ -14,10 +14,14 @@ from navduo.model.wake import WakeError
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--post-taps", type=int, default=DEFAULT_POST_TAPS)
+    parser.add_argument("--wireload", type=float, default=1.0, help="factor on the block benches' wire capacitors")
+    parser.add_argument("--wireload-block", metavar="GROUP",
+                        help="apply --wireload to this group of block benches alone")
     args = parser.parse_args(argv)
+    wireload = {args.wireload_block: args.wireload} if args.wireload_block else args.wireload
     try:
         corner = spicerun.Corner()
-        _, figures = run(corner, corner.dir / "model", post_taps=args.post_taps)
+        _, figures = run(corner, corner.dir / "model", post_taps=args.post_taps, wireload=wireload)
     except (spicerun.SimulationError, ParameterError, EyeError, WakeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

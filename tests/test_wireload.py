@@ -1,0 +1,61 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("wireload", ROOT / "bench" / "wireload.py")
+wireload = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(wireload)
+
+
+def lane(**changes):
+    figures = {name: 1.0 for name in wireload.LANE_FIGURES}
+    figures.update(changes)
+    return figures
+
+
+def results_with(losses, normal=30.0):
+    results = {("tt", "lane", "normal"): lane(model_forward_margin_mv=normal)}
+    for group in wireload.WIRELOAD_GROUPS:
+        results[("tt", "block", group)] = {"forward_margin_mv": normal - losses.get(group, 0.0)}
+    return results
+
+
+def test_the_block_losing_most_margin_is_named_whatever_its_order():
+    first, second = wireload.WIRELOAD_GROUPS[0], wireload.WIRELOAD_GROUPS[-1]
+    for worst, other in ((first, second), (second, first)):
+        table = wireload.block_table(results_with({worst: 4.0, other: 1.5}), ["tt"])
+        assert table[-1].split()[-1] == worst
+
+
+def test_a_margin_gained_is_not_a_loss():
+    first, second = wireload.WIRELOAD_GROUPS[0], wireload.WIRELOAD_GROUPS[-1]
+    table = wireload.block_table(results_with({first: -3.0, second: 0.5}), ["tt"])
+    assert table[-1].split()[-1] == second
+
+
+def test_changes_are_doubled_minus_normal():
+    results = {("tt", "lane", "normal"): lane(forward_eye_mv=71.7),
+               ("tt", "lane", "doubled"): lane(forward_eye_mv=60.2),
+               ("tt", "lane", "doubled_old_codes"): lane(forward_eye_mv=58.0)}
+    table = wireload.lane_table(results, ["tt"])
+    column = 2 + wireload.LANE_FIGURES.index("forward_eye_mv")
+    changes = [line for line in table if "change" in line]
+    assert float(changes[0].split()[column + 1]) == pytest.approx(-11.5)
+    assert float(changes[1].split()[column + 1]) == pytest.approx(-13.7)
+
+
+def test_curves_put_the_lanes_models_among_the_sweep():
+    results = {("tt", "lane", "normal"): lane(model_forward_margin_mv=31.0),
+               ("tt", "lane", "doubled"): lane(model_forward_margin_mv=25.0)}
+    for load, margin in zip(wireload.SWEEP, (33.0, 28.0, 18.0)):
+        results[("tt", "sweep", f"{load:g}")] = {"forward_margin_mv": margin}
+    curve = wireload.margin_curves(results, ["tt"])["tt"]
+    assert [load for load, _ in curve] == sorted([1.0, 2.0, *wireload.SWEEP])
+    assert dict(curve)[2.0] == 25.0 and dict(curve)[0.5] == 33.0
+
+
+def test_a_missing_run_fails():
+    with pytest.raises(KeyError):
+        wireload.block_table({}, ["tt"])
