@@ -1,32 +1,14 @@
+import re
 import types
 
 import numpy as np
 import pytest
 
-from navduo import spicerun
-from navduo.model import blocks
+from navduo import rawfile, spicerun
+from navduo.model import blocks, stimulus
 
-CELLS = spicerun.ROOT / "tests" / "cases" / "model_cells.spice"
-
-
-@pytest.fixture
-def corner():
-    return types.SimpleNamespace(netlist=CELLS, vdd=0.7)
-
-
-def test_ports_are_read_across_continuation_lines(corner):
-    assert blocks.subckt_ports(corner, "wide") == ["in0", "in1", "out", "vb_x", "vb_y", "vdd", "vss"]
-    assert blocks.subckt_ports(corner, "tiny") == ["a", "b", "vdd", "vss"]
-    with pytest.raises(spicerun.SimulationError):
-        blocks.subckt_ports(corner, "nokit")
-
-
-def test_instance_follows_the_port_order(corner):
-    nets = {"vss": "0", "vdd": "vdd", "b": "y", "a": "x"}
-    assert blocks.instance("xt", "tiny", nets, corner) == "xt x y vdd 0 tiny"
-    del nets["b"]
-    with pytest.raises(spicerun.SimulationError):
-        blocks.instance("xt", "tiny", nets, corner)
+BENCHES = ["driver_pulses", "networks", "filter_response", "bias_settling", "slicer_offsets", "slicer_clock",
+           "slicer_noise"]
 
 
 def test_crossings_are_interpolated():
@@ -78,7 +60,7 @@ def test_fit_fails_on_equal_streams_or_too_few_windows():
 def test_lines_hold_each_bit_from_1_5_ui_before_its_window():
     symbols = np.array([1.0, -1.0, -1.0, 1.0, -1.0, 1.0, 1.0, 1.0])
     for prefix, offset in (("md", 0), ("pd", 1)):
-        lines = blocks._data_lines(prefix, symbols, 0.7, offset=offset)
+        lines = [line.replace("{vdd}", "0.7") for line in blocks._data_lines(prefix, symbols, offset=offset)]
         for window, symbol in enumerate(symbols):
             line = (window + blocks.PRBS_START - offset) % 4
             source = next(text for text in lines if text.startswith(f"v{prefix}{line} "))
@@ -131,3 +113,79 @@ def test_a_stalled_transient_is_run_once_more_at_a_shorter_step(tmp_path, monkey
     with pytest.raises(spicerun.SimulationError):
         blocks._run_stepped(lambda step: "crash", "run", tmp_path, [], [5e-12, 1e-12])
     assert calls == ["crash"]
+
+
+def test_committed_driver_data_is_what_the_generator_writes():
+    text = blocks.DRIVER_DATA.read_text()
+    assert text.splitlines()[0].endswith(stimulus.COMMAND + "; do not edit")
+    assert text == stimulus.driver_data()
+
+
+def ac_plot(stop, values):
+    freq = np.linspace(stop / 10, stop, 5)
+    return rawfile.Plot("AC Analysis", ["frequency", "v(out)"], np.column_stack([freq, np.full(5, values)]))
+
+
+def test_sweeps_are_picked_by_their_stop_frequency():
+    plots = [ac_plot(20e9, 3), ac_plot(200e6, 1), rawfile.Plot("Operating Point", ["v(out)"], np.ones((1, 1))),
+             ac_plot(40e9, 2)]
+    low, high = blocks.sweep_plots(plots, (200e6, 40e9), "test")
+    assert low["v(out)"][0] == 1 and high["v(out)"][0] == 2
+    with pytest.raises(spicerun.SimulationError):
+        blocks.sweep_plots(plots[1:], (200e6, 10e9), "test")
+    with pytest.raises(spicerun.SimulationError):
+        blocks.sweep_plots(plots + [ac_plot(200e6, 4)], (200e6, 40e9), "test")
+
+
+class Reached(Exception):
+    pass
+
+
+def deck_wireloads(monkeypatch, tmp_path, wireload):
+    """Wire load of the first deck of every bench, each bench run alone through measure()."""
+    seen = {}
+
+    def fake_run(deck, name, directory, required=()):
+        seen[name] = float(re.search(r"^\.param wireload=(\S+)$", deck, re.MULTILINE).group(1))
+        raise Reached
+
+    def fake_run_plain(path, name, directory, corner, wireload=1.0, params=None, required=()):
+        seen[name] = wireload
+        raise Reached
+
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0,
+                                   includes=lambda wireload=1.0: spicerun.corner_include(
+                                       tmp_path / "header.spice", tmp_path / "cells.spice", wireload))
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    monkeypatch.setattr(spicerun, "run_plain", fake_run_plain)
+    for bench in BENCHES:
+        with monkeypatch.context() as patch:
+            for other in BENCHES:
+                if other != bench:
+                    patch.setattr(blocks, other, lambda *args, **kwargs: {"slicer_integration_ps": 20.0})
+            with pytest.raises(Reached):
+                blocks.measure(corner, tmp_path, wireload)
+    return seen
+
+
+def test_one_wire_load_reaches_every_bench(monkeypatch, tmp_path):
+    seen = deck_wireloads(monkeypatch, tmp_path, 1.5)
+    assert seen == {name: 1.5 for name in
+                    ["driver", "pads", "filter", "settled", "slicer_code0", "slicer_clock", "slicer_bias"]}
+
+
+def test_wire_load_by_group(monkeypatch, tmp_path):
+    seen = deck_wireloads(monkeypatch, tmp_path, {"filter": 2.0, "slicer": 3.0, "clock": 0.5})
+    assert seen == {"driver": 1.0, "pads": 1.0, "filter": 2.0, "settled": 1.0, "slicer_code0": 3.0,
+                    "slicer_clock": 0.5, "slicer_bias": 3.0}
+
+
+def test_unknown_group_or_bad_factor_fails():
+    with pytest.raises(ValueError, match="filters"):
+        blocks.wireloads({"filters": 2.0})
+    with pytest.raises(ValueError):
+        blocks.wireloads({"driver": 0})
+    with pytest.raises(ValueError):
+        blocks.wireloads(-1)
+    assert blocks.wireloads({"bias": 2})["bias"] == 2.0
+    assert blocks.wireloads({"bias": 2})["driver"] == 1.0

@@ -11,40 +11,23 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from navduo import spicerun  # noqa: E402
+from navduo.model import blocks  # noqa: E402
 
+DECK = ROOT / "bench" / "blocks" / "lpf.sp"
 INPUT_CM = 0.5
-SOURCE_OHM = 100
+FIT_SWEEP_STOP = 20e9
 STOP_FREQ = 8e9
 
 
 def response(corner, directory):
-    deck = [
-        "r8 lpf ac",
-        corner.includes(),
-        "vdd vdd 0 {vdd}",
-        "vvref vref_src 0 0.35",
-        "rvref vref_src vref 1k",
-        "xbias vref 0 0 0 0 vdd vdd vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb vb_mux vb_ckbuf vdd 0 bias",
-        f"vcm cm 0 {INPUT_CM}",
-        "vin in 0 dc 0 ac 1",
-        "einp inp_s cm in 0 0.5",
-        "einn inn_s cm in 0 -0.5",
-        f"rinp inp_s inp {SOURCE_OHM}",
-        f"rinn inn_s inn {SOURCE_OHM}",
-        "vlpf vdd vdd_lpf 0",
-        "xlpf inp inn vb outp outn vdd_lpf 0 lpf",
-        "nslicerp slicer_d outp slicer_s 0 nmos_lvt l=20n nfin=4",
-        "nslicern slicer_d outn slicer_s 0 nmos_lvt l=20n nfin=4",
-        "vslicerd slicer_d 0 {vdd}",
-        "vslicers slicer_s 0 0.1",
-        ".op",
-        ".ac dec 50 10meg 20g",
-        ".end",
-    ]
-    plots = spicerun.run("\n".join(deck) + "\n", "r8_ac", directory, required=["v(outp)", "v(outn)", "i(vlpf)"])
-    op = [plot for plot in plots if "frequency" not in plot and "time" not in plot][0]
-    ac = [plot for plot in plots if "frequency" in plot][0]
-    return ac["frequency"].real, ac["v(outp)"] - ac["v(outn)"], op["i(vlpf)"].real[0]
+    """The deck's review branch: the filter from a 100 ohm source, at a fixed input common mode."""
+    plots = spicerun.run_plain(DECK, "r8_ac", directory, corner, params={"input_cm": INPUT_CM},
+                               required=["v(r_outp)", "v(r_outn)", "i(vr_lpf)"])
+    op = [plot for plot in plots if "operating point" in plot.name.lower()]
+    if not op:
+        raise spicerun.SimulationError("no operating point in the filter run")
+    ac = blocks.sweep_plots(plots, [FIT_SWEEP_STOP], "the filter run")[0]
+    return ac["frequency"].real, ac["v(r_outp)"] - ac["v(r_outn)"], op[0]["i(vr_lpf)"].real[0]
 
 
 def biquad_fit(freq, gain):

@@ -43,10 +43,13 @@ def figures(params, post_taps=DEFAULT_POST_TAPS):
     }
 
 
-def run(corner, directory, post_taps=DEFAULT_POST_TAPS):
-    """Block benches at the corner in directory, then the model; returns (params, figures)."""
+def run(corner, directory, post_taps=DEFAULT_POST_TAPS, wireload=1.0):
+    """Block benches at the corner in directory, then the model; returns (params, figures).
+
+    wireload goes to blocks.measure, as one factor or by bench group; the supply network has no wires.
+    """
     directory = pathlib.Path(directory).resolve()
-    params = blocks.measure(corner, directory)
+    params = blocks.measure(corner, directory, wireload)
     params.update(supply.network(corner, directory / "supply"))
     (directory / "params.json").write_text(json.dumps(params, indent=0) + "\n")
     return params, figures(params, post_taps)

@@ -22,7 +22,7 @@ def main(argv=None):
     try:
         corner = spicerun.Corner()
         _, figures = run(corner, corner.dir / "model", post_taps=args.post_taps, wireload=wireload)
-    except (spicerun.SimulationError, ParameterError, EyeError, WakeError) as error:
+    except (spicerun.SimulationError, ParameterError, EyeError, WakeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     if not figures["wake_settled"]:

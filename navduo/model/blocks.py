@@ -1,11 +1,13 @@
 """Block benches on the transistors at one corner, giving the model's parameters.
 
-Each bench includes the corner through spicerun.Corner().includes() and instantiates the
-blocks through their subcircuit ports. measure() runs them one after the other and
-returns a JSON-serialisable dict whose keys carry their units.
+The benches are the plain decks of bench/blocks, run through spicerun.run_plain, except the
+slicer's offset and noise decks, which are built here. measure() runs them one after the other
+and returns a JSON-serialisable dict whose keys carry their units.
 """
 
 import pathlib
+import shutil
+from collections.abc import Mapping
 
 import numpy as np
 
@@ -17,13 +19,16 @@ UI = 62.5e-12
 CYCLE = 8 * UI
 CHANNEL = spicerun.ROOT / "bench" / "channel.sp"
 FAREND = spicerun.ROOT / "bench" / "farend.sp"
+DECKS = spicerun.ROOT / "bench" / "blocks"
+DRIVER_DATA = DECKS / "driver_data.inc"
+
+# bench groups that take their own wire-load factor
+WIRELOAD_GROUPS = ("driver", "networks", "filter", "bias", "slicer", "clock")
 
 # driver pulse bench
 # every source that drives a gate has its driver's output capacitance, which also keeps
 # ngspice's step control from stalling on the kit's gate charge
 SOURCE_FARAD = 1e-15
-PHI_EDGE = 15e-12
-PHI_OHM = 100
 DATA_EDGE = 30e-12
 DATA_OHM = 200
 CLOCK_START = 4
@@ -50,20 +55,16 @@ ECHO_CODES = [0, 8, 16, 24, 31]
 NOMINAL_HYB_CODE = 16
 LOW_SWEEP = "dec 10 10meg 200meg"
 HIGH_SWEEP = "lin 200 200meg 40g"
-PAD_MEAN_CURRENT = 4e-3
-REPLICA_MEAN_CURRENT = 1e-3
-SLICER_LOAD_FARAD = 2e-15
+SWEEP_STOPS = (200e6, 40e9)
 
 # bias settling after idle
 WORD = 4 * CYCLE
 IDLE_TIME = 1e-9
-ENABLE_EDGE = 50e-12
 SETTLE_WORDS = [10, 36]
 # a longer step stalls ngspice at the enable edges
 SETTLE_STEPS = [10e-12, 2e-12]
 SETTLE_SAMPLE = 50e-12
 SETTLED = 0.01
-LINE_DC_OHM = 56.0
 
 # slicer offset search: a window around a guess, then a finer one around the first answer
 OFFSET_CODES = [0, 24, -24]
@@ -81,107 +82,45 @@ NOISE_INT_SHARE = 0.85
 TRIM_GUESS = -2.35e-3
 
 
-def _static(name, level):
-    return [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 1k", f"cw_{name} {name} 0 {{cwire}}"]
-
-
-def _bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def _code_lines(prefix, value, width, vdd):
-    lines = []
-    for index, bit in enumerate(_bits(value, width)):
-        lines += _static(f"{prefix}{index}", f"{vdd * bit:.4f}")
-    return lines
-
-
-def _bias(corner, forward=1, back=1):
-    """Bias block with its enables and the 0.35 V reference through 1 kohm."""
-    vdd = corner.vdd
-    lines = _static("vref", "0.35")
-    for group in range(4):
-        lines += _static(f"en_fc{group}", f"{vdd * forward:.4f}")
-    lines += _static("en_ck", "0")
-    lines += _static("en_bc", f"{vdd * back:.4f}")
-    return lines + _bias_instance(corner)
-
-
-def _bias_instance(corner):
-    ports = subckt_ports(corner, "bias")
-    nets = {port: port for port in ports}
-    nets.update(vdd="vdd", vss="0")
-    return [instance("xbias", "bias", nets, corner)] + _wires([port for port in ports if port.startswith("vb_")])
-
-
-def subckt_ports(corner, cell):
-    """Port order of a cell, read from the corner's netlist or, for the levels above, from spice/."""
-    sources = [corner.netlist] + [spicerun.ROOT / "spice" / f"{level}.sp" for level in spicerun.UPPER_LEVELS]
-    for source in sources:
-        lines = source.read_text().splitlines()
-        for index, line in enumerate(lines):
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-                ports = words[2:]
-                for more in lines[index + 1:]:
-                    if not more.startswith("+"):
-                        break
-                    ports += more[1:].split()
-                return [port for port in ports if "=" not in port]
-    raise spicerun.SimulationError(f"no subcircuit {cell} in {corner.netlist}")
-
-
-def instance(name, cell, nets, corner, params=""):
-    """An instance line with its nets given by port name, so that a reordered port list still fits."""
-    ports = subckt_ports(corner, cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise spicerun.SimulationError(f"{name}: no net for port {', '.join(missing)} of {cell}")
-    return " ".join([name] + [nets[port] for port in ports] + [cell] + ([params] if params else []))
+def wireloads(wireload):
+    """Wire-load factor of every bench group, from one number or from a mapping of some groups."""
+    if isinstance(wireload, Mapping):
+        unknown = sorted(set(wireload) - set(WIRELOAD_GROUPS))
+        if unknown:
+            raise ValueError(f"no bench group {', '.join(map(str, unknown))}; groups are {', '.join(WIRELOAD_GROUPS)}")
+        factors = {group: float(wireload.get(group, 1.0)) for group in WIRELOAD_GROUPS}
+    else:
+        factors = dict.fromkeys(WIRELOAD_GROUPS, float(wireload))
+    for group, factor in factors.items():
+        if not factor > 0:
+            raise ValueError(f"wire load {factor} for {group} is not positive")
+    return factors
 
 
 def _wires(nets):
     return [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
 
 
-def _channel(pad, prefix=""):
-    """The committed ladder from pad to the lane's far end, the neighbours terminated."""
-    p = prefix
-    return [
-        f"x{p}channel {pad} {p}nb1 {p}nb2 {p}ck {p}f_dq {p}f_nb1 {p}f_nb2 {p}f_ck 0 channel",
-        f"x{p}far {p}f_dq {p}f_ck {p}fhyb drive quiet 0 farend",
-        *[f"r{p}{net} {p}{net} {rail} 50" for net, rail in
-          (("nb1", "vdd"), ("nb2", "vdd"), ("ck", "vdd"), ("f_nb1", "quiet"), ("f_nb2", "quiet"))],
-        *[f"c{p}{net} {p}{net} 0 150f" for net in ("nb1", "nb2", "f_nb1", "f_nb2")],
-    ]
-
-
-def _hybrid(pad, rep, prefix, code_prefix="hyb"):
-    """Hybrid loaded with the filter and the slicer's input capacitance."""
-    p = prefix
-    codes = " ".join(f"{code_prefix}{bit}" for bit in (4, 3, 2, 1, 0))
-    return [
-        f"x{p}hybrid {pad} {rep} {codes} vdd vref {p}hyb_p {p}hyb_n 0 hybrid",
-        f"x{p}lpf {p}hyb_p {p}hyb_n vb_bc {p}lpf_p {p}lpf_n vdd 0 lpf",
-        f"c{p}slp {p}lpf_p 0 {SLICER_LOAD_FARAD}",
-        f"c{p}sln {p}lpf_n 0 {SLICER_LOAD_FARAD}",
-        *_wires([f"{p}hyb_p", f"{p}hyb_n", f"{p}lpf_p", f"{p}lpf_n"]),
-    ]
-
-
-def _pad(node, prefix):
-    return [f"r{prefix}term {node} vdd {{50*rscale}}", f"x{prefix}pad {node} vdd 0 pad"]
-
-
 def _run_stepped(build, name, directory, required, steps):
-    """Run a transient deck built for a maximum step, once more at the next step if ngspice stalls.
+    """Run a transient deck built for a maximum step, once more at the next step if ngspice stalls."""
+    return _stepped(lambda step: spicerun.run(build(step), name, directory, required=required), name, directory,
+                    steps)
 
-    The kit's gate charge can stall the step control on a fast edge; a shorter step gets past
+
+def _run_plain_stepped(deck, name, directory, corner, wireload, params, required, steps):
+    """Run a deck of bench/blocks at each step of the list in turn until ngspice does not stall."""
+    return _stepped(lambda step: spicerun.run_plain(deck, name, directory, corner, wireload=wireload,
+                                                    params={**params, "step": step}, required=required),
+                    name, directory, steps)
+
+
+def _stepped(attempt, name, directory, steps):
+    """The kit's gate charge can stall the step control on a fast edge; a shorter step gets past
     it and gives a valid run. The attempts are bounded by the list of steps.
     """
     for index, step in enumerate(steps):
         try:
-            return spicerun.run(build(step), name, directory, required=required)
+            return attempt(step)
         except spicerun.SimulationError:
             log = pathlib.Path(directory) / f"{name}.log"
             stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
@@ -214,7 +153,7 @@ def driver_symbols():
     return [2.0 * prbs(PRBS_ORDER, PRBS_WINDOWS, seed=seed) - 1 for seed in PRBS_SEEDS]
 
 
-def _line_lines(name, levels, vdd):
+def _line_lines(name, levels):
     """A CMOS data line and its complement through the serializer's output resistance."""
     points = [(0.0, levels[0][1])]
     for (_, before), (at, after) in zip(levels[:-1], levels[1:]):
@@ -222,14 +161,14 @@ def _line_lines(name, levels, vdd):
             points += [(at, before), (at + DATA_EDGE, after)]
     lines = []
     for suffix, invert in (("", False), ("b", True)):
-        text = " ".join(f"{t:.6e} {vdd * (1 - v if invert else v):.4f}" for t, v in points)
+        text = " ".join(f"{t:.6e} {'{vdd}' if (1 - v if invert else v) else '0'}" for t, v in points)
         node = f"{name}{suffix}"
         lines += [f"v{node} {node}_src 0 pwl({text})", f"r{node} {node}_src {node} {DATA_OHM}",
                   f"c{node} {node} 0 {SOURCE_FARAD}"]
     return lines
 
 
-def _data_lines(prefix, symbols, vdd, offset=0):
+def _data_lines(prefix, symbols, offset=0):
     """Each line carries the bit of its windows from 1.5 UI before the window until 1.5 UI before
     the next one, as the serializer holds it; the post multiplexer's line k serves window k + 1."""
     lines = []
@@ -239,67 +178,8 @@ def _data_lines(prefix, symbols, vdd, offset=0):
             if (window + PRBS_START - offset) % 4 == index:
                 at = (CLOCK_START + PRBS_START + window - 1.5) * UI
                 levels.append((at, 1.0 if symbol > 0 else 0.0))
-        lines += _line_lines(f"{prefix}{index}", levels, vdd)
+        lines += _line_lines(f"{prefix}{index}", levels)
     return lines
-
-
-def _phases(vdd):
-    lines = []
-    for phase in range(4):
-        delay = (phase + CLOCK_START) * UI - PHI_EDGE / 2
-        lines.append(f"vphi{phase} phi{phase}_src 0 pulse(0 {vdd:.4f} {delay:.6e} {PHI_EDGE} {PHI_EDGE} "
-                     f"{UI - PHI_EDGE:.6e} {4 * UI:.6e})")
-        lines.append(f"rphi{phase} phi{phase}_src phi{phase} {PHI_OHM}")
-        lines.append(f"cphi{phase} phi{phase} 0 {SOURCE_FARAD}")
-    return lines + _wires([f"phi{phase}" for phase in range(4)])
-
-
-def _front_end(corner):
-    """Both multiplexers, both pre-drivers, the driver and the replica with their terminations."""
-    mux_line = "vb_mux" if "vb_mux" in subckt_ports(corner, "bias") else "vb_pre"
-    main = " ".join([f"md{k}" for k in range(4)] + [f"md{k}b" for k in range(4)])
-    post = " ".join([f"pd{k}" for k in range(4)] + [f"pd{k}b" for k in range(4)])
-    return [
-        f"xmain {main} phi0 phi1 phi2 phi3 {mux_line} main_p main_n vdd 0 mux4cml",
-        f"xpost {post} phi1 phi2 phi3 phi0 {mux_line} post_p post_n vdd 0 mux4cml",
-        "xpremain main_p main_n vb_pre mp mn vdd 0 predrv",
-        "xprepost post_p post_n vb_pre pp pn vdd 0 predrv",
-        "xdriver mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 drv_pad dum_drv vdd 0 driver size=4",
-        "xreplica mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 rep_drv dum_rep vdd 0 driver size=1",
-        "vsense_pad pad drv_pad 0",
-        "vsense_rep rep rep_drv 0",
-        "rdum_drv dum_drv vdd {25*rscale}",
-        "rdum_rep dum_rep vdd {100*rscale}",
-        *_wires(["main_p", "main_n", "post_p", "post_n", "mp", "mn", "pp", "pn", "rep", "dum_drv", "dum_rep"]),
-    ]
-
-
-def driver_deck(corner, step=2e-12):
-    vdd = corner.vdd
-    main, post = driver_symbols()
-    return "\n".join([
-        "model driver pulses",
-        corner.includes(),
-        f".include {CHANNEL}",
-        f".include {FAREND}",
-        "vdd vdd 0 {vdd}",
-        "vquiet quiet 0 {vdd}",
-        "vdrive drive 0 1",
-        *_bias(corner),
-        *_code_lines("post", BENCH_POST_TAPS, 3, vdd),
-        *_code_lines("hyb", NOMINAL_HYB_CODE, 5, vdd),
-        *_phases(vdd),
-        *_data_lines("md", main, vdd),
-        *_data_lines("pd", post, vdd, offset=1),
-        *_front_end(corner),
-        *_pad("pad", ""),
-        *_channel("pad"),
-        *_hybrid("pad", "rep", ""),
-        ".options method=gear klu",
-        f".tran 0.5p {driver_stop():.4e} 0 {step:.1e}",
-        ".save i(vsense_pad) i(vsense_rep) v(fhyb) v(pad)",
-        ".end",
-    ]) + "\n"
 
 
 def driver_stop():
@@ -343,9 +223,16 @@ def _one_against_zeros(times, pulse, span, cells):
     return 2 * np.interp(grid, times, pulse) / cells
 
 
-def driver_pulses(corner, directory):
-    plots = _run_stepped(lambda step: driver_deck(corner, step), "driver", directory,
-                         ["i(vsense_pad)", "i(vsense_rep)", "v(fhyb)"], DRIVER_STEPS)
+def driver_pulses(corner, directory, wireload=1.0):
+    # the deck's stimulus include is taken from beside the deck, which ngspice reads in directory
+    directory = pathlib.Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    if not DRIVER_DATA.is_file():
+        raise spicerun.SimulationError(f"{DRIVER_DATA} is missing")
+    shutil.copyfile(DRIVER_DATA, directory / DRIVER_DATA.name)
+    plots = _run_plain_stepped(DECKS / "driver.sp", "driver", directory, corner, wireload,
+                               {"post_taps": BENCH_POST_TAPS, "hyb_code": NOMINAL_HYB_CODE},
+                               ["i(vsense_pad)", "i(vsense_rep)", "v(fhyb)"], DRIVER_STEPS)
     plot = _plots(plots, "transient")[-1]
     time = plot["time"].real
     if time[-1] < driver_stop() * 0.999:
@@ -379,80 +266,6 @@ def driver_pulses(corner, directory):
 # pad, replica and echo networks
 
 
-def pad_deck(corner):
-    vdd = corner.vdd
-    balanced = f"{{{vdd:.4f}-1e-3*180*rscale}}"
-    return "\n".join([
-        "model pad networks",
-        corner.includes(),
-        f".include {CHANNEL}",
-        f".include {FAREND}",
-        "vdd vdd 0 {vdd}",
-        "vquiet quiet 0 {vdd}",
-        "vdrive drive 0 1",
-        *_bias(corner),
-        *_code_lines("hyb", NOMINAL_HYB_CODE, 5, vdd),
-        "* pad with the line, no driver: current into pad",
-        f"ip_pad 0 p_pad dc {-PAD_MEAN_CURRENT} ac 1",
-        f"ip_rep 0 p_rep dc {-REPLICA_MEAN_CURRENT}",
-        *_pad("p_pad", "p_"),
-        *_channel("p_pad", "p_"),
-        *_hybrid("p_pad", "p_rep", "p_"),
-        *_wires(["p_rep"]),
-        "* pad with the driver at its mean current, no line",
-        "id_pad 0 d_pad dc 0 ac 1",
-        f"id_rep 0 d_rep dc {-REPLICA_MEAN_CURRENT}",
-        *[f"vd_{gate} d_{gate} 0 {balanced}" for gate in ("mp", "mn", "pp", "pn")],
-        *[f"vd_post{bit} d_post{bit} 0 0" for bit in range(3)],
-        "xd_driver d_mp d_mn d_pp d_pn d_post2 d_post1 d_post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 d_pad d_dum vdd 0 "
-        "driver size=4",
-        "rd_dum d_dum vdd {25*rscale}",
-        *_pad("d_pad", "d_"),
-        *_hybrid("d_pad", "d_rep", "d_"),
-        *_wires(["d_rep", "d_dum"]),
-        "* pad alone, no driver, no line",
-        f"ie_pad 0 e_pad dc {-PAD_MEAN_CURRENT} ac 1",
-        f"ie_rep 0 e_rep dc {-REPLICA_MEAN_CURRENT}",
-        *_pad("e_pad", "e_"),
-        *_hybrid("e_pad", "e_rep", "e_"),
-        *_wires(["e_rep"]),
-        ".op",
-        f".ac {LOW_SWEEP}",
-        f".ac {HIGH_SWEEP}",
-        ".end",
-    ]) + "\n"
-
-
-def replica_deck(corner, raw):
-    vdd = corner.vdd
-    sweeps = []
-    for code in ECHO_CODES:
-        for bit in range(5):
-            sweeps.append(f"alter vhyb{bit} dc = {vdd if (code >> bit) & 1 else 0:.4f}")
-        sweeps += [f"ac {LOW_SWEEP}", f"write {raw} v(rep) v(hyb_p) v(hyb_n)",
-                   f"ac {HIGH_SWEEP}", f"write {raw} v(rep) v(hyb_p) v(hyb_n)"]
-    return "\n".join([
-        "model replica network",
-        corner.includes(),
-        "vdd vdd 0 {vdd}",
-        *_bias(corner, forward=0),
-        *[f"vhyb{bit} hyb{bit} 0 {vdd if (NOMINAL_HYB_CODE >> bit) & 1 else 0:.4f}" for bit in range(5)],
-        "* current into rep, the pad side held by its network",
-        f"ipad 0 pad dc {-PAD_MEAN_CURRENT}",
-        f"irep 0 rep dc {-REPLICA_MEAN_CURRENT} ac 1",
-        *_pad("pad", ""),
-        f"rline pad vdd {LINE_DC_OHM}",
-        *_hybrid("pad", "rep", ""),
-        *_wires(["rep"]),
-        ".op",
-        ".control",
-        "set appendwrite",
-        *sweeps,
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
 def _merged(plots, vectors, label):
     """Join a low and a high sweep into one frequency list."""
     if len(plots) != 2:
@@ -465,15 +278,18 @@ def _merged(plots, vectors, label):
     return freq, {vector: np.concatenate([low[vector][:-1], high[vector]]) for vector in vectors}
 
 
-def networks(corner, directory):
+def networks(corner, directory, wireload=1.0):
     vectors = ["v(p_pad)", "v(p_hyb_p)", "v(p_hyb_n)", "v(d_pad)", "v(e_pad)"]
-    plots = spicerun.run(pad_deck(corner), "pads", directory, required=vectors)
+    plots = spicerun.run_plain(DECKS / "pad.sp", "pads", directory, corner, wireload=wireload,
+                               params={"hyb_code": NOMINAL_HYB_CODE}, required=vectors)
     freq, pads = _merged(_plots(plots, "ac analysis"), vectors, "the pad run")
 
-    raw = directory / "replica_ac.raw"
+    # the deck writes its sweeps over the echo codes to this file in its working directory
+    raw = pathlib.Path(directory) / "replica_ac.raw"
     if raw.exists():
         raw.unlink()
-    spicerun.run(replica_deck(corner, raw), "replica", directory)
+    spicerun.run_plain(DECKS / "replica.sp", "replica", directory, corner, wireload=wireload,
+                       params={"hyb_code": NOMINAL_HYB_CODE})
     if not raw.is_file():
         raise spicerun.SimulationError(f"ngspice wrote no {raw}")
     sweeps = [plot for plot in rawfile.read(raw) if "frequency" in plot]
@@ -507,50 +323,23 @@ def networks(corner, directory):
 # filter response and noise
 
 
-def filter_deck(corner):
-    vdd = corner.vdd
-    cm = f"{{{vdd}*210/294}}"
-    return "\n".join([
-        "model filter",
-        corner.includes(),
-        "vdd vdd 0 {vdd}",
-        *_bias(corner, forward=0),
-        *[f"vofs{bit} ofs{bit} 0 0" for bit in range(6)],
-        "vclk clk 0 0",
-        "* driven at the hybrid's output common mode",
-        f"vcm a_cm 0 {cm}",
-        "vin in 0 dc 0 ac 1",
-        "einp a_inp a_cm in 0 0.5",
-        "einn a_inn a_cm in 0 -0.5",
-        "xa_lpf a_inp a_inn vb_bc a_outp a_outn vdd 0 lpf",
-        "xa_slicer a_outp a_outn clk ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 a_out vdd 0 slicer",
-        "ca_out a_out 0 1f",
-        *_wires(["a_outp", "a_outn"]),
-        "* hybrid, filter and slicer for the noise at the slicer input",
-        *[f"vhyb{bit} hyb{bit} 0 {vdd if (NOMINAL_HYB_CODE >> bit) & 1 else 0:.4f}" for bit in range(5)],
-        f"ib_pad 0 b_pad dc {-PAD_MEAN_CURRENT} ac 1",
-        f"ib_rep 0 b_rep dc {-REPLICA_MEAN_CURRENT}",
-        *_pad("b_pad", "b_"),
-        f"rb_line b_pad vdd {LINE_DC_OHM}",
-        "xb_hybrid b_pad b_rep hyb4 hyb3 hyb2 hyb1 hyb0 vdd vref b_hyb_p b_hyb_n 0 hybrid",
-        "xb_lpf b_hyb_p b_hyb_n vb_bc b_outp b_outn vdd 0 lpf",
-        "xb_slicer b_outp b_outn clk ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 b_out vdd 0 slicer",
-        "cb_out b_out 0 1f",
-        *_wires(["b_rep", "b_hyb_p", "b_hyb_n", "b_outp", "b_outn"]),
-        "* the default solver, since klu breaks .noise",
-        ".options sparse",
-        ".op",
-        f".ac {LOW_SWEEP}",
-        f".ac {HIGH_SWEEP}",
-        ".noise v(b_outp,b_outn) ib_pad dec 20 1meg 40g",
-        ".end",
-    ]) + "\n"
+def sweep_plots(plots, stops, label):
+    """The ac plots that end at each of the stop frequencies, in that order; a deck can hold more sweeps."""
+    sweeps = _plots(plots, "ac analysis")
+    found = []
+    for stop in stops:
+        matching = [plot for plot in sweeps if np.isclose(plot["frequency"].real[-1], stop, rtol=1e-9)]
+        if len(matching) != 1:
+            raise spicerun.SimulationError(f"{len(matching)} ac plots in {label} end at {stop:.4g} Hz, expected 1")
+        found.append(matching[0])
+    return found
 
 
-def filter_response(corner, directory):
-    plots = spicerun.run(filter_deck(corner), "filter", directory, required=["v(a_outp)", "onoise_spectrum"])
+def filter_response(corner, directory, wireload=1.0):
+    plots = spicerun.run_plain(DECKS / "lpf.sp", "filter", directory, corner, wireload=wireload,
+                               params={"hyb_code": NOMINAL_HYB_CODE}, required=["v(a_outp)", "onoise_spectrum"])
     vectors = ["v(a_inp)", "v(a_inn)", "v(a_outp)", "v(a_outn)"]
-    freq, values = _merged(_plots(plots, "ac analysis"), vectors, "the filter run")
+    freq, values = _merged(sweep_plots(plots, SWEEP_STOPS, "the filter run"), vectors, "the filter run")
     gain = (values["v(a_outp)"] - values["v(a_outn)"]) / (values["v(a_inp)"] - values["v(a_inn)"])
     totals = _plots(plots, "integrated noise")[-1]
     name = "v(onoise_total)" if "v(onoise_total)" in totals else "onoise_total"
@@ -566,48 +355,21 @@ def filter_response(corner, directory):
 # bias settling after idle
 
 
-def settling_deck(corner, words=None, step=None):
-    """Idle, then en_fc restaged one group per word; with no word count, the settled operating point."""
-    vdd = corner.vdd
-    lines = ["model bias settling", corner.includes(), "vdd vdd 0 {vdd}", "vquiet quiet 0 {vdd}"]
-    lines += _static("vref", "0.35") + _static("en_ck", "0") + _static("en_bc", f"{vdd:.4f}")
-    for group in range(4):
-        rise = IDLE_TIME + group * WORD
-        if words is None:
-            lines.append(f"ven_fc{group} en_fc{group}_src 0 {vdd:.4f}")
-        else:
-            lines.append(f"ven_fc{group} en_fc{group}_src 0 "
-                         f"pwl(0 0 {rise:.6e} 0 {rise + ENABLE_EDGE:.6e} {vdd:.4f})")
-        lines.append(f"ren_fc{group} en_fc{group}_src en_fc{group} 1k")
-        lines += _wires([f"en_fc{group}"])
-    lines += _bias_instance(corner)
-    lines += _code_lines("post", 0, 3, vdd)
-    # a forward zero held on every segment keeps the whole current in the pad
-    for prefix in ("md", "pd"):
-        for index in range(4):
-            lines += [f"v{prefix}{index} {prefix}{index} 0 0", f"v{prefix}{index}b {prefix}{index}b 0 {vdd:.4f}"]
-    lines += [f"vphi{phase} phi{phase} 0 {vdd:.4f}" for phase in range(4)]
-    lines += _front_end(corner)
-    lines += _pad("pad", "")
-    lines += [f"rline pad quiet {LINE_DC_OHM}", "rrep rep vdd {100*rscale}"]
-    if words is None:
-        lines += [".op"]
-    else:
-        stop = IDLE_TIME + words * WORD
-        lines += [".options klu", f".tran 5p {stop:.6e} 0 {step:.3e}", ".save i(vsense_pad)"]
-    return "\n".join(lines + [".end"]) + "\n"
-
-
-def bias_settling(corner, directory):
+def bias_settling(corner, directory, wireload=1.0):
     """Driver current after leaving idle; a longer run when the short one has not settled."""
-    plots = spicerun.run(settling_deck(corner), "settled", directory, required=["i(vsense_pad)"])
+    deck = DECKS / "bias.sp"
+    # the settled deck's transient only idles, at the longest step
+    plots = spicerun.run_plain(deck, "settled", directory, corner, wireload=wireload,
+                               params={"settled": 1, "stop": IDLE_TIME, "step": SETTLE_STEPS[0]},
+                               required=["i(vsense_pad)"])
     final = float(_plots(plots, "operating point")[-1]["i(vsense_pad)"].real[0])
     if final <= 0:
         raise spicerun.SimulationError("the driver draws no current from the pad when settled")
     for words in SETTLE_WORDS:
         stop = IDLE_TIME + words * WORD
-        plot = _plots(_run_stepped(lambda step: settling_deck(corner, words, step), f"settling{words}",
-                                   directory, ["i(vsense_pad)"], SETTLE_STEPS), "transient")[-1]
+        plot = _plots(_run_plain_stepped(deck, f"settling{words}", directory, corner, wireload,
+                                         {"settled": 0, "stop": f"{stop:.6e}"}, ["i(vsense_pad)"], SETTLE_STEPS),
+                      "transient")[-1]
         time = plot["time"].real
         if time[-1] < stop * 0.999:
             raise spicerun.SimulationError(f"settling transient stopped at {time[-1]:.3e} s")
@@ -651,7 +413,7 @@ def _staircase(levels, vcm):
     return positive, negative
 
 
-def offset_deck(corner, code, levels, step=5e-12):
+def offset_deck(corner, code, levels, step=5e-12, wireload=1.0):
     vdd = corner.vdd
     vcm = SLICER_CM_SHARE * vdd
     positive, negative = _staircase(levels, vcm)
@@ -660,7 +422,7 @@ def offset_deck(corner, code, levels, step=5e-12):
     # the clock rises in the middle of each level, with the phase selector's output resistance
     return "\n".join([
         f"model slicer offset, code {code}",
-        corner.includes(),
+        corner.includes(wireload),
         "vdd vdd 0 {vdd}",
         f"vclock ckraw 0 pulse(0 {vdd:.4f} {CYCLE / 2 - 12.5e-12:.4e} 25p 25p {CYCLE / 2 - 25e-12:.4e} "
         f"{CYCLE:.4e})",
@@ -686,10 +448,10 @@ def offset_deck(corner, code, levels, step=5e-12):
     ]) + "\n", stop
 
 
-def _decisions(corner, code, levels, directory, label):
+def _decisions(corner, code, levels, directory, label, wireload=1.0):
     levels = np.concatenate([np.full(WARMUP_CYCLES, levels[0]), levels])
-    stop = offset_deck(corner, code, levels)[1]
-    plot = _plots(_run_stepped(lambda step: offset_deck(corner, code, levels, step)[0], label, directory,
+    stop = offset_deck(corner, code, levels, wireload=wireload)[1]
+    plot = _plots(_run_stepped(lambda step: offset_deck(corner, code, levels, step, wireload)[0], label, directory,
                                ["v(out)", "v(clk)"], SLICER_STEPS), "transient")[-1]
     time = plot["time"].real
     if time[-1] < stop * 0.999:
@@ -703,11 +465,11 @@ def _decisions(corner, code, levels, directory, label):
     return bits[WARMUP_CYCLES:], plot
 
 
-def _threshold(corner, code, centre, window, directory, label):
+def _threshold(corner, code, centre, window, directory, label, wireload=1.0):
     """Input-referred threshold by one staircase; None when it lies outside the window."""
     span, step = window
     levels = centre + np.arange(-span, span + step / 2, step)
-    bits, plot = _decisions(corner, code, levels, directory, label)
+    bits, plot = _decisions(corner, code, levels, directory, label, wireload)
     if bits[0] or not bits[-1]:
         return None, plot
     if np.count_nonzero(np.diff(bits.astype(int))) != 1:
@@ -715,23 +477,23 @@ def _threshold(corner, code, centre, window, directory, label):
     return float(levels[np.argmax(bits)] - step / 2), plot
 
 
-def slicer_offsets(corner, directory):
+def slicer_offsets(corner, directory, wireload=1.0):
     found = {}
-    zero, plot = _threshold(corner, 0, 0.0, ZERO_WINDOW, directory, "slicer_code0")
+    zero, plot = _threshold(corner, 0, 0.0, ZERO_WINDOW, directory, "slicer_code0", wireload)
     if zero is None:
-        zero, plot = _threshold(corner, 0, 0.0, COARSE, directory, "slicer_code0_coarse")
+        zero, plot = _threshold(corner, 0, 0.0, COARSE, directory, "slicer_code0_coarse", wireload)
     if zero is None:
         raise spicerun.SimulationError("slicer threshold at code 0 outside the coarse window")
     found[0] = zero
     integration = _integration_time(corner, plot)
     guess, window = zero + TRIM_GUESS * OFFSET_CODES[1], GUESS_WINDOW
     for code in OFFSET_CODES[1:]:
-        value, _ = _threshold(corner, code, guess, window, directory, f"slicer_code{code:+d}_fine")
+        value, _ = _threshold(corner, code, guess, window, directory, f"slicer_code{code:+d}_fine", wireload)
         if value is None:
-            coarse, _ = _threshold(corner, code, zero, COARSE, directory, f"slicer_code{code:+d}_coarse")
+            coarse, _ = _threshold(corner, code, zero, COARSE, directory, f"slicer_code{code:+d}_coarse", wireload)
             if coarse is None:
                 raise spicerun.SimulationError(f"slicer threshold at code {code} outside the coarse window")
-            value, _ = _threshold(corner, code, coarse, FINE, directory, f"slicer_code{code:+d}_fine2")
+            value, _ = _threshold(corner, code, coarse, FINE, directory, f"slicer_code{code:+d}_fine2", wireload)
             if value is None:
                 raise spicerun.SimulationError(f"slicer threshold at code {code} outside the fine window")
         found[code] = value
@@ -768,43 +530,16 @@ def _integration_time(corner, plot):
     return float(np.mean(spans))
 
 
-def clock_deck(corner, phase, step=5e-12):
-    vdd = corner.vdd
-    lines = ["model slicer clock path", corner.includes(), "vdd vdd 0 {vdd}"]
-    # the other phases are held low, since only the selected one reaches the slicer
-    for index in range(8):
-        if index == phase:
-            lines.append(f"vck{index} ck{index}_src 0 pulse(0 {vdd:.4f} {index * UI:.4e} 15p 15p "
-                         f"{CYCLE / 2 - 15e-12:.4e} {CYCLE:.4e})")
-        else:
-            lines.append(f"vck{index} ck{index}_src 0 0")
-        lines.append(f"rck{index} ck{index}_src ck_in{index} 50")
-        lines.append(f"cck{index} ck_in{index} 0 {SOURCE_FARAD}")
-    inputs = " ".join(f"ck_in{index}" for index in range(8))
-    outputs = " ".join(f"ck{index}" for index in range(8))
-    lines.append(f"xckbuf {inputs} {outputs} ck_dig vdd 0 ckbuf2g")
-    # the serializer's phase pins
-    lines += [f"cser{index} ck{index} 0 1f" for index in range(8)]
-    lines += ["cdig ck_dig 0 5f"]
-    lines += [f"vsel{bit} sel{bit} 0 {vdd * ((phase >> bit) & 1):.4f}" for bit in range(3)]
-    lines.append(f"xphmux {outputs} sel2 sel1 sel0 ck_slicer vdd 0 phmux")
-    lines += [f"vcm cm 0 {{{SLICER_CM_SHARE}*vdd}}", "vofs ofs 0 0"]
-    lines.append("xslicer cm cm ck_slicer ofs ofs ofs ofs ofs ofs out vdd 0 slicer")
-    lines += ["cload out 0 1f", *_wires([f"ck{index}" for index in range(8)] + ["ck_slicer"])]
+def slicer_clock(corner, directory, wireload=1.0):
+    """Delay from the clock buffer's input to the slicer's clock pin, phase 1 selected."""
     stop = 1.5 * CYCLE
-    lines += [f".tran 5p {stop:.4e} 0 {step:.1e}", f".save v(ck_in{phase}) v(ck_slicer)", ".end"]
-    return "\n".join(lines) + "\n", stop
-
-
-def slicer_clock(corner, directory, phase=1):
-    stop = clock_deck(corner, phase)[1]
-    plot = _plots(_run_stepped(lambda step: clock_deck(corner, phase, step)[0], "slicer_clock", directory,
-                               ["v(ck_slicer)"], SLICER_STEPS), "transient")[-1]
+    plot = _plots(_run_plain_stepped(DECKS / "ckslicer.sp", "slicer_clock", directory, corner, wireload, {},
+                                     ["v(ck_in1)", "v(ck_slicer)"], SLICER_STEPS), "transient")[-1]
     time = plot["time"].real
     if time[-1] < stop * 0.999:
         raise spicerun.SimulationError(f"clock transient stopped at {time[-1]:.3e} s")
     half = corner.vdd / 2
-    source = _crossings(time, plot[f"v(ck_in{phase})"].real, half)
+    source = _crossings(time, plot["v(ck_in1)"].real, half)
     selected = _crossings(time, plot["v(ck_slicer)"].real, half)
     # the last pair of edges, after the start-up
     if source.size < 1 or selected.size < 1:
@@ -813,9 +548,9 @@ def slicer_clock(corner, directory, phase=1):
     return {"slicer_clock_delay_ps": float(delay * 1e12)}
 
 
-def noise_deck(corner, clock_level=None):
+def noise_deck(corner, clock_level=None, wireload=1.0):
     vdd = corner.vdd
-    lines = ["model slicer noise", corner.includes(), "vdd vdd 0 {vdd}",
+    lines = ["model slicer noise", corner.includes(wireload), "vdd vdd 0 {vdd}",
              f"vcm cm 0 {{{SLICER_CM_SHARE}*vdd}}", "vin in 0 dc 0 ac 1",
              "einp inp cm in 0 0.5", "einn inn cm in 0 -0.5",
              f"vclk clk 0 {0 if clock_level is None else clock_level:.4f}", "vofs ofs 0 0",
@@ -828,9 +563,9 @@ def noise_deck(corner, clock_level=None):
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def slicer_noise(corner, directory, integration):
+def slicer_noise(corner, directory, integration, wireload=1.0):
     """Input-referred noise density with the integration nodes held part way down, over 1/(2T)."""
-    sweep = _plots(spicerun.run(noise_deck(corner), "slicer_bias", directory,
+    sweep = _plots(spicerun.run(noise_deck(corner, wireload=wireload), "slicer_bias", directory,
                                 required=["v(xslicer.intp)"]), "dc")[-1]
     level = sweep[sweep.names[0]].real
     nodes = (sweep["v(xslicer.intp)"].real + sweep["v(xslicer.intn)"].real) / 2
@@ -840,7 +575,7 @@ def slicer_noise(corner, directory, integration):
         raise spicerun.SimulationError("the slicer's integration nodes never reach the noise bias point")
     index = below[0]
     clock = float(np.interp(target, [nodes[index], nodes[index - 1]], [level[index], level[index - 1]]))
-    plots = spicerun.run(noise_deck(corner, clock), "slicer_noise", directory, required=["inoise_spectrum"])
+    plots = spicerun.run(noise_deck(corner, clock, wireload), "slicer_noise", directory, required=["inoise_spectrum"])
     density = float(np.median(abs(_plots(plots, "noise spectral")[-1]["inoise_spectrum"])))
     return {
         "slicer_noise_density_nv": density * 1e9,
@@ -849,17 +584,22 @@ def slicer_noise(corner, directory, integration):
     }
 
 
-def measure(corner, directory):
-    """Every block bench at the corner, in directory; raises SimulationError on any failure."""
+def measure(corner, directory, wireload=1.0):
+    """Every block bench at the corner, in directory; raises SimulationError on any failure.
+
+    wireload scales every bench's wire capacitance, or with a mapping from the names in
+    WIRELOAD_GROUPS only the groups named.
+    """
+    loads = wireloads(wireload)
     directory.mkdir(parents=True, exist_ok=True)
     params = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp,
               "rscale": corner.rscale, "cscale": corner.cscale}
-    params.update(driver_pulses(corner, directory))
-    params.update(networks(corner, directory))
-    params.update(filter_response(corner, directory))
-    params.update(bias_settling(corner, directory))
-    offsets = slicer_offsets(corner, directory)
+    params.update(driver_pulses(corner, directory, loads["driver"]))
+    params.update(networks(corner, directory, loads["networks"]))
+    params.update(filter_response(corner, directory, loads["filter"]))
+    params.update(bias_settling(corner, directory, loads["bias"]))
+    offsets = slicer_offsets(corner, directory, wireload=loads["slicer"])
     params.update(offsets)
-    params.update(slicer_clock(corner, directory))
-    params.update(slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12))
+    params.update(slicer_clock(corner, directory, loads["clock"]))
+    params.update(slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12, wireload=loads["slicer"]))
     return params
