@@ -17,6 +17,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from navduo import devenv, figures  # noqa: E402
+from navduo import model, spicerun  # noqa: E402
+from navduo.model import blocks, supply  # noqa: E402
 from navduo.model.blocks import WIRELOAD_GROUPS  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -44,9 +46,9 @@ def jobs(corners, directory):
             arguments = ["-m", "navduo.lane", "--wireload", f"{wireload:g}", "--codes-wireload", f"{codes_wireload:g}"]
             found.append(((corner, "lane", label), arguments, LANE_FIGURES, directory / corner / f"lane_{label}"))
     for corner in corners:
-        for group in WIRELOAD_GROUPS:
-            arguments = ["-m", "navduo.model", "--wireload", "2", "--wireload-block", group]
-            found.append(((corner, "block", group), arguments, MODEL_FIGURES, directory / corner / f"block_{group}"))
+        found.append(((corner, "blocks", "study"), [str(pathlib.Path(__file__).resolve()), "--study"],
+                      ["normal_margin_mv"] + [f"{group}_margin_mv" for group in WIRELOAD_GROUPS],
+                      directory / corner / "blocks"))
         for wireload in SWEEP:
             arguments = ["-m", "navduo.model", "--wireload", f"{wireload:g}"]
             found.append(((corner, "sweep", f"{wireload:g}"), arguments, MODEL_FIGURES,
@@ -82,13 +84,26 @@ def lane_table(results, corners):
     return lines
 
 
+def study():
+    """Under a corner's environment: the block benches once, then each group alone at twice its wire load."""
+    corner = spicerun.Corner()
+    directory = corner.dir / "study"
+    params = blocks.measure(corner, directory / "normal")
+    params.update(supply.network(corner, directory / "supply"))
+    print(f"normal_margin_mv = {model.figures(params)['forward_margin_mv']:.4f}")
+    for group in WIRELOAD_GROUPS:
+        doubled = dict(params, **blocks.measure_group(group, corner, directory / group, 2.0))
+        print(f"{group}_margin_mv = {model.figures(doubled)['forward_margin_mv']:.4f}", flush=True)
+
+
 def block_table(results, corners):
     """Model margin with one group's wires doubled, against the normal load; the largest loss per corner."""
     lines = ["model forward margin at 1e-12 (mV), one group of block benches at twice its wire load",
              f"{'corner':6s} {'normal':>8s} " + " ".join(f"{group:>9s}" for group in WIRELOAD_GROUPS) + "  worst"]
     for corner in corners:
-        normal = results[(corner, "lane", "normal")]["model_forward_margin_mv"]
-        losses = {group: normal - results[(corner, "block", group)]["forward_margin_mv"] for group in WIRELOAD_GROUPS}
+        margins = results[(corner, "blocks", "study")]
+        normal = margins["normal_margin_mv"]
+        losses = {group: normal - margins[f"{group}_margin_mv"] for group in WIRELOAD_GROUPS}
         worst = max(losses, key=losses.get)
         lines.append(f"{corner:6s} {normal:8.2f} " + " ".join(f"{-losses[group]:9.2f}" for group in WIRELOAD_GROUPS)
                      + f"  {worst}")
@@ -132,7 +147,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="runs side by side, one ngspice each")
     parser.add_argument("--dir", default=str(ROOT / "build" / "wireload"))
     parser.add_argument("--plot", default=str(ROOT / "doc" / "img" / "wire_load_margin.png"))
+    parser.add_argument("--study", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    if args.study:
+        try:
+            study()
+        except (spicerun.SimulationError, ValueError, KeyError) as error:
+            print(f"wireload: {error}", file=sys.stderr)
+            return 1
+        return 0
     corners = args.corner or list(CORNERS)
     directory = pathlib.Path(args.dir).resolve()
 

@@ -16,10 +16,10 @@ def lane(**changes):
 
 
 def results_with(losses, normal=30.0):
-    results = {("tt", "lane", "normal"): lane(model_forward_margin_mv=normal)}
+    margins = {"normal_margin_mv": normal}
     for group in wireload.WIRELOAD_GROUPS:
-        results[("tt", "block", group)] = {"forward_margin_mv": normal - losses.get(group, 0.0)}
-    return results
+        margins[f"{group}_margin_mv"] = normal - losses.get(group, 0.0)
+    return {("tt", "blocks", "study"): margins}
 
 
 def test_the_block_losing_most_margin_is_named_whatever_its_order():

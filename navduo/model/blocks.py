@@ -594,12 +594,23 @@ def measure(corner, directory, wireload=1.0):
     directory.mkdir(parents=True, exist_ok=True)
     params = {"corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp,
               "rscale": corner.rscale, "cscale": corner.cscale}
-    params.update(driver_pulses(corner, directory, loads["driver"]))
-    params.update(networks(corner, directory, loads["networks"]))
-    params.update(filter_response(corner, directory, loads["filter"]))
-    params.update(bias_settling(corner, directory, loads["bias"]))
-    offsets = slicer_offsets(corner, directory, wireload=loads["slicer"])
-    params.update(offsets)
-    params.update(slicer_clock(corner, directory, loads["clock"]))
-    params.update(slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12, wireload=loads["slicer"]))
+    for group in WIRELOAD_GROUPS:
+        params.update(measure_group(group, corner, directory, loads[group]))
     return params
+
+
+def slicer_group(corner, directory, wireload=1.0):
+    """Offsets and trim, then the noise at the integration time that the offset bench found."""
+    offsets = slicer_offsets(corner, directory, wireload=wireload)
+    noise = slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12, wireload=wireload)
+    return {**offsets, **noise}
+
+
+def measure_group(group, corner, directory, wireload=1.0):
+    """One group of block benches, so that a wire-load study can rerun it alone."""
+    benches = {"driver": driver_pulses, "networks": networks, "filter": filter_response, "bias": bias_settling,
+               "slicer": slicer_group, "clock": slicer_clock}
+    if group not in benches:
+        raise ValueError(f"no bench group {group}; groups are {', '.join(WIRELOAD_GROUPS)}")
+    directory.mkdir(parents=True, exist_ok=True)
+    return benches[group](corner, directory, wireload)
