@@ -8,77 +8,36 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from navduo.spicerun import Corner, SimulationError, run
+from navduo.spicerun import ROOT, Corner, SimulationError, run_plain
 
+DECK = ROOT / "bench" / "blocks" / "slicer_offset.sp"
+# the deck's clock period and its count of stairs
 PERIOD = 500e-12
-FIRST_EDGE = 250e-12
+STAIRS = 26
 WARMUP_CYCLES = 3
+TIME_STEP = 1e-12
 # span in volts, then the step of each pass
 SEARCH = [(0.1, 10e-3), (6e-3, 1e-3), (0.6e-3, 0.1e-3)]
-SOURCE_OHMS = 1000
 
 
-def code_levels(code):
-    magnitude = min(abs(code), 31)
-    bits = [(magnitude >> k) & 1 for k in range(5)]
-    return [1 if code < 0 else 0] + bits[::-1]
-
-
-def deck(corner, code, levels, vcm):
-    # one differential level per cycle, changed in the middle of the precharge phase
-    times = [0.0]
-    points = [levels[0]]
-    for index, level in enumerate(levels[1:], start=1):
-        edge = FIRST_EDGE + index * PERIOD - PERIOD / 2
-        times += [edge, edge + 10e-12]
-        points += [levels[index - 1], level]
-    positive = " ".join(f"{t:.4e} {vcm + v / 2:.7f}" for t, v in zip(times, points))
-    negative = " ".join(f"{t:.4e} {vcm - v / 2:.7f}" for t, v in zip(times, points))
-    stop = FIRST_EDGE + len(levels) * PERIOD
-    code_sources = "\n".join(
-        f"vo{5 - k} o{5 - k}s 0 {{{level}*vdd}}\nro{5 - k} o{5 - k}s o{5 - k} 1k"
-        for k, level in enumerate(code_levels(code))
-    )
-    return f"""slicer offset, code {code}
-{corner.includes()}
-
-vslicer vdd 0 {{vdd}}
-vbench vbench 0 {{vdd}}
-
-* clock through a cmos driver like the phmux output
-vclock ckraw 0 pulse(0 {{vdd}} {FIRST_EDGE - 45e-12:.4e} 25p 25p {PERIOD / 2 - 25e-12:.4e} {PERIOD:.4e})
-rclock ckraw ckin 200
-nck1p ckmid ckin vbench vbench pmos_lvt l=20n nfin=2
-nck1n ckmid ckin 0 0 nmos_lvt l=20n nfin=2
-nck2p clk ckmid vbench vbench pmos_lvt l=20n nfin=4
-nck2n clk ckmid 0 0 nmos_lvt l=20n nfin=4
-cck clk 0 1f
-
-* inputs with the filter output resistance
-vinp inps 0 pwl({positive})
-vinn inns 0 pwl({negative})
-rinp inps inp {SOURCE_OHMS}
-rinn inns inn {SOURCE_OHMS}
-cinp inp 0 2f
-cinn inn 0 2f
-
-{code_sources}
-
-xslicer inp inn clk o5 o4 o3 o2 o1 o0 out vdd 0 slicer
-
-* logic input as the load
-nloadp outb out vbench vbench pmos_lvt l=20n nfin=2
-nloadn outb out 0 0 nmos_lvt l=20n nfin=2
-cload out 0 1f
-
-.tran 1p {stop:.4e}
-.end
-"""
+def deck_params(code, levels, vcm):
+    """The .param values of slicer_offset.sp for the warmup cycles and evenly spaced levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise SimulationError("a staircase needs two levels or more")
+    step = levels[1] - levels[0]
+    if step <= 0 or not np.allclose(np.diff(levels), step, rtol=1e-6, atol=1e-12):
+        raise SimulationError("staircase levels are not evenly spaced upwards")
+    if levels.size + WARMUP_CYCLES > STAIRS:
+        raise SimulationError(f"{levels.size} levels do not fit the deck's {STAIRS} stairs")
+    return {"code": int(code), "vcm": f"{vcm:.6g}", "lo": f"{levels[0]:.9g}", "step": f"{step:.9g}",
+            "levels": levels.size, "warmup": WARMUP_CYCLES, "maxstep": f"{TIME_STEP:.1e}"}
 
 
 def decisions(corner, code, levels, vcm, name):
-    levels = np.concatenate([np.full(WARMUP_CYCLES, levels[0]), levels])
-    plots = run(deck(corner, code, levels, vcm), name, corner.dir, required=("v(out)", "v(clk)", "i(vslicer)"))
+    count = WARMUP_CYCLES + len(levels)
+    plots = run_plain(DECK, name, corner.dir, corner, params=deck_params(code, levels, vcm),
+                      required=("v(out)", "v(clk)", "i(vslicer)"))
     plot = plots[-1]
     time = np.real(plot["time"])
     clock = np.real(plot["v(clk)"])
@@ -87,11 +46,11 @@ def decisions(corner, code, levels, vcm, name):
     half = corner.vdd / 2
     edges = np.flatnonzero((clock[:-1] < half) & (clock[1:] >= half))
     edge_times = time[edges]
-    if len(edge_times) < len(levels):
-        raise SimulationError(f"{name}: {len(edge_times)} clock edges for {len(levels)} levels")
-    samples = edge_times[: len(levels)] + PERIOD - 20e-12
+    if len(edge_times) < count:
+        raise SimulationError(f"{name}: {len(edge_times)} clock edges for {count} levels")
+    samples = edge_times[:count] + PERIOD - 20e-12
     bits = np.interp(samples, time, out) > half
-    window = (time >= edge_times[0]) & (time <= edge_times[0] + (len(levels) - 1) * PERIOD)
+    window = (time >= edge_times[0]) & (time <= edge_times[0] + (count - 1) * PERIOD)
     span = time[window]
     current = np.trapezoid(supply[window], span) / (span[-1] - span[0])
     return bits[WARMUP_CYCLES:], current

@@ -12,10 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from navduo import rawfile, spicerun  # noqa: E402
 
+DECK = ROOT / "bench" / "blocks" / "tails.sp"
 NOMINAL_VREF = 0.35
+# the clocks of tails.sp run as if started 0.2 ns before the run
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
-CLOCK_EDGE = 15e-12
 START = 0.2e-9
 SETTLE_CYCLES = 4
 MEASURED_CYCLES = 8
@@ -43,7 +44,7 @@ LINE_MIRRORS = {
     "nmfc0": "vb_fc0", "nmfc1": "vb_fc1", "nmfc2": "vb_fc2", "nmfc3": "vb_fc3", "nmck": "vb_ck",
     "nmlpre": "vb_pre", "nmmux": "vb_mux", "nmckbuf": "vb_ckbuf",
 }
-# forward groups wake one word apart, as the logic restages them after idle
+# forward groups wake one word apart, as the logic restages them after idle and as tails.sp steps them
 WAKE_START = 2e-9
 WAKE_STEP = 2e-9
 WAKE_STOP = 50e-9
@@ -51,9 +52,6 @@ WAKE_TOLERANCE = 0.02
 WAKE_TAILS = {"mux_main": 0, "predrv_main": 0, "drvcell_main": 0, "drvcell_group1": 1,
               "drvcell_group2": 2, "drvcell_group3": 3}
 BIAS_BUDGET = 0.2e-3
-
-# mux segment data, so the mux output runs two UI high and two UI low
-SEGMENT_DATA = (1, 1, 0, 0)
 
 
 class MeasureError(Exception):
@@ -139,124 +137,6 @@ def worst_error_pct(measured, design):
     return worst, worst_name
 
 
-def bias_and_blocks(corner, vref, post_taps, wake=False):
-    statics = {} if wake else {f"en_fc{group}": 1 for group in range(4)}
-    statics.update(en_ck=1, en_bc=1)
-    for index, level in enumerate(((post_taps >> 2) & 1, (post_taps >> 1) & 1, post_taps & 1)):
-        statics[f"post{2 - index}"] = level
-    lines = [
-        corner.includes(),
-        "vdig vdd_dig 0 {vdd}",
-        "vdrv vdd_drv 0 {vdd}",
-        "vbiassupply vdd_bias 0 {vdd}",
-        f"vvref vref_src 0 {vref}",
-        "rvref vref_src vref 1k",
-    ]
-    for name, level in statics.items():
-        lines.append(f"v{name} {name}_src 0 {{vdd*{level}}}")
-        lines.append(f"r{name} {name}_src {name} 1k")
-    if wake:
-        for group in range(4):
-            at = WAKE_START + group * WAKE_STEP
-            lines.append(f"ven_fc{group} en_fc{group}_src 0 pwl(0 0 {at:.4e} 0 {at + 20e-12:.4e} {{vdd}})")
-            lines.append(f"ren_fc{group} en_fc{group}_src en_fc{group} 1k")
-    lines += [
-        "xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc",
-        "+ vb_mux vb_ckbuf vdd_bias 0 bias",
-        # the filter itself loads vb_bc, its inputs at the hybrid's 0.5 v bias
-        "vlpfin lpfin 0 0.5",
-        "xlpf lpfin lpfin vb_bc lpf_p lpf_n vdd_dig 0 lpf",
-        "xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vdd_dig 0 ckbuf4g",
-    ]
-    # segment data from the serializer's output stage, about 1.5 kohm
-    for segment, level in enumerate(SEGMENT_DATA):
-        lines.append(f"vd{segment} d{segment}_src 0 {{vdd*{level}}}")
-        lines.append(f"rd{segment} d{segment}_src d{segment} 1.5k")
-        lines.append(f"vdb{segment} db{segment}_src 0 {{vdd*{1 - level}}}")
-        lines.append(f"rdb{segment} db{segment}_src db{segment} 1.5k")
-    data = " ".join(f"d{k}" for k in range(4)) + " " + " ".join(f"db{k}" for k in range(4))
-    lines += [
-        f"xmain {data} phi0 phi1 phi2 phi3 vb_mux main_p main_n vdd_dig 0 mux4cml",
-        f"xpost {data} phi1 phi2 phi3 phi0 vb_mux post_p post_n vdd_dig 0 mux4cml",
-        "xpremain main_p main_n vb_pre mp mn vdd_drv 0 predrv",
-        "xprepost post_p post_n vb_pre pp pn vdd_drv 0 predrv",
-        "xdriver mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 pad_dq dum_drv vdd_drv 0 driver size=4",
-        "xreplica mp mn pp pn post2 post1 post0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 rep dum_rep vdd_drv 0 driver size=1",
-        "xfwdclk ckq0 ckq2 vb_ck vb_ckbuf pad_ck vdd_drv 0 fwdclk",
-
-        # terminations and pads as in the slice
-        "rterm pad_dq vdd_drv {50*rscale}",
-        "rdum_drv dum_drv vdd_drv {25*rscale}",
-        "rdum_rep dum_rep vdd_drv {100*rscale}",
-        "xpad_dq pad_dq vdd_drv 0 pad",
-        "xpad_ck pad_ck vdd_drv 0 pad",
-        # the hybrid's replica load at code 16 and its replica pad
-        "rhybrid rep vdd_drv {100*rscale}",
-        "chybrid rep 0 {37.5f*cscale}",
-
-        # a 15 ps line of three sections to the far end, 50 ohm to a quiet 0.7 V and 150 fF
-        "vquiet quiet 0 0.7",
-    ]
-    for pad in ("dq", "ck"):
-        previous = f"pad_{pad}"
-        for section in range(3):
-            node = f"line_{pad}{section}"
-            lines.append(f"l{pad}{section} {previous} {node} 250p")
-            lines.append(f"c{pad}{section} {node} 0 100f")
-            previous = node
-        lines.append(f"rfar_{pad} {previous} quiet 50")
-        lines.append(f"cfar_{pad} {previous} 0 150f")
-    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in (
-        "main_p", "main_n", "post_p", "post_n", "mp", "mn", "pp", "pn", "rep",
-        "phi0", "phi1", "phi2", "phi3", "ckq0", "ckq1", "ckq2", "ckq3",
-        "vb_fc0", "vb_fc1", "vb_fc2", "vb_fc3", "vb_pre", "vb_ck", "vb_bc", "vb_mux", "vb_ckbuf")]
-    return lines
-
-
-def static_clocks():
-    # phi0 alone high: ck0 and ck3 high, ck1 and ck2 low
-    lines = []
-    for phase, level in enumerate((1, 0, 0, 1)):
-        lines.append(f"vck{phase} ck_src{phase} 0 {{vdd*{level}}}")
-        lines.append(f"rck{phase} ck_src{phase} ck4g_in{phase} 50")
-    return lines
-
-
-def op_deck(corner, vref):
-    lines = ["tails operating point", *bias_and_blocks(corner, vref, post_taps=3), *static_clocks()]
-    saves = [ammeter(device) for device, _ in TAILS.values()]
-    saves += ["i(vbiassupply)", "@n.xbias.ndbc[ids]", "@n.xbias.nmbc[vdssat]", "v(vb_bc)"]
-    saves += [f"@n.xbias.{device}[vdssat]" for device in LINE_MIRRORS]
-    saves += [f"v({line})" for line in LINE_MIRRORS.values()]
-    lines += [".save " + " ".join(saves), ".op", ".end"]
-    return "\n".join(lines) + "\n", [raw_name(name) for name in saves]
-
-
-def tran_deck(corner, vref):
-    lines = ["tails transient", *bias_and_blocks(corner, vref, post_taps=0)]
-
-    # the clocks run from the operating point on, so no tail starts from off
-    for phase in range(4):
-        rise = (START + phase * UI) % CLOCK_PERIOD
-        if rise > CLOCK_PERIOD / 2:
-            first, levels = rise - CLOCK_PERIOD / 2, "{vdd} 0"
-        else:
-            first, levels = rise, "0 {vdd}"
-        lines.append(f"vck{phase} ck_src{phase} 0 pulse({levels} {first:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                     f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})")
-        lines.append(f"rck{phase} ck_src{phase} ck4g_in{phase} 50")
-    stop = START + (SETTLE_CYCLES + MEASURED_CYCLES + 1) * CLOCK_PERIOD
-    saves = [ammeter(TAILS[name][0]) for name in PULSED]
-    saves += ["v(pad_dq)", "v(pad_ck)", "v(vb_mux)", "v(vb_pre)", "v(vb_fc0)", "v(vb_ck)", "v(vb_ckbuf)"]
-    lines += [
-        ".options method=gear",
-        f".tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}",
-        ".save " + " ".join(saves),
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", [raw_name(name) for name in saves], stop
-
-
 def mirror_margin(plot, device, line, vdd):
     """Drain-source voltage of a line pmos less its saturation voltage."""
     drain = float(np.real(plot[f"v({line})"][0]))
@@ -264,20 +144,13 @@ def mirror_margin(plot, device, line, vdd):
     return vdd - drain - saturation
 
 
-def wake_deck(corner, vref):
-    lines = ["tails wake", *bias_and_blocks(corner, vref, post_taps=0, wake=True), *static_clocks()]
-    saves = [ammeter(TAILS[name][0]) for name in WAKE_TAILS]
-    lines += [
-        f".tran 10p {WAKE_STOP:.4e} 0 50p",
-        ".save " + " ".join(saves),
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", [raw_name(name) for name in saves]
+def run_deck(corner, name, directory, params, required):
+    return spicerun.run_plain(DECK, name, directory, corner, params=params, required=required)
 
 
 def plot_with(plots, vector, kind):
     for plot in plots:
-        if vector in plot and (kind in plot) == (kind == "time"):
+        if vector in plot and ("time" in plot) == (kind == "time"):
             return plot
     raise MeasureError(f"no {kind} plot holds {vector}")
 
@@ -286,16 +159,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vref", type=float, default=NOMINAL_VREF, help="reference voltage in V")
     args = parser.parse_args(argv)
+    tail_vectors = [raw_name(ammeter(device)) for device, _ in TAILS.values()]
+    bias_vectors = ["i(vbiassupply)", "i(@n.xbias.ndbc[ids])", "v(@n.xbias.nmbc[vdssat])", "v(vb_bc)"]
+    bias_vectors += [f"v(@n.xbias.{device}[vdssat])" for device in LINE_MIRRORS]
+    bias_vectors += [f"v({line})" for line in LINE_MIRRORS.values()]
+    window = START + SETTLE_CYCLES * CLOCK_PERIOD
+    stop = START + (SETTLE_CYCLES + MEASURED_CYCLES + 1) * CLOCK_PERIOD
+    common = {"vref": args.vref, "tstop": f"{stop:.6g}"}
     try:
         corner = spicerun.Corner()
         directory = corner.dir / "tails"
-        text, saves = op_deck(corner, args.vref)
-        op = spicerun.run(text, "tails_op", directory, required=saves)
-        text, saves, stop = tran_deck(corner, args.vref)
-        tran = spicerun.run(text, "tails_tran", directory, required=saves)
-        text, wake_saves = wake_deck(corner, args.vref)
-        wake = spicerun.run(text, "tails_wake", directory, required=wake_saves)
-    except (spicerun.SimulationError, rawfile.RawError) as error:
+        # the operating point with the post taps on; the deck's transient is cut to one step
+        op = run_deck(corner, "tails_op", directory, dict(common, post=3, clocked=0, tstep="50p", tstop="50p",
+                                                          tmax="50p"), tail_vectors + bias_vectors)
+        tran = run_deck(corner, "tails_tran", directory,
+                        dict(common, post=0, tstep=f"{TIME_STEP:g}", tmax=f"{TIME_STEP:g}"),
+                        [tail_vectors[list(TAILS).index(name)] for name in PULSED] + ["v(pad_dq)", "v(pad_ck)"])
+        wake = run_deck(corner, "tails_wake", directory,
+                        dict(common, post=0, clocked=0, wake=1, tstep="10p", tstop=f"{WAKE_STOP:.4e}", tmax="50p"),
+                        [tail_vectors[list(TAILS).index(name)] for name in WAKE_TAILS])
+    except (spicerun.SimulationError, rawfile.RawError, OSError) as error:
         print(f"tails: {error}", file=sys.stderr)
         return 1
 
@@ -315,7 +198,6 @@ def main(argv=None):
         time = np.real(wave["time"])
         if time[-1] < stop * 0.999:
             raise MeasureError(f"transient stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-        window = START + SETTLE_CYCLES * CLOCK_PERIOD
         pulsed = {}
         for name in PULSED:
             current = np.abs(np.real(wave[raw_name(ammeter(TAILS[name][0]))]))
@@ -323,7 +205,7 @@ def main(argv=None):
         pulsed_worst, pulsed_worst_name = worst_error_pct(pulsed, {name: design[name] for name in PULSED})
         pad_swing = swing(time, np.real(wave["v(pad_dq)"]), window, CLOCK_PERIOD, MEASURED_CYCLES)
         clock_swing = swing(time, np.real(wave["v(pad_ck)"]), window, CLOCK_PERIOD, MEASURED_CYCLES)
-        wave_wake = plot_with(wake, wake_saves[0], "time")
+        wave_wake = plot_with(wake, raw_name(ammeter(TAILS["mux_main"][0])), "time")
         time_wake = np.real(wave_wake["time"])
         if time_wake[-1] < WAKE_STOP * 0.999:
             raise MeasureError("the wake run stopped early")
@@ -338,7 +220,6 @@ def main(argv=None):
     except (MeasureError, rawfile.RawError) as error:
         print(f"tails: {error}", file=sys.stderr)
         return 1
-
     print(f"tails: worst tail {worst_name}, worst pulsed tail {pulsed_worst_name}", file=sys.stderr)
     for name in TAILS:
         print(f"{name}_ua = {measured[name] * 1e6:.2f}")

@@ -72,19 +72,21 @@ def test_lines_hold_each_bit_from_1_5_ui_before_its_window():
             assert np.interp(opening + 2.4 * blocks.UI, times, levels) == pytest.approx(0.7 if symbol > 0 else 0.0)
 
 
-def test_trim_code_is_sign_and_magnitude():
-    assert blocks._slicer_code(5) == [0, 0, 0, 1, 0, 1]
-    assert blocks._slicer_code(-5) == [1, 0, 0, 1, 0, 1]
-    assert blocks._slicer_code(-31) == [1, 1, 1, 1, 1, 1]
+def test_staircase_params_follow_the_levels():
+    params = blocks._staircase_params(-24, -8e-3 + 1e-3 * np.arange(17))
+    assert params["code"] == -24
+    assert float(params["lo"]) == pytest.approx(-8e-3)
+    assert float(params["step"]) == pytest.approx(1e-3)
+    assert params["levels"] == 17 and params["warmup"] == blocks.WARMUP_CYCLES
+    deck = blocks.SLICER_OFFSET_DECK.read_text()
+    for name in [*params, "maxstep"]:
+        assert f"\n.param {name}=" in deck
 
 
-def test_staircase_changes_inside_the_precharge_half():
-    positive, negative = blocks._staircase([0.0, 0.004], 0.5)
-    times = [float(word) for word in positive.split()[0::2]]
-    values = [float(word) for word in positive.split()[1::2]]
-    assert values[-1] == pytest.approx(0.502)
-    assert blocks.CYCLE < times[-1] < 1.5 * blocks.CYCLE
-    assert float(negative.split()[-1]) == pytest.approx(0.498)
+@pytest.mark.parametrize("levels", [[0.0], [2e-3, 1e-3, 0.0], [0.0, 1e-3, 3e-3], list(np.arange(25) * 1e-3)])
+def test_staircase_params_reject_what_the_deck_cannot_hold(levels):
+    with pytest.raises(spicerun.SimulationError):
+        blocks._staircase_params(0, levels)
 
 
 def test_a_stalled_transient_is_run_once_more_at_a_shorter_step(tmp_path, monkeypatch):

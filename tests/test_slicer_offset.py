@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -58,3 +59,22 @@ def test_best_code_lands_on_the_threshold_nearest_zero_for_either_sign(slope):
     expected = min(range(-31, 32), key=lambda code: abs(threshold(code)))
     assert best == expected
     assert best * slope < 0
+
+
+def test_deck_params_describe_the_staircase():
+    levels = -6e-3 + 1e-3 * np.arange(13)
+    params = so.deck_params(-5, levels, 0.5)
+    assert params["code"] == -5
+    assert float(params["lo"]) == pytest.approx(-6e-3)
+    assert float(params["step"]) == pytest.approx(1e-3)
+    assert params["levels"] == 13
+    assert params["warmup"] == so.WARMUP_CYCLES
+    deck = so.DECK.read_text()
+    for name in params:
+        assert f"\n.param {name}=" in deck
+
+
+@pytest.mark.parametrize("levels", [[0.0], [1e-3, 0.0], [0.0, 1e-3, 3e-3], list(np.arange(30) * 1e-3)])
+def test_deck_params_reject_a_staircase_the_deck_cannot_hold(levels):
+    with pytest.raises(so.SimulationError):
+        so.deck_params(0, levels, 0.5)

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Back-channel level at the slicer input through a long run of equal bits."""
+"""Back-channel level at the slicer input through a long run of equal bits.
+
+With --stimulus it writes bench/blocks/s1_drive.inc, the far-end drive that s1_long_run.sp includes.
+"""
 
 import pathlib
 import sys
@@ -12,9 +15,8 @@ sys.path.insert(0, str(ROOT))
 from navduo import spicerun  # noqa: E402
 from navduo.prbs import prbs  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "bench" / "review"))
-from r7_hybrid import network  # noqa: E402
-
+DECK = ROOT / "bench" / "blocks" / "s1_long_run.sp"
+STIMULUS = ROOT / "bench" / "blocks" / "s1_drive.inc"
 BACK_UI = 500e-12
 EDGE = 60e-12
 START = 1e-9
@@ -36,25 +38,48 @@ def drive_lines(bits, stop):
     return [f"vdrive2 drive 0 pwl({pairs})"]
 
 
-def main():
-    corner = spicerun.Corner()
-    bits = np.concatenate([prbs(7, LEAD_BITS), np.zeros(RUN_BITS, dtype=np.uint8)])
-    stop = START + len(bits) * BACK_UI
-    net = network(corner).replace("vdrive drive 0 1\n", "")
-    deck = [
-        "s1 long run",
-        net,
-        *[f"vh{bit} h{bit} 0 {corner.vdd if (15 >> bit) & 1 else 0}" for bit in range(5)],
-        "ipad pad 0 4m",
-        "irep rep 0 1m",
-        *drive_lines(bits, stop),
-        ".save v(lpfp) v(lpfn)",
-        f".tran 2p {stop:g} 0 5p",
-        ".end",
-    ]
+def bit_pattern():
+    return np.concatenate([prbs(7, LEAD_BITS), np.zeros(RUN_BITS, dtype=np.uint8)])
+
+
+def stop_time(bits):
+    return START + len(bits) * BACK_UI
+
+
+def stimulus():
+    """Text of s1_drive.inc."""
+    bits = bit_pattern()
+    source = drive_lines(bits, stop_time(bits))[0]
+    head, _, pairs = source.partition("pwl(")
+    words = pairs.rstrip(")").split()
+    lines = ["* far-end drive of s1_long_run.sp, written by bench/review/s1_long_run.py --stimulus",
+             head + "pwl("]
+    for first in range(0, len(words), 12):
+        lines.append("+ " + " ".join(words[first:first + 12]))
+    return "\n".join(lines + ["+ )"]) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["--stimulus"]:
+        STIMULUS.write_text(stimulus())
+        return 0
+    if argv:
+        print("usage: s1_long_run.py [--stimulus]", file=sys.stderr)
+        return 2
+    bits = bit_pattern()
+    stop = stop_time(bits)
     try:
-        plot = spicerun.run("\n".join(deck) + "\n", "s1", corner.dir / "s1_long_run",
-                            required=["v(lpfp)", "v(lpfn)"])[-1]
+        corner = spicerun.Corner()
+        # the deck's include is looked up in the run directory, so the committed file goes there once
+        # it is known to match this pattern
+        if not STIMULUS.is_file() or STIMULUS.read_text() != stimulus():
+            raise spicerun.SimulationError(f"{STIMULUS} is missing or stale; rerun with --stimulus")
+        directory = corner.dir / "s1_long_run"
+        directory.mkdir(parents=True, exist_ok=True)
+        (directory / STIMULUS.name).write_text(STIMULUS.read_text())
+        plot = spicerun.run_plain(DECK, "s1", directory, corner, params={"stop": f"{stop:g}"},
+                                  required=["v(lpfp)", "v(lpfn)"])[-1]
     except spicerun.SimulationError as error:
         print(f"s1_long_run: {error}", file=sys.stderr)
         return 1

@@ -68,9 +68,6 @@ SETTLED = 0.01
 
 # slicer offset search: a window around a guess, then a finer one around the first answer
 OFFSET_CODES = [0, 24, -24]
-SLICER_CM_SHARE = 0.75
-SLICER_SOURCE_OHM = 1000
-CLOCK_OHM = 200
 SLICER_STEPS = [5e-12, 2e-12, 1e-12]
 WARMUP_CYCLES = 2
 COARSE = (64e-3, 8e-3)
@@ -95,16 +92,6 @@ def wireloads(wireload):
         if not factor > 0:
             raise ValueError(f"wire load {factor} for {group} is not positive")
     return factors
-
-
-def _wires(nets):
-    return [f"cw_{net} {net} 0 {{cwire}}" for net in nets]
-
-
-def _run_stepped(build, name, directory, required, steps):
-    """Run a transient deck built for a maximum step, once more at the next step if ngspice stalls."""
-    return _stepped(lambda step: spicerun.run(build(step), name, directory, required=required), name, directory,
-                    steps)
 
 
 def _run_plain_stepped(deck, name, directory, corner, wireload, params, required, steps):
@@ -396,72 +383,55 @@ def _crossings(time, values, level):
         time[index + 1] - time[index])
 
 
-def _slicer_code(code):
-    magnitude = min(abs(code), 31)
-    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+SLICER_OFFSET_DECK = spicerun.ROOT / "bench" / "blocks" / "slicer_offset.sp"
+SLICER_NOISE_DECK = spicerun.ROOT / "bench" / "blocks" / "slicer_noise.sp"
+# stairs in the committed count source of slicer_offset.sp
+STAIRCASE_SLOTS = 26
 
 
-def _staircase(levels, vcm):
-    """Differential levels held for one cycle each, changed in the middle of the precharge phase."""
-    times, points = [0.0], [levels[0]]
-    for index, level in enumerate(levels[1:], start=1):
-        edge = index * CYCLE + CYCLE / 4
-        times += [edge, edge + 10e-12]
-        points += [levels[index - 1], level]
-    positive = " ".join(f"{t:.4e} {vcm + v / 2:.7f}" for t, v in zip(times, points))
-    negative = " ".join(f"{t:.4e} {vcm - v / 2:.7f}" for t, v in zip(times, points))
-    return positive, negative
+def _staircase_params(code, levels):
+    """The .param values of slicer_offset.sp for evenly spaced levels after the warmup cycles."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2:
+        raise spicerun.SimulationError("a staircase needs two levels or more")
+    step = levels[1] - levels[0]
+    if step <= 0 or not np.allclose(np.diff(levels), step, rtol=1e-6, atol=1e-12):
+        raise spicerun.SimulationError("staircase levels are not evenly spaced upwards")
+    if levels.size + WARMUP_CYCLES > STAIRCASE_SLOTS:
+        raise spicerun.SimulationError(f"{levels.size} levels do not fit the deck's {STAIRCASE_SLOTS} stairs")
+    return {"code": int(code), "lo": f"{levels[0]:.9g}", "step": f"{step:.9g}", "levels": levels.size,
+            "warmup": WARMUP_CYCLES}
 
 
-def offset_deck(corner, code, levels, step=5e-12, wireload=1.0):
-    vdd = corner.vdd
-    vcm = SLICER_CM_SHARE * vdd
-    positive, negative = _staircase(levels, vcm)
-    names = ["o5", "o4", "o3", "o2", "o1", "o0"]
-    stop = (len(levels) + 0.5) * CYCLE
-    # the clock rises in the middle of each level, with the phase selector's output resistance
-    return "\n".join([
-        f"model slicer offset, code {code}",
-        corner.includes(wireload),
-        "vdd vdd 0 {vdd}",
-        f"vclock ckraw 0 pulse(0 {vdd:.4f} {CYCLE / 2 - 12.5e-12:.4e} 25p 25p {CYCLE / 2 - 25e-12:.4e} "
-        f"{CYCLE:.4e})",
-        f"rclock ckraw clk {CLOCK_OHM}",
-        f"cclock clk 0 {SOURCE_FARAD}",
-        *_wires(["clk"]),
-        f"vinp inps 0 pwl({positive})",
-        f"vinn inns 0 pwl({negative})",
-        f"rinp inps inp {SLICER_SOURCE_OHM}",
-        f"rinn inns inn {SLICER_SOURCE_OHM}",
-        "cinp inp 0 2f",
-        "cinn inn 0 2f",
-        *[f"v{name} {name} 0 {vdd * level:.4f}" for name, level in zip(names, _slicer_code(code))],
-        "xslicer inp inn clk o5 o4 o3 o2 o1 o0 out vdd 0 slicer",
-        "nloadp outb out vdd vdd pmos_lvt l=20n nfin=2",
-        "nloadn outb out 0 0 nmos_lvt l=20n nfin=2",
-        "cload out 0 1f",
-        "* gear and a tighter reltol keep the latch's edges from stalling the step control",
-        ".options method=gear reltol=1e-4",
-        f".tran 5p {stop:.4e} 0 {step:.1e}",
-        ".save v(out) v(clk) v(xslicer.intp) v(xslicer.intn)",
-        ".end",
-    ]) + "\n", stop
+def _run_slicer_deck(corner, params, label, directory, wireload):
+    """slicer_offset.sp at the first maximum step that does not stall the step control."""
+    for index, step in enumerate(SLICER_STEPS):
+        try:
+            return spicerun.run_plain(SLICER_OFFSET_DECK, label, directory, corner, wireload=wireload,
+                                      params=dict(params, maxstep=f"{step:.1e}"),
+                                      required=["v(out)", "v(clk)"])
+        except spicerun.SimulationError:
+            log = pathlib.Path(directory) / f"{label}.log"
+            stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stalled or index == len(SLICER_STEPS) - 1:
+                raise
+    raise spicerun.SimulationError(f"{label}: no step to try")
 
 
 def _decisions(corner, code, levels, directory, label, wireload=1.0):
-    levels = np.concatenate([np.full(WARMUP_CYCLES, levels[0]), levels])
-    stop = offset_deck(corner, code, levels, wireload=wireload)[1]
-    plot = _plots(_run_stepped(lambda step: offset_deck(corner, code, levels, step, wireload)[0], label, directory,
-                               ["v(out)", "v(clk)"], SLICER_STEPS), "transient")[-1]
+    params = _staircase_params(code, levels)
+    count = WARMUP_CYCLES + len(levels)
+    stop = (count + 0.5) * CYCLE
+    plot = _plots(_run_slicer_deck(corner, params, label, directory, wireload), "transient")[-1]
     time = plot["time"].real
     if time[-1] < stop * 0.999:
         raise spicerun.SimulationError(f"{label} stopped at {time[-1]:.3e} s")
     clock = plot["v(clk)"].real
     half = corner.vdd / 2
     edges = time[np.flatnonzero((clock[:-1] < half) & (clock[1:] >= half))]
-    if edges.size < levels.size:
-        raise spicerun.SimulationError(f"{label}: {edges.size} clock edges for {levels.size} levels")
-    bits = np.interp(edges[:levels.size] + CYCLE / 2 - 20e-12, time, plot["v(out)"].real) > half
+    if edges.size < count:
+        raise spicerun.SimulationError(f"{label}: {edges.size} clock edges for {count} levels")
+    bits = np.interp(edges[:count] + CYCLE / 2 - 20e-12, time, plot["v(out)"].real) > half
     return bits[WARMUP_CYCLES:], plot
 
 
@@ -479,21 +449,25 @@ def _threshold(corner, code, centre, window, directory, label, wireload=1.0):
 
 def slicer_offsets(corner, directory, wireload=1.0):
     found = {}
-    zero, plot = _threshold(corner, 0, 0.0, ZERO_WINDOW, directory, "slicer_code0", wireload)
+
+    def threshold(code, centre, window, label):
+        return _threshold(corner, code, centre, window, directory, label, wireload)
+
+    zero, plot = threshold(0, 0.0, ZERO_WINDOW, "slicer_code0")
     if zero is None:
-        zero, plot = _threshold(corner, 0, 0.0, COARSE, directory, "slicer_code0_coarse", wireload)
+        zero, plot = threshold(0, 0.0, COARSE, "slicer_code0_coarse")
     if zero is None:
         raise spicerun.SimulationError("slicer threshold at code 0 outside the coarse window")
     found[0] = zero
     integration = _integration_time(corner, plot)
     guess, window = zero + TRIM_GUESS * OFFSET_CODES[1], GUESS_WINDOW
     for code in OFFSET_CODES[1:]:
-        value, _ = _threshold(corner, code, guess, window, directory, f"slicer_code{code:+d}_fine", wireload)
+        value, _ = threshold(code, guess, window, f"slicer_code{code:+d}_fine")
         if value is None:
-            coarse, _ = _threshold(corner, code, zero, COARSE, directory, f"slicer_code{code:+d}_coarse", wireload)
+            coarse, _ = threshold(code, zero, COARSE, f"slicer_code{code:+d}_coarse")
             if coarse is None:
                 raise spicerun.SimulationError(f"slicer threshold at code {code} outside the coarse window")
-            value, _ = _threshold(corner, code, coarse, FINE, directory, f"slicer_code{code:+d}_fine2", wireload)
+            value, _ = threshold(code, coarse, FINE, f"slicer_code{code:+d}_fine2")
             if value is None:
                 raise spicerun.SimulationError(f"slicer threshold at code {code} outside the fine window")
         found[code] = value
@@ -548,25 +522,10 @@ def slicer_clock(corner, directory, wireload=1.0):
     return {"slicer_clock_delay_ps": float(delay * 1e12)}
 
 
-def noise_deck(corner, clock_level=None, wireload=1.0):
-    vdd = corner.vdd
-    lines = ["model slicer noise", corner.includes(wireload), "vdd vdd 0 {vdd}",
-             f"vcm cm 0 {{{SLICER_CM_SHARE}*vdd}}", "vin in 0 dc 0 ac 1",
-             "einp inp cm in 0 0.5", "einn inn cm in 0 -0.5",
-             f"vclk clk 0 {0 if clock_level is None else clock_level:.4f}", "vofs ofs 0 0",
-             "xslicer inp inn clk ofs ofs ofs ofs ofs ofs out vdd 0 slicer", "cload out 0 1f",
-             "* the default solver, since klu breaks .noise", ".options sparse"]
-    if clock_level is None:
-        lines += [f".dc vclk 0 {vdd:.4f} 2m", ".save v(xslicer.intp) v(xslicer.intn)"]
-    else:
-        lines += [".op", ".noise v(xslicer.intp,xslicer.intn) vin dec 10 10meg 1g"]
-    return "\n".join(lines + [".end"]) + "\n"
-
-
 def slicer_noise(corner, directory, integration, wireload=1.0):
     """Input-referred noise density with the integration nodes held part way down, over 1/(2T)."""
-    sweep = _plots(spicerun.run(noise_deck(corner, wireload=wireload), "slicer_bias", directory,
-                                required=["v(xslicer.intp)"]), "dc")[-1]
+    sweep = _plots(spicerun.run_plain(SLICER_NOISE_DECK, "slicer_bias", directory, corner, wireload=wireload,
+                                      required=["v(xslicer.intp)"]), "dc")[-1]
     level = sweep[sweep.names[0]].real
     nodes = (sweep["v(xslicer.intp)"].real + sweep["v(xslicer.intn)"].real) / 2
     target = NOISE_INT_SHARE * corner.vdd
@@ -575,7 +534,8 @@ def slicer_noise(corner, directory, integration, wireload=1.0):
         raise spicerun.SimulationError("the slicer's integration nodes never reach the noise bias point")
     index = below[0]
     clock = float(np.interp(target, [nodes[index], nodes[index - 1]], [level[index], level[index - 1]]))
-    plots = spicerun.run(noise_deck(corner, clock, wireload), "slicer_noise", directory, required=["inoise_spectrum"])
+    plots = spicerun.run_plain(SLICER_NOISE_DECK, "slicer_noise", directory, corner, wireload=wireload,
+                               params={"clock": f"{clock:.4f}"}, required=["inoise_spectrum"])
     density = float(np.median(abs(_plots(plots, "noise spectral")[-1]["inoise_spectrum"])))
     return {
         "slicer_noise_density_nv": density * 1e9,
