@@ -4,7 +4,7 @@
 
 It also writes corner.inc, which every deck of bench/blocks includes, so that a deck runs by hand:
 
-    cd run/mine && ngspice -b ../../bench/blocks/lpf.sp
+    cd run/mine && ngspice -b -r lpf.raw ../../bench/blocks/lpf.sp
 """
 
 import pathlib

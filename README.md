@@ -69,6 +69,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make rtl-lint` | the logic through Icarus and a Yosys synthesis, failing on a latch |
 | `make model-params` | regenerates `navduo/model/params/*.json`, the block parameters of the three corners that the logic's testbench uses |
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
+| `make wireload` | the lane and the model at tt, ss and ff with every wire load doubled (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of 0dfa1f3 took 214.7 CPU minutes, so on a machine with two cores it needs about 107 minutes of CI's 120. The three lanes' decks take about 130 of those minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
 
@@ -76,13 +77,27 @@ CI runs `.ci/run`, which installs what it needs, calls `make test` and prints th
 
 The lane takes its codes from the logic: at each corner the logic is brought up in Icarus against the link model built from that corner's block benches, and the codes it reads back in RUN go to the transistor deck. `post_taps` is the reset value of the POST_TAPS register (2), which the model gives the best forward margin at tt and ss. `python3 -m navduo.lane --fixed-codes` runs the deck on the fixed codes in `navduo/lane.py` instead, and `--code NAME=VALUE` overrides one code for a diagnostic run.
 
+## Block benches by hand
+
+Every block bench is a plain deck in `bench/blocks/` that includes `corner.inc` from its working folder. `python3 -m navduo.devenv CORNER DIR` writes that file with the corner's header and cells, so a deck runs at one corner without the scripts:
+
+```
+python3 -m navduo.devenv ss run/mine
+cd run/mine && ngspice -b -r lpf.raw ../../bench/blocks/lpf.sp
+```
+
+In batch mode ngspice runs an analysis only when its results have somewhere to go, and it skips every `.meas` line when `-r` is given. A deck whose figures are `.meas` lines therefore runs without `-r` and prints them in its log, and any other deck needs `-r`.
+
+A script that runs a deck changes only its `.param` lines, and keeps in Python only what a `.meas` line cannot give (pulse fits, eyes, bit compares and code searches).
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit per block; `ser8to4`, `driver` and `slice` are the levels above the leaf cells |
 | `rtl/` | the logic (SystemVerilog): sequencer, register block, PRBS generators and checkers, descrambler, calibrations, 32:8 stage |
-| `bench/` | channel generator and its generated ladder, package, far end, slicer, tail and crossed-corner benches, review benches, the logic's testbench |
+| `bench/` | channel generator and its generated ladder, package, far end, the scripts that run the block benches, crossed-corner and wire-load runs, review benches, the logic's testbench |
+| `bench/blocks/` | the block benches as plain ngspice decks, one per block, each of which runs by hand at one corner (below) |
 | `navduo/` | lane bench command, measurements, raw-file reader, the statistical model (`navduo/model`), the logic's testbench runner (`navduo/logicbench`), the reset test |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/`, the reset test's testbench |
 | `doc/` | block ports, registers, logic, model, design review, design notes |
