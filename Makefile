@@ -2,7 +2,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-REVIEWS := r5_supply r6_supply r7_hybrid r8_lpf r12_ser8to4 slicer_trim s1_long_run
+REVIEWS := r5_supply r6_supply r7_hybrid r8_lpf r12_ser8to4 ckbuf4g slicer_trim s1_long_run
 
 .PHONY: venv lane test unit signoff pending channel review $(REVIEWS)
 

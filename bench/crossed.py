@@ -40,6 +40,11 @@ def verdict_r12(figures):
             and figures["ser_delay_max_ps"] <= 93.75 and figures["rank_clock_low_mv"] <= 50.0)
 
 
+def verdict_ckbuf4g(figures):
+    widths = [figures[f"phi{phase}_width_ps"] for phase in range(4)]
+    return min(widths) > 0 and figures["phi_spread_ps"] <= 1.0
+
+
 def verdict_lpf(figures):
     return (abs(figures["lpf_gain_db"] - 6.0) <= 1.0 and abs(figures["lpf_f0_ghz"] / 1.2 - 1) <= 0.2
             and figures["lpf_atten_8g_db"] >= 28.0)
@@ -59,12 +64,16 @@ def verdict_supply(figures):
     return figures["r6_zmax_ohm"] < 1.0 and figures["r6_ripple_mvpp"] <= 25.0
 
 
-# name: command, figures shown in the table, test that the block works, whether vref reaches the deck
+# name: python arguments from the project's root, figures shown in the table, test that the block works,
+# whether vref reaches the deck
 BENCHES = {
     "tails": ("bench/tails.py", ["tail_error_max_pct", "pulsed_error_max_pct", "pad_swing_mvpp",
                                  "line_mirror_margin_mv", "bias_current_ua"], verdict_tails, True),
     "r12_ser8to4": ("bench/review/r12_ser8to4.py", ["r12_errors", "r12_bits", "ser_delay_min_ps",
-                                                    "ser_delay_max_ps", "rank_clock_low_mv"], verdict_r12, False),
+                                                    "ser_delay_max_ps", "rank_clock_low_mv", "ser_out_high_mv",
+                                                    "ser_out_low_mv"], verdict_r12, False),
+    "ckbuf4g": ("-m navduo.blockrun bench/blocks/ckbuf4g.sp", ["phi0_width_ps", "phi1_width_ps", "phi2_width_ps",
+                                                             "phi3_width_ps", "phi_spread_ps"], verdict_ckbuf4g, False),
     "r8_lpf": ("bench/review/r8_lpf.py", ["lpf_gain_db", "lpf_f0_ghz", "lpf_atten_8g_db"], verdict_lpf, False),
     "slicer_trim": ("bench/slicer_offset.py", ["offset_untrimmed_mv", "trim_step_mv", "trim_range_mv",
                                                "offset_trimmed_mv"],
@@ -113,7 +122,7 @@ def layout(name, directory):
 
 def run_bench(bench, environment, vref, log):
     command, shown, works, takes_vref = BENCHES[bench]
-    arguments = [sys.executable, str(ROOT / command)]
+    arguments = [sys.executable, *command.split()]
     if takes_vref:
         arguments += ["--vref", f"{vref}"]
     result = subprocess.run(arguments, cwd=ROOT, env=environment, capture_output=True, text=True)

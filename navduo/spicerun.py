@@ -84,23 +84,26 @@ def plain_deck(path, **params):
     return text
 
 
-def run_plain(path, name, directory, corner, wireload=1.0, params=None, required=(), measures=None):
-    """Run a committed deck of bench/ in directory, with the corner's corner.inc beside it.
-
-    With measures, the deck's .meas results of those names come back instead of its plots.
-    """
+def write_corner(directory, corner, wireload=1.0):
+    """corner.inc in directory, for the decks of bench/blocks."""
     directory = pathlib.Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     include = corner_include(corner.header, corner.netlist, wireload, benches=True)
     (directory / "corner.inc").write_text(include + "\n")
-    text = plain_deck(path, **(params or {}))
-    if measures is not None:
-        return run_measured(text, name, directory, measures)
-    return run(text, name, directory, required=required)
 
 
-def _ngspice(deck_text, name, directory, raw=None):
-    """Write the deck, run ngspice in batch mode, and return the log's text; fail on any sign of trouble."""
+def run_plain(path, name, directory, corner, wireload=1.0, params=None, required=()):
+    """Run a committed deck of bench/ in directory, with the corner's corner.inc beside it."""
+    write_corner(directory, corner, wireload)
+    return run(plain_deck(path, **(params or {})), name, directory, required=required)
+
+
+def ngspice(deck_text, name, directory, raw=None, interactive=False):
+    """Write the deck, run ngspice, and return the log's text; fail on any sign of trouble.
+
+    ngspice -b -r skips every .meas line, so a deck with measurements runs interactive, from
+    commands on stdin that keep them and then write the raw file.
+    """
     directory = pathlib.Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / f"{name}.sp"
@@ -108,10 +111,15 @@ def _ngspice(deck_text, name, directory, raw=None):
     deck.write_text(deck_text)
     if raw is not None and raw.exists():
         raw.unlink()
-    arguments = ["ngspice", "-b"] + (["-r", str(raw)] if raw is not None else []) + [str(deck)]
+    if interactive:
+        arguments = ["ngspice", "-i", deck.name]
+        commands = "run\n" + (f"write {raw.name}\n" if raw is not None else "") + "quit\n"
+    else:
+        arguments = ["ngspice", "-b"] + (["-r", str(raw)] if raw is not None else []) + [str(deck)]
+        commands = ""
     with open(log, "w") as handle:
-        result = subprocess.run(arguments, cwd=directory, stdout=handle, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
+        result = subprocess.run(arguments, cwd=directory, input=commands, text=True, stdout=handle,
+                                stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}; see {log}")
@@ -124,39 +132,15 @@ def _ngspice(deck_text, name, directory, raw=None):
 def run(deck_text, name, directory, required=()):
     """Run one deck in batch mode and return its plots from the raw file."""
     raw = pathlib.Path(directory) / f"{name}.raw"
-    _ngspice(deck_text, name, directory, raw)
+    ngspice(deck_text, name, directory, raw)
+    return plots_of(raw, required)
+
+
+def plots_of(raw, required=()):
     if not raw.is_file():
-        raise SimulationError(f"ngspice wrote no raw file for {name} in {directory}")
+        raise SimulationError(f"ngspice wrote no raw file {raw}")
     plots = rawfile.read(raw)
     for vector in required:
         if not any(vector.lower() in plot for plot in plots):
             raise SimulationError(f"vector {vector} is missing from {raw}")
     return plots
-
-
-MEASURED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.IGNORECASE)
-
-
-def measured(text, names):
-    """Results of .meas lines from a batch log, by name; every name must be there once."""
-    found = {}
-    for line in text.splitlines():
-        match = MEASURED.match(line)
-        if match and match.group(1).lower() in names:
-            name = match.group(1).lower()
-            if name in found:
-                raise SimulationError(f"measurement {name} printed twice")
-            try:
-                found[name] = float(match.group(2))
-            except ValueError as error:
-                raise SimulationError(f"garbled measurement line '{line.strip()}'") from error
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError("no measurement " + ", ".join(missing))
-    return found
-
-
-def run_measured(deck_text, name, directory, names):
-    """Run a deck whose figures are .meas lines; ngspice skips them when it writes a raw file."""
-    names = [item.lower() for item in names]
-    return measured(_ngspice(deck_text, name, directory), names)

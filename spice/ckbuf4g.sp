@@ -1,4 +1,4 @@
-.subckt ckbuf4g in0 in1 in2 in3 phi0 phi1 phi2 phi3 ck0 ck1 ck2 ck3 vdd vss
+.subckt ckbuf4g in0 in1 in2 in3 phi0 phi1 phi2 phi3 ck0 ck1 ck2 ck3 vbuf vdd vss
 
 * phi rises through a and the nor2 pull-up, and falls one stage later through the next ck and the
 * nor2 pull-down. The slow stacked pull-up balances the extra stage, which sets the 1 UI width.
@@ -74,5 +74,21 @@ cwa3 a3 vss {cwire}
 cwm3 m3 vss {cwire}
 cwnr3 nr3 vss {cwire}
 cwc3 c3 vss {cwire}
+
+* dummy of the fwdclk input stage on ck1 and ck3
+* ck0 and ck2 drive the forwarded clock's buffer, and ck1 and ck3 end phi0 and phi2. the same
+* biased pair on ck1 and ck3 gives their rising edges the same load, so the four windows match.
+ndp dop ck1 dsrc vss nmos_slvt l=20n nfin=48 $ as nbufp in fwdclk
+ndn don ck3 dsrc vss nmos_slvt l=20n nfin=48 $ as nbufn in fwdclk
+ndsw dsrc vdd dcs vss nmos_slvt l=20n nfin=48 $ as nbufsw in fwdclk
+ndtail dcs vbuf vss vss nmos_slvt l=20n nfin=192 $ as nbuftail in fwdclk, same current and source level
+rdp vdd dop {640*rscale} $ as rbufp, the drain swing sets the miller part of the gate load
+rdn vdd don {640*rscale} $ as rdp
+cdop dop vss {20f*cscale} $ stands for the 384 drvcell gate fins on the fwdclk buffer drains, value set for equal windows at tt, ss and ff
+cdon don vss {20f*cscale} $ as cdop
+cwdop dop vss {cwire}
+cwdon don vss {cwire}
+cwdsrc dsrc vss {cwire}
+cwdcs dcs vss {cwire}
 
 .ends ckbuf4g

@@ -50,15 +50,23 @@ nn30 x ckn la2 vss nmos_rvt l=20n nfin=2 $ charges the 8-fin output gate
 np30 x ckp la2 vdd pmos_rvt l=20n nfin=2 $ charges the 8-fin output gate
 nn31 x ckp lb6 vss nmos_rvt l=20n nfin=2 $ charges the 8-fin output gate
 np31 x ckn lb6 vdd pmos_rvt l=20n nfin=2 $ charges the 8-fin output gate
-nn32 out x vss vss nmos_rvt l=20n nfin=4 $ 3 ff of cml gates in about 15 ps
-np32 out x vdd vdd pmos_rvt l=20n nfin=4 $ 3 ff of cml gates in about 15 ps
 
 nn33 y ckn la3 vss nmos_rvt l=20n nfin=2 $ same as the true side
 np33 y ckp la3 vdd pmos_rvt l=20n nfin=2 $ same as the true side
 nn34 y ckp lb5 vss nmos_rvt l=20n nfin=2 $ same as the true side
 np34 y ckn lb5 vdd pmos_rvt l=20n nfin=2 $ same as the true side
-nn35 outb y vss vss nmos_rvt l=20n nfin=4 $ same as the true side
-np35 outb y vdd vdd pmos_rvt l=20n nfin=4 $ same as the true side
+
+* output buffers, two stages each
+* out follows y and outb follows x, so that two inverters keep the polarity. the first stage keeps
+* the 8-fin load on x and y, and the second drives both multiplexers.
+nn32 u y vss vss nmos_rvt l=20n nfin=4 $ fanout 8 into the output stage
+np32 u y vdd vdd pmos_rvt l=20n nfin=4 $ as nn32
+nn36 out u vss vss nmos_rvt l=20n nfin=16 $ fanout 8 into 128 fins of mux4cml data gate, and holds the output against their kicks
+np36 out u vdd vdd pmos_rvt l=20n nfin=16 $ as nn36
+nn35 v x vss vss nmos_rvt l=20n nfin=4 $ as nn32
+np35 v x vdd vdd pmos_rvt l=20n nfin=4 $ as nn32
+nn37 outb v vss vss nmos_rvt l=20n nfin=16 $ as nn36
+np37 outb v vdd vdd pmos_rvt l=20n nfin=16 $ as nn36
 
 * wiring
 ck1 k1 vss {cwire}
@@ -77,5 +85,7 @@ clb5 lb5 vss {cwire}
 clb6 lb6 vss {cwire}
 cx x vss {cwire}
 cy y vss {cwire}
+cu u vss {cwire}
+cv v vss {cwire}
 
 .ends mux2latch

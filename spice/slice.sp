@@ -11,7 +11,7 @@
 xckbuf2g ck2g_in0 ck2g_in1 ck2g_in2 ck2g_in3 ck2g_in4 ck2g_in5 ck2g_in6 ck2g_in7
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck2g_dig vdd_dig vss ckbuf2g
 xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3
-+ vdd_dig vss ckbuf4g
++ vb_ckbuf vdd_dig vss ckbuf4g
 
 * bias lines
 xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3

@@ -89,10 +89,10 @@ def test_staircase_params_reject_what_the_deck_cannot_hold(levels):
         blocks._staircase_params(0, levels)
 
 
-def test_a_stalled_transient_is_run_once_more_at_a_shorter_step(tmp_path, monkeypatch):
+def test_a_stalled_transient_is_run_once_more_at_a_shorter_step(tmp_path):
     calls = []
 
-    def fake_run(deck, name, directory, required=()):
+    def fake_run(deck, name, directory):
         calls.append(deck)
         if deck == "5e-12" or (deck == "1e-12" and "stall twice" in str(directory)):
             (directory / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
@@ -102,18 +102,21 @@ def test_a_stalled_transient_is_run_once_more_at_a_shorter_step(tmp_path, monkey
             raise spicerun.SimulationError("ngspice exited 1")
         return ["plots"]
 
-    monkeypatch.setattr(blocks.spicerun, "run", fake_run)
-    assert blocks._run_stepped(lambda step: f"{step:.0e}", "run", tmp_path, [], [5e-12, 1e-12]) == ["plots"]
+    def stepped(build, directory):
+        return blocks._stepped(lambda step: fake_run(build(step), "run", directory), "run", directory,
+                               [5e-12, 1e-12])
+
+    assert stepped(lambda step: f"{step:.0e}", tmp_path) == ["plots"]
     assert calls == ["5e-12", "1e-12"]
 
     twice = tmp_path / "stall twice"
     twice.mkdir()
     with pytest.raises(spicerun.SimulationError):
-        blocks._run_stepped(lambda step: f"{step:.0e}", "run", twice, [], [5e-12, 1e-12])
+        stepped(lambda step: f"{step:.0e}", twice)
 
     calls.clear()
     with pytest.raises(spicerun.SimulationError):
-        blocks._run_stepped(lambda step: "crash", "run", tmp_path, [], [5e-12, 1e-12])
+        stepped(lambda step: "crash", tmp_path)
     assert calls == ["crash"]
 
 

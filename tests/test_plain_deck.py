@@ -32,19 +32,3 @@ def test_corner_include_doubles_wires(tmp_path):
     assert ".param wireload=2\n" in text
     assert "channel.sp" in text and "farend.sp" in text
     assert "channel.sp" not in spicerun.corner_include(tmp_path / "h.spice", tmp_path / "c.spice")
-
-
-def test_measurements_are_read_by_name():
-    log = ("  Measurements for Transient Analysis\n\n"
-           "trise               =  1.444012e-09 targ=  3.150770e-09 trig=  1.706759e-09\n"
-           "window_spread       =  -2.5e-13\n")
-    found = spicerun.measured(log, ["trise", "window_spread"])
-    assert found == {"trise": 1.444012e-09, "window_spread": -2.5e-13}
-
-
-def test_a_missing_or_repeated_measurement_fails():
-    log = "trise = 1e-9\n"
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.measured(log, ["trise", "tfall"])
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.measured(log + "trise = 2e-9\n", ["trise"])

@@ -51,7 +51,7 @@ vck2 ck_src2 0 pulse(0 {vdd*clocked} 75p 15p 15p 110p 250p)
 rck2 ck_src2 ck4g_in2 50
 vck3 ck_src3 0 pulse({vdd} {vdd*(1-clocked)} 12.5p 15p 15p 110p 250p)
 rck3 ck_src3 ck4g_in3 50
-xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vdd_dig 0 ckbuf4g
+xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vb_ckbuf vdd_dig 0 ckbuf4g
 
 * segment data from the serializer's output stage, about 1.5 kohm, so the mux output runs two ui
 * high and two ui low

@@ -1,31 +1,36 @@
 #!/usr/bin/env python3
 """Transistor bench of ser8to4 with all four muxes, for review finding R12.
 
-Bit 7 alternates from word to word, so mux 3 showing bit 7 of the next word
-in its UI 7 slot is an error on every other word.
+The deck is bench/blocks/ser8to4.sp, and its data come from ser8to4_data.inc beside it, which
+this script writes with --write-stimulus. Bit 7 alternates from word to word, so mux 3 showing
+bit 7 of the next word in its UI 7 slot is an error on every other word.
 """
 
 import pathlib
+import shutil
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
 
-from navduo import spicerun  # noqa: E402
+from navduo import blockrun, spicerun  # noqa: E402
 
+DECK = ROOT / "bench" / "blocks" / "ser8to4.sp"
+STIMULUS = DECK.parent / "ser8to4_data.inc"
+
+# timing of the deck's sources, which its .param lines repeat
 UI = 62.5e-12
 CYCLE = 8 * UI
 FIRST_EDGE = 300e-12
 LAUNCH = 40e-12
-CLOCK_EDGE = 15e-12
 DATA_EDGE = 20e-12
-CLOCK_SOURCE_OHM = 50
 DATA_SOURCE_OHM = 200
 WORDS = 24
 SEED = 12
 SETTLE_WORDS = 1
-TIME_STEP = 1e-12
+STOP = FIRST_EDGE + (WORDS + 2) * CYCLE
 
 
 def make_words():
@@ -46,62 +51,10 @@ def data_source(bit, column):
     return f"vd{bit} ds{bit} 0 pwl({text})\nrd{bit} ds{bit} d{bit} {DATA_SOURCE_OHM}"
 
 
-def clock_source(phase):
-    delay = FIRST_EDGE + phase * UI - CLOCK_EDGE / 2
-    width = CYCLE / 2 - CLOCK_EDGE
-    return (
-        f"vck{phase} cks{phase} 0 pulse(0 {{vdd}} {delay * 1e12:.2f}p {CLOCK_EDGE * 1e12:.1f}p "
-        f"{CLOCK_EDGE * 1e12:.1f}p {width * 1e12:.2f}p {CYCLE * 1e12:.1f}p)\n"
-        f"rck{phase} cks{phase} ck{phase} {CLOCK_SOURCE_OHM}"
-    )
-
-
-def quarter_clock_source(phase):
-    delay = FIRST_EDGE + phase * UI - CLOCK_EDGE / 2
-    width = 2 * UI - CLOCK_EDGE
-    return (
-        f"vck4g{phase} ck4gs{phase} 0 pulse(0 {{vdd}} {delay * 1e12:.2f}p {CLOCK_EDGE * 1e12:.1f}p "
-        f"{CLOCK_EDGE * 1e12:.1f}p {width * 1e12:.2f}p {4 * UI * 1e12:.1f}p)\n"
-        f"rck4g{phase} ck4gs{phase} ck4g{phase} {CLOCK_SOURCE_OHM}"
-    )
-
-
-def deck(corner, words):
-    stop = FIRST_EDGE + (WORDS + 2) * CYCLE
-    saved = [f"v(ck{k})" for k in range(8)]
-    saved += [f"v(s{m}) v(sb{m})" for m in range(4)]
-    saved += ["v(xser.rkp)", "v(xser.rkn)"]
-    lines = [
-        "r12 ser8to4 bench",
-        corner.includes(),
-        "vser vdd 0 {vdd}",
-    ]
-    lines += [clock_source(k) for k in range(8)]
-    lines += [data_source(k, words[:, k]) for k in range(8)]
-    pins = " ".join(f"d{k}" for k in range(8)) + " " + " ".join(f"ck{k}" for k in range(8))
-    outputs = " ".join(f"s{m}" for m in range(4)) + " " + " ".join(f"sb{m}" for m in range(4))
-    lines.append(f"xser {pins} {outputs} vdd 0 ser8to4")
-
-    # both cml multiplexers on the outputs, with their pulses from ckbuf4g and their tails biased
-    lines += [
-        "vload vload 0 {vdd}",
-        "vvref vref_src 0 0.35",
-        "rvref vref_src vref 1k",
-        "ven en_src 0 {vdd}",
-        "ren en_src en 1k",
-        "xbias vref en en en en en en vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc vb_mux vb_ckbuf vload 0 bias",
-        "xckbuf4g ck4g0 ck4g1 ck4g2 ck4g3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vload 0 ckbuf4g",
-        f"xmain {outputs} phi0 phi1 phi2 phi3 vb_mux main_p main_n vload 0 mux4cml",
-        f"xpost {outputs} phi1 phi2 phi3 phi0 vb_mux post_p post_n vload 0 mux4cml",
-    ]
-    lines += [quarter_clock_source(m) for m in range(4)]
-
-    lines += [
-        f".tran {TIME_STEP} {stop} 0 {TIME_STEP}",
-        ".save " + " ".join(saved) + " i(vser)",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", stop
+def stimulus_text(words):
+    lines = [f"* written by python3 bench/review/r12_ser8to4.py --write-stimulus, seed {SEED}, {WORDS} words"]
+    lines += [data_source(bit, words[:, bit]) for bit in range(8)]
+    return "\n".join(lines) + "\n"
 
 
 def crossings(time, wave, level, direction=0):
@@ -136,47 +89,30 @@ def edge_times(time, wave, low, high):
     return np.array(edges)
 
 
-def main():
-    try:
-        corner = spicerun.Corner()
-    except spicerun.SimulationError as error:
-        print(f"r12: {error}", file=sys.stderr)
-        return 1
-    words = make_words()
-    text, stop = deck(corner, words)
-    needed = [f"v(ck{k})" for k in range(2, 6)] + [f"v(s{m})" for m in range(4)]
-    needed += [f"v(sb{m})" for m in range(4)] + ["i(vser)", "v(xser.rkp)", "v(xser.rkn)"]
-    try:
-        plots = spicerun.run(text, "r12_ser8to4", corner.dir / "r12_ser8to4", required=needed)
-    except Exception as error:
-        print(f"r12: simulation failed: {error}", file=sys.stderr)
-        return 1
-    plot = next((p for p in plots if "time" in p and "v(s0)" in p), None)
-    if plot is None:
-        print("r12: no transient plot in the raw file", file=sys.stderr)
-        return 1
-    time = np.real(plot["time"])
-    if time[-1] < stop * 0.999:
-        print(f"r12: run stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns", file=sys.stderr)
-        return 1
-    half = corner.vdd / 2
+def analyse(time, waves, words, vdd):
+    """Delays, glitches, bit errors and slowest edge of the outputs, from the saved waves."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not np.all(np.diff(time) > 0):
+        raise ValueError("time is empty or not increasing")
+    if time[-1] < STOP * 0.999:
+        raise ValueError(f"run stopped at {time[-1] * 1e9:.3f} ns of {STOP * 1e9:.3f} ns")
+    half = vdd / 2
 
     # delay from every edge of ck(m+2) at the pin to the following output crossings
     delays = []
     glitches = 0
     for m in range(4):
-        edges = crossings(time, np.real(plot[f"v(ck{m + 2})"]), half)
+        edges = crossings(time, waves[f"ck{m + 2}"], half)
         edges = edges[edges > FIRST_EDGE + SETTLE_WORDS * CYCLE]
-        for name in (f"v(s{m})", f"v(sb{m})"):
-            outs = crossings(time, np.real(plot[name]), half)
+        for name in (f"s{m}", f"sb{m}"):
+            outs = crossings(time, waves[name], half)
             owner = np.searchsorted(edges, outs) - 1
             valid = owner >= 0
             delays += list(outs[valid] - edges[owner[valid]])
             counts = np.bincount(owner[valid], minlength=len(edges))
             glitches += int(np.sum(counts > 1))
     if not delays:
-        print("r12: no output ever switched", file=sys.stderr)
-        return 1
+        raise ValueError("no output ever switched")
     delays = np.array(delays)
     centre_delay = float(np.median(delays))
 
@@ -184,54 +120,84 @@ def main():
     errors = 0
     bits = 0
     for m in range(4):
-        s = np.real(plot[f"v(s{m})"])
-        sb = np.real(plot[f"v(sb{m})"])
         for word in range(SETTLE_WORDS, WORDS):
             for slot, bit in ((m + 6, m), (m + 10, m + 4)):
                 centre = FIRST_EDGE + word * CYCLE + slot * UI + centre_delay + 2 * UI
                 if centre > time[-1]:
                     continue
-                expected = words[word, bit]
-                true_side = np.interp(centre, time, s) > half
-                comp_side = np.interp(centre, time, sb) > half
+                expected = bool(words[word, bit])
+                true_side = np.interp(centre, time, waves[f"s{m}"]) > half
+                comp_side = np.interp(centre, time, waves[f"sb{m}"]) > half
                 bits += 1
-                if true_side != bool(expected) or comp_side == bool(expected):
+                if true_side != expected or comp_side == expected:
                     errors += 1
 
-    # rank clock levels; both legs must reach the rails
-    settled = time > FIRST_EDGE + SETTLE_WORDS * CYCLE
-    rank_low = max(float(np.min(np.real(plot[name])[settled])) for name in ("v(xser.rkp)", "v(xser.rkn)"))
-    rank_high = min(float(np.max(np.real(plot[name])[settled])) for name in ("v(xser.rkp)", "v(xser.rkn)"))
-
     # slowest 10 to 90 % output edge
+    settled = time > FIRST_EDGE + SETTLE_WORDS * CYCLE
     edges = []
     for m in range(4):
-        for name in (f"v(s{m})", f"v(sb{m})"):
-            edges += list(edge_times(time[settled], np.real(plot[name])[settled], 0.1 * corner.vdd,
-                                     0.9 * corner.vdd))
+        for name in (f"s{m}", f"sb{m}"):
+            edges += list(edge_times(time[settled], np.asarray(waves[name])[settled], 0.1 * vdd, 0.9 * vdd))
     if not edges:
-        print("r12: no complete output edge found", file=sys.stderr)
+        raise ValueError("no complete output edge found")
+    return {
+        "r12_errors": errors,
+        "r12_bits": bits,
+        "r12_glitches": glitches,
+        "ser_delay_min_ps": delays.min() * 1e12,
+        "ser_delay_max_ps": delays.max() * 1e12,
+        "ser_edge_max_ps": max(edges) * 1e12,
+    }
+
+
+def main(argv):
+    words = make_words()
+    if argv[1:] == ["--write-stimulus"]:
+        STIMULUS.write_text(stimulus_text(words))
+        return 0
+    if argv[1:]:
+        print("usage: r12_ser8to4.py [--write-stimulus]", file=sys.stderr)
+        return 2
+    if not STIMULUS.is_file() or STIMULUS.read_text() != stimulus_text(words):
+        print(f"r12: {STIMULUS} is missing or stale; rerun with --write-stimulus", file=sys.stderr)
         return 1
-    edge = max(edges)
+    try:
+        corner = spicerun.Corner()
+    except spicerun.SimulationError as error:
+        print(f"r12: {error}", file=sys.stderr)
+        return 1
+    directory = corner.dir / "r12_ser8to4"
+    directory.mkdir(parents=True, exist_ok=True)
+    shutil.copy(STIMULUS, directory / STIMULUS.name)
+    names = [f"ck{k}" for k in range(2, 6)] + [f"s{m}" for m in range(4)] + [f"sb{m}" for m in range(4)]
+    try:
+        measured, plots = blockrun.run(DECK, directory, corner, raw=True,
+                                       required=[f"v({name})" for name in names])
+        plot = next((p for p in plots if "time" in p and "v(s0)" in p), None)
+        if plot is None:
+            raise spicerun.SimulationError("no transient plot in the raw file")
+        waves = {name: np.real(plot[f"v({name})"]) for name in names}
+        figures = analyse(np.real(plot["time"]), waves, words, corner.vdd)
+        for name in ("ser_current_ma", "rank_clock_low_mv", "rank_clock_high_mv", "ser_out_high_mv",
+                     "ser_out_low_mv"):
+            figures[name] = measured[name]
+    except (spicerun.SimulationError, ValueError, KeyError) as error:
+        print(f"r12: {error}", file=sys.stderr)
+        return 1
 
-    # supply current over whole cycles after the first words
-    supply = np.real(plot["i(vser)"])
-    start = FIRST_EDGE + 2 * CYCLE
-    end = start + np.floor((time[-1] - start) / CYCLE) * CYCLE
-    grid = np.linspace(start, end, int(round((end - start) / 0.25e-12)) + 1)
-    current = abs(np.mean(np.interp(grid, time, supply)))
-
-    print(f"r12_errors = {errors}")
-    print(f"r12_bits = {bits}")
-    print(f"r12_glitches = {glitches}")
-    print(f"ser_delay_min_ps = {delays.min() * 1e12:.1f}")
-    print(f"ser_delay_max_ps = {delays.max() * 1e12:.1f}")
-    print(f"ser_edge_max_ps = {edge * 1e12:.1f}")
-    print(f"rank_clock_low_mv = {rank_low * 1e3:.1f}")
-    print(f"rank_clock_high_mv = {rank_high * 1e3:.1f}")
-    print(f"ser_current_ma = {current * 1e3:.4f}")
+    print(f"r12_errors = {figures['r12_errors']}")
+    print(f"r12_bits = {figures['r12_bits']}")
+    print(f"r12_glitches = {figures['r12_glitches']}")
+    print(f"ser_delay_min_ps = {figures['ser_delay_min_ps']:.1f}")
+    print(f"ser_delay_max_ps = {figures['ser_delay_max_ps']:.1f}")
+    print(f"ser_edge_max_ps = {figures['ser_edge_max_ps']:.1f}")
+    print(f"rank_clock_low_mv = {figures['rank_clock_low_mv']:.1f}")
+    print(f"rank_clock_high_mv = {figures['rank_clock_high_mv']:.1f}")
+    print(f"ser_current_ma = {figures['ser_current_ma']:.4f}")
+    print(f"ser_out_high_mv = {figures['ser_out_high_mv']:.1f}")
+    print(f"ser_out_low_mv = {figures['ser_out_low_mv']:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
