@@ -15,6 +15,13 @@ sys.path.insert(0, str(ROOT))
 from navduo import rawfile, spicerun  # noqa: E402
 from navduo.prbs import prbs  # noqa: E402
 
+DECKS = ROOT / "bench" / "blocks"
+SEARCH_DECK = DECKS / "slicer_mc_search.sp"
+FORWARD_DECK = DECKS / "slicer_mc_forward.sp"
+CELLS_INCLUDE = DECKS / "slicer_mc_cells.inc"
+FORWARD_INCLUDE = DECKS / "slicer_mc_forward.inc"
+START_INCLUDES = {False: DECKS / "slicer_mc_start_off.inc", True: DECKS / "slicer_mc_start_on.inc"}
+
 SEEDS = range(1, 31)
 # threshold mismatch of a one-fin device; a device of n fins draws sigma / sqrt(n)
 SIGMA_ONE_FIN = 30e-3
@@ -23,15 +30,6 @@ JOBS = 2
 
 PERIOD = 500e-12
 UI = 62.5e-12
-PHASE = 1
-CLOCK_EDGE = 15e-12
-CLOCK_OHMS = 50
-# rising edge of the selected phase at its source in the search
-FIRST_EDGE = 120e-12
-# the search changes codes and test levels this long after the slicer clock falls, inside precharge
-CHANGE_AFTER_FALL = 75e-12
-# the first code is set before the first edge, from the operating point
-ESTIMATE_AT = 20e-12
 # largest time steps, each tried when ngspice gives up at the one before. The search's decisions
 # sit at the threshold and resolve late, and above 4 ps most seeds fail while the latch flips;
 # the forward run resolves its decisions early and converges at 6 ps. A seed that fails at 4 ps
@@ -39,38 +37,21 @@ ESTIMATE_AT = 20e-12
 SEARCH_STEPS = (4e-12, 3.5e-12, 2e-12)
 FORWARD_STEPS = (6e-12, 4e-12, 2e-12)
 
-HYB_CODE = 15
-SELECT = PHASE
-FAR_QUIET = 0.7
-TEST_OHMS = 200
-
 # logic's OFFSET state: 64 decisions per step, 8 reversals, 2048 words of 18 words per step
 DECISIONS = 64
 REVERSALS = 8
 TIMEOUT_STEPS = 2048 // 18
 CODE_LIMIT = 31
 
-# where the walk starts: the trim step seen at the slicer input and the weights of the slicer's
-# pairs, fitted over the seeds of all three corners; they set only the start, never the result
-ESTIMATE_STEP = 2.6e-3
+# where the walk of slicer_mc_search.sp starts: the weights of the slicer's pairs, fitted over the
+# seeds of all three corners; they set only the start, never the result
 ESTIMATE_WEIGHTS = ((1.0, "ninp", "ninn"), (0.22, "nlatn", "nlatp"))
 
-# walk and test-input staircase inside one transient, one slicer cycle each; the filter lags a
-# step of its input by more than the 100 ps left before the next edge, so a bisection of the test
-# input places the threshold poorly, while a staircase of small steps moves the slicer input evenly
-MAX_WALK = 2 * CODE_LIMIT + 4
-RAMP_STEP = 0.5e-3
-RAMP_FINE_CYCLES = 6
-RAMP_CYCLES = 16
 BRACKET_TOLERANCE = 0.2e-3
 QUIET_TEST = 1e-6
 # the decision is read this far into the cycle, once it has regenerated
 DECIDED_AFTER = 0.55
 DECISION_MARGIN = 0.5e-3
-
-# the back-channel line's stand-in is fitted over this band, ten points a decade
-LINE_BAND = (1e6, 20e9)
-LINE_POINTS = 10
 
 FORWARD_PAD = 8e-3
 FORWARD_REP = 2e-3
@@ -84,10 +65,27 @@ EDGE_TAU = 0.8 * FORWARD_EDGE / math.log(9)
 FORWARD_FIRST_EDGE = 290e-12
 FORWARD_CYCLES = 2
 FORWARD_TAIL = 60e-12
-# the forward edges set most time points through the truncation error; reltol 2e-3 takes a quarter
-# of the iterations away and moved no offset by more than 0.006 mV, and the reference run shares it
-FORWARD_RELTOL = 2e-3
+FORWARD_STOP = FORWARD_FIRST_EDGE + (FORWARD_CYCLES - 1) * PERIOD + DECIDED_AFTER * PERIOD + FORWARD_TAIL
 
+# ports as the decks connect them
+INSTANCES = {
+    "hybrid": ("xhybrid", {"pad": "pad", "rep": "rep", "h4": "hyb4", "h3": "hyb3", "h2": "hyb2",
+                           "h1": "hyb1", "h0": "hyb0", "vdd": "vdd_drv", "vref": "vref",
+                           "outp": "hyb_p", "outn": "hyb_n", "vss": "0"}),
+    "lpf": ("xlpf", {"inp": "hyb_p", "inn": "hyb_n", "vb": "vb_bc", "outp": "lpf_p", "outn": "lpf_n",
+                     "vdd": "vdd_dig", "vss": "0"}),
+    "slicer": ("xslicer", {"inp": "lpf_p", "inn": "lpf_n", "clk": "ck_slicer", "o5": "ofs5", "o4": "ofs4",
+                           "o3": "ofs3", "o2": "ofs2", "o1": "ofs1", "o0": "ofs0", "out": "bc_dec",
+                           "vdd": "vdd_dig", "vss": "0"}),
+}
+
+
+# the decks start the slicer's latch and the logic's input at a zero themselves
+LATCH_NODES = ("xslicer.q", "xslicer.qb", "xslicer.qm", "xslicer.qbm", "bc_dec", "dec_b")
+START_HEADS = {
+    forward: f"* starting point of {deck} at each corner, from its nominal operating point, written by bench/slicer_mc.py"
+    for forward, deck in ((False, "slicer_mc_search.sp"), (True, "slicer_mc_forward.sp"))
+}
 
 CODE_VECTORS = [f"v(ofs{bit})" for bit in range(6)]
 SEARCH_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", "v(testp)", "v(testn)", *CODE_VECTORS]
@@ -208,6 +206,105 @@ def line_ladder(text, line="ck", name="channel_line"):
     return "\n".join([f".subckt {name} n f ref", *lines, f".ends {name}"]) + "\n"
 
 
+def subckt_text(text, name):
+    """One subcircuit of a netlist, .subckt to .ends, continuation lines joined."""
+    lines = []
+    inside = False
+    for line in join_continuations(text):
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
+            if lines:
+                raise MeasurementError(f"subcircuit {name} is defined twice")
+            inside = True
+        if inside:
+            lines.append(line)
+            if head == ".ends":
+                inside = False
+    if not lines:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    if inside:
+        raise MeasurementError(f"subcircuit {name} has no .ends")
+    return lines
+
+
+def instance_line(cell, ports, subckt):
+    """The deck's instance of a cell, its nodes in the order of the cell's own port list."""
+    name, nodes = INSTANCES[cell]
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise MeasurementError(f"{cell} port " + ", ".join(unknown) + " has no connection in this bench")
+    missing = [port for port in nodes if port not in ports]
+    if missing:
+        raise MeasurementError(f"{cell} has no port " + ", ".join(missing))
+    return " ".join([name, *(nodes[port] for port in ports), subckt])
+
+
+def cells_include(netlist_text, seed=None):
+    """Text of slicer_mc_cells.inc: the nominal cells, or renamed copies with one seed's mismatch.
+
+    Returns the text and the draws by cell and device, empty for the nominal cells.
+    """
+    if seed is None:
+        head = ["* nominal cells of slicer_mc_search.sp and slicer_mc_forward.sp, "
+                "written by bench/slicer_mc.py --stimulus"]
+        lines = [instance_line(cell, subckt_ports(netlist_text, cell), cell) for cell in MISMATCH_CELLS]
+        return "\n".join(head + lines) + "\n", {}
+
+    text, draws = add_mismatch(netlist_text, MISMATCH_CELLS, seed)
+    lines = [f"* cells of slicer_mc_search.sp and slicer_mc_forward.sp with the threshold mismatch "
+             f"of seed {seed}, written by bench/slicer_mc.py"]
+    for cell in MISMATCH_CELLS:
+        renamed = f"{cell}_seed{seed}"
+        body = subckt_text(text, cell)
+        first = body[0].split()
+        last = body[-1].split()
+        lines.append(" ".join([first[0], renamed, *first[2:]]))
+        lines += body[1:-1]
+        lines.append(" ".join([last[0], renamed]))
+        lines.append(instance_line(cell, subckt_ports(netlist_text, cell), renamed))
+    return "\n".join(lines) + "\n", draws
+
+
+def forward_include():
+    """Text of slicer_mc_forward.inc: the back-channel line and the forward currents."""
+    return "\n".join([
+        "* back-channel line and forward currents of slicer_mc_forward.sp, "
+        "written by bench/slicer_mc.py --stimulus",
+        line_ladder((ROOT / "bench" / "channel.sp").read_text()).rstrip("\n"),
+        *forward_sources(FORWARD_STOP),
+    ]) + "\n"
+
+
+def start_include(values, forward):
+    """Text of a start include: node voltages of the nominal operating point as nodesets."""
+    lines = [START_HEADS[forward]]
+    for name, value in values.items():
+        name = name.lower()
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        node = name[2:-1]
+        if node in LATCH_NODES or node.startswith("test"):
+            continue
+        if not math.isfinite(value):
+            raise MeasurementError(f"node {node} at {value} in the operating point")
+        lines.append(f".nodeset v({node})={value:.6g}")
+    if len(lines) == 1:
+        raise MeasurementError("the operating point holds no node")
+    return "\n".join(lines) + "\n"
+
+
+def deck_params(path):
+    """Defaults of a deck's .param lines, as text by name."""
+    params = {}
+    for line in spicerun.plain_deck(path).splitlines():
+        tokens = line.split(None, 1)
+        if len(tokens) == 2 and tokens[0].lower() == ".param" and "=" in tokens[1]:
+            name, _, value = tokens[1].partition("=")
+            params[name.strip().lower()] = value.strip()
+    return params
+
+
 def pair_estimate(draws):
     """Input-referred offset of the slicer's pairs from their draws, in volts at the slicer input."""
     # a positive delvtrand lowers the threshold in these models, so on ninp it raises the decisions
@@ -308,189 +405,6 @@ def worst(values):
     return float(np.abs(values).max())
 
 
-def line_fit(frequency, impedance, tolerance=0.02):
-    """Resistance and capacitance in parallel that match a line's impedance over the band."""
-    frequency = np.asarray(frequency, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != impedance.shape or frequency.size < 3:
-        raise MeasurementError("line impedance and frequencies do not pair up")
-    if not (np.isfinite(frequency).all() and np.isfinite(impedance).all()) or (frequency <= 0).any():
-        raise MeasurementError("line impedance or frequencies not finite")
-    admittance = 1 / impedance
-    ohms = 1 / admittance.real[np.argmin(frequency)]
-    farads = float(np.median(admittance.imag / (2 * np.pi * frequency)))
-    if not (ohms > 0 and farads > 0):
-        raise MeasurementError(f"line of {ohms:.4g} ohm and {farads:.4g} F")
-    fitted = ohms / (1 + 2j * np.pi * frequency * ohms * farads)
-    misfit = float(np.max(np.abs(fitted - impedance) / np.abs(impedance)))
-    if misfit > tolerance:
-        raise MeasurementError(f"the line departs from one resistance and capacitance by {misfit:.1%}")
-    return float(ohms), farads
-
-
-class Network:
-    def __init__(self, corner, bias_ports, line=None, lpf_ports=()):
-        self.corner = corner
-        self.bias_ports = bias_ports
-        self.line = line
-        self.lpf_ports = lpf_ports
-        # (volts, ohms, farads) of the back-channel line by forward mode, once measured
-        self.standin = {}
-
-    def lpf_instance(self):
-        nodes = {"inp": "hyb_p", "inn": "hyb_n", "vb": "vb_bc", "outp": "lpf_p",
-                 "outn": "lpf_n", "vdd": "vdd_dig", "vss": "0"}
-        unknown = [port for port in self.lpf_ports if port not in nodes]
-        if not self.lpf_ports:
-            raise MeasurementError("no filter ports")
-        if unknown:
-            raise MeasurementError("filter port " + ", ".join(unknown) + " has no connection in this bench")
-        return "xlpf " + " ".join(nodes[port] for port in self.lpf_ports) + " lpf"
-
-    def standin_lines(self, forward):
-        volts, ohms, farads = self.standin[forward]
-        return [f"vline_bc line_bc 0 {volts:.6f}", f"rline_bc line_bc vb_bc {ohms:.6g}",
-                f"cline_bc vb_bc 0 {farads:.6g}"]
-
-    def statics(self, forward):
-        vdd = self.corner.vdd
-        statics = {f"en_fc{group}": int(forward) for group in range(4)}
-        statics.update(en_ck=1, en_bc=1)
-        statics.update({f"hyb{bit}": (HYB_CODE >> bit) & 1 for bit in range(5)})
-        statics.update({f"sel{bit}": (SELECT >> bit) & 1 for bit in range(3)})
-
-        # static codes and enables through 1 kohm, as the logic drives them
-        lines = []
-        for name, level in statics.items():
-            lines.append(f"v{name} {name}_src 0 {vdd * level:.4f}")
-            lines.append(f"r{name} {name}_src {name} 1k")
-        return lines
-
-    def line_deck(self, netlist, forward):
-        """The bias block alone with a unit ac current into the back-channel line."""
-        return [
-            f".include {self.corner.header}",
-            f".include {netlist}",
-            ".param wireload=1",
-            ".param cwire={0.15f*cscale*wireload}",
-            "vdig vdd_dig 0 {vdd}",
-            "vvref vref_src 0 0.35",
-            "rvref vref_src vref 1k",
-            *self.statics(forward),
-            *self.bias_instance(),
-            "iline 0 vb_bc dc 0 ac 1",
-            f".ac dec {LINE_POINTS} {LINE_BAND[0]:.3e} {LINE_BAND[1]:.3e}",
-        ]
-
-    def bias_instance(self):
-        nodes = []
-        loads = []
-        for port in self.bias_ports:
-            if port in ("vref", "vb_bc") or port.startswith("en_"):
-                nodes.append(port)
-            elif port.startswith("vb_"):
-                # tail gates of the blocks this bench leaves out
-                nodes.append(port)
-                loads.append(f"cload_{port} {port} 0 10f")
-            elif port == "vdd":
-                nodes.append("vdd_dig")
-            elif port == "vss":
-                nodes.append("0")
-            else:
-                raise MeasurementError(f"bias port {port} has no connection in this bench")
-        return ["xbias " + " ".join(nodes) + " bias", *loads]
-
-    def text(self, netlist, forward, code, test_bias=None):
-        vdd = self.corner.vdd
-        lines = [
-            f".include {self.corner.header}",
-            f".include {netlist}",
-            ".param wireload=1",
-            ".param cwire={0.15f*cscale*wireload}",
-            *([f".include {self.line}", f".include {ROOT / 'bench' / 'farend.sp'}"] if forward else []),
-            "",
-            "vdrv vdd_drv 0 {vdd}",
-            "vdig vdd_dig 0 {vdd}",
-            "vvref vref_src 0 0.35",
-            "rvref vref_src vref 1k",
-            *self.statics(forward),
-        ]
-
-        # the offset code starts at mid scale, so every run shares the nominal operating point
-        for index, level in enumerate(signed_to_pins(code)):
-            bit = 5 - index
-            if level:
-                source = f"pwl(0 0 {ESTIMATE_AT:.4e} 0 {ESTIMATE_AT + 10e-12:.4e} {vdd:.4f})"
-            else:
-                source = "0"
-            lines.append(f"vofs{bit} ofs{bit}_src 0 {source}")
-            lines.append(f"rofs{bit} ofs{bit}_src ofs{bit} 1k")
-
-        # the selected 2 GHz phase; the other seven are held low to save time steps, since they
-        # reach the slicer only through the selector's off gates
-        first = FORWARD_FIRST_EDGE if forward else FIRST_EDGE
-        for phase in range(8):
-            if phase == PHASE:
-                source = (f"pulse(0 {vdd} {first:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-                          f"{PERIOD / 2 - CLOCK_EDGE:.4e} {PERIOD:.4e})")
-            else:
-                source = "0"
-            lines.append(f"vck{phase} ck{phase}_src 0 {source}")
-            lines.append(f"rck{phase} ck{phase}_src ck{phase} {CLOCK_OHMS}")
-
-        # pad with its back termination and a silent far end at mid level
-        lines += [
-            "rterm pad vdd_drv {50*rscale}",
-            "xpad pad vdd_drv 0 pad",
-            f"vquiet quiet 0 {FAR_QUIET}",
-        ]
-        if forward:
-            # the data line runs alone on the ladder's uncoupled line, a quarter of the matrix;
-            # against the coupled ladder it moves the common mode at the filter input by at most
-            # 0.46 mV of its 194 mVpp (seeds 1 and 2 at tt)
-            lines += [
-                "xline pad far_dq 0 channel_line",
-                "xfar far_dq far_ck far_hyb far_drive quiet 0 farend",
-                "vfar far_drive 0 1",
-                *forward_sources(self.stop_forward()),
-            ]
-        else:
-            # with the forward tails off the pad is static and the filter input sits at the
-            # hybrid's bias, so the line is left out and the far end's termination stands in
-            lines += ["rfar pad quiet 50", "ipad pad 0 0", "irep rep 0 0"]
-
-        # the bias block is static, so the transients hold its line at the block's own operating point
-        # and impedance; its transistors took about 45 % of every transient's time
-        lines += self.standin_lines(forward) if forward in self.standin else self.bias_instance()
-        lines += [
-            "xhybrid pad rep hyb4 hyb3 hyb2 hyb1 hyb0 vdd_drv vref hyb_p hyb_n 0 hybrid",
-            self.lpf_instance(),
-            "xphmux ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sel2 sel1 sel0 ck_slicer vdd_dig 0 phmux",
-            "xslicer lpf_p lpf_n ck_slicer ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 bc_dec vdd_dig 0 slicer",
-            "nloadp dec_b bc_dec vdd_dig vdd_dig pmos_lvt l=20n nfin=2",
-            "nloadn dec_b bc_dec 0 0 nmos_lvt l=20n nfin=2",
-            "cload bc_dec 0 1f",
-        ]
-        for node in ("rep", "hyb_p", "hyb_n", "lpf_p", "lpf_n", "ck_slicer", "vb_bc"):
-            lines.append(f"cw_{node} {node} 0 {{cwire}}")
-
-        # gear converges at 4 ps steps where trap fails during regeneration
-        lines.append(".options method=gear")
-
-        # test input at the filter input, used only with the forward signal off
-        if test_bias is not None:
-            lines += [
-                f"vtestp testp 0 {test_bias:.6f}",
-                f"vtestn testn 0 {test_bias:.6f}",
-                f"rtestp testp hyb_p {TEST_OHMS}",
-                f"rtestn testn hyb_n {TEST_OHMS}",
-            ]
-        return "\n".join(lines)
-
-    def stop_forward(self):
-        return FORWARD_FIRST_EDGE + (FORWARD_CYCLES - 1) * PERIOD + DECIDED_AFTER * PERIOD + FORWARD_TAIL
-
-
 def forward_edges(full, stop):
     """Steps of one forward current, a zero pulling the current, as (centre time, step); it starts at its mean."""
     count = int((stop - FORWARD_START) / UI) + 1
@@ -527,243 +441,77 @@ def forward_sources(stop):
     return lines
 
 
-BIT_OF = "define bitof(x, k) floor(x / 2^k) - 2 * floor(x / 2^(k + 1))"
-
-
-def set_code_lines(vdd):
-    lines = ["let mag = abs(code)", "let sgn = 0", "if code lt 0", f"  let sgn = {vdd}", "end",
-             "alter vofs5 dc = $&sgn"]
-    for bit in range(5):
-        lines += [f"let lvl = {vdd} * bitof(mag, {bit})", f"alter vofs{bit} dc = $&lvl"]
-    return lines
-
-
-def cycle_lines():
-    # a transient that ngspice gave up on stops short of its break, and quitting there leaves no
-    # raw file while the log tells why
-    return ["delete all", "stop when time > $&tnext", "resume", "let last = length(time) - 1",
-            "if time[last] lt tnext", "  quit", "end", "let tnext = tnext + period", "let dec = v(bc_dec)[last]"]
-
-
-def indent(lines):
-    return ["  " + line for line in lines]
-
-
-def search_control(corner, estimate, test_bias, raw, step):
-    """ngspice commands that walk the code as the logic does, then step the test input at its final code.
-
-    With the forward signal off the circuit is static and noiseless, so one slicer cycle stands for
-    the 64 equal decisions of a step. The walk starts from an estimate (the filter's output offset at
-    the operating point and the slicer's input-pair mismatch) and stops at its first reversal. The
-    logic, starting at mid scale, dithers on the same two codes and ends on the one farther from
-    mid scale, so the test input is stepped there.
-    """
-    vdd = corner.vdd
-    half = vdd / 2
-    first_change = FIRST_EDGE + PERIOD / 2 + CHANGE_AFTER_FALL
-    stop = first_change + (MAX_WALK + RAMP_CYCLES + 2) * PERIOD
-    return [
-        ".control",
-        BIT_OF,
-        f"let period = {PERIOD:.6e}",
-        f"let tnext = {first_change:.6e}",
-        f"stop when time > {ESTIMATE_AT:.6e}",
-        f"tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
-        "",
-        "* first code from the operating point",
-        f"let code = floor(-(v(lpf_p)[0] - v(lpf_n)[0] + {estimate:.6e}) / {ESTIMATE_STEP:.6e} + 0.5)",
-        f"if code gt {CODE_LIMIT}", f"  let code = {CODE_LIMIT}", "end",
-        f"if code lt {-CODE_LIMIT}", f"  let code = {-CODE_LIMIT}", "end",
-        *set_code_lines(vdd),
-        "",
-        "* walk, a one steps the code down",
-        "let dir = 0",
-        "let limit = 0",
-        "let steps = 0",
-        "let prevcode = code",
-        "let prevdec = 0",
-        f"while steps lt {MAX_WALK}",
-        *indent(cycle_lines()),
-        "  let want = 1",
-        f"  if dec gt {half}",
-        "    let want = -1",
-        "  end",
-        "  if dir ne 0",
-        "    if want ne dir",
-        "      break",
-        "    end",
-        "  end",
-        f"  if want * code gt {CODE_LIMIT - 0.5}",
-        "    let limit = 1",
-        "    break",
-        "  end",
-        "  let prevcode = code",
-        "  let prevdec = dec",
-        "  let code = code + want",
-        "  let dir = want",
-        *indent(set_code_lines(vdd)),
-        "  let steps = steps + 1",
-        "end",
-        "",
-        "* the logic's final code",
-        "let first = dec",
-        "if limit eq 0",
-        "  if abs(prevcode) gt abs(code)",
-        "    let code = prevcode",
-        "    let first = prevdec",
-        *indent(indent(set_code_lines(vdd))),
-        "  end",
-        "end",
-        "",
-        "* test input in steps away from the zero-input decision until it flips; the steps grow",
-        "* after the first few, so that a threshold far off is still reached",
-        "let away = 1",
-        f"if first gt {half}",
-        "  let away = -1",
-        "end",
-        "let then = first gt " + f"{half}",
-        "let level = 0",
-        f"let stride = {RAMP_STEP:.6e}",
-        "let count = 0",
-        f"while count lt {RAMP_CYCLES}",
-        f"  if count ge {RAMP_FINE_CYCLES}",
-        "    let stride = 2 * stride",
-        "  end",
-        "  let level = level + away * stride",
-        f"  let side = {test_bias:.6f} + level / 2",
-        "  alter vtestp dc = $&side",
-        f"  let side = {test_bias:.6f} - level / 2",
-        "  alter vtestn dc = $&side",
-        *indent(cycle_lines()),
-        "  let count = count + 1",
-        f"  let now = dec gt {half}",
-        "  if now ne then",
-        "    break",
-        "  end",
-        "end",
-        f"write {raw} " + " ".join(SEARCH_VECTORS),
-        # quit before batch mode resumes the stopped transient and overwrites the raw file
-        "quit",
-        ".endc",
-    ]
-
-
 class Bench:
     def __init__(self, corner):
         self.corner = corner
         self.netlist_text = corner.netlist.read_text()
         self.directory = corner.dir / "slicer_mc"
         self.directory.mkdir(parents=True, exist_ok=True)
-        line = self.directory / "channel_line.sp"
-        line.write_text(line_ladder((ROOT / "bench" / "channel.sp").read_text()))
-        self.network = Network(corner, subckt_ports(self.netlist_text, "bias"), line,
-                               subckt_ports(self.netlist_text, "lpf"))
+        # the committed includes must match their generators, since the decks read them
+        nominal, _ = cells_include(self.netlist_text)
+        if not CELLS_INCLUDE.is_file() or CELLS_INCLUDE.read_text() != nominal:
+            raise MeasurementError(f"{CELLS_INCLUDE} is missing or stale; rerun with --stimulus")
+        if not FORWARD_INCLUDE.is_file() or FORWARD_INCLUDE.read_text() != forward_include():
+            raise MeasurementError(f"{FORWARD_INCLUDE} is missing or stale; rerun with --stimulus")
+        for forward, path in START_INCLUDES.items():
+            if not path.is_file() or path.read_text() != START_HEADS[forward] + "\n":
+                raise MeasurementError(f"{path} is missing or stale; rerun with --stimulus")
 
-    def operating_point(self, name, forward):
-        deck = [f"slicer bench operating point, {name}",
-                self.network.text(self.corner.netlist, forward, 0), ".op", ".end"]
-        point = spicerun.run("\n".join(deck) + "\n", name, self.directory)[-1]
-        values = {}
-        for key in point.names:
-            if key.startswith("v(") and key.endswith(")") and "#" not in key:
-                values[key[2:-1]] = float(np.real(point[key][0]))
-        for node in ("hyb_p", "hyb_n", "lpf_p", "lpf_n"):
-            if node not in values:
-                raise MeasurementError(f"operating point {name} has no node {node}")
-        return values
-
-    def nodesets(self, values):
-        # every seed starts from the nominal operating point, which spares ngspice its gmin stepping;
-        # the operating point leaves the slicer's sr latch balanced between its states, and
-        # resolving it during the first decision breaks the 4 ps step, so it starts at a zero
-        vdd = self.corner.vdd
-        values = dict(values)
-        values.update({"xslicer.q": 0.0, "xslicer.qb": vdd, "xslicer.qm": vdd, "xslicer.qbm": vdd,
-                       "bc_dec": 0.0, "dec_b": vdd})
-        # nodes of the bias block stay out, since the transients hold its line by a stand-in
-        outside = {port for port in self.network.bias_ports if port.startswith("vb_") and port != "vb_bc"}
-        return [f".nodeset v({node})={value:.6g}" for node, value in values.items()
-                if not node.startswith("xbias.") and node not in outside]
-
-    def line(self, name, forward):
-        """The bias block's back-channel line as a source behind its own resistance and capacitance."""
-        deck = [f"slicer bench back-channel line, {name}", *self.network.line_deck(self.corner.netlist, forward),
-                ".op", ".end"]
-        plots = spicerun.run("\n".join(deck) + "\n", name, self.directory, required=["v(vb_bc)"])
-        sweeps = [plot for plot in plots if "frequency" in plot.names]
-        points = [plot for plot in plots if "frequency" not in plot.names and "time" not in plot.names]
-        if len(sweeps) != 1 or len(points) != 1:
-            raise MeasurementError(f"{name}: expected one operating point and one ac sweep")
-        ohms, farads = line_fit(np.real(sweeps[0]["frequency"]), sweeps[0]["v(vb_bc)"])
-        volts = float(np.real(points[0]["v(vb_bc)"][0]))
-        if not 0 < volts < self.corner.vdd:
-            raise MeasurementError(f"{name}: line at {volts:.4f} V")
-        return volts, ohms, farads
+    def place(self, name, cells, starts):
+        """A run directory of its own, with the includes the decks read."""
+        directory = self.directory / name
+        directory.mkdir(parents=True, exist_ok=True)
+        (directory / CELLS_INCLUDE.name).write_text(cells)
+        (directory / FORWARD_INCLUDE.name).write_text(FORWARD_INCLUDE.read_text())
+        for forward, path in START_INCLUDES.items():
+            (directory / path.name).write_text(starts[forward])
+        return directory
 
     def prepare(self):
-        off = self.operating_point("nominal_off_op", forward=False)
-        on = self.operating_point("nominal_on_op", forward=True)
-        self.network.standin = {forward: self.line(f"line_{mode}", forward)
-                                for forward, mode in ((False, "off"), (True, "on"))}
-        self.test_bias = (off["hyb_p"] + off["hyb_n"]) / 2
-        self.nodeset_off = self.nodesets(off)
-        self.nodeset_on = self.nodesets(on)
-        self.reference = self.forward_run("nominal_forward", self.corner.netlist, 0)
+        # every seed starts from the nominal operating point, which spares ngspice its gmin stepping
+        empty = {forward: path.read_text() for forward, path in START_INCLUDES.items()}
+        directory = self.place("nominal", CELLS_INCLUDE.read_text(), empty)
+        self.starts = {}
+        for forward, deck in ((False, SEARCH_DECK), (True, FORWARD_DECK)):
+            plots = spicerun.run_plain(deck, "start", directory, self.corner, params={"op_only": "1"},
+                                       required=["v(hyb_p)", "v(lpf_p)", "v(xbias.ota)"])
+            point = plots[-1]
+            self.starts[forward] = start_include({name: float(np.real(point[name][0])) for name in point.names},
+                                                 forward)
+            (directory / START_INCLUDES[forward].name).write_text(self.starts[forward])
+        self.reference = self.forward_run("nominal", directory, 0)
 
-    def run(self, deck, name, required, steps):
+    def run(self, deck, name, directory, params, required, steps):
         """One run at the first time step that converges; returns its last plot and the retries."""
         for index, step in enumerate(steps):
             try:
-                return spicerun.run(deck(step), name, self.directory, required=required)[-1], index
+                plots = spicerun.run_plain(deck, name, directory, self.corner, required=required,
+                                           params={**params, "step": f"{step:.3e}"})
+                return plots[-1], index
             except spicerun.SimulationError:
-                log = self.directory / f"{name}.log"
+                log = directory / f"{name}.log"
                 text = log.read_text(errors="replace").lower() if log.is_file() else ""
                 if "timestep too small" not in text or step == steps[-1]:
                     raise
-                log.rename(self.directory / f"{name}_step{index}.log")
+                log.rename(directory / f"{name}_step{index}.log")
 
-    def forward_run(self, name, netlist, code):
-        """Three slicer cycles with the forward PRBS on, the far end silent and no test input, at one code."""
-        stop = self.network.stop_forward()
-
-        def deck(step):
-            return "\n".join([
-                f"slicer bench with the forward signal on, {name}",
-                self.network.text(netlist, True, code),
-                *self.nodeset_on,
-                f".options reltol={FORWARD_RELTOL:g}",
-                ".save " + " ".join(FORWARD_VECTORS),
-                f".tran {step / 4:.3e} {stop:.6e} 0 {step:.3e}",
-                ".end",
-            ]) + "\n"
-
-        plot, retries = self.run(deck, name, FORWARD_VECTORS, FORWARD_STEPS)
-        return dict(waves(name, plot, self.corner.vdd, stop), retries=retries)
+    def forward_run(self, name, directory, code):
+        """Slicer cycles with the forward PRBS on, the far end silent and no test input, at one code."""
+        params = {"code": str(int(code)), "first_edge": f"{FORWARD_FIRST_EDGE:.4e}", "stop": f"{FORWARD_STOP:.6e}"}
+        plot, retries = self.run(FORWARD_DECK, "forward", directory, params, FORWARD_VECTORS, FORWARD_STEPS)
+        return dict(waves(f"{name} forward", plot, self.corner.vdd, FORWARD_STOP), retries=retries)
 
     def seed(self, seed):
         name = f"seed{seed:02d}"
-        text, draws = add_mismatch(self.netlist_text, MISMATCH_CELLS, seed)
-        netlist = self.directory / f"{name}_cells.spice"
-        netlist.write_text(text)
-
-        raw = self.directory / f"{name}_search.raw"
-
-        def deck(step):
-            return "\n".join([
-                f"slicer offset search, {name}",
-                self.network.text(netlist, False, 0, self.test_bias),
-                *self.nodeset_off,
-                ".save " + " ".join(SEARCH_VECTORS),
-                *search_control(self.corner, pair_estimate(draws["slicer"]), self.test_bias, raw, step),
-                ".end",
-            ]) + "\n"
-
-        plot, retries = self.run(deck, f"{name}_search", SEARCH_VECTORS, SEARCH_STEPS)
+        cells, draws = cells_include(self.netlist_text, seed)
+        directory = self.place(name, cells, self.starts)
+        plot, retries = self.run(SEARCH_DECK, "search", directory, {"estimate": f"{pair_estimate(draws['slicer']):.6e}"},
+                                 SEARCH_VECTORS, SEARCH_STEPS)
         result = judge_search(name, cycles(plot, self.corner.vdd))
 
-        forward = self.forward_run(f"{name}_forward", netlist, result["code"])
+        forward = self.forward_run(name, directory, result["code"])
         result.update(judge_forward(name, forward, self.reference, result, self.corner.vdd,
-                                    FORWARD_FIRST_EDGE, self.network.stop_forward()))
+                                    FORWARD_FIRST_EDGE, FORWARD_STOP))
         result["seed"] = seed
         result["retries"] = retries + forward["retries"]
         return result
@@ -912,7 +660,24 @@ def judge_search(name, search):
     }
 
 
-def main():
+def write_includes():
+    """Writes the committed includes of the decks from the cells in spice/ and the channel ladder."""
+    cells = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in MISMATCH_CELLS)
+    CELLS_INCLUDE.write_text(cells_include(cells)[0])
+    FORWARD_INCLUDE.write_text(forward_include())
+    # empty in the tree, so a run by hand finds its own operating point
+    for forward, path in START_INCLUDES.items():
+        path.write_text(START_HEADS[forward] + "\n")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["--stimulus"]:
+        write_includes()
+        return 0
+    if argv:
+        print("usage: slicer_mc.py [--stimulus]", file=sys.stderr)
+        return 2
     try:
         corner = spicerun.Corner()
         bench = Bench(corner)

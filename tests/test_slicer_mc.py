@@ -90,85 +90,102 @@ def test_mismatch_fails_on_an_instance_it_cannot_reach():
         mc.add_mismatch(text, mc.MISMATCH_CELLS, seed=1)
 
 
-def test_bias_ports_are_read_from_the_netlist():
-    ports = mc.subckt_ports(CELLS.read_text(), "bias")
-    assert ports == ["vref", "en_bc", "vb_bc", "vb_spare", "vdd", "vss"]
-    lines = mc.Network(None, ports).bias_instance()
-    assert lines[0] == "xbias vref en_bc vb_bc vb_spare vdd_dig 0 bias"
-    assert any(line.startswith("cload_vb_spare vb_spare 0") for line in lines)
-    with pytest.raises(mc.MeasurementError, match="trim"):
-        mc.Network(None, ports[:-1] + ["trim", "vss"]).bias_instance()
-    with pytest.raises(mc.MeasurementError, match="bias"):
-        mc.subckt_ports(CELLS.read_text().replace(".subckt bias", ".subckt bandgap"), "bias")
+DECK_PORTS = {
+    "hybrid": ["pad", "rep", "h4", "h3", "h2", "h1", "h0", "vdd", "vref", "outp", "outn", "vss"],
+    "lpf": ["inp", "inn", "vb", "outp", "outn", "vdd", "vss"],
+    "slicer": ["inp", "inn", "clk", "o5", "o4", "o3", "o2", "o1", "o0", "out", "vdd", "vss"],
+}
 
 
-LPF_PORTS = ["inp", "inn", "vb", "outp", "outn", "vdd", "vss"]
-
-
-def test_filter_instance_follows_the_port_list():
-    ports = mc.subckt_ports(CELLS.read_text(), "bias")
-    assert mc.Network(None, ports, None, LPF_PORTS).lpf_instance() == \
-        "xlpf hyb_p hyb_n vb_bc lpf_p lpf_n vdd_dig 0 lpf"
-    swapped = LPF_PORTS[:3] + ["outn", "outp"] + LPF_PORTS[5:]
-    assert mc.Network(None, ports, None, swapped).lpf_instance() == \
-        "xlpf hyb_p hyb_n vb_bc lpf_n lpf_p vdd_dig 0 lpf"
+def test_instances_follow_the_port_list():
+    assert mc.instance_line("lpf", DECK_PORTS["lpf"], "lpf") == "xlpf hyb_p hyb_n vb_bc lpf_p lpf_n vdd_dig 0 lpf"
+    swapped = DECK_PORTS["lpf"][:3] + ["outn", "outp"] + DECK_PORTS["lpf"][5:]
+    assert mc.instance_line("lpf", swapped, "lpf_seed2") == "xlpf hyb_p hyb_n vb_bc lpf_n lpf_p vdd_dig 0 lpf_seed2"
     with pytest.raises(mc.MeasurementError, match="tune"):
-        mc.Network(None, ports, None, LPF_PORTS + ["tune"]).lpf_instance()
-    with pytest.raises(mc.MeasurementError, match="filter"):
-        mc.Network(None, ports).lpf_instance()
+        mc.instance_line("lpf", DECK_PORTS["lpf"] + ["tune"], "lpf")
+    with pytest.raises(mc.MeasurementError, match="vb"):
+        mc.instance_line("lpf", [port for port in DECK_PORTS["lpf"] if port != "vb"], "lpf")
 
 
-def test_filter_in_the_tree_has_a_connection_for_every_port():
-    ports = mc.subckt_ports((ROOT / "spice" / "lpf.sp").read_text(), "lpf")
-    line = mc.Network(None, [], None, ports).lpf_instance()
-    assert len(line.split()) == len(ports) + 2
+def tree_cells():
+    return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in mc.MISMATCH_CELLS)
 
 
-def one_pole(frequency, ohms, farads):
-    return ohms / (1 + 2j * np.pi * frequency * ohms * farads)
+def test_cells_in_the_tree_have_a_connection_for_every_port():
+    for cell, ports in DECK_PORTS.items():
+        assert mc.subckt_ports(tree_cells(), cell) == ports
 
 
-def test_line_fit_returns_the_resistance_and_capacitance_of_a_pole():
-    frequency = np.logspace(6, 10.3, 44)
-    assert mc.line_fit(frequency, one_pole(frequency, 6.9e3, 200e-15)) == \
-        (pytest.approx(6.9e3, rel=1e-3), pytest.approx(200e-15, rel=1e-3))
-    assert mc.line_fit(frequency[::-1], one_pole(frequency[::-1], 3e3, 450e-15)) == \
-        (pytest.approx(3e3, rel=1e-3), pytest.approx(450e-15, rel=1e-3))
+def test_seed_include_holds_renamed_cells_with_their_draws():
+    text, draws = mc.cells_include(tree_cells(), seed=3)
+    lines = text.splitlines()
+    assert "seed 3" in lines[0]
+    for cell in mc.MISMATCH_CELLS:
+        assert sum(line.startswith(f".subckt {cell}_seed3 ") for line in lines) == 1
+        assert f".ends {cell}_seed3" in lines
+        assert sum(line.startswith("x") and line.endswith(f" {cell}_seed3") for line in lines) == 1
+    assert not any(line.split()[-1] in mc.MISMATCH_CELLS for line in lines if line.startswith("x"))
+    for device, value in draws["slicer"].items():
+        assert delvtrand_of(text, device) == pytest.approx(value, rel=1e-5)
+    assert delvtrand_of(text, "na4") == pytest.approx(draws["hybrid"]["na4"], rel=1e-5)
+    assert mc.cells_include(tree_cells(), seed=3)[0] == text
+    assert mc.cells_include(tree_cells(), seed=4)[0] != text
 
 
-def test_line_fit_rejects_a_line_that_is_not_one_pole():
-    frequency = np.logspace(6, 10.3, 44)
-    with pytest.raises(mc.MeasurementError, match="departs"):
-        mc.line_fit(frequency, 2e3 + one_pole(frequency, 5e3, 200e-15))
+def test_nominal_include_holds_only_the_instances():
+    text, draws = mc.cells_include(tree_cells())
+    assert draws == {}
+    assert [line.split()[-1] for line in text.splitlines()[1:]] == list(mc.MISMATCH_CELLS)
+    assert "delvtrand" not in text
 
 
-@pytest.mark.parametrize("change", ["short", "nan", "negative", "inductive"])
-def test_line_fit_of_garbled_input_fails(change):
-    frequency = np.logspace(6, 10.3, 44)
-    impedance = one_pole(frequency, 6.9e3, 200e-15)
-    if change == "short":
-        frequency = frequency[:-1]
-    elif change == "nan":
-        impedance[5] = np.nan
-    elif change == "negative":
-        impedance = -impedance
-    else:
-        impedance = np.conj(impedance)
-    with pytest.raises(mc.MeasurementError):
-        mc.line_fit(frequency, impedance)
+def test_cells_include_fails_on_a_missing_or_doubled_cell():
+    with pytest.raises(mc.MeasurementError, match="lpf"):
+        mc.cells_include(tree_cells().replace(".subckt lpf", ".subckt filter"), seed=1)
+    with pytest.raises(mc.MeasurementError, match="twice"):
+        mc.subckt_text(tree_cells() + (ROOT / "spice" / "lpf.sp").read_text(), "lpf")
 
 
-def test_transients_hold_the_line_by_its_stand_in_once_measured():
-    corner = types.SimpleNamespace(vdd=VDD, header="header.spice")
-    network = mc.Network(corner, mc.subckt_ports(CELLS.read_text(), "bias"), None, LPF_PORTS)
-    text = network.text("cells.spice", False, 0, 0.5)
-    assert "\nxbias vref" in text and "rline_bc" not in text
-    network.standin = {False: (0.5366, 6914.5, 201.6e-15)}
-    lines = network.text("cells.spice", False, 0, 0.5).splitlines()
-    assert not any(line.startswith(("xbias", "cload_vb")) for line in lines)
-    assert "vline_bc line_bc 0 0.536600" in lines
-    assert "rline_bc line_bc vb_bc 6914.5" in lines
-    assert "cline_bc vb_bc 0 2.016e-13" in lines
+def test_committed_includes_match_their_generators():
+    assert mc.CELLS_INCLUDE.read_text() == mc.cells_include(tree_cells())[0]
+    assert mc.FORWARD_INCLUDE.read_text() == mc.forward_include()
+    for path in (mc.CELLS_INCLUDE, mc.FORWARD_INCLUDE):
+        assert "written by bench/slicer_mc.py --stimulus" in path.read_text().splitlines()[0]
+    for forward, path in mc.START_INCLUDES.items():
+        assert path.read_text() == mc.START_HEADS[forward] + "\n"
+
+
+def test_start_include_sets_every_node_but_the_latch_and_the_test_input():
+    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.ota)": 0.42, "v(xslicer.q)": 0.35,
+              "v(bc_dec)": 0.7, "v(testp)": 0.5, "i(vdig)": -1e-3, "v(n.xslicer.nqp1#t)": 0.0}
+    lines = mc.start_include(values, True).splitlines()
+    assert lines[0] == mc.START_HEADS[True]
+    assert lines[1:] == [".nodeset v(hyb_p)=0.5", ".nodeset v(lpf_p)=0.31", ".nodeset v(xbias.ota)=0.42"]
+
+
+def test_start_include_of_garbled_or_short_input_fails():
+    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.ota)": float("nan"), "v(hyb_n)": 0.5}
+    with pytest.raises(mc.MeasurementError, match="xbias.ota"):
+        mc.start_include(values, False)
+    with pytest.raises(mc.MeasurementError, match="no node"):
+        mc.start_include({"i(vdig)": 1e-3, "v(testp)": 0.5}, False)
+
+
+def seconds(value):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+def test_deck_timing_matches_the_script():
+    search = mc.deck_params(mc.SEARCH_DECK)
+    forward = mc.deck_params(mc.FORWARD_DECK)
+    for params in (search, forward):
+        assert seconds(params["period"]) == pytest.approx(mc.PERIOD)
+    assert seconds(forward["first_edge"]) == pytest.approx(mc.FORWARD_FIRST_EDGE)
+    assert seconds(forward["stop"]) == pytest.approx(mc.FORWARD_STOP)
+    assert seconds(search["step"]) == pytest.approx(mc.SEARCH_STEPS[0])
+    assert seconds(forward["step"]) == pytest.approx(mc.FORWARD_STEPS[0])
+    assert int(search["max_walk"]) == 2 * mc.CODE_LIMIT + 4
 
 
 # offset code on the pins
@@ -191,24 +208,57 @@ def test_code_out_of_range_fails(code):
         mc.signed_to_pins(code)
 
 
-def test_ngspice_sets_the_code_pins(tmp_path):
+def search_code_lines():
+    """The search deck's lines that set the code pins from the vector code, the first time."""
+    lines = [line.strip() for line in mc.SEARCH_DECK.read_text().splitlines()]
+    first = lines.index("let mag = abs(code)")
+    last = lines.index("alter vofs4 dc = $&lvl", first)
+    define = next(line for line in lines if line.startswith("define bitof"))
+    return [define, *lines[first:last + 1]]
+
+
+def pin_levels(text):
+    values = re.findall(r"v\(ofs(\d)\)\s*=\s*(\S+)", text)
+    levels = [int(float(value) > VDD / 2) for _, value in values]
+    return [dict(zip((int(bit) for bit, _ in values[k:k + 6]), levels[k:k + 6])) for k in range(0, len(values), 6)]
+
+
+def test_search_deck_sets_the_code_pins(tmp_path):
     deck = ["code pins"]
     for bit in range(6):
         deck += [f"vofs{bit} ofs{bit} 0 0", f"rofs{bit} ofs{bit} 0 1k"]
-    deck += [".control", mc.BIT_OF, "let code = -13", *mc.set_code_lines(VDD), "op",
+    code_lines = search_code_lines()
+    deck += [".control", f"let supply = {VDD}", "let code = -13", *code_lines, "op",
              "print " + " ".join(f"v(ofs{bit})" for bit in range(6)), "let code = 22",
-             *mc.set_code_lines(VDD), "op", "print " + " ".join(f"v(ofs{bit})" for bit in range(6)),
+             *code_lines, "op", "print " + " ".join(f"v(ofs{bit})" for bit in range(6)),
              ".endc", ".end"]
     path = tmp_path / "pins.sp"
     path.write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, check=True,
                             cwd=tmp_path)
-    values = re.findall(r"v\(ofs(\d)\)\s*=\s*(\S+)", result.stdout)
-    assert len(values) == 12
-    levels = [int(float(value) > VDD / 2) for _, value in values]
-    by_bit = [dict(zip((int(bit) for bit, _ in values[k:k + 6]), levels[k:k + 6])) for k in (0, 6)]
+    by_bit = pin_levels(result.stdout)
+    assert len(by_bit) == 2
     assert mc.pins_to_signed([by_bit[0][bit] for bit in (5, 4, 3, 2, 1, 0)]) == -13
     assert mc.pins_to_signed([by_bit[1][bit] for bit in (5, 4, 3, 2, 1, 0)]) == 22
+
+
+def test_forward_deck_sets_the_code_pins(tmp_path):
+    sources = [line for line in mc.FORWARD_DECK.read_text().splitlines() if line.startswith("vofs")]
+    assert len(sources) == 6
+    for code in (-13, 22):
+        deck = ["code pins", f".param vdd={VDD}", ".param estimate_at=20p", f".param code={code}", *sources]
+        deck += [f"rofs{bit} ofs{bit}_src 0 1k" for bit in range(6)]
+        deck += [".control", "tran 1p 40p", "let last = length(time) - 1",
+                 *(f"let pin{bit} = v(ofs{bit}_src)[last]" for bit in range(6)),
+                 "print " + " ".join(f"pin{bit}" for bit in range(6)), ".endc", ".end"]
+        path = tmp_path / "pins.sp"
+        path.write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, check=True,
+                                cwd=tmp_path)
+        values = re.findall(r"pin(\d)\s*=\s*(\S+)", result.stdout)
+        assert len(values) == 6
+        levels = {int(bit): int(float(value) > VDD / 2) for bit, value in values}
+        assert mc.pins_to_signed([levels[bit] for bit in (5, 4, 3, 2, 1, 0)]) == code
 
 
 # the logic's search

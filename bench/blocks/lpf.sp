@@ -80,8 +80,8 @@ cw_b_hyb_n b_hyb_n 0 {cwire}
 cw_b_outp b_outp 0 {cwire}
 cw_b_outn b_outn 0 {cwire}
 
-* filter from a 100 ohm source into a saturated 4-fin pair as the slicer's input, with its own
-* bias block and supply sense, for the review's gain, f0, q, 8 ghz rejection and current
+* filter from a 100 ohm source into the slicer held in reset, with its own bias block and supply
+* sense, for the review's gain, f0, q, 8 ghz rejection and current
 vr_vref r_vref_src 0 0.35
 rr_vref r_vref_src r_vref 1k
 xr_bias r_vref 0 0 0 0 vdd vdd r_vb_fc0 r_vb_fc1 r_vb_fc2 r_vb_fc3 r_vb_pre r_vb_ck r_vb r_vb_mux r_vb_ckbuf vdd 0 bias
@@ -93,10 +93,10 @@ rr_inp r_inp_s r_inp 100
 rr_inn r_inn_s r_inn 100
 vr_lpf vdd r_vdd_lpf 0
 xr_lpf r_inp r_inn r_vb r_outp r_outn r_vdd_lpf 0 lpf
-nr_slicerp r_slicer_d r_outp r_slicer_s 0 nmos_lvt l=20n nfin=4
-nr_slicern r_slicer_d r_outn r_slicer_s 0 nmos_lvt l=20n nfin=4
-vr_slicerd r_slicer_d 0 {vdd}
-vr_slicers r_slicer_s 0 0.1
+xr_slicer r_outp r_outn clk ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 r_out vdd 0 slicer
+cr_out r_out 0 1f
+cw_r_outp r_outp 0 {cwire}
+cw_r_outn r_outn 0 {cwire}
 
 * the default solver, since klu breaks .noise
 .options sparse

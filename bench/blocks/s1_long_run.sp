@@ -20,9 +20,24 @@ rfnb1 f_nb1 quiet 50
 rfnb2 f_nb2 quiet 50
 rck ck quiet 50
 
-* the forward driver's mean currents, its pattern left out
-ipad pad 0 4m
-irep rep 0 1m
+* forward driver and replica behind their pre-drivers, whose inputs are held at the multiplexer's
+* crossing level; every pair then splits its tail, so the pad and the replica carry the mean
+* currents of a random pattern through the driver's own output impedance, and the pattern is left out.
+* ideal 4 ma and 1 ma sources in their place read the levels about 2 % high at tt
+vmux mux 0 {vdd-0.18}
+xpremain mux mux vb_pre mp mn vdd 0 predrv
+xprepost mux mux vb_pre pp pn vdd 0 predrv
+xdriver mp mn pp pn 0 vdd 0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 pad dum_drv vdd 0 driver size=4
+xreplica mp mn pp pn 0 vdd 0 vb_fc0 vb_fc1 vb_fc2 vb_fc3 rep dum_rep vdd 0 driver size=1
+rdum_drv dum_drv vdd {25*rscale}
+rdum_rep dum_rep vdd {100*rscale}
+cw_mp mp 0 {cwire}
+cw_mn mn 0 {cwire}
+cw_pp pp 0 {cwire}
+cw_pn pn 0 {cwire}
+cw_rep rep 0 {cwire}
+cw_dum_drv dum_drv 0 {cwire}
+cw_dum_rep dum_rep 0 {cwire}
 
 vh0 h0 0 {vdd*(hyb - 2*floor(hyb/2))}
 vh1 h1 0 {vdd*(floor(hyb/2) - 2*floor(hyb/4))}
@@ -31,15 +46,16 @@ vh3 h3 0 {vdd*(floor(hyb/8) - 2*floor(hyb/16))}
 vh4 h4 0 {vdd*floor(hyb/16)}
 xhybrid pad rep h4 h3 h2 h1 h0 vdd vref outp outn 0 hybrid
 vref vref 0 0.35
-xbias vref 0 0 0 0 vdd vdd vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb vb_mux vb_ckbuf vdd 0 bias
+xbias vref vdd vdd vdd vdd vdd vdd vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb vb_mux vb_ckbuf vdd 0 bias
 xlpf outp outn vb lpfp lpfn vdig 0 lpf
 
-* the slicer's input pair as the filter's load
-nloadp lpfp_d lpfp lpf_s 0 nmos_lvt l=20n nfin=4
-nloadn lpfn_d lpfn lpf_s 0 nmos_lvt l=20n nfin=4
-vloadd lpfp_d 0 0.7
-vloadd2 lpfn_d 0 0.7
-vloads lpf_s 0 0.1
+* the slicer loads the filter, held in reset at trim code 0
+xslicer lpfp lpfn 0 0 0 0 0 0 0 dec vdig 0 slicer
+cdec dec 0 1f
+cw_outp outp 0 {cwire}
+cw_outn outn 0 {cwire}
+cw_lpfp lpfp 0 {cwire}
+cw_lpfn lpfn 0 {cwire}
 
 .save v(lpfp) v(lpfn)
 .tran 2p {stop} 0 5p

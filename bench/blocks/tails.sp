@@ -38,9 +38,8 @@ rpost0 post0_src post0 1k
 xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc
 + vb_mux vb_ckbuf vdd_bias 0 bias
 
-* the filter itself loads vb_bc, its inputs at the hybrid's 0.5 v bias
-vlpfin lpfin 0 0.5
-xlpf lpfin lpfin vb_bc lpf_p lpf_n vdd_dig 0 lpf
+* the filter itself loads vb_bc, its inputs on the hybrid's outputs
+xlpf hyb_p hyb_n vb_bc lpf_p lpf_n vdd_dig 0 lpf
 
 * quadrature clocks, phi0 alone high at the start; clocked=0 holds them there
 vck0 ck_src0 0 pulse({vdd} {vdd*(1-clocked)} 75p 15p 15p 110p 250p)
@@ -87,9 +86,18 @@ rdum_rep dum_rep vdd_drv {100*rscale}
 xpad_dq pad_dq vdd_drv 0 pad
 xpad_ck pad_ck vdd_drv 0 pad
 
-* the hybrid's replica load at code 16 and its replica pad
-rhybrid rep vdd_drv {100*rscale}
-chybrid rep 0 {37.5f*cscale}
+* the hybrid at code 16 loads the replica
+vhyb4 hyb4_src 0 {vdd}
+rhyb4 hyb4_src hyb4 1k
+vhyb3 hyb3_src 0 0
+rhyb3 hyb3_src hyb3 1k
+vhyb2 hyb2_src 0 0
+rhyb2 hyb2_src hyb2 1k
+vhyb1 hyb1_src 0 0
+rhyb1 hyb1_src hyb1 1k
+vhyb0 hyb0_src 0 0
+rhyb0 hyb0_src hyb0 1k
+xhybrid pad_dq rep hyb4 hyb3 hyb2 hyb1 hyb0 vdd_drv vref hyb_p hyb_n 0 hybrid
 
 * a 15 ps line of three sections to the far end, 50 ohm to a quiet 0.7 V and 150 fF
 vquiet quiet 0 0.7
@@ -119,6 +127,10 @@ cw_mn mn 0 {cwire}
 cw_pp pp 0 {cwire}
 cw_pn pn 0 {cwire}
 cw_rep rep 0 {cwire}
+cw_hyb_p hyb_p 0 {cwire}
+cw_hyb_n hyb_n 0 {cwire}
+cw_lpf_p lpf_p 0 {cwire}
+cw_lpf_n lpf_n 0 {cwire}
 cw_phi0 phi0 0 {cwire}
 cw_phi1 phi1 0 {cwire}
 cw_phi2 phi2 0 {cwire}
