@@ -57,7 +57,7 @@ crossed: venv
 	@status=0; python3 bench/crossed.py --jobs 2 > build/review/crossed.txt || status=1; \
 	cat build/review/crossed.txt; exit $$status
 
-# lanes and model at tt, ss and ff with every wire load doubled; JOBS runs side by side
+# lanes and model at tt, ss and ff with every wire load doubled; JOBS runs side by side, one ngspice each
 JOBS ?= 2
 .PHONY: wireload
 wireload: venv

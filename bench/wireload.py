@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The lane and the model with every wire load doubled, at tt, ss and ff.
 
-Each corner runs three lanes: the normal load on its own codes, the doubled load on the codes that
-the logic finds again at the doubled load, and the doubled load on the normal load's codes. The
-model then doubles one group of block benches at a time, and sweeps the wire load of all of them.
+Each corner runs two lanes at the doubled load: one on the codes that the logic finds again at
+that load, one on the codes that it finds at the normal load. The normal load's own lanes are the
+signoff run's, and --normal runs them here as well. The model then doubles one group of block
+benches at a time, and sweeps the wire load of all of them.
 """
 
 import argparse
@@ -25,10 +26,10 @@ CORNERS = ("tt", "ss", "ff")
 
 # label: wire load of the lane, wire load that the codes were trained at
 LANES = {
-    "normal": (1.0, 1.0),
     "doubled": (2.0, 2.0),
     "doubled_old_codes": (2.0, 1.0),
 }
+NORMAL_LANE = {"normal": (1.0, 1.0)}
 
 # model-only wire loads, beside the lanes' 1 and 2
 SWEEP = (0.5, 1.5, 3.0)
@@ -38,11 +39,12 @@ LANE_FIGURES = ["forward_eye_mv", "forward_eye_ui", "back_eye_mv", "back_eye_ui"
                 "forward_bits", "back_errors", "back_bits", "code_hyb", "code_ofs", "code_sel", "code_post"]
 MODEL_FIGURES = ["forward_margin_mv", "model_forward_eye_mv", "model_back_eye_mv"]
 
-def jobs(corners, directory):
+def jobs(corners, directory, normal=False):
     """(key, arguments, required figures, run folder) of every run, the lanes first."""
     found = []
+    lanes = dict(NORMAL_LANE, **LANES) if normal else LANES
     for corner in corners:
-        for label, (wireload, codes_wireload) in LANES.items():
+        for label, (wireload, codes_wireload) in lanes.items():
             arguments = ["-m", "navduo.lane", "--wireload", f"{wireload:g}", "--codes-wireload", f"{codes_wireload:g}"]
             found.append(((corner, "lane", label), arguments, LANE_FIGURES, directory / corner / f"lane_{label}"))
     for corner in corners:
@@ -70,17 +72,17 @@ def run(job):
 
 
 def lane_table(results, corners):
+    """Both doubled-load lanes, the normal load's where it ran, and what retraining buys."""
     lines = ["lanes, transistors",
              f"{'corner':6s} {'run':18s} " + " ".join(f"{name:>10s}" for name in LANE_FIGURES)]
     for corner in corners:
-        for label in LANES:
+        labels = [label for label in (*NORMAL_LANE, *LANES) if (corner, "lane", label) in results]
+        for label in labels:
             found = results[(corner, "lane", label)]
             lines.append(f"{corner:6s} {label:18s} " + " ".join(f"{found[name]:10.4g}" for name in LANE_FIGURES))
-        normal = results[(corner, "lane", "normal")]
-        for label in ("doubled", "doubled_old_codes"):
-            found = results[(corner, "lane", label)]
-            lines.append(f"{corner:6s} {'change ' + label[:11]:18s} "
-                         + " ".join(f"{found[name] - normal[name]:10.4g}" for name in LANE_FIGURES))
+        retrained, kept = results[(corner, "lane", "doubled")], results[(corner, "lane", "doubled_old_codes")]
+        lines.append(f"{corner:6s} {'retraining buys':18s} "
+                     + " ".join(f"{retrained[name] - kept[name]:10.4g}" for name in LANE_FIGURES))
     return lines
 
 
@@ -111,10 +113,11 @@ def block_table(results, corners):
 
 
 def margin_curves(results, corners):
-    """Model margin against the wire load of every block bench, from the sweep and the lanes' own models."""
+    """Model margin against the wire load of every block bench: the sweep, the study's normal run and the
+    doubled lane's own model."""
     curves = {}
     for corner in corners:
-        points = {1.0: results[(corner, "lane", "normal")]["model_forward_margin_mv"],
+        points = {1.0: results[(corner, "blocks", "study")]["normal_margin_mv"],
                   2.0: results[(corner, "lane", "doubled")]["model_forward_margin_mv"]}
         for wireload in SWEEP:
             points[wireload] = results[(corner, "sweep", f"{wireload:g}")]["forward_margin_mv"]
@@ -147,6 +150,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="runs side by side, one ngspice each")
     parser.add_argument("--dir", default=str(ROOT / "build" / "wireload"))
     parser.add_argument("--plot", default=str(ROOT / "doc" / "img" / "wire_load_margin.png"))
+    parser.add_argument("--normal", action="store_true", help="also run the lanes at the normal load")
     parser.add_argument("--study", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
     if args.study:
@@ -161,7 +165,7 @@ def main(argv=None):
 
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(run, job): job[0] for job in jobs(corners, directory)}
+        futures = {pool.submit(run, job): job[0] for job in jobs(corners, directory, args.normal)}
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]
             try:

@@ -107,3 +107,42 @@ Port                                Dir     Meaning
 ``bc_dec``                          out     back-channel decision
 ``pad_dq``, ``pad_ck``              bump    data and forwarded clock
 ==================================  ======  ==============================================
+
+On-die capacitance
+------------------
+
+The slice carries 465 pF on die at tt, and the two decoupling blocks hold 378 pF
+of it. The table lists every capacitor and MOS capacitor of ``spice/*.sp`` as
+``slice`` places them, with ``cscale`` at 1. Capacitor values are summed from the
+netlists. The filter's gate capacitors (``nmc1a``, ``nmc1b``, ``nmc2a`` and
+``nmc2b``, 10554 fins of ``nmos_lvt`` in all) are counted at 0.0617 fF per fin,
+the gate capacitance at 0.5 V from an ac run of one 100-fin device on the tt
+models at 100 MHz.
+
+Areas are at 12.5 fF/µm², the density of the kit's own decoupling cell
+``DECAPx10_ASAP7_75t_L``. Its 30 fins of ``nmos_lvt`` and 30 fins of ``pmos_lvt``,
+both on at 0.7 V, give 4.02 fF (0.0667 and 0.0672 fF per fin in the same ac run)
+in an outline of 1.188 µm by 0.27 µm, and the outline includes the cell's
+spacing, so a tiled array reaches that density. The kit has no MIM or MOM
+device, so the linear capacitors of the hybrid, the filter, the bias block and
+the slicer are given the same density. A finger capacitor in the lower metals
+would need more area than that, so their areas are lower bounds. The pad
+capacitance and the wire loads are parasitics and take no area of their own.
+
+================================  ============  ================  ==========  ==========
+Block                             Capacitors    MOS capacitors    Total       Area
+================================  ============  ================  ==========  ==========
+``decap`` on ``vdd_drv``          324 pF                          324 pF      25870 µm²
+``decap`` on ``vdd_dig``          54 pF                           54 pF       4310 µm²
+``hybrid``                        82.56 pF                        82.56 pF    6590 µm²
+``bias``                          2.30 pF                         2.30 pF     184 µm²
+``lpf``                           0.614 pF      0.652 pF          1.266 pF    101 µm²
+``slicer``                        0.042 pF                        0.042 pF    3 µm²
+drawn capacitance                 463.52 pF     0.652 pF          464.17 pF   37070 µm²
+``pad`` (two)                     0.298 pF                        0.298 pF
+wire loads (567 of ``cwire``)     0.085 pF                        0.085 pF
+slice                                                             464.55 pF
+================================  ============  ================  ==========  ==========
+
+The hybrid's 82.56 pF is the 80 pF of its replica supply filter (``crep``) and
+2.56 pF of coupling and shaping capacitors.

@@ -92,10 +92,10 @@ def write_corner(directory, corner, wireload=1.0):
     (directory / "corner.inc").write_text(include + "\n")
 
 
-def run_plain(path, name, directory, corner, wireload=1.0, params=None, required=()):
+def run_plain(path, name, directory, corner, wireload=1.0, params=None, required=(), raw=True):
     """Run a committed deck of bench/ in directory, with the corner's corner.inc beside it."""
     write_corner(directory, corner, wireload)
-    return run(plain_deck(path, **(params or {})), name, directory, required=required)
+    return run(plain_deck(path, **(params or {})), name, directory, required=required, raw=raw)
 
 
 def ngspice(deck_text, name, directory, raw=None, interactive=False):
@@ -129,11 +129,18 @@ def ngspice(deck_text, name, directory, raw=None, interactive=False):
     return text
 
 
-def run(deck_text, name, directory, required=()):
-    """Run one deck in batch mode and return its plots from the raw file."""
-    raw = pathlib.Path(directory) / f"{name}.raw"
-    ngspice(deck_text, name, directory, raw)
-    return plots_of(raw, required)
+def run(deck_text, name, directory, required=(), raw=True):
+    """Run one deck in batch mode and return its plots from the raw file.
+
+    ngspice evaluates no .meas line in batch mode with a raw file, so a deck whose figures are
+    .meas results runs with raw=False, returns no plots and is read with measures().
+    """
+    if not raw:
+        ngspice(deck_text, name, directory)
+        return []
+    raw_file = pathlib.Path(directory) / f"{name}.raw"
+    ngspice(deck_text, name, directory, raw_file)
+    return plots_of(raw_file, required)
 
 
 def plots_of(raw, required=()):
@@ -144,3 +151,27 @@ def plots_of(raw, required=()):
         if not any(vector.lower() in plot for plot in plots):
             raise SimulationError(f"vector {vector} is missing from {raw}")
     return plots
+
+
+MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def measures(log, names):
+    """Results of .meas lines and meas commands as ngspice prints them in a log; a missing or failed one raises."""
+    log = pathlib.Path(log)
+    if not log.is_file():
+        raise SimulationError(f"{log} is missing")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = MEASURE.match(line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"no measure {name} in {log}")
+        try:
+            values[name] = float(found[name])
+        except ValueError as error:
+            raise SimulationError(f"measure {name} reads '{found[name]}' in {log}") from error
+    return values

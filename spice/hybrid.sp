@@ -1,8 +1,8 @@
 .subckt hybrid pad rep h4 h3 h2 h1 h0 vdd vref outp outn vss
 
 * quiet copy of vdd for the replica load
-rrep vdd vdd_rep {10*rscale}    $ 5 mv drop at the 0.5 ma mean replica current
-crep vdd_rep vss {800p*cscale}  $ 20 mhz corner, and below 4 ohm at 50 mhz so the split load stays flat
+rrep vdd vdd_rep {100*rscale}   $ lets a small crep set the corner, and the ac coupling blocks its 50 mv drop at 0.5 ma
+crep vdd_rep vss {80p*cscale}   $ 20 mhz corner with rrep, below the 50 mhz edge of the hybrid's band
 
 * replica pad
 cpad rep vss {37.5f*cscale}  $ a quarter of the 150 ff pad
@@ -40,10 +40,10 @@ cacp sp outp {1p*cscale}    $ ac coupling, 2.4 mhz corner with the bias divider
 rtp vdd outp {84k*rscale}   $ 0.5 v bias for the lpf input pair, 60k thevenin
 rbp outp vss {210k*rscale}  $ with rtp
 
-* replica path, lead network fitted to four times the pad load from the channel ladder
-rs1 rep s1 {187*rscale}     $ sets the in-band ratio to the pad path
-rs2 s1 s2 {2.3k*rscale}     $ with cs2, 57 mhz zero for the skin rise and the vdd_rep impedance
-cs2 s1 s2 {1.22p*cscale}    $ with rs2
+* replica path, lead network fitted against the pad path on ac runs at the three corners
+rs1 rep s1 {194*rscale}     $ sets the in-band ratio to the pad path
+rs2 s1 s2 {14k*rscale}      $ with cs2, 26 mhz zero that cancels the lag of the vdd_rep filter in the replica load
+cs2 s1 s2 {440f*cscale}     $ with rs2
 cacn s2 outn {1p*cscale}    $ same as cacp
 rtn vdd outn {84k*rscale}   $ same as rtp
 rbn outn vss {210k*rscale}  $ same as rbp

@@ -35,25 +35,32 @@ def test_a_margin_gained_is_not_a_loss():
     assert table[-1].split()[-1] == second
 
 
-def test_changes_are_doubled_minus_normal():
-    results = {("tt", "lane", "normal"): lane(forward_eye_mv=71.7),
-               ("tt", "lane", "doubled"): lane(forward_eye_mv=60.2),
+def test_retraining_is_retrained_minus_kept_codes():
+    results = {("tt", "lane", "doubled"): lane(forward_eye_mv=60.2),
                ("tt", "lane", "doubled_old_codes"): lane(forward_eye_mv=58.0)}
     table = wireload.lane_table(results, ["tt"])
-    column = 2 + wireload.LANE_FIGURES.index("forward_eye_mv")
-    changes = [line for line in table if "change" in line]
-    assert float(changes[0].split()[column + 1]) == pytest.approx(-11.5)
-    assert float(changes[1].split()[column + 1]) == pytest.approx(-13.7)
+    column = 3 + wireload.LANE_FIGURES.index("forward_eye_mv")
+    assert float(table[-1].split()[column]) == pytest.approx(2.2)
+    swapped = {("tt", "lane", "doubled"): lane(forward_eye_mv=58.0),
+               ("tt", "lane", "doubled_old_codes"): lane(forward_eye_mv=60.2)}
+    assert float(wireload.lane_table(swapped, ["tt"])[-1].split()[column]) == pytest.approx(-2.2)
 
 
-def test_curves_put_the_lanes_models_among_the_sweep():
-    results = {("tt", "lane", "normal"): lane(model_forward_margin_mv=31.0),
+def test_the_normal_lane_is_shown_when_it_ran():
+    results = {("tt", "lane", "normal"): lane(forward_eye_mv=71.7),
+               ("tt", "lane", "doubled"): lane(), ("tt", "lane", "doubled_old_codes"): lane()}
+    assert any(line.split()[1] == "normal" for line in wireload.lane_table(results, ["tt"]))
+    assert len(wireload.jobs(["tt"], pathlib.Path("x"), normal=True)) == len(wireload.jobs(["tt"], pathlib.Path("x"))) + 1
+
+
+def test_curves_put_the_study_and_the_lane_among_the_sweep():
+    results = {("tt", "blocks", "study"): {"normal_margin_mv": 31.0},
                ("tt", "lane", "doubled"): lane(model_forward_margin_mv=25.0)}
     for load, margin in zip(wireload.SWEEP, (33.0, 28.0, 18.0)):
         results[("tt", "sweep", f"{load:g}")] = {"forward_margin_mv": margin}
     curve = wireload.margin_curves(results, ["tt"])["tt"]
     assert [load for load, _ in curve] == sorted([1.0, 2.0, *wireload.SWEEP])
-    assert dict(curve)[2.0] == 25.0 and dict(curve)[0.5] == 33.0
+    assert dict(curve)[2.0] == 25.0 and dict(curve)[0.5] == 33.0 and dict(curve)[1.0] == 31.0
 
 
 def test_a_missing_run_fails():

@@ -69,7 +69,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make rtl-lint` | the logic through Icarus and a Yosys synthesis, failing on a latch |
 | `make model-params` | regenerates `navduo/model/params/*.json`, the block parameters of the three corners that the logic's testbench uses |
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
-| `make wireload` | the lane and the model at tt, ss and ff with every wire load doubled (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
+| `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of 0dfa1f3 took 214.7 CPU minutes, so on a machine with two cores it needs about 107 minutes of CI's 120. The three lanes' decks take about 130 of those minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
 
