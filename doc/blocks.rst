@@ -138,10 +138,11 @@ Block                             Capacitors    MOS capacitors    Total       Ar
 ``bias``                          2.30 pF                         2.30 pF     184 µm²
 ``lpf``                           0.614 pF      0.652 pF          1.266 pF    101 µm²
 ``slicer``                        0.042 pF                        0.042 pF    3 µm²
-drawn capacitance                 463.52 pF     0.652 pF          464.17 pF   37070 µm²
+``ckbuf4g``                       0.040 pF                        0.040 pF    3 µm²
+drawn capacitance                 463.56 pF     0.652 pF          464.21 pF   37070 µm²
 ``pad`` (two)                     0.298 pF                        0.298 pF
-wire loads (567 of ``cwire``)     0.085 pF                        0.085 pF
-slice                                                             464.55 pF
+wire loads (579 of ``cwire``)     0.087 pF                        0.087 pF
+slice                                                             464.60 pF
 ================================  ============  ================  ==========  ==========
 
 The hybrid's 82.56 pF is the 80 pF of its replica supply filter (``crep``) and

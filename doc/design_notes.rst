@@ -25,6 +25,23 @@ Clock buffers
 - ck_dig came out 5 ps late into its 5 fF load with the phase chain's first
   stage. It has its own chain of 2, 4 and 16 fins.
 
+- Finding L4. ckq0 and ckq2 drive the forwarded clock's input pair (two
+  48-fin slvt gates on a 0.56 mA tail) while ckq1 and ckq3 carried only
+  wire, so ck1 and ck3 rose early and ended phi0 and phi2 early. The
+  ckbuf4g bench (``bench/blocks/ckbuf4g.sp``) gave windows of 59.5 and
+  63.6 ps at tt with a 3.9 ps gap after phi0 and phi2, and a spread of
+  4.15, 5.81 and 2.98 ps at tt, ss and ff. ckbuf4g now carries a copy of
+  the fwdclk input stage on ck1 and ck3 (pair, always-on switch, tail on
+  vb_ckbuf, 640 ohm loads). With only wire on the dummy's drains it was
+  heavier than the real pair, whose drains carry 384 fins of drvcell
+  gate, and the spread was 0.68, 0.79 and 0.54 ps the other way. 20 fF on
+  each dummy drain stands for that load: the spread is 0.08, 0.17 and
+  0.02 ps at tt, ss and ff and at most 0.19 ps at the crossed corners,
+  with every window 63.6 to 65.0 ps and about 1.9 ps of overlap between
+  neighbours. The dummy's tail costs 0.60 mA, so ckbuf4g draws 0.777,
+  0.667 and 0.923 mA at tt, ss and ff against its 1.0 mA budget. A dummy
+  without tail current was not tried.
+
 Serializer
 ----------
 
@@ -37,6 +54,19 @@ Serializer
 - With rvt devices in the delay line the ss delay reached 92.7 ps against
   the 93.75 ps limit of the window. The first two stages are lvt, giving
   88.1 ps at ss.
+
+- Finding L13. Each mux2latch output was a 4-fin inverter against 128 fins
+  of mux4cml data gate, so r12_ser8to4 (184 bits) gave 68.8 ps edges, a
+  latest output of 98.4 ps against the 93.75 ps window and 9 double
+  crossings at ss, and 96.5 ps at ss with resistors 15 % low. Each output
+  is now two inverters of 4 and 16 fins, fed from the other latch node so
+  that the polarity holds and the latch nodes keep their 8-fin load. The
+  latest output is 65.2, 89.0 and 50.5 ps at tt, ss and ff and 85.4 ps at
+  ss_rlow, the slowest edge 18.8 ps at ss, with no error and no double
+  crossing in 184 bits. The outputs still spike about 10 ps wide to 0.79 V
+  and -37 mV on the 0.665 V rail at ss, at the pulse-switch edges of the
+  CML multiplexers, which couple back through the data gates (0.88 V and
+  -78 mV before). ser8to4 draws 0.068 mA at tt, 0.012 mA more.
 
 CML multiplexer and pre-driver
 ------------------------------
@@ -261,6 +291,27 @@ Hybrid and filter
   the lead network to the new load, or taking the 2.3 fF out of the input
   pole's capacitor, was not tried yet.
 
+- Finding L5. The replica's quiet supply was 10 ohm with 800 pF. At
+  100 ohm with 80 pF (the same 20 MHz corner, its 50 mV drop blocked by the
+  ac coupling) and the lead network unchanged, r7_hybrid gave 6.92, 6.18
+  and 7.59 % at tt, ss and ff, worst at 50 MHz, because vdd_rep still has
+  37 ohm there and the half of the replica load returned to it adds a lag
+  (pole 24.8 MHz, zero 29.6 MHz) just below the band. The second attempt
+  refitted the replica's lead network by a minimax over the three corners
+  on the ac data of the first (rs1 194 ohm, rs2 14 kohm with 440 fF, a
+  26 MHz zero that cancels the pole). r7_hybrid gives 0.79, 1.58 and
+  1.63 % at codes 16, 12 and 19 (1.23, 1.82 and 2.24 % before), so the
+  2.3 fF of filter input capacitance noted above no longer puts ff over
+  2 %. A refit of the pad path as well promised 1.06, 1.46 and 1.46 % in
+  the fit and was not simulated. r5_supply rises to 1.14, 0.96 and
+  1.49 mVpp (limit 2), worst at 100 MHz. The slice holds 465 pF on die
+  instead of 1185 pF (table in ``doc/blocks.rst``).
+- The replica's held-zero level falls 35 mV with the 100 ohm filter, so on
+  the tail bench's operating point with the real hybrid the replica's
+  rep-side switch keeps 10.5 mV above saturation at tt and sits 3.6 mV in
+  triode at ss while a zero is held. The replica's current moves 0.7 % at
+  most. Halving the drop (50 ohm with 160 pF) was not tried.
+
 Channel, package and supply
 ---------------------------
 
@@ -312,6 +363,26 @@ Lane
   the echo left by an uncalibrated hybrid. The rest is the filter's gain,
   3.9 dB at ss against 6 dB. The row stays open until the logic's hybrid
   calibration sets the code at each corner.
+
+- The lane's CPU time was measured on 320-UI lanes at tt with ngspice's
+  accounting and a profile: device evaluation takes 88 % (BSIM-CMG itself
+  about 78 % of the whole), KLU 7 % and truncation 3 %. The channel ladder
+  is 1650 of 4813 equations and can cost no more than about 10 %. Each
+  block costs in proportion to its 1212 devices (ser8to4 29 %, driver and
+  replica 28 %, slicer 10 %, bias 10 %). The step is set by truncation and
+  by the sources' breakpoints (76.6 per ns, 41.5 of them from the
+  neighbours' PWL currents), not by the 2 ps limit: the mean step is
+  1.45 ps with 3.84 Newton iterations per point, and a 3 ps limit took the
+  same points with 63 % more rejected. A full tt lane (1184 UI sent, 1024
+  bits compared) took 3141 CPU s, or 2.65 CPU s per UI sent. Writing the
+  neighbours' currents as B sources, which set no breakpoints, took
+  2790 CPU s (2.36 s per UI) but lowered ripple_mvpp by 0.058 mV, three
+  times its spread of 0.02 mV between runs at a 2 ps and a 1.5 or 3 ps step
+  limit, because the supply spikes' corners were no longer time points. The
+  change was not taken, and the lines alone as B sources saved only 0.3 %
+  of the points. A reltol of 2e-3 saved 10 % more iterations and lowered
+  the ripple further. The lane stays at 2.65 CPU s per UI sent, with CPU
+  seconds read on a loaded host that spread them by about 9 %.
 
 Logic
 -----
@@ -463,6 +534,34 @@ Figures in this section come from the transistors, from ``make tails`` and
   changed (35 fins against 126 in the second filter). The bench now
   instantiates the filter itself on the line, and the tt figures did not
   move.
+
+Block benches
+-------------
+
+- ngspice skips every ``.meas`` line in batch mode when it writes a raw
+  file, so the first tail deck printed no current. Decks whose figures are
+  ``.meas`` results run without a raw file, or interactive through
+  ``navduo.blockrun`` when the script also needs the waveforms.
+- The filter's bench (r8_lpf) loaded it with a 4-fin pair in place of the
+  slicer's 16-fin input pair. With the slicer itself, f0 moves from 1.181
+  to 1.176 GHz and the rejection at 8 GHz from 38.1 to 38.2 dB at tt. The
+  hybrid, echo and supply-ripple decks load the filter with the slicer as
+  well.
+- The long-run bench drove the pad and replica with ideal currents of 4 and
+  1 mA. With the real driver and replica, their pre-drivers held at the
+  crossing level, every figure moved by about 2 % (one level 38.18 to
+  37.33 mV, zero after the run -15.93 to -15.64 mV at tt).
+- The tail bench loaded the replica with 100 ohm and 37.5 fF. With the
+  hybrid at code 16, pad_swing_mvpp moves from 207.30 to 205.51 at tt and
+  every tail current stays the same to the printed digits.
+- The slicer's mismatch bench held vb_bc with a fitted voltage, resistor
+  and capacitor. Biased from the bias block, its offsets move by at most
+  0.02 mV on any seed (3.808 mV at tt, 4.155 mV at ss), and it takes 48 %
+  more CPU (6 min 55 s at tt against 4 min 42 s).
+- The trim bench now shares the model's offset deck, which drives the
+  clock through 200 ohm and 1 fF instead of two inverters and uses gear.
+  trim_step_mv moves from 2.002 to 2.011 and trim_range_mv from 62.00 to
+  62.30 at tt.
 
 Statistical model
 -----------------
