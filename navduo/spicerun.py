@@ -104,7 +104,7 @@ def ngspice(deck_text, name, directory, raw=None, interactive=False):
     ngspice -b -r skips every .meas line, so a deck with measurements runs interactive, from
     commands on stdin that keep them and then write the raw file.
     """
-    directory = pathlib.Path(directory)
+    directory = pathlib.Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
     deck = directory / f"{name}.sp"
     log = directory / f"{name}.log"
@@ -138,7 +138,7 @@ def run(deck_text, name, directory, required=(), raw=True):
     if not raw:
         ngspice(deck_text, name, directory)
         return []
-    raw_file = pathlib.Path(directory) / f"{name}.raw"
+    raw_file = pathlib.Path(directory).resolve() / f"{name}.raw"
     ngspice(deck_text, name, directory, raw_file)
     return plots_of(raw_file, required)
 

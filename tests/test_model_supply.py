@@ -21,7 +21,7 @@ def network(tmp_path_factory):
     (init / ".spiceinit").write_text("set num_threads=1\n")
     header = directory / "header.spice"
     header.write_text(".param vdd=0.7\n.param rscale=1\n.param cscale=1\n")
-    corner = types.SimpleNamespace(header=header, vdd=0.7)
+    corner = types.SimpleNamespace(header=header, netlist=spicerun.ROOT / "spice" / "decap.sp", vdd=0.7)
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("SPICE_USERINIT_DIR", str(init))
         return supply.network(corner, directory / "runs")
@@ -89,7 +89,16 @@ def test_decap_on_a_foreign_net_fails(tmp_path, monkeypatch):
         supply.slice_decaps()
 
 
+def test_deck_with_other_decaps_than_the_slice_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "slice.sp"
+    netlist.write_text("xdecap_drv vdd_drv vss decap c=300p\nxdecap_dig vdd_dig vss decap c=54p\n")
+    monkeypatch.setattr(supply, "SLICE", netlist)
+    with pytest.raises(spicerun.SimulationError):
+        supply.deck_decaps()
+
+
 def test_missing_header_fails(tmp_path):
-    corner = types.SimpleNamespace(header=tmp_path / "none.spice", vdd=0.7)
+    corner = types.SimpleNamespace(header=tmp_path / "none.spice", netlist=spicerun.ROOT / "spice" / "decap.sp",
+                                   vdd=0.7)
     with pytest.raises(spicerun.SimulationError):
         supply.network(corner, tmp_path / "runs")

@@ -13,11 +13,8 @@ import numpy as np
 from navduo import rawfile, spicerun
 from navduo.model import blocks
 
-PACKAGE = spicerun.ROOT / "bench" / "package.sp"
-DECAP = spicerun.ROOT / "spice" / "decap.sp"
+DECK = spicerun.ROOT / "bench" / "blocks" / "supply.sp"
 SLICE = spicerun.ROOT / "spice" / "slice.sp"
-PAD_FARAD = 150e-15
-LINE_OHM = 50.0
 
 # each current enters its first node and leaves by its second; a driver's current into its pad
 # is taken from its dummy, which draws it from vdd_drv instead
@@ -30,9 +27,6 @@ SOURCES = {
     "supply2": [("nb2_vdd", "nb2_vss")],
 }
 OUTPUTS = ["v(fe_hyb)", "v(vdd_drv)", "v(vss)"]
-IDEAL_RAILS = {"vdd_drv": "{vdd}", "vdd_dig": "{vdd}", "vss": "0", "nb1_vdd": "{vdd}", "nb1_vss": "0",
-               "nb2_vdd": "{vdd}", "nb2_vss": "0"}
-
 
 def slice_decaps():
     """The slice's own decap instances, as spice/slice.sp places them."""
@@ -47,64 +41,13 @@ def slice_decaps():
     return found
 
 
-def source_name(name, index):
-    return f"i{name}{index}"
-
-
-def deck(corner, raw, package=True):
-    vdd = corner.vdd
-    lines = [
-        f"model supply network, {'package' if package else 'ideal rails'}",
-        f".include {corner.header}",
-        ".param cwire={0.15f*cscale}",
-        f".include {DECAP}",
-        f".include {PACKAGE}",
-        f".include {blocks.CHANNEL}",
-        f".include {blocks.FAREND}",
-    ]
-    if package:
-        lines.append("xpackage vdd_drv vdd_dig vss nb1_vdd nb1_vss nb2_vdd nb2_vss package")
-    else:
-        lines += [f"vrail_{node} {node} 0 {level}" for node, level in IDEAL_RAILS.items()]
-    lines += slice_decaps()
-    lines += [
-        f"rterm_dq pad_dq vdd_drv {{{LINE_OHM}*rscale}}",
-        f"cpad_dq pad_dq vss {{{PAD_FARAD}*cscale}}",
-        f"rterm_ck pad_ck vdd_drv {{{LINE_OHM}*rscale}}",
-        f"cpad_ck pad_ck vss {{{PAD_FARAD}*cscale}}",
-        "xchannel pad_dq nb1_near nb2_near pad_ck fe_dq nb1_far nb2_far fe_ck 0 channel",
-        "xfarend fe_dq fe_ck fe_hyb drive fe_quiet 0 farend",
-        "vquiet fe_quiet 0 {vdd}",
-        "vdrive drive 0 1",
-        "vnbquiet nb_quiet 0 {vdd}",
-    ]
-    for neighbour in (1, 2):
-        lines += [f"rnbterm{neighbour} nb{neighbour}_near nb{neighbour}_vdd {LINE_OHM}",
-                  f"cnbpad{neighbour} nb{neighbour}_near 0 {PAD_FARAD}",
-                  f"rnbfar{neighbour} nb{neighbour}_far nb_quiet {LINE_OHM}",
-                  f"cnbfarpad{neighbour} nb{neighbour}_far 0 {PAD_FARAD}"]
-    for name, pairs in SOURCES.items():
-        for index, (plus, minus) in enumerate(pairs):
-            lines.append(f"{source_name(name, index)} {plus} {minus} dc 0 ac 0")
-
-    # the operating point gives the batch run its own raw file
-    control = [".op", ".control", "set appendwrite"]
-    for name, pairs in SOURCES.items():
-        for other, other_pairs in SOURCES.items():
-            for index in range(len(other_pairs)):
-                control.append(f"alter {source_name(other, index)} acmag = {1 if other == name else 0}")
-        for sweep in (blocks.LOW_SWEEP, blocks.HIGH_SWEEP):
-            control += [f"ac {sweep}", f"write {raw} {' '.join(OUTPUTS)}"]
-    control.append(".endc")
-    return "\n".join(lines + control + [".end"]) + "\n"
-
-
 def _sweeps(corner, directory, package):
     label = "supply_package" if package else "supply_ideal"
-    raw = directory / f"{label}_ac.raw"
+    folder = directory / label
+    raw = folder / "supply_ac.raw"
     if raw.exists():
         raw.unlink()
-    spicerun.run(deck(corner, raw, package), label, directory)
+    spicerun.run_plain(DECK, label, folder, corner, params={"ideal_rails": int(not package)})
     if not raw.is_file():
         raise spicerun.SimulationError(f"ngspice wrote no {raw}")
     plots = [plot for plot in rawfile.read(raw) if "frequency" in plot]
@@ -116,9 +59,19 @@ def _sweeps(corner, directory, package):
     return result
 
 
+def deck_decaps():
+    """The decap instances of the committed deck, which must be the slice's own."""
+    lines = [line.split("$")[0].strip() for line in DECK.read_text().splitlines()]
+    found = [line for line in lines if line.lower().startswith("xdecap")]
+    if found != slice_decaps():
+        raise spicerun.SimulationError(f"the decaps of {DECK} are not those of {SLICE}")
+    return found
+
+
 def network(corner, directory):
     """Transfers in ohms from each lane current to the far end and to both rails."""
     directory.mkdir(parents=True, exist_ok=True)
+    deck_decaps()
     package = _sweeps(corner, directory, True)
     ideal = _sweeps(corner, directory, False)
     freq = package["dq"][0]
