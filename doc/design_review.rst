@@ -62,7 +62,7 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - Half of the vdd_drv ripple reached the filter input.
      - serious
      - The replica load is split between vdd_drv and a filtered copy.
-     - ``make r5_supply``: 0.91 mVpp at the filter input, worst of 100 MHz to 1 GHz, at tt (0.77 at ss, 1.27 at ff); limit 2 mVpp
+     - ``make r5_supply``: 1.14 mVpp at the filter input, worst of 100 MHz to 1 GHz, at tt (0.96 at ss and 1.49 at ff with a 4-fin pair in place of the slicer); limit 2 mVpp
    * - R6
      - 100 pF of decap against the shared package loop resonated at 460 MHz
        with 25 to 30 mVpp of ripple.
@@ -77,7 +77,7 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
      - serious
      - An RC lead network fitted to the pad load from the committed ladder,
        and a wider hyb_code.
-     - ``make r7_hybrid``: 1.23 % worst mismatch from 50 MHz to 1 GHz at code 15, and 1.56 mVpp of echo at the pad over 4096 UI after 128 UI of settling, at tt. At ss and ff the best codes are 11 and 18 with 1.82 % and 2.24 % and 3.51 and 3.73 mVpp of echo, so ff misses the 2 % target
+     - ``make r7_hybrid``: 0.79 % worst mismatch from 50 MHz to 1 GHz at code 16, and 1.50 mVpp of echo at the pad over 4096 UI after 128 UI of settling, at tt. At ss and ff the best codes are 12 and 19 with 1.58 % and 1.63 % (ac part only, with a 4-fin pair in place of the slicer), within the 2 % target
    * - R8
      - RC spread moved the filter poles, and the attenuation at 8 GHz fell
        below 30 dB at ff.
@@ -195,16 +195,28 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - ``make r12_ser8to4`` at tt, ss and ff: rkn reaches -4 mV at ss, 184
        bits without error.
    * - L4
-     - Only ckq0 and ckq2 drive the forwarded clock, so the phi windows
-       differ by 4.2 ps and the data crossings wander with a two-UI period.
+     - Only ckq0 and ckq2 drove the forwarded clock, so the phi windows
+       differed by 4.2 ps and the data crossings wandered with a two-UI
+       period.
      - serious
-     - Repaired in a later change (matched loads on ckq1 and ckq3).
-     - Listed in ``signoff/pending`` (phi_windows).
+     - ckbuf4g carries a copy of the forwarded clock's input stage on ck1
+       and ck3 (pair, switch, tail on vb_ckbuf, loads, and 20 fF for the
+       drvcell gates on the real pair's drains), for 0.60 mA more.
+     - ckbuf4g bench (``bench/blocks/ckbuf4g.sp``): the four windows
+       within 0.08, 0.17 and 0.02 ps of each other at tt, ss and ff, and
+       0.19 ps at most at the crossed corners.
    * - L5
-     - The replica supply filter holds 800 pF, 1.18 nF on die in all.
+     - The replica supply filter held 800 pF, 1.18 nF on die in all.
      - minor
-     - Repaired in a later change.
-     - Listed in ``signoff/pending`` (replica_supply_filter).
+     - 100 ohm with 80 pF, the same 20 MHz corner, and the replica's lead
+       network refitted to the lag that the filter adds below the band.
+       The slice holds 465 pF on die, 37,070 µm² at the density of the
+       kit's decap cell, 378 pF of it the decoupling that R6 sizes, which
+       stays open in ``signoff/pending`` (on_die_capacitance). The
+       replica's held-zero level falls 35 mV and its switch sits 3.6 mV in
+       triode at ss (replica_headroom).
+     - ``make r7_hybrid`` and ``make r5_supply`` (rows R5 and R7), and the
+       capacitance table in ``doc/blocks.rst``.
    * - L6
      - The bias line mirrors sat in triode at ss, and vref was exact at
        every corner.
@@ -262,13 +274,17 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - Slicer bench at tt, ss and ff: forward_leak_mv 1.3, 3.7 and 5.0 mV
        over 30 seeds.
    * - L13
-     - mux2latch's output stage has 4 fins against about 144 fins of CML
-       gate, so its edges take 50 to 54 ps at ss.
+     - mux2latch's output stage had 4 fins against 128 fins of CML gate,
+       so with the real multiplexer load its edges took 69 ps at ss and
+       the latest output reached 98.4 ps against the 93.75 ps window.
      - minor
-     - Repaired in a later change. With the real multiplexer load the
-       slowest edge reaches 69 ps at ss and the delay 98.4 ps against a
-       93.75 ps window, with no bit wrong in 184.
-     - Listed in ``signoff/pending`` (mux2latch_output).
+     - Two output inverters of 4 and 16 fins, fed from the other latch
+       node.
+     - ``make r12_ser8to4``: latest output 65.2, 89.0 and 50.5 ps at tt,
+       ss and ff and 85.4 ps at ss_rlow, slowest edge 18.8 ps at ss, no
+       bit wrong in 184. The outputs still spike 0.13 V above the rail and
+       37 mV below ground for about 10 ps at the multiplexers' switch
+       edges (0.22 V and 78 mV before).
 
 Crossed corners
 ---------------
