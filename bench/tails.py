@@ -37,6 +37,7 @@ TAILS = {
     "replica_post": ("xreplica.xcell0.ntail", 0.125e-3),
     "fwdclk_buffer": ("xfwdclk.nbuftail", 0.5625e-3),
     "fwdclk_cell": ("xfwdclk.xcell.ntail", 4.0e-3),
+    "ckbuf4g_dummy": ("xckbuf4g.ndtail", 0.5625e-3),
 }
 PULSED = ("mux_main", "mux_post", "predrv_main", "drvcell_main", "fwdclk_buffer", "fwdclk_cell")
 # line pmos of the bias block and the line it feeds

@@ -49,7 +49,8 @@ def jobs(corners, directory, normal=False):
             found.append(((corner, "lane", label), arguments, LANE_FIGURES, directory / corner / f"lane_{label}"))
     for corner in corners:
         found.append(((corner, "blocks", "study"), [str(pathlib.Path(__file__).resolve()), "--study"],
-                      ["normal_margin_mv"] + [f"{group}_margin_mv" for group in WIRELOAD_GROUPS],
+                      [f"{group}_{figure}" for group in ("normal", *WIRELOAD_GROUPS)
+                       for figure in ("margin_mv", "back_eye_mv")],
                       directory / corner / "blocks"))
         for wireload in SWEEP:
             arguments = ["-m", "navduo.model", "--wireload", f"{wireload:g}"]
@@ -92,23 +93,29 @@ def study():
     directory = corner.dir / "study"
     params = blocks.measure(corner, directory / "normal")
     params.update(supply.network(corner, directory / "supply"))
-    print(f"normal_margin_mv = {model.figures(params)['forward_margin_mv']:.4f}")
+    figures = model.figures(params)
+    print(f"normal_margin_mv = {figures['forward_margin_mv']:.4f}")
+    print(f"normal_back_eye_mv = {figures['model_back_eye_mv']:.4f}")
     for group in WIRELOAD_GROUPS:
-        doubled = dict(params, **blocks.measure_group(group, corner, directory / group, 2.0))
-        print(f"{group}_margin_mv = {model.figures(doubled)['forward_margin_mv']:.4f}", flush=True)
+        figures = model.figures(dict(params, **blocks.measure_group(group, corner, directory / group, 2.0)))
+        print(f"{group}_margin_mv = {figures['forward_margin_mv']:.4f}")
+        print(f"{group}_back_eye_mv = {figures['model_back_eye_mv']:.4f}", flush=True)
 
 
 def block_table(results, corners):
-    """Model margin with one group's wires doubled, against the normal load; the largest loss per corner."""
-    lines = ["model forward margin at 1e-12 (mV), one group of block benches at twice its wire load",
-             f"{'corner':6s} {'normal':>8s} " + " ".join(f"{group:>9s}" for group in WIRELOAD_GROUPS) + "  worst"]
-    for corner in corners:
-        margins = results[(corner, "blocks", "study")]
-        normal = margins["normal_margin_mv"]
-        losses = {group: normal - margins[f"{group}_margin_mv"] for group in WIRELOAD_GROUPS}
-        worst = max(losses, key=losses.get)
-        lines.append(f"{corner:6s} {normal:8.2f} " + " ".join(f"{-losses[group]:9.2f}" for group in WIRELOAD_GROUPS)
-                     + f"  {worst}")
+    """Model figures with one group's wires doubled, against the normal load; the largest loss per corner."""
+    lines = []
+    for figure, title in (("margin_mv", "model forward margin at 1e-12 (mV)"),
+                          ("back_eye_mv", "model back-channel eye (mV)")):
+        lines += [f"{title}, one group of block benches at twice its wire load",
+                  f"{'corner':6s} {'normal':>8s} " + " ".join(f"{group:>9s}" for group in WIRELOAD_GROUPS) + "  worst"]
+        for corner in corners:
+            found = results[(corner, "blocks", "study")]
+            normal = found[f"normal_{figure}"]
+            losses = {group: normal - found[f"{group}_{figure}"] for group in WIRELOAD_GROUPS}
+            worst = max(losses, key=losses.get)
+            lines.append(f"{corner:6s} {normal:8.2f} " + " ".join(f"{-losses[group]:9.2f}" for group in WIRELOAD_GROUPS)
+                         + f"  {worst}")
     return lines
 
 

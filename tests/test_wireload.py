@@ -15,24 +15,31 @@ def lane(**changes):
     return figures
 
 
-def results_with(losses, normal=30.0):
-    margins = {"normal_margin_mv": normal}
+def results_with(losses, normal=30.0, back_losses=None):
+    found = {"normal_margin_mv": normal, "normal_back_eye_mv": 40.0}
     for group in wireload.WIRELOAD_GROUPS:
-        margins[f"{group}_margin_mv"] = normal - losses.get(group, 0.0)
-    return {("tt", "blocks", "study"): margins}
+        found[f"{group}_margin_mv"] = normal - losses.get(group, 0.0)
+        found[f"{group}_back_eye_mv"] = 40.0 - (back_losses or {}).get(group, 0.0)
+    return {("tt", "blocks", "study"): found}
+
+
+def worst_of(table, title):
+    index = next(number for number, line in enumerate(table) if line.startswith(title))
+    return table[index + 2].split()[-1]
 
 
 def test_the_block_losing_most_margin_is_named_whatever_its_order():
     first, second = wireload.WIRELOAD_GROUPS[0], wireload.WIRELOAD_GROUPS[-1]
     for worst, other in ((first, second), (second, first)):
-        table = wireload.block_table(results_with({worst: 4.0, other: 1.5}), ["tt"])
-        assert table[-1].split()[-1] == worst
+        table = wireload.block_table(results_with({worst: 4.0, other: 1.5}, back_losses={other: 2.0}), ["tt"])
+        assert worst_of(table, "model forward margin") == worst
+        assert worst_of(table, "model back-channel eye") == other
 
 
 def test_a_margin_gained_is_not_a_loss():
     first, second = wireload.WIRELOAD_GROUPS[0], wireload.WIRELOAD_GROUPS[-1]
     table = wireload.block_table(results_with({first: -3.0, second: 0.5}), ["tt"])
-    assert table[-1].split()[-1] == second
+    assert worst_of(table, "model forward margin") == second
 
 
 def test_retraining_is_retrained_minus_kept_codes():
