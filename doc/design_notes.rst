@@ -374,15 +374,22 @@ Lane
   neighbours' PWL currents), not by the 2 ps limit: the mean step is
   1.45 ps with 3.84 Newton iterations per point, and a 3 ps limit took the
   same points with 63 % more rejected. A full tt lane (1184 UI sent, 1024
-  bits compared) took 3141 CPU s, or 2.65 CPU s per UI sent. Writing the
-  neighbours' currents as B sources, which set no breakpoints, took
-  2790 CPU s (2.36 s per UI) but lowered ripple_mvpp by 0.058 mV, three
-  times its spread of 0.02 mV between runs at a 2 ps and a 1.5 or 3 ps step
-  limit, because the supply spikes' corners were no longer time points. The
-  change was not taken, and the lines alone as B sources saved only 0.3 %
-  of the points. A reltol of 2e-3 saved 10 % more iterations and lowered
-  the ripple further. The lane stays at 2.65 CPU s per UI sent, with CPU
-  seconds read on a loaded host that spread them by about 9 %.
+  bits compared) took 3141 CPU s, or 2.65 CPU s per UI sent. The
+  neighbours' line and supply currents are now B sources of the same
+  points in time, which set no breakpoints, and the same full lane took
+  2790 CPU s, or 2.36 CPU s per UI sent (11 % less). Its figures moved by
+  0.27 mV of forward eye, 0.003 mV of back-channel eye, 0.058 mVpp of
+  ripple, 1.2 mVpp of bounce and 0.00002 pJ/b, with no error in either
+  direction. Two 320-UI lanes that differ only in the neighbours' seeds
+  differ by 4.6 mV of forward eye, 6.6 mV of back-channel eye, 1.95 mVpp
+  of ripple, 9.3 mVpp of bounce and 0.001 pJ/b, so every change lies
+  within the spread that the data alone gives. Against the spread between
+  runs at a 2 ps and a 1.5 or 3 ps step limit (0.02 mVpp of ripple) the
+  ripple's change is three times larger, because the supply spikes'
+  corners are no longer time points. The lines alone as B sources saved
+  only 0.3 % of the points. A reltol of 2e-3 saved 10 % more iterations
+  and was not taken. CPU seconds were read on a loaded host that spread
+  them by about 9 %.
 
 Logic
 -----

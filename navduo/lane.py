@@ -122,16 +122,18 @@ class Lane:
         lines.append(pwl("bcdrive", "fe_drive", "0", times, values))
 
         # neighbour lines, current-mode like the slice
+        # Their line and supply currents are B sources, because every PWL corner is a breakpoint
+        # at which ngspice restarts at first order with a tenth of the step.
         for index, seed in enumerate(NEIGHBOUR_SEEDS, start=1):
             data = prbs(31, int(self.stop / UI) + 4, seed=seed)
             times, values = stepped(data, START + 0.3 * UI, UI, 15e-12, 8e-3, 0.0)
-            lines.append(pwl(f"nbline{index}", f"nb{index}_near", f"nb{index}_vss", times, values, kind="i"))
+            lines.extend(neighbours.timed_lines(f"bnbline{index}", f"nb{index}_near", f"nb{index}_vss", times, values))
             lines.append(f"rnbterm{index} nb{index}_near nb{index}_vdd 50")
             lines.append(f"cnbpad{index} nb{index}_near 0 150f")
             lines.append(f"rnbfar{index} nb{index}_far nb_quiet 50")
             lines.append(f"cnbfarpad{index} nb{index}_far 0 150f")
             lines.extend(neighbours.source_lines(f"inbsupply{index}", f"nb{index}_vdd", f"nb{index}_vss",
-                                                 self.stop, index))
+                                                 self.stop, index, breakpoints=False))
         return "\n".join(lines)
 
     def deck(self):

@@ -53,12 +53,31 @@ def waveform(stop, neighbour):
     return times, current
 
 
-def source_lines(name, plus, minus, stop, neighbour):
-    """SPICE lines of a PWL source drawing the neighbour's current from `plus` into `minus`."""
+def source_lines(name, plus, minus, stop, neighbour, breakpoints=True):
+    """SPICE lines of a PWL source drawing the neighbour's current from `plus` into `minus`.
+
+    Without breakpoints the source is a B source of the same PWL in time, named with a b.
+    """
     times, current = waveform(stop, neighbour)
+    if not breakpoints:
+        return timed_lines("b" + name[1:], plus, minus, times, current)
     lines = [f"{name} {plus} {minus} pwl("]
     pairs = [f"{t:.5e} {i:.5e}" for t, i in zip(times, current)]
     for start in range(0, len(pairs), 8):
         lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def timed_lines(name, plus, minus, times, current):
+    """A B source whose current is a PWL in time, which ngspice steps through without breakpoints."""
+    if not name.lower().startswith("b"):
+        raise ValueError(f"a B source's name must start with b, not {name}")
+    if len(times) != len(current) or len(times) < 2 or np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name} needs two or more points at rising times")
+    lines = [f"{name} {plus} {minus} i=pwl(time"]
+    pairs = [f"{t:.7e}, {i:.6g}" for t, i in zip(times, current)]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ , " + ", ".join(pairs[start:start + 8]))
     lines.append("+ )")
     return lines

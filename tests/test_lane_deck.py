@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from navduo import lane as lane_module
+from navduo import neighbours
 from navduo.spicerun import ROOT
 
 
@@ -112,3 +113,22 @@ def test_deck_saves_what_the_measurement_reads():
     saved = next(fields for fields in deck.elements if fields[0] == ".save")[1:]
     assert "v(xslice.ck_slicer)" in saved and "v(fe_drive)" in saved
     assert sorted(saved) == sorted(name.lower() for name in lane_module.SAVES)
+
+
+def test_neighbour_currents_set_no_breakpoints():
+    bench, deck = deck_for(lane_module.CODES)
+    nets = {"nb1_near", "nb2_near", "nb1_vdd", "nb2_vdd"}
+    pwl_sources = [fields[0] for fields in deck.elements
+                   if fields[0][0] == "i" and nets & set(fields[1:3])]
+    assert pwl_sources == []
+    for index in (1, 2):
+        supply = next(fields for fields in deck.elements if fields[0] == f"bnbsupply{index}")
+        assert supply[1:3] == [f"nb{index}_vdd", f"nb{index}_vss"]
+        values = np.array([float(item) for item in " ".join(supply[3:])[len("i=pwl(time ,"):-1].split(",")])
+        times, current = neighbours.waveform(bench.stop, index)
+        assert np.allclose(values[0::2], times, rtol=0, atol=1e-17)
+        assert np.allclose(values[1::2], current, rtol=1e-5, atol=0)
+        line = next(fields for fields in deck.elements if fields[0] == f"bnbline{index}")
+        assert line[1:3] == [f"nb{index}_near", f"nb{index}_vss"]
+        points = np.array([float(item) for item in " ".join(line[3:])[len("i=pwl(time ,"):-1].split(",")])
+        assert set(np.round(points[1::2], 6)) == {0.0, 0.008}

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -30,3 +32,32 @@ def test_source_lines_are_one_pwl():
     assert lines[-1] == "+ )"
     values = " ".join(lines[1:-1]).replace("+", "").split()
     assert len(values) % 2 == 0
+
+
+def timed_points(lines):
+    text = " ".join(line.lstrip("+ ") for line in lines)
+    match = re.fullmatch(r"\S+ \S+ \S+ i=pwl\(time ,(.*)\)", text)
+    assert match, text[:80]
+    values = np.array([float(item) for item in match.group(1).split(",")])
+    return values[0::2], values[1::2]
+
+
+def test_source_without_breakpoints_keeps_every_point():
+    times, current = neighbours.waveform(2e-9, 2)
+    lines = neighbours.source_lines("inb2", "a", "b", 2e-9, 2, breakpoints=False)
+    assert lines[0] == "bnb2 a b i=pwl(time"
+    assert lines[-1] == "+ )"
+    got_times, got_current = timed_points(lines)
+    assert np.allclose(got_times, times, rtol=0, atol=1e-17)
+    assert np.allclose(got_current, current, rtol=1e-5, atol=0)
+
+
+@pytest.mark.parametrize("name, times", [
+    ("inb1", [0.0, 1e-12]),
+    ("bnb1", [0.0, 0.0]),
+    ("bnb1", [1e-12, 0.0]),
+    ("bnb1", [0.0]),
+])
+def test_timed_lines_refuse_a_bad_name_or_times(name, times):
+    with pytest.raises(ValueError):
+        neighbours.timed_lines(name, "a", "b", times, [0.0] * len(times))
