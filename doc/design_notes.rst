@@ -380,9 +380,9 @@ Lane
   2790 CPU s, or 2.36 CPU s per UI sent (11 % less). Its figures moved by
   0.27 mV of forward eye, 0.003 mV of back-channel eye, 0.058 mVpp of
   ripple, 1.2 mVpp of bounce and 0.00002 pJ/b, with no error in either
-  direction. Two 320-UI lanes that differ only in the neighbours' seeds
-  differ by 4.6 mV of forward eye, 6.6 mV of back-channel eye, 1.95 mVpp
-  of ripple, 9.3 mVpp of bounce and 0.001 pJ/b, so every change lies
+  direction. Three 320-UI lanes that differ only in the neighbours' seeds
+  span 5.0 mV of forward eye, 6.6 mV of back-channel eye, 1.95 mVpp of
+  ripple, 16.6 mVpp of bounce and 0.0014 pJ/b, so every change lies
   within the spread that the data alone gives. Against the spread between
   runs at a 2 ps and a 1.5 or 3 ps step limit (0.02 mVpp of ripple) the
   ripple's change is three times larger, because the supply spikes'
