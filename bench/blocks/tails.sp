@@ -155,7 +155,7 @@ cw_vb_ckbuf vb_ckbuf 0 {cwire}
 .save @n.xmain.ntail[ids] @n.xpost.ntail[ids] @n.xpremain.ntail[ids] @n.xprepost.ntail[ids]
 + @n.xdriver.xcell3.ntail[ids] @n.xdriver.xcell0.ntail[ids] @n.xdriver.xcell7.ntail[ids]
 + @n.xdriver.xcell11.ntail[ids] @n.xdriver.xcell15.ntail[ids] @n.xreplica.xcell3.ntail[ids]
-+ @n.xreplica.xcell0.ntail[ids] @n.xfwdclk.nbuftail[ids] @n.xfwdclk.xcell.ntail[ids]
++ @n.xreplica.xcell0.ntail[ids] @n.xfwdclk.nbuftail[ids] @n.xfwdclk.xcell.ntail[ids] @n.xckbuf4g.ndtail[ids]
 + i(vbiassupply) @n.xbias.ndbc[ids] @n.xbias.nmbc[vdssat] @n.xbias.nmfc0[vdssat] @n.xbias.nmfc1[vdssat]
 + @n.xbias.nmfc2[vdssat] @n.xbias.nmfc3[vdssat] @n.xbias.nmck[vdssat] @n.xbias.nmlpre[vdssat]
 + @n.xbias.nmmux[vdssat] @n.xbias.nmckbuf[vdssat]
