@@ -391,6 +391,14 @@ Lane
   and was not taken. CPU seconds were read on a loaded host that spread
   them by about 9 %.
 
+- With every wire load doubled (make wireload, 1024 forward and 128
+  back-channel bits at each corner) the logic found the same codes and no
+  binding row was missed. The forward eye moved by +5.0, +0.2 and -1.6 mV at
+  tt, ss and ff and the model's margin by -0.14 mV at most. One group of
+  block benches doubled at a time, the driver cost the most forward margin
+  (0.14 mV at tt) and the hybrid's networks the most back-channel eye
+  (2.4 mV at tt), figures in ``doc/wire_loads.rst``.
+
 Logic
 -----
 
@@ -565,6 +573,11 @@ Block benches
   and capacitor. Biased from the bias block, its offsets move by at most
   0.02 mV on any seed (3.808 mV at tt, 4.155 mV at ss), and it takes 48 %
   more CPU (6 min 55 s at tt against 4 min 42 s).
+- The supply network's deck took the decap cell from the corner's netlist
+  in place of its own include, and the model bench did not list decap
+  among its cells, so under signoff every model run failed on an unknown
+  subcircuit while the runs through ``navduo.devenv``, which lays out
+  every cell, passed. The model bench lists decap now.
 - The trim bench now shares the model's offset deck, which drives the
   clock through 200 ohm and 1 fF instead of two inverters and uses gear.
   trim_step_mv moves from 2.002 to 2.011 and trim_range_mv from 62.00 to
@@ -641,3 +654,9 @@ Model against the lane
   far end in the driver bench, and the lane samples on forwarded-clock
   crossings that move 2.3 ps rms with the same bounce. None of these is in
   the model yet.
+- The matched phi windows of finding L4 opened the ss lane's forward eye
+  from 80.9 to 86.2 mV (signoff run of 5ccf239, 1024 bits), while the
+  model, whose driver bench drives ideal phases, stays at 70.3 mV. The
+  model's agreement at ss moved from 13.0 to 18.4 %, against the 20 % of
+  its row, with the model below the lane. At tt and ff the model lies 12.8
+  and 5.9 % above the lane.

@@ -309,63 +309,68 @@ locked corners are unchanged.
      - slicer_trim
      - r6_supply
    * - ss_cold
-     - 0.32 %, 3.66 %
-     - 92.9 ps, 13 double crossings
-     - 1.88 %
-     - 6.24 dB, 0.990 GHz
+     - TAILS_SS_COLD
+     - 85.1 ps
+     - 1.88 % (before the refit)
+     - 6.24 dB, 0.984 GHz
      - 0.05 mV, range 57.4 mV
      - 0.974 ohm, 15.4 mVpp
    * - ff_hot
-     - 1.35 %, 1.69 %
-     - 69.5 ps
-     - 2.46 % (misses 2 %)
-     - 5.81 dB, 1.390 GHz
+     - TAILS_FF_HOT
+     - 62.3 ps
+     - 2.46 % (before the refit)
+     - 5.81 dB, 1.384 GHz
      - 0.05 mV, range 69.6 mV
      - 13.8 mVpp
    * - ss_rlow
-     - 2.32 %, 4.48 %
-     - 96.5 ps (misses 93.75 ps)
-     - 2.11 % (misses 2 %)
-     - 5.80 dB, 1.409 GHz
+     - 2.32 %, 2.61 %
+     - 85.4 ps
+     - 2.11 % (before the refit)
+     - 5.80 dB, 1.402 GHz
      - 0.05 mV, range 67.8 mV
      - 13.8 mVpp
    * - ff_rhigh
-     - 0.14 %, 0.89 %
-     - 56.1 ps
-     - 1.88 %
-     - 6.25 dB, 1.016 GHz
+     - 0.14 %, 0.85 %
+     - 52.2 ps
+     - 1.88 % (before the refit)
+     - 6.25 dB, 1.011 GHz
      - 0.05 mV, range 61.1 mV
      - 15.4 mVpp
    * - tt, vref 0.3395 V
-     - 0.39 %, pad 201.6 mVpp
+     - 0.39 %, pad 200.1 mVpp
      - not run
      - not run
      - not run
      - not run
      - not run
    * - tt, vref 0.3605 V
-     - 0.33 %, pad 213.1 mVpp
+     - 0.33 %, pad 211.8 mVpp
      - not run
      - not run
      - not run
      - not run
      - not run
 
-The tail, hybrid and filter columns were run again after the filter and
-the back-channel line were redesigned (finding L1). The serializer, slicer
-and supply benches neither hold the filter nor use the back-channel line,
-and their columns come from the run before.
+The tail, serializer and filter columns were run again (``make crossed``,
+2026-12-21) after the repairs of findings L4, L5 and L13 and with the
+filter loaded by the slicer. The slicer and supply columns come from the
+run before, because those benches hold none of the changed blocks. The
+hybrid's column comes from the run before the replica's lead network was
+refitted for finding L5, and it was not run again, so the hybrid's match
+at the crossed corners stays open in ``signoff/pending``
+(hybrid_match_crossed).
 
 The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
-error at any crossed corner, but its latest output edge misses the 93.75 ps
-window at ss_rlow as it does at ss (98.4 ps), which finding L13 repairs. The
-hybrid's best code misses the 2 % match at ff_hot and ss_rlow. The filter
-presents about 2.3 fF more input capacitance than the one the hybrid's lead
-network was fitted to, which moved the misses from ss_cold (2.16 %) and
-ff_rhigh (2.17 %) to these two corners. The filter meets its gain, f0 and
-8 GHz rejection at every crossed corner, with at least 33.8 dB at 8 GHz,
-and f0 keeps 2 to 3 % to its limits at ss_cold and ss_rlow. The slicer
-trims to within one step at every crossed corner, with a range of 57.4 to
-69.6 mV. vref reaches the slice only through the bias block, whose every
-line the tail bench measures, so the vref rows ran the tail bench. The
-other benches carry no vref. Each miss stands in ``signoff/pending``.
+error and no double crossing at any crossed corner, and its latest output
+edge is 85.4 ps at most, inside the 93.75 ps window. The ckbuf4g bench
+gives phi windows within 0.19, 0.04, 0.07 and 0.02 ps of each other at
+ss_cold, ff_hot, ss_rlow and ff_rhigh. The filter meets its gain, f0 and
+8 GHz rejection at every crossed corner, with at least 33.9 dB at 8 GHz,
+and f0 keeps 2.5 % to its limit at ss_cold. The slicer trims to within one
+step at every crossed corner, with a range of 57.4 to 69.6 mV. vref
+reaches the slice only through the bias block, whose every line the tail
+bench measures, so the vref rows ran the tail bench. The other benches
+carry no vref. The tail bench also reads the bias block's current: 302 uA
+at ss_rlow and 158 uA at ff_rhigh against 190 uA at tt, which
+``signoff/pending`` lists with the budget at ff. Each miss stands in
+``signoff/pending``.

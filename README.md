@@ -19,34 +19,34 @@ Ports, supply domains and signal conventions of every block are listed in [doc/b
 
 ## Results
 
-The figures below come from one `signoff run` of commit 0dfa1f3, the run that `.ci/run` makes on a clean clone, on 2026-12-20. That run took 64 minutes on eight cores and 214.7 CPU minutes in all, of which each lane's deck took about 43 CPU minutes. Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner.
+The figures below come from the `signoff run` that `.ci/run` makes on a clean clone of commit b92e50a, on 2026-12-21 (WAKE_SLICER). Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner. The column at twice the wire load comes from `make wireload` ([doc/wire_loads.rst](doc/wire_loads.rst)), on the same codes, with the neighbours' currents as PWL sources.
 
-| Figure | Source | Limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| forward errors / bits compared | transistors | 0 | 0 / 1024 | 0 / 1024 | 0 / 1024 |
-| back-channel errors / bits compared | transistors | 0 | 0 / 128 | 0 / 128 | 0 / 128 |
-| forward eye at the far-end hybrid output, 1024 bits | transistors | 50 mV and 0.55 UI at ss | 71.8 mV, 0.70 UI | 80.9 mV, 0.73 UI | 93.4 mV, 0.72 UI |
-| back-channel eye at the slicer input, 128 bits | transistors | 30 mV and 0.5 UI (stretch 45 mV) | 63.8 mV, 0.85 UI | 62.3 mV, 0.84 UI | 53.8 mV, 0.86 UI |
-| back-channel opening at the slicer clock (not a row) | transistors |  | 63.2 mV | 61.0 mV | 53.7 mV |
-| ripple on vdd_drv, neighbours switching | transistors | 25 mVpp | 17.2 mVpp | 18.4 mVpp | 16.2 mVpp |
-| rail bounce against board ground (not a row) | transistors |  | 162 mVpp | 146 mVpp | 171 mVpp |
-| energy per forward bit, slice and far-end terminations | transistors | 1.6 pJ/b at tt (stretch 1.0) | 0.894 pJ/b | 0.741 pJ/b | 1.102 pJ/b |
-| energy per forward bit, slice supplies only | transistors |  | 0.769 pJ/b | 0.630 pJ/b | 0.962 pJ/b |
-| forward margin at BER 1e-12 | model | 15 mV | 31.0 mV | 23.6 mV | 35.7 mV |
-| words from leaving idle to error-free | model | 32 words | 5 | 6 | 5 |
-| forward eye over 1024 bits, model against lane | model | within 20 % | 85.8 mV, 19.5 % | 70.4 mV, 13.0 % | 98.9 mV, 5.9 % |
-| slicer offset after trim, worst of 30 seeds | transistors | 10 mV | 3.81 mV, 0 seeds at a code limit | 4.15 mV, 0 seeds at a code limit | 3.97 mV, 0 seeds at a code limit |
-| codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 11, +0, 1, 2 | 19, +0, 0, 2 |
+| Figure | Source | Limit | tt | ss | ff | Twice the wire load: tt, ss, ff |
+|---|---|---|---|---|---|---|
+| forward errors / bits compared | transistors | 0 | 0 / 1024 | 0 / 1024 | 0 / 1024 | 0, 0, 0 of 1024 |
+| back-channel errors / bits compared | transistors | 0 | 0 / 128 | 0 / 128 | 0 / 128 | 0, 0, 0 of 128 |
+| forward eye at the far-end hybrid output, 1024 bits | transistors | 50 mV and 0.55 UI at ss | 76.0 mV, 0.75 UI | 86.2 mV, 0.78 UI | 93.3 mV, 0.75 UI | 81.4, 86.4, 91.7 mV |
+| back-channel eye at the slicer input, 128 bits | transistors | 30 mV and 0.5 UI (stretch 45 mV) | 66.4 mV, 0.85 UI | 63.7 mV, 0.81 UI | 52.1 mV, 0.84 UI | 66.7, 63.3, 51.2 mV |
+| back-channel opening at the slicer clock (not a row) | transistors |  | 66.4 mV | 62.3 mV | 52.0 mV | |
+| ripple on vdd_drv, neighbours switching | transistors | 25 mVpp | 18.3 mVpp | 19.4 mVpp | 17.3 mVpp | |
+| rail bounce against board ground (not a row) | transistors |  | 162 mVpp | 147 mVpp | 171 mVpp | |
+| energy per forward bit, slice and far-end terminations | transistors | 1.6 pJ/b at tt (stretch 1.0) | 0.919 pJ/b | 0.764 pJ/b | 1.132 pJ/b | |
+| energy per forward bit, slice supplies only | transistors |  | 0.795 pJ/b | 0.653 pJ/b | 0.993 pJ/b | |
+| forward margin at BER 1e-12 | model | 15 mV | 31.0 mV | 23.6 mV | 35.7 mV | 30.9, 23.5, 35.6 mV |
+| words from leaving idle to error-free | model | 32 words | WAKE_TT | WAKE_SS | WAKE_FF | |
+| forward eye over 1024 bits, model against lane | model | within 20 % | 85.7 mV, 12.8 % | 70.3 mV, 18.4 % | 98.8 mV, 5.9 % | |
+| slicer offset after trim, worst of 30 seeds | transistors | 10 mV | SLICER_TT | SLICER_SS | SLICER_FF | |
+| codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 2, 2 | 20, +0, 0, 2 | the same |
 
-Every binding row of the lane is met at tt, ss and ff on the codes that the logic found. The model's forward eye differs from the lane's by 19.5 % at tt, 13.0 % at ss, 5.9 % at ff. The lane prints the rail bounce against board ground as bounce_mvpp (162 mVpp at tt, 146 mVpp at ss, 171 mVpp at ff), finding L11. Both stretch rows are met: 0.894 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 53.8 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
+Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, and at twice the wire load as well. The model's forward eye differs from the lane's by 12.8 % at tt, 18.4 % at ss and 5.9 % at ff; at ss the model sits below the lane, and the matched phi windows of finding L4 opened the lane's eye there from 80.9 to 86.2 mV, which moved the agreement from 13.0 % to 18.4 %. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.919 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 52.1 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
 
-The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. At ss ten decisions with the forward signal on fell against the threshold found with it off, and the offsets they prove are folded into the figure. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 13 cases with 0 failures, and its reset test found 0 unknown outputs.
+The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran LOGIC_CASES cases with 0 failures, and its reset test found 0 unknown outputs.
 
 ![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
 
 ![Eyes of the lane at ss](doc/img/lane_eyes_ss.png)
 
-The eyes above come from the tt and ss lanes of the signoff run above (transistors, on the logic's codes 16, +0, 1, 2 and 11, +0, 1, 2, with 1024 forward and 128 back-channel bits compared each), both plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
+The eyes above come from the tt and ss lanes of the signoff run of commit 5ccf239, whose slice, lane deck and codes are those of b92e50a (transistors, on the logic's codes 16, +0, 1, 2 and 12, +0, 2, 2, with 1024 forward and 128 back-channel bits compared each), both plotted by `python3 -m navduo.plots eyes RAW PNG`; the channel's loss and NEXT below come from `python3 -m navduo.plots channel PNG` on the per-unit-length model that also generates the ladder.
 
 ![Channel loss and NEXT](doc/img/channel.png)
 
