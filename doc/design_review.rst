@@ -309,7 +309,7 @@ locked corners are unchanged.
      - slicer_trim
      - r6_supply
    * - ss_cold
-     - TAILS_SS_COLD
+     - 0.32 %, 1.65 %
      - 85.1 ps
      - 1.88 % (before the refit)
      - 6.24 dB, 0.984 GHz

@@ -33,14 +33,14 @@ The figures below come from the `signoff run` that `.ci/run` makes on a clean cl
 | energy per forward bit, slice and far-end terminations | transistors | 1.6 pJ/b at tt (stretch 1.0) | 0.919 pJ/b | 0.764 pJ/b | 1.132 pJ/b | |
 | energy per forward bit, slice supplies only | transistors |  | 0.795 pJ/b | 0.653 pJ/b | 0.993 pJ/b | |
 | forward margin at BER 1e-12 | model | 15 mV | 31.0 mV | 23.6 mV | 35.7 mV | 30.9, 23.5, 35.6 mV |
-| words from leaving idle to error-free | model | 32 words | WAKE_TT | WAKE_SS | WAKE_FF | |
+| words from leaving idle to error-free | model | 32 words | 5 | 6 | 5 | |
 | forward eye over 1024 bits, model against lane | model | within 20 % | 85.7 mV, 12.8 % | 70.3 mV, 18.4 % | 98.8 mV, 5.9 % | |
-| slicer offset after trim, worst of 30 seeds | transistors | 10 mV | SLICER_TT | SLICER_SS | SLICER_FF | |
+| slicer offset after trim, worst of 30 seeds | transistors | 10 mV | 3.87 mV, 0 seeds at a code limit | 4.03 mV, 0 seeds at a code limit | 4.16 mV, 0 seeds at a code limit | |
 | codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 2, 2 | 20, +0, 0, 2 | the same |
 
 Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, and at twice the wire load as well. The model's forward eye differs from the lane's by 12.8 % at tt, 18.4 % at ss and 5.9 % at ff; at ss the model sits below the lane, and the matched phi windows of finding L4 opened the lane's eye there from 80.9 to 86.2 mV, which moved the agreement from 13.0 % to 18.4 %. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.919 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 52.1 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
 
-The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran LOGIC_CASES cases with 0 failures, and its reset test found 0 unknown outputs.
+The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 13 cases with 0 failures, and its reset test found 0 unknown outputs.
 
 ![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
 
@@ -71,7 +71,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
 | `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
-CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of 0dfa1f3 took 214.7 CPU minutes, so on a machine with two cores it needs about 107 minutes of CI's 120. The three lanes' decks take about 130 of those minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of b92e50a took CI_MIN minutes on eight cores and CI_CPU CPU minutes, so a machine with two cores needs at least CI_TWO minutes of CI's 120, an estimate from the CPU minutes that was not run. Each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 47 CPU minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
 
 ## Lane codes
 
