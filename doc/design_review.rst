@@ -311,12 +311,12 @@ locked corners are unchanged.
    * - ss_cold
      - 0.32 %, 1.65 %
      - 85.1 ps
-     - 1.88 % (before the refit)
+     - 1.57 %
      - 6.24 dB, 0.984 GHz
      - 0.05 mV, range 57.4 mV
      - 0.974 ohm, 15.4 mVpp
    * - ff_hot
-     - TAILS_FF_HOT
+     - 1.35 %, 1.06 %
      - 62.3 ps
      - 2.46 % (before the refit)
      - 5.81 dB, 1.384 GHz
@@ -354,11 +354,11 @@ locked corners are unchanged.
 The tail, serializer and filter columns were run again (``make crossed``,
 2026-12-21) after the repairs of findings L4, L5 and L13 and with the
 filter loaded by the slicer. The slicer and supply columns come from the
-run before, because those benches hold none of the changed blocks. The
-hybrid's column comes from the run before the replica's lead network was
-refitted for finding L5, and it was not run again, so the hybrid's match
-at the crossed corners stays open in ``signoff/pending``
-(hybrid_match_crossed).
+run before, because those benches hold none of the changed blocks. After the replica's lead network was refitted for finding L5, the hybrid
+was run again at ss_cold (1.57 % at code 13, 3.4 mVpp of echo). Its other
+crossed figures come from the run before the refit and were not run
+again, so the hybrid's match at the crossed corners stays open in
+``signoff/pending`` (hybrid_match_crossed).
 
 The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
 error and no double crossing at any crossed corner, and its latest output
@@ -370,7 +370,8 @@ and f0 keeps 2.5 % to its limit at ss_cold. The slicer trims to within one
 step at every crossed corner, with a range of 57.4 to 69.6 mV. vref
 reaches the slice only through the bias block, whose every line the tail
 bench measures, so the vref rows ran the tail bench. The other benches
-carry no vref. The tail bench also reads the bias block's current: 302 uA
-at ss_rlow and 158 uA at ff_rhigh against 190 uA at tt, which
-``signoff/pending`` lists with the budget at ff. Each miss stands in
+carry no vref. The tail bench also reads the bias block's current: 163 uA at
+ss_cold, 252 uA at ff_hot, 302 uA at ss_rlow and 158 uA at ff_rhigh
+against 190 uA at tt, which ``signoff/pending`` lists with the budget at
+ff. Each miss stands in
 ``signoff/pending``.
