@@ -318,7 +318,7 @@ locked corners are unchanged.
    * - ff_hot
      - 1.35 %, 1.06 %
      - 62.3 ps
-     - 2.46 % (before the refit)
+     - 2.04 % (misses 2 %)
      - 5.81 dB, 1.384 GHz
      - 0.05 mV, range 69.6 mV
      - 13.8 mVpp
@@ -355,10 +355,11 @@ The tail, serializer and filter columns were run again (``make crossed``,
 2026-12-21) after the repairs of findings L4, L5 and L13 and with the
 filter loaded by the slicer. The slicer and supply columns come from the
 run before, because those benches hold none of the changed blocks. After the replica's lead network was refitted for finding L5, the hybrid
-was run again at ss_cold (1.57 % at code 13, 3.4 mVpp of echo). Its other
-crossed figures come from the run before the refit and were not run
-again, so the hybrid's match at the crossed corners stays open in
-``signoff/pending`` (hybrid_match_crossed).
+was run again at ss_cold (1.57 % at code 13, 3.4 mVpp of echo) and ff_hot
+(2.04 % at code 18, 3.8 mVpp), where it still misses the 2 % target. Its
+figures at ss_rlow and ff_rhigh come from the run before the refit and
+were not run again. The hybrid's match at the crossed corners stays open
+in ``signoff/pending`` (hybrid_match_crossed).
 
 The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
 error and no double crossing at any crossed corner, and its latest output
