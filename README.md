@@ -71,7 +71,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
 | `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
-CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of b92e50a took CI_MIN minutes on eight cores and CI_CPU CPU minutes, so a machine with two cores needs at least CI_TWO minutes of CI's 120, an estimate from the CPU minutes that was not run. Each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 47 CPU minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of b92e50a took 58 minutes on eight cores and 204.9 CPU minutes, so a machine with two cores needs at least 103 minutes of CI's 120, an estimate from the CPU minutes that was not run there. Each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 47 CPU minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
 
 ## Lane codes
 
