@@ -414,6 +414,48 @@ Logic
   is then sensitive to the whole vector, which changes nothing in the
   results, so the messages are left in the compile log.
 
+Logic layout
+------------
+
+Figures in this section come from the logic's OpenROAD flow on the asap7
+platform (``flow/``), timed with the kit's slow library (SS, 0.63 V,
+100 °C) unless a fast one is named.
+
+- The first synthesis missed setup on the 2 ns word clock by 2.1 ns at the
+  slow library. The echo correlator's shift of its 128-bit history, the bit
+  counts of the four windows, the sequencer's accumulator, its step
+  decision, the calibration's mean and the code update formed one path of
+  about 4 ns. The window counts are now registered with the history, both
+  outcomes of a step and the means that follow them are computed from
+  registers, TRAIN flags a missed decision instead of adding a count, and a
+  step is decided from the registered sum in one more word, so OFFSET steps
+  every 19 words and HYBRID every 67. ``ERRORS`` counts a word late, which
+  takes the checker's bit-serial loop off its 16-bit adder.
+- ``d2g`` launched on the rising edge of ``clk_2g`` reached its port 254 ps
+  after the edge, while the serializer's rank takes it on ck2g[4] at 250 ps.
+  The clock tree took 100 ps and the kit's only flip-flop with an
+  asynchronous reset (DFFASRHQNx1) 98 ps from clock to output. ``d2g`` is now
+  launched on the falling edge before its 2 GHz cycle from a byte picked on
+  the rising edge before that, and the next word passes to the 2 GHz side
+  on the edge that coincides with the word edge, a multicycle path of four
+  2 GHz cycles in the SDC. The bits that reach the rank are the same, in
+  the same cycles, which a comparison of the old and new logic in Icarus
+  over 400 cycles of PRBS31 showed once the word boundary is found. The
+  lane's ``d2g`` sources still change 65 ps after phase 0, not before it as
+  the routed logic does. The rank samples the same bits in both cases, and
+  the lane was not rerun with the logic's launch time.
+- The first falling-edge launch took each byte through a 4:1 select behind
+  ``byte_index`` within the half cycle and missed by 40 ps after placement,
+  so the byte is now picked a cycle ahead into ``byte_next``. The word's
+  path from ``tx_word`` into the 2 GHz side missed by 90 ps until the SDC
+  gave it its multicycle of four cycles.
+- The descrambler's and the checker's four bit-serial steps a word each
+  incremented a binary counter, four adders in a row, which missed by
+  54 ps. Both counters (the descrambler's step count and the checker's
+  position in its 32-bit block) are now one-hot shift registers. Random
+  stimulus over 400,000 words gave the same outputs as the binary versions
+  in Icarus.
+
 Lane measurements
 -----------------
 
@@ -587,7 +629,7 @@ Statistical model
 -----------------
 
 - A vector fit of the four-port channel to 100 GHz with common poles grew
-  without bound above its band (|S21| of 90 at 100 GHz from 16 complex
+  without bound above its band (\|S21\| of 90 at 100 GHz from 16 complex
   poles), and the pulse from its poles rang at the line's delay. The fit
   runs from 1 MHz to 40 GHz and every model transfer is zero above 40 GHz.
   The fitted pulse then lies within 1.6 % of its peak from an FFT of S21 to

@@ -56,7 +56,11 @@ Port              Dir  Width  Meaning
 
 Every output comes straight from a flip-flop. ``rst_n`` clears every
 flip-flop at once and is released through two flip-flops in each domain, so
-the 2 GHz side leaves reset a few cycles before the word side.
+the 2 GHz side leaves reset a few cycles before the word side. The one
+exception is ``d2g``, which is cleared at the first edge of ``clk_2g`` while
+reset is held. Its flip-flops have no asynchronous reset, because the kit's
+only such cell is a slow single-strength flip-flop and ``d2g`` must reach
+the serializer's rank within half a 2 GHz cycle (see "Layout" below).
 
 Clocking and data timing
 ------------------------
@@ -131,24 +135,29 @@ Codes are never changed by IDLE or FAIL.
 OFFSET
 ~~~~~~
 
-OFFSET starts from offset 0 and steps every 18 words. The first 2 words of a
+OFFSET starts from offset 0 and steps every 19 words. The first 2 words of a
 step are discarded, because decisions reach the sequencer two words after
-they are taken, and the next 16 words give 64 decisions. More than 32 ones
-step the offset down by one, otherwise it steps up. The offset runs from
+they are taken, and the next 16 words give 64 decisions. The step is taken
+in the last word from the registered sum, so the decisions of that word
+are not used. More than 32 ones step the offset down by one, otherwise it
+steps up. The offset runs from
 −31 to +31 and drives ``ofs_code`` in sign and magnitude. A step beyond
 either end ends in FAIL with ``offset_range``.
 
 HYBRID
 ~~~~~~
 
-HYBRID starts from ``hyb_code`` 16 and steps every 66 words, of which the
-last 64 (256 decisions) are used. Each decision d taken at UI s, as +1 or
+HYBRID starts from ``hyb_code`` 16 and steps every 67 words. As in
+OFFSET, the first 2 words are discarded, the next 64 (256 decisions) are
+summed, and the step is taken in the last word. Each decision d taken at UI s, as +1 or
 −1, is multiplied by the sum of the forward bits of UI s − L − 7 to s − L,
 each as +1 or −1, where L is ``ECHO_LAG``. A positive sum over the 256
 decisions steps ``hyb_code`` up, a negative one down, and zero leaves it. A
 step below 0 or above 31 ends in FAIL with ``hybrid_range``. The correlator
 keeps the last four forward words, which covers L from 0 to 63 at every
-phase.
+phase. It registers the bit counts of each decision's window with the
+history, so a new ``phase_sel`` or ``ECHO_LAG`` reaches the correlation
+one word late.
 
 Both calibrations count the reversals of their step direction from the
 start of the state. From the fourth reversal on the code is taken to be
@@ -200,8 +209,8 @@ zero. It then predicts every decision. It holds lock after 32 correct
 predictions in a row and loses it at the first error. It reseeds after 4
 errors in a block of 32 predictions and whenever 8 equal decisions arrive
 in a row, seeding or not, because PRBS7 has no longer run than 7. Errors
-seen while locked are counted in ``ERRORS``, so the end of the far end's
-PRBS7 adds one.
+seen while locked are counted in ``ERRORS`` one word after the decisions
+that carried them, so the end of the far end's PRBS7 adds one.
 
 Descrambler
 -----------
@@ -218,3 +227,41 @@ its first bit. The search ends within 57 bits of the end of the PRBS7, so
 the first valid words still carry zeros of the preamble. While it has not
 yet locked, a new PRBS7 lock sends it back to waiting. Leaving RUN and IDLE
 clears it. ``rx_word`` carries no payload while ``rx_valid`` is low.
+
+Layout
+------
+
+``flow/flow.py`` takes the logic through the kit's stock
+OpenROAD-flow-scripts flow on the asap7 platform (``flow/config.mk``),
+from synthesis with slang on the slow library to the final report after
+detailed routing. Synthesis uses the WC library (SS, 0.63 V, 100 °C), and
+the flow times and repairs the logic at two corners, ``slow`` on the WC and
+``fast`` on the BC (FF, 0.77 V, 25 °C) NLDM libraries of the RVT cells. The
+SDC (``flow/navduo.sdc``) is in ps and fF. Its constraints are:
+
+================================  =============================================
+Constraint                        Value
+================================  =============================================
+``clk_2g``, ``clk_word``          500 ps and 2000 ps, rising together, 10 ps
+                                  of uncertainty
+on-chip variation                 ``set_timing_derate`` 0.95 early and 1.05
+                                  late, on cells and nets
+word-clock ports                  400 ps of input and output delay against
+                                  ``clk_word``
+``bc_dec``                        100 ps of input delay against ``clk_2g``
+``d2g``                           50 ps of setup and 20 ps of hold at the
+                                  falling edge of ``clk_2g``, where the
+                                  serializer's rank takes it
+``tx_next`` into the 2 GHz side   multicycle of 4 (setup) and 3 (hold) from
+                                  ``clk_word`` to ``word_rest`` and
+                                  ``byte_next``, which load only on the edge
+                                  that coincides with the word edge
+================================  =============================================
+
+At the end of the flow, ``flow/report.tcl`` takes the worst setup and hold
+slack at each corner from the extracted parasitics with propagated clocks.
+It then removes the derate and times the slow corner's worst word-clock
+paths again, and the ratio of the arrivals gives the derate that the flow
+applied. ``flow/flow.py`` prints these with the detailed router's
+violation count, and fails on a missing report or an unreadable line. The
+flow's ``make lvs`` fails as installed, so the layout has no LVS.

@@ -14,15 +14,18 @@ module navduo_checker
 );
 
   // x^7 + x^6 + 1, bit n is bit n-6 xor bit n-7
+  // window is one-hot, bit k set at the k-th prediction of the block,
+  // because four binary increments in a row were too slow for the word clock
   logic        seeding,      seeding_n;
   logic [2:0]  seed_count,   seed_count_n;
   logic [6:0]  lfsr,         lfsr_n;
   logic        last_bit,     last_bit_n;
   logic [3:0]  run_length,   run_length_n;
-  logic [4:0]  window,       window_n;
+  logic [WINDOW_BITS-1:0] window, window_n;
   logic [2:0]  window_errs,  window_errs_n;
   logic [5:0]  good,         good_n;
   logic [2:0]  new_errors;
+  logic [2:0]  new_errors_q;
   logic        predicted;
   logic        long_run;
 
@@ -64,7 +67,7 @@ module navduo_checker
             seed_count_n = 3'd0;
           end else if (seed_count_n == 3'd7 && lfsr_n != 7'd0) begin
             seeding_n     = 1'b0;
-            window_n      = 5'd0;
+            window_n      = WINDOW_BITS'(1);
             window_errs_n = 3'd0;
             good_n        = 6'd0;
           end
@@ -85,11 +88,11 @@ module navduo_checker
             seeding_n    = 1'b1;
             seed_count_n = 3'd0;
             good_n       = 6'd0;
-          end else if (window_n == 5'(WINDOW_BITS - 1)) begin
-            window_n      = 5'd0;
+          end else if (window_n[WINDOW_BITS - 1]) begin
+            window_n      = WINDOW_BITS'(1);
             window_errs_n = 3'd0;
           end else begin
-            window_n = window_n + 5'd1;
+            window_n = window_n << 1;
           end
         end
       end
@@ -103,7 +106,7 @@ module navduo_checker
       lfsr        <= 7'd0;
       last_bit    <= 1'b0;
       run_length  <= 4'd0;
-      window      <= 5'd0;
+      window      <= WINDOW_BITS'(1);
       window_errs <= 3'd0;
       good        <= 6'd0;
     end else begin
@@ -117,14 +120,19 @@ module navduo_checker
       good        <= good_n;
     end
 
-  // errors seen while locked, saturating
+  // errors seen while locked, saturating; counted a word late, which keeps
+  // the bit-serial check and the counter's carry in separate word clocks
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      errors <= 16'd0;
-    else if (clear_errors)
-      errors <= 16'd0;
-    else if (new_errors != 3'd0)
-      errors <= ({1'b0, errors} + 17'(new_errors) > 17'hffff) ? 16'hffff : errors + 16'(new_errors);
+    if (!rst_n) begin
+      new_errors_q <= 3'd0;
+      errors       <= 16'd0;
+    end else begin
+      new_errors_q <= new_errors;
+      if (clear_errors)
+        errors <= 16'd0;
+      else if (new_errors_q != 3'd0)
+        errors <= ({1'b0, errors} + 17'(new_errors_q) > 17'hffff) ? 16'hffff : errors + 16'(new_errors_q);
+    end
 
   assign lock = !seeding && good == 6'(LOCK_BITS);
 

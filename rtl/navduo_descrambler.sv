@@ -20,9 +20,11 @@ module navduo_descrambler
   } mode_t;
 
   // x^15 + x^14 + 1, bit n is bit n-14 xor bit n-15
+  // count is one-hot, bit k set after k steps, because four binary
+  // increments in a row were too slow for the word clock
   mode_t       mode,      mode_n;
   logic        seen_lock, seen_lock_n;
-  logic [5:0]  count,     count_n;
+  logic [32:0] count,     count_n;
   logic [14:0] lfsr,      lfsr_n;
   logic [3:0]  word_n;
   logic        predicted;
@@ -46,7 +48,7 @@ module navduo_descrambler
         mode_n = WAIT;
     end else if (mode_n == WAIT && seen_lock_n) begin
       mode_n  = SEED;
-      count_n = 6'd0;
+      count_n = 33'd1;
     end
 
     if (mode_n != WAIT)
@@ -54,11 +56,11 @@ module navduo_descrambler
         case (mode_n)
           SEED: begin
             lfsr_n = {lfsr_n[13:0], bits[j]};
-            if (count_n != 6'd15)
-              count_n = count_n + 6'd1;
-            if (count_n == 6'd15 && lfsr_n != 15'd0) begin
+            if (!count_n[15])
+              count_n = count_n << 1;
+            if (count_n[15] && lfsr_n != 15'd0) begin
               mode_n  = CHECK;
-              count_n = 6'd0;
+              count_n = 33'd1;
             end
           end
           CHECK: begin
@@ -66,10 +68,10 @@ module navduo_descrambler
             lfsr_n    = {lfsr_n[13:0], predicted};
             if (bits[j] != predicted) begin
               mode_n  = SEED;
-              count_n = 6'd0;
+              count_n = 33'd1;
             end else begin
-              count_n = count_n + 6'd1;
-              if (count_n == 6'(SCRAMBLE_CHECK))
+              count_n = count_n << 1;
+              if (count_n[SCRAMBLE_CHECK])
                 mode_n = SYNC;
             end
           end
@@ -87,7 +89,7 @@ module navduo_descrambler
     if (!rst_n) begin
       mode      <= WAIT;
       seen_lock <= 1'b0;
-      count     <= 6'd0;
+      count     <= 33'd1;
       lfsr      <= 15'd0;
       rx_word   <= 4'd0;
       rx_valid  <= 1'b0;

@@ -29,6 +29,7 @@ module navduo_logic
   logic               rst_2g_n;
   logic               word_toggle;
   logic [31:0]        prbs_word;
+  logic [31:0]        tx_next;
   logic [31:0]        tx_bits;
   logic [3:0]         fast_decisions;
   logic [3:0]         decisions;
@@ -69,6 +70,7 @@ module navduo_logic
 
   assign linked     = state_t'(state) == ST_RUN || state_t'(state) == ST_IDLE;
   assign payload_on = payload_select && linked;
+  assign tx_next    = payload_on ? tx_word : prbs_word;
 
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) begin
@@ -77,7 +79,7 @@ module navduo_logic
       decisions   <= 4'd0;
     end else begin
       word_toggle <= !word_toggle;
-      tx_bits     <= payload_on ? tx_word : prbs_word;
+      tx_bits     <= tx_next;
       decisions   <= fast_decisions;
     end
 
@@ -85,7 +87,7 @@ module navduo_logic
     .clk_2g,
     .rst_n(rst_2g_n),
     .word_toggle,
-    .tx_bits,
+    .tx_next,
     .phase_sel,
     .bc_dec,
     .d2g,

@@ -64,10 +64,16 @@ module navduo_sequencer
   logic               enter;
   logic               step_taken;
   logic               step_up;
-  logic signed [9:0]  step_value;
   logic               forward_on;
   logic signed [6:0]  offset_now;
-  logic signed [6:0]  offset_next;
+  logic signed [6:0]  offset_up;
+  logic signed [6:0]  offset_down;
+  logic signed [9:0]  code_up;
+  logic signed [9:0]  code_down;
+  logic signed [9:0]  code_sum_up;
+  logic signed [9:0]  code_sum_down;
+  logic signed [6:0]  mean_up;
+  logic signed [6:0]  mean_down;
 
   // time-out, fail cause and accumulator input of the state
   always_comb begin
@@ -92,7 +98,6 @@ module navduo_sequencer
       ST_TRAIN: begin
         timeout       = timeout_train;
         timeout_cause = CAUSE_TRAIN_TIMEOUT;
-        addend        = 12'sd4 - $signed({9'd0, count_ones(matched)});
       end
       default: ;
     endcase
@@ -101,6 +106,25 @@ module navduo_sequencer
   assign sum         = accum + addend;
   assign timed_out   = timeout_cause != CAUSE_NONE && {1'b0, state_words} + 17'd1 >= {1'b0, timeout};
   assign offset_now  = offset_value(ofs_code);
+  assign offset_up   = offset_now + 7'sd1;
+  assign offset_down = offset_now - 7'sd1;
+
+  // Both outcomes of a step, and the calibration means that follow them,
+  // come from registers alone, so the accumulator's sign only selects
+  // between them within the word clock.
+  always_comb begin
+    if (state_t'(state) == ST_OFFSET) begin
+      code_up   = $signed({{3{offset_up[6]}}, offset_up});
+      code_down = $signed({{3{offset_down[6]}}, offset_down});
+    end else begin
+      code_up   = $signed({5'd0, 5'(hyb_code + 5'd1)});
+      code_down = $signed({5'd0, 5'(hyb_code - 5'd1)});
+    end
+    code_sum_up   = code_sum + code_up;
+    code_sum_down = code_sum + code_down;
+    mean_up       = 7'((code_sum_up + 10'sd4) >>> 3);
+    mean_down     = 7'((code_sum_down + 10'sd4) >>> 3);
+  end
 
   always_comb begin
     state_n        = state_t'(state);
@@ -121,8 +145,6 @@ module navduo_sequencer
     phase_n        = phase_sel;
     step_taken     = 1'b0;
     step_up        = 1'b0;
-    step_value     = 10'sd0;
-    offset_next    = 7'sd0;
 
     case (state_t'(state))
       ST_RESET:
@@ -141,26 +163,27 @@ module navduo_sequencer
             state_n = ST_OFFSET;
         end
 
-      // a majority of ones steps the offset down
+      // A majority of ones steps the offset down. Each step takes one word
+      // more than its decisions, because the step is decided from the
+      // registered sum, which keeps the accumulator's carry out of the
+      // word clock's path to the codes.
       ST_OFFSET:
         if (ofs_override) begin
           state_n = ST_FORWARD_ON;
         end else begin
           if (step_words >= 7'(SETTLE_WORDS))
             accum_n = sum;
-          if (step_words == 7'(SETTLE_WORDS + OFFSET_WORDS - 1)) begin
+          if (step_words == 7'(SETTLE_WORDS + OFFSET_WORDS)) begin
             step_n     = 7'd0;
             accum_n    = 12'sd0;
             step_taken = 1'b1;
-            step_up    = !(sum > 12'sd0);
+            step_up    = !(accum > 12'sd0);
             if (step_up ? offset_now == 7'sd31 : offset_now == -7'sd31) begin
               state_n      = ST_FAIL;
               cause_n      = CAUSE_OFFSET_RANGE;
               fail_state_n = state;
             end else begin
-              offset_next = step_up ? offset_now + 7'sd1 : offset_now - 7'sd1;
-              ofs_n       = offset_code(offset_next);
-              step_value  = $signed({{3{offset_next[6]}}, offset_next});
+              ofs_n = offset_code(step_up ? offset_up : offset_down);
             end
           end
         end
@@ -180,18 +203,17 @@ module navduo_sequencer
         end else begin
           if (step_words >= 7'(SETTLE_WORDS))
             accum_n = sum;
-          if (step_words == 7'(SETTLE_WORDS + HYBRID_WORDS - 1)) begin
+          if (step_words == 7'(SETTLE_WORDS + HYBRID_WORDS)) begin
             step_n     = 7'd0;
             accum_n    = 12'sd0;
-            step_taken = sum != 12'sd0;
-            step_up    = sum > 12'sd0;
+            step_taken = accum != 12'sd0;
+            step_up    = accum > 12'sd0;
             if (step_taken && (step_up ? hyb_code == 5'd31 : hyb_code == 5'd0)) begin
               state_n      = ST_FAIL;
               cause_n      = CAUSE_HYBRID_RANGE;
               fail_state_n = state;
             end else if (step_taken) begin
-              hyb_n      = step_up ? hyb_code + 5'd1 : hyb_code - 5'd1;
-              step_value = $signed({5'd0, hyb_n});
+              hyb_n = step_up ? hyb_code + 5'd1 : hyb_code - 5'd1;
             end
           end
         end
@@ -221,8 +243,10 @@ module navduo_sequencer
             state_n = ST_RUN;
           end
         end else begin
-          if (step_words >= 7'(DISCARD_WORDS))
-            accum_n = sum;
+          // a phase passes when every measured decision matched, so the
+          // accumulator only flags a miss
+          if (step_words >= 7'(DISCARD_WORDS) && matched != 4'hf)
+            accum_n = 12'sd1;
           if (step_words == 7'(DISCARD_WORDS + MEASURE_WORDS - 1)) begin
             pass_mask_n[train_index[2:0]] = accum_n == 12'sd0;
             step_n        = 7'd0;
@@ -257,9 +281,9 @@ module navduo_sequencer
       last_up_n = step_up;
       stepped_n = 1'b1;
       if (reversals_n == 3'(REVERSALS)) begin
-        code_sum_n     = code_sum + step_value;
+        code_sum_n     = step_up ? code_sum_up : code_sum_down;
         dither_steps_n = dither_steps + 4'd1;
-        mean           = 7'((code_sum_n + 10'sd4) >>> 3);
+        mean           = step_up ? mean_up : mean_down;
         if (dither_steps == 4'(DITHER_STEPS - 1)) begin
           if (state_t'(state) == ST_OFFSET) begin
             ofs_n   = offset_code(mean);
