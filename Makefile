@@ -38,6 +38,14 @@ pending:
 channel: venv
 	python3 bench/channel.py
 
+# the model's forward bathtub, the logic's bring-up at tt, ss and ff (Icarus, one at a time) and the channel
+.PHONY: plots
+plots: venv
+	mkdir -p run/plots doc/img
+	OPENBLAS_NUM_THREADS=1 python3 -m navduo.plots bathtub doc/img/bathtub.png
+	OPENBLAS_NUM_THREADS=1 python3 -m navduo.plots training doc/img/training.png run/plots
+	python3 -m navduo.plots channel doc/img/channel.png
+
 review: $(REVIEWS)
 
 $(REVIEWS): venv
@@ -64,6 +72,22 @@ wireload: venv
 	mkdir -p build/wireload
 	@status=0; python3 bench/wireload.py --jobs $(JOBS) > build/wireload/report.txt || status=1; \
 	cat build/wireload/report.txt; exit $$status
+
+# idle power at tt, ss and ff and a wake from idle at tt, on the lane; IDLE_WAKE_ARGS can give the codes
+IDLE_WAKE_ARGS ?=
+.PHONY: idle-wake
+idle-wake: venv
+	mkdir -p run/idle_wake
+	@status=0; python3 bench/idle_wake.py --jobs $(JOBS) $(IDLE_WAKE_ARGS) > run/idle_wake/report.txt || status=1; \
+	cat run/idle_wake/report.txt; exit $$status
+
+# the logic through the kit's stock OpenROAD flow, then a picture of its routing
+FLOW_CORES ?= 2
+PYTHON_EXE ?= python3
+.PHONY: flow
+flow:
+	python3 flow/flow.py --dir $(CURDIR)/build/flow --cores $(FLOW_CORES)
+	$(PYTHON_EXE) flow/draw.py build/flow doc/img/routed_logic.png
 
 RTL := rtl/navduo_pkg.sv $(filter-out rtl/navduo_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 
