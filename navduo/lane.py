@@ -66,7 +66,12 @@ def stepped(levels, start, period, edge, low, high):
 
 
 class Lane:
-    def __init__(self, corner, codes, wireload=1.0, forward_sent=FORWARD_SENT, standin=False):
+    def __init__(self, corner, codes, wireload=1.0, forward_sent=FORWARD_SENT, standin=False, en_fc_on=None):
+        """en_fc_on holds the time at which each forward group turns on, None for a group kept off and
+        0 for one on from the start; without it every group is on throughout."""
+        if en_fc_on is not None and len(en_fc_on) != 4:
+            raise ValueError(f"en_fc_on needs four times, one per forward group, not {len(en_fc_on)}")
+        self.en_fc_on = en_fc_on
         self.standin = standin
         self.corner = corner
         self.codes = codes
@@ -108,7 +113,8 @@ class Lane:
             for index, level in enumerate(bits_of(self.codes[name], width)):
                 statics[f"{name}{index}"] = level
         for name, level in statics.items():
-            lines.append(f"v{name} {name}_src 0 {vdd * level}")
+            lines.append(self.enable_source(name) if self.en_fc_on is not None and name.startswith("en_fc")
+                         else f"v{name} {name}_src 0 {vdd * level}")
             lines.append(f"r{name} {name}_src {name} 1k")
         lines.append("vvref vref_src 0 0.35")
         lines.append("rvref vref_src vref 1k")
@@ -135,6 +141,16 @@ class Lane:
             lines.extend(neighbours.source_lines(f"inbsupply{index}", f"nb{index}_vdd", f"nb{index}_vss",
                                                  self.stop, index, breakpoints=False))
         return "\n".join(lines)
+
+    def enable_source(self, name):
+        """A forward group's enable, low until its time in en_fc_on and raised with a data edge."""
+        vdd = self.corner.vdd
+        on = self.en_fc_on[int(name.removeprefix("en_fc"))]
+        if on is None:
+            return f"v{name} {name}_src 0 0"
+        if on <= 0:
+            return f"v{name} {name}_src 0 {vdd}"
+        return pwl(name, f"{name}_src", "0", [0.0, on, on + DATA_EDGE], [0.0, 0.0, vdd])
 
     def deck(self):
         slice_ports = (
@@ -268,22 +284,30 @@ vnbquiet nb_quiet 0 {{vdd}}
 
         start, stop, words = measure.whole_periods(compare_start, compare_stop, START, CLOCK_PERIOD)
         bits = words * WORD_UI
-        slice_power = (rail * plot["i(vsense_drv)"]
-                       + (plot["v(vdd_dig)"] - vss) * plot["i(vsense_dig)"])
-        termination_power = -plot["v(fe_quiet)"] * plot["i(vquiet)"]
+        slice_power, termination_power, driver_power = self.powers(plot)
         slice_energy = measure.energy(t, slice_power, start, stop)
         termination_energy = measure.energy(t, termination_power, start, stop)
-
-        # The far end's back-channel driver sinks 0 to 2 mA from the line, and its hybrid takes half
-        # of that as flowing through the 50 ohm termination. That half is stated apart and left out
-        # of energy_pj; the other half passes the slice's back termination and stays in its supplies.
-        driver_current = FAREND_DRIVE_GAIN * plot["v(fe_drive)"]
-        driver_energy = measure.energy(t, 0.5 * plot["v(fe_quiet)"] * driver_current, start, stop)
+        driver_energy = measure.energy(t, driver_power, start, stop)
 
         figures["energy_pj"] = (slice_energy + termination_energy - driver_energy) / bits * 1e12
         figures["energy_slice_pj"] = slice_energy / bits * 1e12
         figures["energy_farend_driver_pj"] = driver_energy / bits * 1e12
         figures["energy_bits"] = bits
+
+    @staticmethod
+    def powers(plot):
+        """Power into the slice's supplies, into the far end's termination, and the termination's
+        part that the far end's own driver causes."""
+        vss = plot["v(vss)"]
+        slice_power = ((plot["v(vdd_drv)"] - vss) * plot["i(vsense_drv)"]
+                       + (plot["v(vdd_dig)"] - vss) * plot["i(vsense_dig)"])
+        termination_power = -plot["v(fe_quiet)"] * plot["i(vquiet)"]
+
+        # The far end's back-channel driver sinks 0 to 2 mA from the line, and its hybrid takes half
+        # of that as flowing through the 50 ohm termination. That half is stated apart and left out
+        # of energy_pj; the other half passes the slice's back termination and stays in its supplies.
+        driver_power = 0.5 * plot["v(fe_quiet)"] * FAREND_DRIVE_GAIN * plot["v(fe_drive)"]
+        return slice_power, termination_power, driver_power
 
 
 def trained_codes(corner, post_taps, wireload=1.0):
