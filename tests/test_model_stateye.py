@@ -137,3 +137,98 @@ def test_equal_positions_weigh_as_one():
     places = [(np.zeros(0), 0.0)] * 4
     eye = stateye.statistical_eye(flat(0.05), none, PHASES, noise=SIGMA, jitter=0.0, positions=lambda phase: places)
     assert eye.margin == pytest.approx(0.05 - 7.034 * SIGMA, abs=20e-6)
+
+
+def q(x):
+    return stats.norm.sf(x)
+
+
+def test_rate_of_a_flat_eye_is_the_gaussian_tail():
+    eye = stateye.statistical_eye(flat(0.01), none, PHASES, noise=0.002, jitter=0.0)
+    assert eye.rates[10] == pytest.approx(q(5), rel=0.05)
+    isi = stateye.statistical_eye(flat(0.01), lambda phase: np.array([0.002]), PHASES, noise=0.002, jitter=0.0)
+    assert isi.rates[10] == pytest.approx((q(4) + q(6)) / 2, rel=0.05)
+    inverted = stateye.statistical_eye(flat(-0.01), none, PHASES, noise=0.002, jitter=0.0)
+    assert inverted.rates[10] == pytest.approx(1 - q(5), rel=1e-6)
+
+
+def test_rate_counts_ones_and_zeros_of_a_shifted_eye():
+    for shift in (0.002, -0.002):
+        eye = stateye.statistical_eye(flat(0.01), none, PHASES, noise=0.002, jitter=0.0, shift=shift)
+        assert eye.rates[10] == pytest.approx((q(4) + q(6)) / 2, rel=0.05)
+
+
+class TriangleLink:
+    """A pulse of 40 mV peak at 100 ps, rising over 10 ps and falling over 5 ps, and no crosstalk."""
+
+    def __init__(self, rise=10e-12, fall=5e-12):
+        from navduo.model import pulses
+
+        self.step = pulses.STEP
+        times = np.arange(pulses.POINTS) * pulses.STEP
+        self.pulse = np.interp(times, [100e-12 - rise, 100e-12, 100e-12 + fall], [0.0, 0.04, 0.0])
+        self.quiet = np.zeros(pulses.POINTS)
+
+    def forward(self, post_taps):
+        return self.pulse
+
+    def fext(self, neighbour):
+        return self.quiet
+
+    def back_leak(self):
+        return self.quiet
+
+    def neighbour_supply(self, neighbour):
+        return self.quiet
+
+    def periodic(self, times, phi_delay):
+        return np.zeros(np.size(times))
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-12, 5e-12), (5e-12, 10e-12)])
+def test_bathtub_of_a_triangle_pulse(rise, fall):
+    # half the pulse is the cursor, 20 mV at the peak with slopes of 20 mV over rise and fall; on a
+    # slope k the jitter adds k sigma_j to the noise, so each edge sits where 20 mV less k times
+    # the distance reaches 7.034 times the two together
+    link = TriangleLink(rise, fall)
+    best = stateye.forward(link, 2, noise=1e-3, jitter=0.5e-12, heights=False).phase
+    phases, rates = stateye.forward_bathtub(link, 2, best, noise=1e-3, jitter=0.5e-12)
+    left, right = stateye.eye_edges(phases, rates, best)
+    slopes = 0.02 / rise, 0.02 / fall
+    reaches = [(0.02 - 7.034 * np.hypot(1e-3, slope * 0.5e-12)) / slope for slope in slopes]
+    assert left == pytest.approx(100e-12 - reaches[0], abs=0.03e-12)
+    assert right == pytest.approx(100e-12 + reaches[1], abs=0.03e-12)
+    assert rates.max() == pytest.approx(0.5, abs=1e-6)
+
+    # two picoseconds before the peak the cursor is 20 mV less twice the rising slope; the jitter
+    # weights on the 0.25 ps phase grid add step^2 / 12 to its variance, which costs up to 25 %
+    slope = slopes[0]
+    expected = q((0.02 - slope * 2e-12) / np.hypot(1e-3, slope * 0.5e-12))
+    assert np.exp(np.interp(98e-12, phases, np.log(rates))) == pytest.approx(expected, rel=0.3)
+
+
+def test_eye_edges_of_known_rates():
+    phases = np.arange(9.0)
+    rates = np.array([0.5, 1e-6, 1e-14, 1e-20, 1e-20, 1e-20, 1e-13, 1e-4, 0.5])
+    # 1e-12 lies 6/8 of the way from 1e-6 to 1e-14 in log(rate), and 1/9 from 1e-13 to 1e-4
+    left, right = stateye.eye_edges(phases, rates, 4.0)
+    assert left == pytest.approx(1.75)
+    assert right == pytest.approx(6 + 1 / 9)
+    mirrored = stateye.eye_edges(-phases[::-1], rates[::-1], -4.0)
+    assert mirrored == pytest.approx((-right, -left))
+
+
+def test_eye_edges_of_a_closed_eye_meet():
+    assert stateye.eye_edges(np.arange(5.0), np.full(5, 1e-3), 2.0) == (2.0, 2.0)
+
+
+def test_eye_edges_fail_on_garbled_or_short_rates():
+    phases = np.arange(5.0)
+    with pytest.raises(stateye.EyeError):
+        stateye.eye_edges(phases, np.array([0.5, 1e-20, np.nan, 1e-20, 0.5]), 1.0)
+    with pytest.raises(stateye.EyeError):
+        stateye.eye_edges(phases, np.array([0.5, 1e-20, -1e-20, 1e-20, 0.5]), 1.0)
+    with pytest.raises(stateye.EyeError):
+        stateye.eye_edges(phases, np.array([1e-20, 1e-20, 1e-20, 1e-20, 0.5]), 2.0)
+    with pytest.raises(stateye.EyeError):
+        stateye.eye_edges(phases, np.full(4, 0.5), 2.0)

@@ -14,6 +14,8 @@ from navduo.model.link import LinkModel
 
 BRINGUP_WORDS = 13000
 SETTLE_WORDS = 8
+# words between the release of rst_n and the first word of the trace
+RELEASE_WORDS = 4
 
 # decisions of a word reach the logic one word after its forward bits
 BENCH_LATENCY_UI = 32
@@ -99,7 +101,7 @@ class Bench:
         for _ in range(4):
             await RisingEdge(dut.word_ready)
         dut.rst_n.value = 1
-        for _ in range(4):
+        for _ in range(RELEASE_WORDS):
             await RisingEdge(dut.word_ready)
 
     async def write(self, address, data):
@@ -139,6 +141,14 @@ class Bench:
 
     def decisions(self, start, stop):
         return [bit for sample in self.trace[start:stop] for bit in sample["decisions"]]
+
+
+def write_trace(path, trace):
+    columns = {"first_word": RELEASE_WORDS + 1}
+    for name in ("state", "en_fc", "hyb", "sel", "post"):
+        columns[name] = [sample[name] for sample in trace]
+    columns["ofs"] = [signed(sample["ofs"]) for sample in trace]
+    pathlib.Path(path).write_text(json.dumps(columns))
 
 
 def load_link(spec):
@@ -411,6 +421,8 @@ async def cases(dut):
             result["echo_lag"] = {"reset": bench.lag_reset, "used": bench.lag, "model": link.echo_lag_ui}
             passed, text, codes = await CASES[name](bench)
             result.update(passed=bool(passed), text=text, codes=codes, words=len(bench.trace))
+            if entry.get("trace"):
+                write_trace(entry["trace"], bench.trace)
         except Exception as error:
             result["text"] = f"error {type(error).__name__}: {error}"
         pathlib.Path(entry["result"]).write_text(json.dumps(result))

@@ -60,16 +60,25 @@ def build(directory, always=True):
     return simulator
 
 
-def run_cases(cases, build_dir, directory):
+def run_cases(cases, build_dir, directory, traces=None):
     """Runs cases one after another in one simulator, each a (name, link, seed) with link
-    {"corner": NAME} or {"params": DICT}; returns the results of those that finished."""
+    {"corner": NAME} or {"params": DICT}; returns the results of those that finished.
+
+    traces maps a case's name to a file for the ports of every word that the case ran.
+    """
     directory = pathlib.Path(directory).resolve()
     directory.mkdir(parents=True, exist_ok=True)
+    traces = traces or {}
     plan = []
     for name, link, seed in cases:
         result = directory / f"{name}.json"
         result.unlink(missing_ok=True)
-        plan.append({"name": name, "link": link, "seed": seed, "result": str(result)})
+        entry = {"name": name, "link": link, "seed": seed, "result": str(result)}
+        if name in traces:
+            trace = pathlib.Path(traces[name]).resolve()
+            trace.unlink(missing_ok=True)
+            entry["trace"] = str(trace)
+        plan.append(entry)
     plan_file = directory / "cases.json"
     plan_file.write_text(json.dumps(plan))
 

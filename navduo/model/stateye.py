@@ -15,6 +15,8 @@ JITTER = 0.5e-12
 VOLTAGE_STEP = 50e-6
 NOISE_SPAN = 9.0
 JITTER_SPAN = 8.0
+# floor of a rate before its logarithm
+TINY = 1e-300
 
 
 class EyeError(Exception):
@@ -108,14 +110,50 @@ def contour(grid, tail, ber=BER):
     return grid[index - 1] + share * (grid[index] - grid[index - 1])
 
 
-class Eye:
-    """Margins of one eye over a span of phases."""
+def error_rate(grid, one_tail, zero_tail):
+    """BER at the zero threshold, (P(one below) + P(zero above)) / 2, from both lower tails."""
+    def below(tail):
+        return np.exp(np.interp(0.0, grid, np.log(np.maximum(tail, TINY))))
 
-    def __init__(self, phases, margins, heights, openings):
+    return float((below(one_tail) + below(zero_tail)) / 2)
+
+
+def eye_edges(phases, rates, inside, ber=BER):
+    """Phases on either side of the phase inside at which the rate crosses ber.
+
+    Each edge is interpolated in log(rate). A rate above ber at inside is a closed eye, both
+    edges at inside. The phases must reach a rate above ber on both sides.
+    """
+    phases = np.asarray(phases, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if phases.size < 3 or rates.shape != phases.shape or not np.all(np.isfinite(rates)) or np.any(rates < 0):
+        raise EyeError("a bathtub needs three or more finite, non-negative rates, one per phase")
+    middle = int(np.argmin(abs(phases - inside)))
+    if rates[middle] > ber:
+        return float(inside), float(inside)
+    above = np.flatnonzero(rates > ber)
+    left, right = above[above < middle], above[above > middle]
+    if left.size == 0 or right.size == 0:
+        raise EyeError("the phases do not reach the ber contour on both sides of the eye")
+    levels = np.log(np.maximum(rates, TINY))
+
+    def edge(outside, step):
+        inner = outside + step
+        share = (np.log(ber) - levels[outside]) / (levels[inner] - levels[outside])
+        return float(phases[outside] + share * (phases[inner] - phases[outside]))
+
+    return edge(left[-1], 1), edge(right[0], -1)
+
+
+class Eye:
+    """Margins of one eye over a span of phases, and its BER at the zero threshold."""
+
+    def __init__(self, phases, margins, heights, openings, rates=None):
         self.phases = phases
         self.margins = margins
         self.heights = heights
         self.openings = openings
+        self.rates = rates
         best = int(np.argmax(margins))
         self.margin = float(margins[best])
         self.phase = float(phases[best])
@@ -135,10 +173,11 @@ def statistical_eye(main_cursor, other_cursors, phases, noise=NOISE, jitter=JITT
     lies in a repeating pattern. The signal is scaled by scale and moved by shift before the
     noise is added, which is how a tail current short of its final value shows at a fixed
     threshold. phases must be evenly spaced; the jitter mixture uses the phases within
-    JITTER_SPAN sigma, so the first and last few carry no margin.
+    JITTER_SPAN sigma, so the first and last few carry no margin and no rate.
 
-    The eye carries the margin (the nearer contour), the opening (both contours together)
-    and the worst-case height, 2 c_0 less the whole reach of the interference.
+    The eye carries the margin (the nearer contour), the opening (both contours together),
+    the worst-case height, 2 c_0 less the whole reach of the interference, and the BER at
+    the zero threshold at each phase.
     """
     phases = np.asarray(phases, dtype=float)
     if phases.size < 2:
@@ -182,14 +221,18 @@ def statistical_eye(main_cursor, other_cursors, phases, noise=NOISE, jitter=JITT
     reach = (weights.size - 1) // 2
     margins = np.full(phases.size, -np.inf)
     openings = np.full(phases.size, -np.inf)
+    rates = np.full(phases.size, np.nan)
     for index in range(reach, phases.size - reach):
         window = slice(index - reach, index + reach + 1)
-        one = contour(grid, weights @ ones[window], ber)
-        zero = contour(grid, weights @ zeros[window], ber)
+        one_tail = weights @ ones[window]
+        zero_tail = weights @ zeros[window]
+        one = contour(grid, one_tail, ber)
+        zero = contour(grid, zero_tail, ber)
         margins[index] = min(one, zero)
         openings[index] = one + zero
+        rates[index] = error_rate(grid, one_tail, zero_tail)
     heights = 2 * mains + lowest
-    return Eye(phases, margins, heights, openings)
+    return Eye(phases, margins, heights, openings, rates)
 
 
 def q_factor(ber=BER):
@@ -285,6 +328,18 @@ def forward(link, post_taps, noise=NOISE, jitter=JITTER, heights=True):
     eye.opening = quiet.opening
     eye.opening_phase = quiet.opening_phase
     return eye
+
+
+def forward_bathtub(link, post_taps, centre, noise=NOISE, jitter=JITTER, span=1.5):
+    """Phases over span UI around centre and the BER at the zero threshold at each of them."""
+    from navduo.model.pulses import UI
+
+    main_cursor, other_cursors, _, positions, _ = forward_cursors(link, post_taps)
+    reach = span * UI / 2 + JITTER_SPAN * jitter + PHASE_STEP
+    phases = centre + np.arange(-reach, reach + PHASE_STEP / 2, PHASE_STEP)
+    eye = statistical_eye(main_cursor, other_cursors, phases, noise, jitter, positions=positions)
+    known = np.isfinite(eye.rates)
+    return phases[known], eye.rates[known]
 
 
 def back_cursors(link, code, phase_sel, clock_delay, post_taps, echo=None):
