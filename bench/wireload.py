@@ -59,6 +59,10 @@ def jobs(corners, directory, normal=False):
     return found
 
 
+class RunError(Exception):
+    pass
+
+
 def run(job):
     key, arguments, required, folder = job
     environment = dict(os.environ, **devenv.layout(key[0], folder))

@@ -73,3 +73,9 @@ def test_curves_put_the_study_and_the_lane_among_the_sweep():
 def test_a_missing_run_fails():
     with pytest.raises(KeyError):
         wireload.block_table({}, ["tt"])
+
+
+def test_a_failed_run_is_reported(tmp_path):
+    job = (("tt", "lane"), ["-c", "import sys; sys.exit(3)"], [], tmp_path)
+    with pytest.raises(wireload.RunError):
+        wireload.run(job)

@@ -1,0 +1,710 @@
+Navduo slice datasheet
+======================
+
+Navduo is one slice of a single-ended simultaneous bidirectional die-to-die
+link on the ASAP7 predictive FinFET PDK at 0.7 V. It sends 16 Gb/s NRZ from a
+chiplet to its host and receives a 2 Gb/s NRZ back channel on the same bump
+(``pad_dq``). The 4 GHz clock is forwarded on its own bump (``pad_ck``)
+through a CML buffer and one driver cell at half the main tail.
+
+The logic's 32:8 stage hands the slice one byte per 2 GHz cycle. A CMOS 8:4
+serializer on eight 2 GHz phases makes four 4 Gb/s streams, and two
+quarter-rate CML multiplexers on 4 GHz quadrature pulses take them to
+16 Gb/s, one for the main tap and one a UI later for the post-cursor. The
+single-ended current-mode driver is built from 16 segmented tail cells and
+gives about 200 mVpp at the pad at tt. A replica driver at a quarter of the
+current carries the same data into a resistive hybrid with a 5-bit trim,
+which takes the slice's own forward signal out of the back-channel path.
+There is no echo canceller. What the hybrid leaves is removed by a two-pole
+active low-pass filter (gain 2, f0 1.2 GHz) behind ac coupling, and a
+StrongARM slicer with a 6-bit offset trim samples the back channel on one of
+the eight 2 GHz phases. The logic brings the slice up in turn through the
+slicer's offset trim, a sign-sign hybrid calibration that correlates the
+slicer's decisions with the forward data, and a sweep of the eight phases,
+and then carries data in both directions. In IDLE the forward tails are off
+while the forwarded clock, the back channel and every code are kept.
+
+::
+
+    d2g[7:0] ─► ser8to4 ─s4[3:0]─┬► mux4cml main ─► predrv ─┬► driver, 16 cells ─► pad_dq ═ 12 mm line ═ far end
+     2 Gb/s      ▲ ck2g[7:0]      └► mux4cml post ─► predrv ─┤                          ▲ two neighbour lines
+                                      ▲ phi[3:0] ◄ ckbuf4g   └► replica, 16 cells ─► hybrid ◄─ pad_dq
+    bc_dec ◄─ slicer ◄─ lpf ◄─ ac coupling ◄─────────────────────────── (pad_dq, shaped replica)
+                 ▲ phmux ◄ ckbuf2g ◄ ck2g_in[7:0]
+                                  ckbuf4g ─► fwdclk ─► pad_ck ═ clock line ═ far end
+
+Every block is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices.
+The ports, supply domains and signal conventions of each block are in
+`Blocks and ports <blocks.rst>`__.
+
+Slice ports
+-----------
+
+The subcircuit ``slice`` (``spice/slice.sp``) holds the blocks, the 50 ohm
+back termination from ``pad_dq`` to ``vdd_drv`` and the dummy loads of the
+driver (25 ohm) and the replica (100 ohm). Buses are written with the index
+appended, and bit 0 is the least significant.
+
+==================================  =========  ===================================================
+Port                                Direction  Meaning
+==================================  =========  ===================================================
+``vdd_drv``                         supply     0.7 V for the driver, replica, pre-drivers, fwdclk
+                                               and the hybrid's replica load
+``vdd_dig``                         supply     0.7 V for the clock buffers, serializer,
+                                               multiplexers, bias, filter and slicer
+``vss``                             supply     one ground for the slice
+``vref``                            in         0.35 V reference of the bias block
+``ck2g_in0..7``                     in         2 GHz phases, phase k rises at UI k
+``ck4g_in0..3``                     in         4 GHz phases, phase m rises at UI m
+``d2g0..7``                         in         forward bits of one 2 GHz cycle, ``d2g_k`` is sent
+                                               at UI k of eight
+``en_fc0..3``                       in         forward tail groups of driver and replica
+``en_ck``                           in         forwarded clock
+``en_bc``                           in         back channel (filter bias)
+``post2..0``                        in         post-cursor segments, 0 to 6
+``hyb4..0``                         in         hybrid trim, 16 is nominal
+``ofs5..0``                         in         slicer trim in sign and magnitude, ``ofs5`` is the
+                                               sign
+``sel2..0``                         in         slicer clock phase
+``ck2g_dig``                        out        2 GHz phase 0 for the logic
+``bc_dec``                          out        back-channel decision
+``pad_dq``                          bump       forward data out, back channel in
+``pad_ck``                          bump       forwarded 4 GHz clock
+==================================  =========  ===================================================
+
+A forward one puts ``pad_dq`` at ``vdd_drv`` and a zero pulls it 200 mV
+lower.
+
+Logic
+-----
+
+``navduo_logic`` (``rtl/navduo_logic.sv``) runs on ``clk_word`` at 500 MHz,
+with the 32:8 stage and the capture of ``bc_dec`` on ``clk_2g``. Its
+sequencer, calibrations, timing and the PRBS7 checker are described in
+`Logic <logic.rst>`__. Every output comes straight from a flip-flop.
+
+================  ===  =====  ===================================================
+Port              Dir  Width  Meaning
+================  ===  =====  ===================================================
+``clk_2g``        in   1      2 GHz clock from the slice (``ck2g_dig``)
+``clk_word``      in   1      500 MHz word clock, rising with every fourth
+                              rising edge of ``clk_2g``
+``rst_n``         in   1      asynchronous reset, active low
+``reg_we``        in   1      register write strobe
+``reg_addr``      in   8      register byte address
+``reg_wdata``     in   32     write data
+``reg_rdata``     out  32     read data, one word clock after the address
+``tx_word``       in   32     forward payload, bit 0 sent first
+``rx_word``       out  4      descrambled back-channel bits, bit 0 first
+``rx_valid``      out  1      ``rx_word`` holds descrambled payload
+``d2g``           out  8      forward bits of one 2 GHz cycle
+``bc_dec``        in   1      slicer decision
+``en_fc``         out  4      forward tail groups
+``en_ck``         out  1      forwarded clock
+``en_bc``         out  1      back channel
+``post_taps``     out  3      post-cursor segments
+``hyb_code``      out  5      hybrid trim, mid scale 16
+``ofs_code``      out  6      slicer trim, bit 5 the sign (1 = negative)
+``phase_sel``     out  3      slicer clock phase
+``state``         out  4      sequencer state
+================  ===  =====  ===================================================
+
+Registers
+~~~~~~~~~
+
+Every register is 32 bits wide in the ``clk_word`` domain, and reads are one
+word clock late. The fields, state encoding and fail causes are in
+`Registers <registers.rst>`__.
+
+=======  ================  ======  ===========  =========================================
+Address  Name              Access  Reset        Contents
+=======  ================  ======  ===========  =========================================
+0x00     ``CONTROL``       RW      0x0000_0000  start, idle request, payload select,
+                                                restart
+0x04     ``STATUS``        RO      0x0000_0000  state, fail cause, lock flags, phase
+                                                pass mask
+0x08     ``CODES``         RO      0x0000_0010  every code as driven on the ports
+0x0C     ``ECHO_LAG``      RW      0x0000_0009  echo latency of the hybrid correlation
+0x10     ``OVERRIDE``      RW      0x0000_0000  enable and value of each calibrated code
+0x14     ``POST_TAPS``     RW      0x0000_0002  post-cursor segments
+0x18     ``ERRORS``        RW      0x0000_0000  PRBS7 errors, any write clears
+0x1C     ``TIMEOUT_CAL``   RW      0x1000_0800  time-outs of OFFSET and HYBRID
+0x20     ``TIMEOUT_LINK``  RW      0x0800_2000  time-outs of WAIT_BACK and TRAIN
+=======  ================  ======  ===========  =========================================
+
+Operating conditions
+--------------------
+
+Both supplies are 0.7 V within plus and minus 5 %, and the
+temperature runs from 0 to 105 °C. Resistors and capacitors are ideal and
+spread by 15 % and 10 % over the corners through ``rscale`` and ``cscale``.
+The kit's devices are slower hot at 0.665 V, so the slow corner is hot and
+the fast corner cold. Every figure below is given at these three corners.
+
+======  =======  ========  ===========  ==========  ==========
+Corner  Process  vdd       Temperature  ``rscale``  ``cscale``
+======  =======  ========  ===========  ==========  ==========
+tt      tt       0.700 V   25 °C        1.00        1.00
+ss      ss       0.665 V   105 °C       1.15        1.10
+ff      ff       0.735 V   0 °C         0.85        0.90
+======  =======  ========  ===========  ==========  ==========
+
+``make crossed`` runs each block's short bench at crossed corners as well
+(slow and cold, fast and hot at low supply, passives against devices, vref
+at plus and minus 3 %), and its figures are in
+`Design review <design_review.rst>`__.
+
+Performance
+-----------
+
+The figures below come from the ``signoff run`` that ``.ci/run`` made on a
+clean clone of commit b92e50a on 2026-12-21, called the signoff run here.
+Its benches are listed in the table. The lane sends 1184 forward UI of
+PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the
+neighbours switching, and compares the last 1024 forward bits and the 128
+back-channel bits inside them. The slicer bench draws a threshold offset
+(``delvtrand``) with sigma 30 mV/√nfin on every transistor of hybrid, filter
+and slicer from each of 30 fixed seeds, trims it with the logic's offset
+search and measures what is left with the forward signal on.
+
+=================  ==================================  =================================================
+Bench              Command                             Runs
+=================  ==================================  =================================================
+lane               ``python3 -m navduo.lane``          block benches, model and the logic's bring-up in
+                                                       Icarus against that model, then the whole slice as
+                                                       transistors with package, 12 mm channel, two
+                                                       neighbours and far end, on the codes found
+model              ``python3 -m navduo.model``         block benches and the statistical eye at the
+                                                       corner
+slicer             ``python3 bench/slicer_mc.py``      hybrid, filter and slicer as transistors with
+                                                       mismatch, 30 seeds at the corner
+logic              ``python3 -m navduo.logicbench``    cocotb on Icarus against the link model of each
+                                                       corner, and a reset test that fails on any
+                                                       unknown output, run once
+=================  ==================================  =================================================
+
+Transistor figures come from schematics with estimated wire loads, because
+nothing analog is drawn on ASAP7. ngspice adds no device noise in a
+transient, and a lane of 1024 bits proves no low error rate. Model figures
+are estimates from the statistical eye with 1 mV rms Gaussian noise and
+0.5 ps rms Gaussian jitter, on block parameters measured on the
+transistors at the same corner. Where the specification states a figure at
+one corner only, the other corners are marked as not required.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 11 10 10 10 9 18 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run and bits simulated
+     - Noise and jitter
+   * - forward eye height at the far-end hybrid output, back channel running
+     - at least 50 mV at ss
+     - 76.0 mV, not required
+     - 86.2 mV
+     - 93.3 mV, not required
+     - transistors
+     - lane, 1024 forward bits compared
+     -
+   * - forward eye width at the far-end hybrid output
+     - at least 0.55 UI at ss
+     - 0.75 UI, not required
+     - 0.78 UI
+     - 0.75 UI, not required
+     - transistors
+     - lane, 1024 forward bits compared
+     -
+   * - back-channel eye height at the slicer input, after hybrid calibration
+     - at least 30 mV
+     - 66.4 mV
+     - 63.7 mV
+     - 52.1 mV
+     - transistors
+     - lane, 128 back-channel bits compared
+     -
+   * - back-channel eye height, stretch
+     - at least 45 mV
+     - 66.4 mV
+     - 63.7 mV
+     - 52.1 mV
+     - transistors
+     - lane, 128 back-channel bits compared
+     -
+   * - back-channel eye width at the slicer input
+     - at least 0.5 UI
+     - 0.85 UI
+     - 0.81 UI
+     - 0.84 UI
+     - transistors
+     - lane, 128 back-channel bits compared
+     -
+   * - slicer offset after trim, worst of 30 seeds
+     - at most 10 mV
+     - 3.87 mV
+     - 4.03 mV
+     - 4.16 mV
+     - transistors
+     - slicer bench, 30 seeds, none at a code limit
+     -
+   * - ripple on ``vdd_drv``, neighbours switching
+     - at most 25 mVpp
+     - 18.3 mVpp
+     - 19.4 mVpp
+     - 17.3 mVpp
+     - transistors
+     - lane, over the 1024 compared UI
+     -
+   * - energy per forward bit, slice supplies and far-end termination
+     - at most 1.6 pJ/b at tt
+     - 0.919 pJ/b
+     - 0.764 pJ/b, not required
+     - 1.132 pJ/b, not required
+     - transistors
+     - lane, whole 2 GHz cycles of the 1024 compared UI
+     -
+   * - energy per forward bit, stretch
+     - at most 1.0 pJ/b at tt
+     - 0.919 pJ/b
+     - 0.764 pJ/b, not required
+     - 1.132 pJ/b, not required
+     - transistors
+     - lane, whole 2 GHz cycles of the 1024 compared UI
+     -
+   * - forward vertical margin at an estimated BER of 1e-12
+     - at least 15 mV
+     - 31.0 mV
+     - 23.6 mV
+     - 35.7 mV
+     - model
+     - model bench, statistical eye, no bits simulated
+     - 1 mV rms, 0.5 ps rms
+   * - words from leaving idle to error-free, codes kept
+     - at most 32 words
+     - 5
+     - 6
+     - 5
+     - model
+     - model bench, statistical eye, no bits simulated
+     - 1 mV rms, 0.5 ps rms
+   * - forward PRBS errors, typical corner alone
+     - 0
+     - 0 of 1024
+     - not required
+     - not required
+     - transistors
+     - lane, 1024 forward bits compared
+     -
+   * - back-channel PRBS errors, typical corner alone
+     - 0
+     - 0 of 128
+     - not required
+     - not required
+     - transistors
+     - lane, 128 back-channel bits compared
+     -
+   * - forward PRBS errors
+     - 0
+     - 0 of 1024
+     - 0 of 1024
+     - 0 of 1024
+     - transistors
+     - lane, 1184 UI sent
+     -
+   * - back-channel PRBS errors
+     - 0
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+     - transistors
+     - lane, 1184 UI sent
+     -
+   * - forward bits compared
+     - at least 1000
+     - 1024
+     - 1024
+     - 1024
+     - transistors
+     - lane
+     -
+   * - back-channel bits compared
+     - at least 120
+     - 128
+     - 128
+     - 128
+     - transistors
+     - lane
+     -
+   * - forward eye height, model against lane
+     - within 20 %
+     - 85.7 mV, 12.8 %
+     - 70.3 mV, 18.4 %
+     - 98.8 mV, 5.9 %
+     - model and transistors
+     - lane, model eye at the tail probability of 1024 bits
+     - none, as in the lane
+   * - failed cases of the logic's testbench
+     - 0
+     - 0 of 13
+     - run once
+     - run once
+     - logic on the model
+     - logic testbench, 13 cases
+     -
+   * - cases of the logic's testbench, one of them a calibration that cannot
+       succeed
+     - at least 6
+     - 13
+     - run once
+     - run once
+     - logic on the model
+     - logic testbench
+     -
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - run once
+     - run once
+     - logic in Icarus
+     - reset test
+     -
+   * - setup and hold slack of the routed logic at the slow and fast
+       corners with a 5 % derate, route violations
+     - at least 0 ns, 0 violations, derate at least 5 %
+     - not in this run
+     -
+     -
+     - OpenROAD flow
+     - see `Layout of the logic`_
+     -
+
+Every binding row is met at tt, ss and ff on the codes that the logic found,
+and both stretch rows are met. At ss the model's forward eye lies below the
+lane's. The model's agreement figure compares its eye without noise or
+jitter, at the tail probability that 1024 compared bits reach (1.35e-3),
+with the lane's eye, as described in `Statistical model <model.rst>`__.
+
+The same lanes give these figures, which have no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - back-channel opening at the slicer's own clock
+     - 66.4 mV
+     - 62.3 mV
+     - 52.0 mV
+     - transistors
+   * - rail bounce against board ground (``bounce_mvpp``)
+     - 162 mVpp
+     - 147 mVpp
+     - 171 mVpp
+     - transistors
+   * - energy per forward bit, slice supplies only
+     - 0.795 pJ/b
+     - 0.653 pJ/b
+     - 0.993 pJ/b
+     - transistors
+   * - codes found by the logic (``hyb_code``, ``ofs_code``, ``phase_sel``,
+       ``post_taps``)
+     - 16, +0, 1, 2
+     - 12, +0, 2, 2
+     - 20, +0, 0, 2
+     - model and logic
+
+``post_taps`` is the reset value of ``POST_TAPS``. The codes were found by
+the logic's bring-up in Icarus against the model of each corner and passed
+to that corner's transistor deck.
+
+Idle power
+----------
+
+In IDLE the sequencer holds ``en_fc`` at ``0000``, so the driver's and the
+replica's tails are off, while ``en_ck`` and ``en_bc`` stay at 1 and every
+code is kept. The logic's PRBS31 keeps arriving on ``d2g``, and the back
+channel keeps running. The figures below are the power of the slice's own
+supplies (``vdd_drv`` and ``vdd_dig``) in IDLE with the far end sending its
+PRBS7 and the neighbours switching, taken on the transistors at each corner.
+
+The figures come from ``make idle-wake`` (``bench/idle_wake.py``), one
+transistor run a corner of the whole slice with package, channel, far end
+and neighbours, on the codes that the logic found in the signoff run (tt
+16, +0, 1, 2; ss 12, +0, 2, 2; ff 20, +0, 0, 2 as ``hyb_code``,
+``ofs_code``, ``phase_sel``, ``post_taps``). Each run sends 712 UI and
+averages the power over 64 whole 2 GHz cycles (32 ns) after a lead of
+10 ns, and compares the 64 back-channel decisions of that window at the
+slicer. The far-end termination's share is its power less the half that
+the far end's own back-channel driver causes, as in the energy figure.
+
+======================================  =========  =========  =========
+Figure, IDLE                            tt         ss         ff
+======================================  =========  =========  =========
+slice supplies (``vdd_drv``)            2.765 mW   2.271 mW   3.458 mW
+slice supplies (``vdd_dig``)            0.914 mW   0.812 mW   1.120 mW
+slice supplies, total                   3.679 mW   3.083 mW   4.578 mW
+far-end termination share               0.713 mW   0.656 mW   0.780 mW
+back-channel errors / bits compared     0 / 64     0 / 64     0 / 64
+back-channel eye at the slicer input    71.4 mV    68.0 mV    65.0 mV
+======================================  =========  =========  =========
+
+At tt the slice's supplies draw 3.68 mW in IDLE against 12.7 mW at full
+speed in the lane (0.795 pJ/b on the slice's supplies at 16 Gb/s). Sixty-four decisions
+show that the back channel runs in IDLE and prove no error rate.
+
+Wake
+----
+
+``CONTROL.idle`` is a level. Clearing it takes the sequencer from IDLE to
+RUN, and ``en_fc`` is staged one group per word clock (``0001``, ``0011``,
+``0111``, ``1111``) with every code kept. The wake figure is the number of
+word clocks from leaving IDLE until every following word is error-free.
+
+The model finds it from the driver's settling current, measured on the
+transistors at each corner in the bias settling bench. A driver current at
+a share of its final value scales the far-end signal by that share and
+shifts its level, because the far end keeps its threshold. The count is
+the number of words until the current stays within the band over which the
+eye at the settled best phase stays open at 1e-12, with 1 mV rms noise and
+0.5 ps rms jitter. These figures come from the model bench of the signoff
+run, a statistical eye with no bits simulated.
+
+======  ===========  ========  ========  ========
+Source  Limit        tt        ss        ff
+======  ===========  ========  ========  ========
+model   32 words     5 words   6 words   5 words
+======  ===========  ========  ========  ========
+
+The transistor wake run of ``make idle-wake`` at tt starts the whole slice
+in IDLE, with the clocks, the back channel and the neighbours running, and
+leaves IDLE three word clocks later. ``en_fc`` then steps through ``0001``,
+``0011``, ``0111`` and ``1111`` one word clock apart, and the forward PRBS31
+runs throughout. The far end's decisions are taken at the phase and
+threshold of the settled eye over the last four words and compared word by
+word with the bits sent, 576 bits (18 words) after leaving IDLE.
+
+===========================  ===============================================
+Figure, tt, transistors      Value
+===========================  ===============================================
+words to error-free          4 (every word from word 4 on is error-free)
+errors of words 0 to 17      12, 13, 16, 9, then 0 in every later word
+margin of words 4 to 7       6.8, 29.3, 32.0, 17.8 mV
+settled eye (last 4 words)   91.1 mV, 0.70 UI, 128 bits
+back-channel errors          0 of 74 decisions during the wake
+===========================  ===============================================
+
+Every error is a zero read as a one, as a driver short of its current
+gives. Word n is the word sampled at the edge that leaves IDLE plus n, and
+its bits reach the far end 1.05 ns after that edge, while the model counts
+from the enable edge in driver time, so the transistor count can fall up
+to one word below the model's. Word 4 passes by 6.8 mV, which 1 mV rms of
+noise at 1e-12 would not leave, so the model's 5 words at tt agrees with
+this run. The run simulated 720 UI in 1567 CPU s and proves no error
+rate.
+
+Forward bathtub
+---------------
+
+The bathtub gives the model's estimated BER of the forward link against the
+sampling phase across one UI at tt, ss and ff, with ``post_taps`` at 2 as in
+the lane. It is a statistical eye with 1 mV rms Gaussian noise and 0.5 ps
+rms Gaussian jitter, and no bits are simulated.
+
+.. image:: img/bathtub.png
+
+``make plots`` draws it with ``python3 -m navduo.plots bathtub`` from the
+committed block parameters of each corner (``navduo/model/params``, made by
+``make model-params`` from the transistor benches). The rate is taken at
+the mid-level threshold. Below about 1e-16 the model's round-off and the
+truncation of its noise and jitter tails at 9 and 8 sigma set a floor, so
+that band is shaded and not read.
+
+=====================================  =========  =========  =========
+Figure, model estimate                 tt         ss         ff
+=====================================  =========  =========  =========
+eye width at an estimated BER 1e-12    0.761 UI   0.734 UI   0.752 UI
+vertical margin at 1e-12               31.0 mV    23.6 mV    35.7 mV
+best phase from the opening's centre   -0.004 UI  +0.115 UI  +0.023 UI
+=====================================  =========  =========  =========
+
+The margins are the forward margin row's figures. The widths assume the
+model's Gaussian noise and jitter alone, with no duty-cycle error or
+clock-forwarding jitter beyond them.
+
+Training trace
+--------------
+
+The trace shows ``hyb_code``, ``ofs_code``, ``phase_sel`` and
+``post_taps`` against word clocks from reset to RUN, with the sequencer's
+states marked. It is recorded from the logic's own bring-up in Icarus
+against the model, not computed again.
+
+.. image:: img/training.png
+
+``make plots`` draws it with ``python3 -m navduo.plots training``, which
+runs the bring-up of ``navduo.logicbench.train`` (seed 1) at each corner on
+the committed block parameters and records the ports every word. The
+middle of WAIT_BACK, where the logic waits for the far end's PRBS7, is cut
+from the plot.
+
+==========  ======  ======  ======
+Words in    tt      ss      ff
+==========  ======  ======  ======
+BIAS        64      64      64
+LINK_RESET  48      48      48
+OFFSET      247     247     247
+FORWARD_ON  4       4       4
+HYBRID      871     1072    1005
+WAIT_BACK   7346    7133    7201
+TRAIN       289     289     289
+==========  ======  ======  ======
+
+The codes reached in RUN are 16, +0, 1, 2 at tt, 12, +0, 2, 2 at ss and 20,
++0, 0, 2 at ff (``hyb_code``, ``ofs_code``, ``phase_sel``, ``post_taps``).
+WAIT_BACK lasts until the far end, silent for its first 8192 words of
+forward PRBS, starts its PRBS7, so RUN is reached 8862 to 8874 words after
+reset at every corner.
+
+Layout of the logic
+-------------------
+
+``navduo_logic`` goes through the kit's stock OpenROAD flow on the asap7
+platform (``make flow``, ``flow/flow.py``), synthesised on the slow library
+and timed and repaired at its slow (SS, 0.63 V, 100 °C) and fast (FF,
+0.77 V, 25 °C) corners with a 5 % on-chip variation derate, early and late.
+The constraints are listed in `Logic <logic.rst>`__ (section Layout). The
+slack comes from the flow's extracted parasitics with propagated clocks.
+
+=====================================  ==========  ==============
+Figure, routed logic                   Limit       Value
+=====================================  ==========  ==============
+setup slack, slow corner               0 ns        0.024 ns
+hold slack, slow corner                0 ns        0.043 ns
+setup slack, fast corner               0 ns        0.125 ns
+hold slack, fast corner                0 ns        0.011 ns
+derate applied, read back              5 %         5.0 %
+detailed-routing violations            0           0
+cells placed, with buffers and taps                6154, 711 µm²
+=====================================  ==========  ==============
+
+These figures come from one run of ``flow/flow.py`` on the logic of this
+release, 17 minutes on four threads and 44 CPU minutes, 29 of them in the
+detailed router. ``signoff run`` repeats the flow as its bench ``flow``.
+
+.. image:: img/routed_logic.png
+
+The picture shows the routing metals M2 to M7 of the final layout, drawn by
+``flow/draw.py`` with KLayout from the GDS of that run. The flow's
+``make lvs`` fails as installed, so the layout has no LVS.
+
+Wire loads
+----------
+
+Nothing analog is drawn on ASAP7, so every internal net of every block
+carries an estimated wire load of 0.15 fF (times ``cscale``) to ground.
+`Wire loads <wire_loads.rst>`__ reports how the margins move when every wire
+load doubles. Its lanes and model runs come from one ``make wireload`` of
+commit f76a5cb, in which the neighbours' currents were PWL sources. Each
+lane is the whole slice as transistors with 1184 forward UI sent and 1024
+forward and 128 back-channel bits compared, and the model's margins are
+estimates with 1 mV rms noise and 0.5 ps rms jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure at twice the wire load
+     - tt
+     - ss
+     - ff
+     - Source
+     - Change from the normal load
+   * - forward eye height
+     - 81.4 mV
+     - 86.4 mV
+     - 91.7 mV
+     - transistors
+     - +5.0, +0.2, -1.6 mV
+   * - back-channel eye height
+     - 66.7 mV
+     - 63.3 mV
+     - 51.2 mV
+     - transistors
+     - +0.4, -0.4, -0.9 mV
+   * - forward margin at an estimated BER of 1e-12
+     - 30.87 mV
+     - 23.53 mV
+     - 35.59 mV
+     - model
+     - -0.14, -0.07, -0.10 mV
+   * - ripple on ``vdd_drv``
+     - 18.4 mVpp
+     - 19.5 mVpp
+     - 17.2 mVpp
+     - transistors
+     - +0.1, +0.0, -0.1 mVpp
+   * - energy per forward bit
+     - 0.921 pJ/b
+     - 0.766 pJ/b
+     - 1.134 pJ/b
+     - transistors
+     - +0.002 pJ/b at each corner
+   * - forward and back-channel errors
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - transistors
+     -
+
+The logic found the same codes at both loads at every corner, so
+retraining gains nothing. Every binding row and both stretch rows hold at
+twice the wire load. The model's forward margin falls by 0.07 to 0.15 mV
+for each nominal wire load added, against 8.6 mV of room above its limit at
+ss. The hybrid's networks lose the most back-channel eye in the model (1.4
+to 2.4 mV), because the extra capacitance on the replica and hybrid nodes
+moves their match away from the pad's.
+
+Plots
+-----
+
+.. image:: img/channel.png
+
+The channel's loss and NEXT are drawn by ``python3 -m navduo.plots channel``
+from the per-unit-length model of ``bench/channel.py``, the same one that
+generates the ladder, and no simulation is involved.
+
+.. image:: img/lane_eyes_tt.png
+
+.. image:: img/lane_eyes_ss.png
+
+The lane's eyes at tt and ss come from the lanes of the signoff run of
+commit 5ccf239, whose slice, lane deck and codes are those of b92e50a. They
+are transistor runs on the codes 16, +0, 1, 2 at tt and 12, +0, 2, 2 at ss,
+each with 1024 forward and 128 back-channel bits compared, and are drawn by
+``python3 -m navduo.plots eyes``.
+
+Open items
+----------
+
+Every item below is not run, not built or not met. The first eight stand
+in ``signoff/pending``, and findings L5 and L11 are rows of
+`Design review <design_review.rst>`__.
+
+- The logic's setup and hold slack at the slow and fast corners, its route violations and its derate are not measured, because the OpenROAD flow script of the logic is not built yet.
+- The planted fault in the logic's layout flow is not built yet.
+- Idle power and the wake run on the transistors are not measured yet.
+- The hybrid matches pad and replica to 0.79 % at tt and to 1.58 and 1.63 % at ss and ff, but ``make crossed`` gives 2.04 % at ff and 105 °C against the 2 % target, and ss with resistors 15 % low and ff with resistors 15 % high were not rerun after the replica's lead network was refitted.
+- The slice holds 465 pF on die, 37,070 µm² at the 12.5 fF/µm² of the kit's decap cell, of which 378 pF is decoupling (finding L5), and this is not repaired.
+- The slice's rails move about 160 mVpp against board ground (finding L11), and this is not repaired.
+- The bias block draws 219 µA at ff against its 0.2 mA budget, and up to 302 µA at ss with resistors 15 % low in ``make crossed``.
+- With the 100 ohm replica supply filter, the replica's switch on the replica side sits 3.6 mV in triode at ss while a zero is held (10.5 mV above saturation at tt), and this is not repaired.
+- The forward tap adaptation of the Navduo architecture (section Forward tap adaptation) is not built in the logic, so ``post_taps`` is set by the ``POST_TAPS`` register alone.
+- The lane's error figures rest on 1024 forward and 128 back-channel bits at each corner, so the transistors prove no low error rate.

@@ -52,11 +52,13 @@ The eyes above come from the tt and ss lanes of the signoff run of commit 5ccf23
 
 The design-review runs and their figures are in [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in [doc/design_notes.rst](doc/design_notes.rst).
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the slice's ports, registers and operating conditions with every figure by corner, each with its run, its source and the bits simulated.
+
 ## Sign-off
 
 `signoff` is a tool the project needs: it judges the benches against the specification's limits, which sit in `signoff/navduo.limits.toml`, an unchanged copy of the locked file. Only `SIGNOFF PASS`, its last line, is signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
-The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang for `make rtl-lint`, Python 3.11, and `signoff` on the PATH. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) are installed into `build/venv` from `requirements.txt`.
+The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PDK_ROOT`, Icarus Verilog 13, Yosys with read_slang for `make rtl-lint`, OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME` (with openroad and yosys on the PATH) for the logic's flow, KLayout's Python module in `$PYTHON_EXE` for the picture of the routed logic, Python 3.11, and `signoff` on the PATH. The flow's `make lvs` fails as installed, so the logic's layout has no LVS, and the flow stops at its own final report. The Python packages (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) are installed into `build/venv` from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
@@ -69,6 +71,9 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make rtl-lint` | the logic through Icarus and a Yosys synthesis, failing on a latch |
 | `make model-params` | regenerates `navduo/model/params/*.json`, the block parameters of the three corners that the logic's testbench uses |
 | `make channel` | regenerates `bench/channel.sp` from `bench/channel.py` |
+| `make flow` | the logic through the kit's stock OpenROAD flow on asap7 (`flow/flow.py`, work in `build/flow`), printing its slack at the slow and fast corners, route violations and derate, then `doc/img/routed_logic.png` drawn by KLayout (`flow/draw.py` through `$PYTHON_EXE`) |
+| `make plots` | `doc/img/bathtub.png` (the model's forward bathtub at tt, ss and ff), `doc/img/training.png` (the logic's bring-up in Icarus against the model) and `doc/img/channel.png` |
+| `make idle-wake` | idle power at tt, ss and ff and a wake from idle at tt on the transistor lane (`bench/idle_wake.py`; `IDLE_WAKE_ARGS="--codes tt:hyb=16,ofs=+0,sel=1,post=2 ..."` gives the codes instead of training) |
 | `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
 CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of b92e50a took 58 minutes on eight cores and 204.9 CPU minutes, so a machine with two cores needs at least 103 minutes of CI's 120, an estimate from the CPU minutes that was not run there. Each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 47 CPU minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
@@ -96,6 +101,7 @@ A script that runs a deck changes only its `.param` lines, and keeps in Python o
 |---|---|
 | `spice/` | one subcircuit per block; `ser8to4`, `driver` and `slice` are the levels above the leaf cells |
 | `rtl/` | the logic (SystemVerilog): sequencer, register block, PRBS generators and checkers, descrambler, calibrations, 32:8 stage |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC (in ps), the script that runs the flow and reads its reports, the timing report that the flow sources at its end, and the KLayout drawing script |
 | `bench/` | channel generator and its generated ladder, package, far end, the scripts that run the block benches, crossed-corner and wire-load runs, review benches, the logic's testbench |
 | `bench/blocks/` | the block benches as plain ngspice decks, one per block, each of which runs by hand at one corner (below) |
 | `navduo/` | lane bench command, measurements, raw-file reader, the statistical model (`navduo/model`), the logic's testbench runner (`navduo/logicbench`), the reset test |
