@@ -96,7 +96,7 @@ def idle_lane(corner, codes):
 
 
 def leave_time():
-    """en_fc leaves 0000 at a word edge, launched by the logic as d2g is."""
+    """en_fc leaves 0000 at a word edge, LAUNCH after it like the lane's other logic outputs."""
     return START + WAKE_IDLE_WORDS * WORD_TIME + lane.LAUNCH
 
 

@@ -158,7 +158,9 @@ Performance
 -----------
 
 The figures below come from the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit b92e50a on 2026-12-21, called the signoff run here.
+clean clone of commit f3d8d68 on 2026-12-21, called the signoff run here.
+Its lane, model, slicer and logic figures equal those of the signoff run of
+commit b92e50a, whose slice and codes it shares.
 Its benches are listed in the table. The lane sends 1184 forward UI of
 PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the
 neighbours switching, and compares the last 1024 forward bits and the 128
@@ -181,6 +183,9 @@ slicer             ``python3 bench/slicer_mc.py``      hybrid, filter and slicer
 logic              ``python3 -m navduo.logicbench``    cocotb on Icarus against the link model of each
                                                        corner, and a reset test that fails on any
                                                        unknown output, run once
+flow               ``python3 flow/flow.py``            the logic through the kit's stock OpenROAD flow
+                                                       on asap7, timed at its slow and fast libraries,
+                                                       run once
 =================  ==================================  =================================================
 
 Transistor figures come from schematics with estimated wire loads, because
@@ -373,13 +378,14 @@ one corner only, the other corners are marked as not required.
      - reset test
      -
    * - setup and hold slack of the routed logic at the slow and fast
-       corners with a 5 % derate, route violations
+       corners with a 5 % derate, route violations, derate read back
      - at least 0 ns, 0 violations, derate at least 5 %
-     - not in this run
-     -
-     -
-     - OpenROAD flow
-     - see `Layout of the logic`_
+     - slow: setup 0.024 ns, hold 0.043 ns; fast: setup 0.125 ns, hold
+       0.011 ns; 0 violations; 5.0 %
+     - run once
+     - run once
+     - routed logic, OpenROAD
+     - flow bench, see `Layout of the logic`_
      -
 
 Every binding row is met at tt, ss and ff on the codes that the logic found,
@@ -595,14 +601,14 @@ detailed-routing violations            0           0
 cells placed, with buffers and taps                6154, 711 µm²
 =====================================  ==========  ==============
 
-These figures come from one run of ``flow/flow.py`` on the logic of this
-release, 17 minutes on four threads and 44 CPU minutes, 29 of them in the
-detailed router. ``signoff run`` repeats the flow as its bench ``flow``.
+These figures come from the bench ``flow`` of the signoff run. A run of the
+same flow on four threads gave the same figures in 17 minutes and 44 CPU
+minutes, 29 of them in the detailed router.
 
 .. image:: img/routed_logic.png
 
 The picture shows the routing metals M2 to M7 of the final layout, drawn by
-``flow/draw.py`` with KLayout from the GDS of that run. The flow's
+``flow/draw.py`` with KLayout from the GDS of the run on four threads. The flow's
 ``make lvs`` fails as installed, so the layout has no LVS.
 
 Wire loads
@@ -694,17 +700,15 @@ each with 1024 forward and 128 back-channel bits compared, and are drawn by
 Open items
 ----------
 
-Every item below is not run, not built or not met. The first eight stand
-in ``signoff/pending``, and findings L5 and L11 are rows of
+Every item below is not met or not repaired. The first five stand in
+``signoff/pending``, and findings L5 and L11 are rows of
 `Design review <design_review.rst>`__.
 
-- The logic's setup and hold slack at the slow and fast corners, its route violations and its derate are not measured, because the OpenROAD flow script of the logic is not built yet.
-- The planted fault in the logic's layout flow is not built yet.
-- Idle power and the wake run on the transistors are not measured yet.
 - The hybrid matches pad and replica to 0.79 % at tt and to 1.58 and 1.63 % at ss and ff, but ``make crossed`` gives 2.04 % at ff and 105 °C against the 2 % target, and ss with resistors 15 % low and ff with resistors 15 % high were not rerun after the replica's lead network was refitted.
 - The slice holds 465 pF on die, 37,070 µm² at the 12.5 fF/µm² of the kit's decap cell, of which 378 pF is decoupling (finding L5), and this is not repaired.
 - The slice's rails move about 160 mVpp against board ground (finding L11), and this is not repaired.
 - The bias block draws 219 µA at ff against its 0.2 mA budget, and up to 302 µA at ss with resistors 15 % low in ``make crossed``.
 - With the 100 ohm replica supply filter, the replica's switch on the replica side sits 3.6 mV in triode at ss while a zero is held (10.5 mV above saturation at tt), and this is not repaired.
-- The forward tap adaptation of the Navduo architecture (section Forward tap adaptation) is not built in the logic, so ``post_taps`` is set by the ``POST_TAPS`` register alone.
+- The lane's ``d2g`` sources change 65 ps after phase 0, while the routed logic launches ``d2g`` on the falling edge before phase 0. The serializer's rank takes the same bits in both cases, and the lane was not rerun with the logic's launch time.
+- Adaptive forward taps, which the specification leaves to later work, are not built, so ``post_taps`` is set by the ``POST_TAPS`` register alone.
 - The lane's error figures rest on 1024 forward and 128 back-channel bits at each corner, so the transistors prove no low error rate.

@@ -67,12 +67,17 @@ Clocking and data timing
 
 The 2 GHz cycle that starts at a rising edge of ``clk_word`` is numbered
 4k, where k counts word clocks. Forward UI 8c + j is the bit that ``d2g[j]``
-holds during cycle c.
+holds during cycle c, which the serializer's rank takes on ck2g[4], half a
+cycle after the rising edge that starts it.
 
 The word on ``tx_word`` (or the PRBS31 word) is sampled at word edge k and
 appears on ``d2g`` in cycles 4k + 1 to 4k + 4, byte m of the word in cycle
-4k + 1 + m. The 2 GHz side finds the word boundary from a flag that toggles
-at every word edge.
+4k + 1 + m. Each byte is launched on the falling edge of ``clk_2g`` half a
+cycle before its cycle starts, so it is settled well before the rank takes
+it. The 2 GHz side finds the word boundary from a flag that toggles at every
+word edge, takes bytes 1 to 3 of the next word on the 2 GHz edge that
+coincides with the word edge and picks each byte a rising edge before it is
+launched, byte 0 of a word straight from the word side.
 
 The slicer decision of cycle c at phase p is taken at UI 8c + p. Phases 2 to
 5 are captured on the next rising edge of ``clk_2g``. Phases 6 and 7 are
@@ -91,13 +96,16 @@ advances one word per word clock in every state. Its word is sent unless
 Clock crossings
 ~~~~~~~~~~~~~~~
 
-Both clocks rise together, so every crossing is a single-cycle path timed
-against the 2 GHz clock (500 ps). The 2 GHz flip-flops read ``tx_bits``,
-``phase_sel`` and the word toggle from word-clock flip-flops, and the word
-side reads the decision shift register. The last byte of a word is loaded on
-the 2 GHz edge that coincides with the next word edge, which is a same-edge
-hold check between the two clocks. The path from the falling-edge capture
-flip-flop to the shift register is a half cycle (250 ps).
+Both clocks rise together. The 2 GHz flip-flops read ``phase_sel`` and the
+word toggle from word-clock flip-flops, and the word side reads the
+decision shift register, each a single-cycle path timed against the 2 GHz
+clock (500 ps). The next word (``tx_next``, the value that ``tx_bits`` takes
+at the word edge) is loaded into the 2 GHz side only on the edge that
+coincides with the word edge, a whole word after the word clock launched
+it, so that path is a multicycle of four 2 GHz cycles, with its hold check
+on the launching edge. The paths from the falling-edge capture flip-flop to
+the shift register and from ``byte_next`` to ``d2g`` are half cycles
+(250 ps).
 
 Sequencer
 ---------

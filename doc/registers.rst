@@ -117,7 +117,8 @@ ERRORS (0x18)
 -------------
 
 Bits 15:0 count the decisions that the PRBS7 checker found wrong while it
-held lock, saturating at 65535. A write of any value clears the count.
+held lock, saturating at 65535, one word clock after the word that carried
+them. A write of any value clears the count.
 
 TIMEOUT_CAL (0x1C) and TIMEOUT_LINK (0x20)
 ------------------------------------------

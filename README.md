@@ -19,7 +19,7 @@ Ports, supply domains and signal conventions of every block are listed in [doc/b
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` makes on a clean clone of commit b92e50a, on 2026-12-21 (WAKE_SLICER). Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner. The column at twice the wire load comes from `make wireload` ([doc/wire_loads.rst](doc/wire_loads.rst)), on the same codes, with the neighbours' currents as PWL sources.
+The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit f3d8d68 on 2026-12-21, and the [datasheet](doc/datasheet.rst) gives each of them with its run, its source and the bits simulated, together with idle power, wake, the forward bathtub, the training trace and the routed logic. Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner. The column at twice the wire load comes from `make wireload` ([doc/wire_loads.rst](doc/wire_loads.rst)), on the same codes, with the neighbours' currents as PWL sources.
 
 | Figure | Source | Limit | tt | ss | ff | Twice the wire load: tt, ss, ff |
 |---|---|---|---|---|---|---|
@@ -37,8 +37,11 @@ The figures below come from the `signoff run` that `.ci/run` makes on a clean cl
 | forward eye over 1024 bits, model against lane | model | within 20 % | 85.7 mV, 12.8 % | 70.3 mV, 18.4 % | 98.8 mV, 5.9 % | |
 | slicer offset after trim, worst of 30 seeds | transistors | 10 mV | 3.87 mV, 0 seeds at a code limit | 4.03 mV, 0 seeds at a code limit | 4.16 mV, 0 seeds at a code limit | |
 | codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 2, 2 | 20, +0, 0, 2 | the same |
+| logic's setup and hold slack, slow library (SS, 0.63 V, 100 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.024 ns, hold 0.043 ns | | | |
+| logic's setup and hold slack, fast library (FF, 0.77 V, 25 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.125 ns, hold 0.011 ns | | | |
+| detailed-routing violations, derate read back from the timing | routed logic, OpenROAD | 0, 5 % | 0, 5.0 % | | | |
 
-Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, and at twice the wire load as well. The model's forward eye differs from the lane's by 12.8 % at tt, 18.4 % at ss and 5.9 % at ff; at ss the model sits below the lane, and the matched phi windows of finding L4 opened the lane's eye there from 80.9 to 86.2 mV, which moved the agreement from 13.0 % to 18.4 %. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.919 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 52.1 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
+Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, and at twice the wire load as well, and the logic's six rows are met by the routed logic. The model's forward eye differs from the lane's by 12.8 % at tt, 18.4 % at ss and 5.9 % at ff; at ss the model sits below the lane, and the matched phi windows of finding L4 opened the lane's eye there from 80.9 to 86.2 mV, which moved the agreement from 13.0 % to 18.4 %. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.919 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 52.1 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
 
 The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter and slicer) after the logic's offset search, measured with the forward signal on. The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 13 cases with 0 failures, and its reset test found 0 unknown outputs.
 
@@ -53,6 +56,10 @@ The eyes above come from the tt and ss lanes of the signoff run of commit 5ccf23
 The design-review runs and their figures are in [doc/design_review.rst](doc/design_review.rst), and the failures met while designing are in [doc/design_notes.rst](doc/design_notes.rst).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the slice's ports, registers and operating conditions with every figure by corner, each with its run, its source and the bits simulated.
+
+The logic's rows come from the bench `flow` of the same run (`flow/flow.py`), which takes the logic through the kit's stock OpenROAD-flow-scripts flow on asap7 from synthesis to detailed routing and its final report, timed at the slow and fast libraries in one run. `signoff sim` of that bench on two threads and a run of the same flow on four threads, both on the same sources, gave the same figures. The picture of the routed logic below was drawn by `flow/draw.py` from the GDS of the run on four threads.
+
+![Routed logic, metals M2 to M7](doc/img/routed_logic.png)
 
 ## Sign-off
 
@@ -76,7 +83,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make idle-wake` | idle power at tt, ss and ff and a wake from idle at tt on the transistor lane (`bench/idle_wake.py`; `IDLE_WAKE_ARGS="--codes tt:hyb=16,ofs=+0,sel=1,post=2 ..."` gives the codes instead of training) |
 | `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
-CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of b92e50a took 58 minutes on eight cores and 204.9 CPU minutes, so a machine with two cores needs at least 103 minutes of CI's 120, an estimate from the CPU minutes that was not run there. Each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 47 CPU minutes. The signoff run reruns the model, slicer and logic rows under each planted fault in `tests/faults/`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of f3d8d68 ended in `SIGNOFF PASS` with every row met and the four planted faults in `tests/faults/` caught, each by rerunning the rows of its bench (logic, model, slicer and flow). It took 80 minutes on eight cores and 324.4 CPU minutes. A machine with two cores would therefore need at least 162 minutes, over CI's 120, an estimate from the CPU minutes that was not run there. The logic's flow runs twice (its bench and the planted derate slip), about 43 CPU minutes each, 32 of them in the detailed router, and each lane's deck takes about 2.4 CPU seconds per forward UI sent, about 48 CPU minutes. The pending list carries this as `ci_two_cores`.
 
 ## Lane codes
 
