@@ -37,9 +37,9 @@ The figures below come from the `signoff run` that `.ci/run` made on a clean clo
 | forward eye over 1024 bits, model against lane | model | within 20 % | 85.7 mV, 12.8 % | 70.3 mV, 18.4 % | 98.8 mV, 5.9 % | |
 | slicer offset after trim, worst of 30 seeds | transistors | 10 mV | 3.87 mV, 0 seeds at a code limit | 4.03 mV, 0 seeds at a code limit | 4.16 mV, 0 seeds at a code limit | |
 | codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 2, 2 | 20, +0, 0, 2 | the same |
-| logic's setup and hold slack, slow library (SS, 0.63 V, 100 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.024 ns, hold 0.043 ns | | | |
-| logic's setup and hold slack, fast library (FF, 0.77 V, 25 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.125 ns, hold 0.011 ns | | | |
-| detailed-routing violations, derate read back from the timing | routed logic, OpenROAD | 0, 5 % | 0, 5.0 % | | | |
+| logic's setup and hold slack, slow library (SS, 0.63 V, 100 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.024 ns, hold 0.043 ns | run once | run once | |
+| logic's setup and hold slack, fast library (FF, 0.77 V, 25 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.125 ns, hold 0.011 ns | run once | run once | |
+| detailed-routing violations, derate read back from the timing | routed logic, OpenROAD | 0, 5 % | 0, 5.0 % | run once | run once | |
 
 Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, and at twice the wire load as well, and the logic's six rows are met by the routed logic. The model's forward eye differs from the lane's by 12.8 % at tt, 18.4 % at ss and 5.9 % at ff; at ss the model sits below the lane, and the matched phi windows of finding L4 opened the lane's eye there from 80.9 to 86.2 mV, which moved the agreement from 13.0 % to 18.4 %. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.919 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 52.1 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
 
