@@ -456,6 +456,16 @@ platform (``flow/``), timed with the kit's slow library (SS, 0.63 V,
   stimulus over 400,000 words gave the same outputs as the binary versions
   in Icarus.
 
+- The flow takes about 43 CPU minutes, 32 of them in the detailed router,
+  and runs twice in CI (its bench and the planted derate slip), which takes
+  CI past what two cores can finish in 120 minutes. The router's first pass
+  took 11.4 CPU minutes at 40 % utilisation and 0.40 placement density and
+  11.2 at 25 % and 0.30, so a looser floorplan does not help. Area mapping
+  in ABC and synchronous resets both gave more cells after synthesis than
+  the default mapping of the same logic (5160 against about 4920, and 5503
+  against 5175), and neither was routed. The router's time is left
+  as it is, and the pending list carries the two-core estimate.
+
 Lane measurements
 -----------------
 
