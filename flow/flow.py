@@ -1,6 +1,6 @@
 """The logic through the kit's stock OpenROAD flow on asap7, then its slack, route violations and derate.
 
-    python3 flow/flow.py [--dir DIR] [--cores N]
+    python3 flow/flow.py [--dir DIR] [--cores N] [--report-only]
 """
 
 import argparse
@@ -24,8 +24,7 @@ class FlowError(Exception):
 
 
 def folders(work):
-    base = pathlib.Path(work) / "{}" / "asap7" / NICKNAME / "base"
-    return {name: pathlib.Path(str(base).format(name)) for name in ("results", "reports", "logs")}
+    return {name: pathlib.Path(work) / name / "asap7" / NICKNAME / "base" for name in ("results", "reports", "logs")}
 
 
 def run_flow(work, cores):

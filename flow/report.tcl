@@ -35,14 +35,13 @@ foreach corner {slow fast} {
 # with the derate removed, and the ratio of the arrivals is the derate that
 # the flow applied. Only paths launched at time zero qualify, because a
 # launch edge's time and a port's external delay take no derate.
-set launch [all_registers -rise_clock clk_word]
-set capture [all_registers -rise_clock clk_word]
+set word_registers [all_registers -rise_clock clk_word]
 foreach {edge delay} {late max early min} {
-  lassign [worst slow $delay -from $launch -to $capture] slack arrival($edge) name($edge)
+  lassign [worst slow $delay -from $word_registers -to $word_registers] slack arrival($edge) name($edge)
 }
 unset_timing_derate
 foreach {edge delay} {late max early min} {
-  set plain($edge) [lindex [worst slow $delay -from $launch -to [endpoint $name($edge)]] 1]
+  set plain($edge) [lindex [worst slow $delay -from $word_registers -to [endpoint $name($edge)]] 1]
   puts $report "arrival_${edge}_derated_s = $arrival($edge)"
   puts $report "arrival_${edge}_plain_s = $plain($edge)"
 }
