@@ -16,9 +16,9 @@ $(VENV)/.installed: requirements.txt
 lane: venv
 	signoff sim signoff/navduo.toml lane --corner $(CORNER)
 
-# the model, slicer and logic benches of the sign-off, one corner at a time
-.PHONY: model slicer logic
-model slicer logic: venv
+# the model, slicer, bias, capture and logic benches of the sign-off, one corner at a time
+.PHONY: model slicer logic bias capture
+model slicer logic bias capture: venv
 	signoff sim signoff/navduo.toml $@ --corner $(CORNER)
 
 # the pending list is printed whether signoff passes or not, and a failure still fails

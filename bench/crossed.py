@@ -31,7 +31,8 @@ CORNERS = {
 
 def verdict_tails(figures):
     return (figures["tail_error_max_pct"] <= 5.0 and figures["line_mirror_margin_mv"] > 0
-            and figures["bias_current_ua"] > 0)
+            and figures["bias_current_ua"] > 0 and figures["lpf_cm_error_mv"] <= 5.0
+            and figures["nc2b_headroom_mv"] > 0)
 
 
 def verdict_r12(figures):
@@ -64,23 +65,31 @@ def verdict_supply(figures):
     return figures["r6_zmax_ohm"] < 1.0 and figures["r6_ripple_mvpp"] <= 25.0
 
 
+def verdict_model(figures):
+    # the rows' own limits, forward margin and wake
+    return figures["forward_margin_mv"] >= 15.0 and 0 < figures["wake_words"] <= 32
+
+
 # name: python arguments from the project's root, figures shown in the table, test that the block works,
 # whether vref reaches the deck
 BENCHES = {
     "tails": ("bench/tails.py", ["tail_error_max_pct", "pulsed_error_max_pct", "pad_swing_mvpp",
-                                 "line_mirror_margin_mv", "bias_current_ua"], verdict_tails, True),
+                                 "line_mirror_margin_mv", "bias_current_ua", "lpf_cm_error_mv", "nc2b_headroom_mv",
+                                 "replica_zero_headroom_mv"], verdict_tails, True),
     "r12_ser8to4": ("bench/review/r12_ser8to4.py", ["r12_errors", "r12_bits", "ser_delay_min_ps",
                                                     "ser_delay_max_ps", "rank_clock_low_mv", "ser_out_high_mv",
                                                     "ser_out_low_mv"], verdict_r12, False),
     "ckbuf4g": ("-m navduo.blockrun bench/blocks/ckbuf4g.sp", ["phi0_width_ps", "phi1_width_ps", "phi2_width_ps",
                                                              "phi3_width_ps", "phi_spread_ps"], verdict_ckbuf4g, False),
     "r8_lpf": ("bench/review/r8_lpf.py", ["lpf_gain_db", "lpf_f0_ghz", "lpf_atten_8g_db"], verdict_lpf, False),
-    "slicer_trim": ("bench/slicer_offset.py", ["offset_untrimmed_mv", "trim_step_mv", "trim_range_mv",
-                                               "offset_trimmed_mv"],
+    "slicer_trim": ("bench/slicer_offset.py", ["slicer_input_cm_mv", "offset_untrimmed_mv", "trim_step_mv",
+                                               "trim_range_mv", "offset_trimmed_mv"],
                     verdict_slicer, False),
     "r7_hybrid": ("bench/review/r7_hybrid.py", ["r7_mismatch_pct", "r7_code", "r7_echo_mvpp"],
                   verdict_hybrid, False),
     "r6_supply": ("bench/review/r6_supply.py", ["r6_zmax_ohm", "r6_ripple_mvpp"], verdict_supply, False),
+    "model": ("-m navduo.model", ["forward_margin_mv", "wake_words", "model_forward_eye_mv", "model_back_eye_mv",
+                                  "hyb_code", "slicer_step_mv"], verdict_model, False),
 }
 
 class CornerError(Exception):

@@ -2,7 +2,9 @@
 """Back-channel slicer offset after the logic's trim search, over fixed seeds of threshold mismatch."""
 
 import concurrent.futures
+import importlib.util
 import math
+import os
 import pathlib
 import re
 import sys
@@ -15,18 +17,29 @@ sys.path.insert(0, str(ROOT))
 from navduo import rawfile, spicerun  # noqa: E402
 from navduo.prbs import prbs  # noqa: E402
 
+# the filter's f0 as the review's r8_lpf fits it
+review_spec = importlib.util.spec_from_file_location("r8_lpf", ROOT / "bench" / "review" / "r8_lpf.py")
+r8_lpf = importlib.util.module_from_spec(review_spec)
+review_spec.loader.exec_module(r8_lpf)
+
 DECKS = ROOT / "bench" / "blocks"
 SEARCH_DECK = DECKS / "slicer_mc_search.sp"
 FORWARD_DECK = DECKS / "slicer_mc_forward.sp"
+FILTER_DECK = DECKS / "slicer_mc_filter.sp"
 CELLS_INCLUDE = DECKS / "slicer_mc_cells.inc"
+FILTER_INCLUDE = DECKS / "slicer_mc_filter.inc"
 FORWARD_INCLUDE = DECKS / "slicer_mc_forward.inc"
 START_INCLUDES = {False: DECKS / "slicer_mc_start_off.inc", True: DECKS / "slicer_mc_start_on.inc"}
 
 SEEDS = range(1, 31)
 # threshold mismatch of a one-fin device; a device of n fins draws sigma / sqrt(n)
 SIGMA_ONE_FIN = 30e-3
-MISMATCH_CELLS = ("hybrid", "lpf", "slicer")
-JOBS = 2
+MISMATCH_CELLS = ("hybrid", "lpf", "slicer", "bias")
+# the bias block draws from a stream of its own, so the other cells keep the draws they had
+# before it was seeded
+OWN_STREAMS = {"bias": 1}
+FILTER_CELLS = ("bias", "lpf", "slicer")
+JOBS = int(os.environ.get("SLICER_MC_JOBS", "2"))
 
 PERIOD = 500e-12
 UI = 62.5e-12
@@ -77,6 +90,11 @@ INSTANCES = {
     "slicer": ("xslicer", {"inp": "lpf_p", "inn": "lpf_n", "clk": "ck_slicer", "o5": "ofs5", "o4": "ofs4",
                            "o3": "ofs3", "o2": "ofs2", "o1": "ofs1", "o0": "ofs0", "out": "bc_dec",
                            "vdd": "vdd_dig", "vss": "0"}),
+    "bias": ("xbias", {"vref": "vref", "en_fc0": "en_fc0", "en_fc1": "en_fc1", "en_fc2": "en_fc2",
+                       "en_fc3": "en_fc3", "en_ck": "en_ck", "en_bc": "en_bc", "vb_fc0": "vb_fc0",
+                       "vb_fc1": "vb_fc1", "vb_fc2": "vb_fc2", "vb_fc3": "vb_fc3", "vb_pre": "vb_pre",
+                       "vb_ck": "vb_ck", "vb_bc": "vb_bc", "vb_mux": "vb_mux", "vb_ckbuf": "vb_ckbuf",
+                       "vdd": "vdd_dig", "vss": "0"}),
 }
 
 
@@ -90,6 +108,7 @@ START_HEADS = {
 CODE_VECTORS = [f"v(ofs{bit})" for bit in range(6)]
 SEARCH_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", "v(testp)", "v(testn)", *CODE_VECTORS]
 FORWARD_VECTORS = ["v(ck_slicer)", "v(bc_dec)", "v(lpf_p)", "v(lpf_n)", *CODE_VECTORS]
+FIRST_TAIL = "i(@n.xlpf.ntail1[ids])"
 
 
 class MeasurementError(Exception):
@@ -126,7 +145,9 @@ def device_fins(line):
 
 def add_mismatch(text, cells, seed, sigma=SIGMA_ONE_FIN):
     """The netlist with delvtrand on every transistor of the named cells; returns it and the draws."""
-    rng = np.random.default_rng(seed)
+    shared = np.random.default_rng(seed)
+    generators = {cell: np.random.default_rng([seed, OWN_STREAMS[cell]]) if cell in OWN_STREAMS else shared
+                  for cell in cells}
     lines = join_continuations(text)
     found = {}
     current = None
@@ -145,7 +166,7 @@ def add_mismatch(text, cells, seed, sigma=SIGMA_ONE_FIN):
         elif current in cells and head and head[0] in "nm":
             body, _, comment = line.partition("$")
             body = re.sub(r"\s+delvtrand\s*=\s*\S+", "", body.rstrip())
-            value = rng.normal(0.0, sigma / math.sqrt(device_fins(body)))
+            value = generators[current].normal(0.0, sigma / math.sqrt(device_fins(body)))
             found[current][tokens[0].lower()] = value
             line = f"{body} delvtrand={value:.6g}" + (f"  ${comment}" if comment else "")
         elif current in cells and head and head[0] == "x":
@@ -240,21 +261,22 @@ def instance_line(cell, ports, subckt):
     return " ".join([name, *(nodes[port] for port in ports), subckt])
 
 
-def cells_include(netlist_text, seed=None):
-    """Text of slicer_mc_cells.inc: the nominal cells, or renamed copies with one seed's mismatch.
+def cells_include(netlist_text, seed=None, cells=MISMATCH_CELLS):
+    """Text of slicer_mc_cells.inc (or, with FILTER_CELLS, of slicer_mc_filter.inc): the nominal cells,
+    or renamed copies with one seed's mismatch.
 
-    Returns the text and the draws by cell and device, empty for the nominal cells.
+    The draws are those of every cell in MISMATCH_CELLS, whichever cells the include holds. Returns
+    the text and the draws by cell and device, empty for the nominal cells.
     """
+    decks = "slicer_mc_filter.sp" if cells == FILTER_CELLS else "slicer_mc_search.sp and slicer_mc_forward.sp"
     if seed is None:
-        head = ["* nominal cells of slicer_mc_search.sp and slicer_mc_forward.sp, "
-                "written by bench/slicer_mc.py --stimulus"]
-        lines = [instance_line(cell, subckt_ports(netlist_text, cell), cell) for cell in MISMATCH_CELLS]
+        head = [f"* nominal cells of {decks}, written by bench/slicer_mc.py --stimulus"]
+        lines = [instance_line(cell, subckt_ports(netlist_text, cell), cell) for cell in cells]
         return "\n".join(head + lines) + "\n", {}
 
     text, draws = add_mismatch(netlist_text, MISMATCH_CELLS, seed)
-    lines = [f"* cells of slicer_mc_search.sp and slicer_mc_forward.sp with the threshold mismatch "
-             f"of seed {seed}, written by bench/slicer_mc.py"]
-    for cell in MISMATCH_CELLS:
+    lines = [f"* cells of {decks} with the threshold mismatch of seed {seed}, written by bench/slicer_mc.py"]
+    for cell in cells:
         renamed = f"{cell}_seed{seed}"
         body = subckt_text(text, cell)
         first = body[0].split()
@@ -451,17 +473,21 @@ class Bench:
         nominal, _ = cells_include(self.netlist_text)
         if not CELLS_INCLUDE.is_file() or CELLS_INCLUDE.read_text() != nominal:
             raise MeasurementError(f"{CELLS_INCLUDE} is missing or stale; rerun with --stimulus")
+        if not FILTER_INCLUDE.is_file() or FILTER_INCLUDE.read_text() != cells_include(self.netlist_text,
+                                                                                     cells=FILTER_CELLS)[0]:
+            raise MeasurementError(f"{FILTER_INCLUDE} is missing or stale; rerun with --stimulus")
         if not FORWARD_INCLUDE.is_file() or FORWARD_INCLUDE.read_text() != forward_include():
             raise MeasurementError(f"{FORWARD_INCLUDE} is missing or stale; rerun with --stimulus")
         for forward, path in START_INCLUDES.items():
             if not path.is_file() or path.read_text() != START_HEADS[forward] + "\n":
                 raise MeasurementError(f"{path} is missing or stale; rerun with --stimulus")
 
-    def place(self, name, cells, starts):
+    def place(self, name, cells, filter_cells, starts):
         """A run directory of its own, with the includes the decks read."""
         directory = self.directory / name
         directory.mkdir(parents=True, exist_ok=True)
         (directory / CELLS_INCLUDE.name).write_text(cells)
+        (directory / FILTER_INCLUDE.name).write_text(filter_cells)
         (directory / FORWARD_INCLUDE.name).write_text(FORWARD_INCLUDE.read_text())
         for forward, path in START_INCLUDES.items():
             (directory / path.name).write_text(starts[forward])
@@ -470,16 +496,23 @@ class Bench:
     def prepare(self):
         # every seed starts from the nominal operating point, which spares ngspice its gmin stepping
         empty = {forward: path.read_text() for forward, path in START_INCLUDES.items()}
-        directory = self.place("nominal", CELLS_INCLUDE.read_text(), empty)
+        directory = self.place("nominal", CELLS_INCLUDE.read_text(), FILTER_INCLUDE.read_text(), empty)
         self.starts = {}
         for forward, deck in ((False, SEARCH_DECK), (True, FORWARD_DECK)):
             plots = spicerun.run_plain(deck, "start", directory, self.corner, params={"op_only": "1"},
-                                       required=["v(hyb_p)", "v(lpf_p)", "v(xbias.ota)"])
+                                       required=["v(hyb_p)", "v(lpf_p)", "v(xbias.gmp)"])
             point = plots[-1]
             self.starts[forward] = start_include({name: float(np.real(point[name][0])) for name in point.names},
                                                  forward)
             (directory / START_INCLUDES[forward].name).write_text(self.starts[forward])
         self.reference = self.forward_run("nominal", directory, 0)
+        self.filter = self.filter_run("nominal", directory)
+
+    def filter_run(self, name, directory):
+        """The filter's gain, f0, first tail current and output common mode at this seed."""
+        plots = spicerun.run_plain(FILTER_DECK, "filter", directory, self.corner,
+                                   required=["v(lpf_p)", "v(lpf_n)", FIRST_TAIL])
+        return filter_figures(name, plots)
 
     def run(self, deck, name, directory, params, required, steps):
         """One run at the first time step that converges; returns its last plot and the retries."""
@@ -504,7 +537,8 @@ class Bench:
     def seed(self, seed):
         name = f"seed{seed:02d}"
         cells, draws = cells_include(self.netlist_text, seed)
-        directory = self.place(name, cells, self.starts)
+        filter_cells, _ = cells_include(self.netlist_text, seed, FILTER_CELLS)
+        directory = self.place(name, cells, filter_cells, self.starts)
         plot, retries = self.run(SEARCH_DECK, "search", directory, {"estimate": f"{pair_estimate(draws['slicer']):.6e}"},
                                  SEARCH_VECTORS, SEARCH_STEPS)
         result = judge_search(name, cycles(plot, self.corner.vdd))
@@ -514,7 +548,39 @@ class Bench:
                                     FORWARD_FIRST_EDGE, FORWARD_STOP))
         result["seed"] = seed
         result["retries"] = retries + forward["retries"]
+        result["filter"] = self.filter_run(name, directory)
         return result
+
+
+def filter_figures(name, plots):
+    """DC gain in dB, f0 in Hz, first tail current and output common mode from the filter deck's run."""
+    points = [plot for plot in plots if "operating point" in plot.name.lower()]
+    sweeps = [plot for plot in plots if "frequency" in plot]
+    if len(points) != 1 or len(sweeps) != 1:
+        raise MeasurementError(f"{name}: the filter run holds {len(points)} operating points and "
+                               f"{len(sweeps)} sweeps, one each expected")
+    point, sweep = points[0], sweeps[0]
+    tail = abs(float(np.real(point[FIRST_TAIL][0])))
+    common = float(np.real(point["v(lpf_p)"][0] + point["v(lpf_n)"][0])) / 2
+    freq = np.real(sweep["frequency"])
+    gain = sweep["v(lpf_p)"] - sweep["v(lpf_n)"]
+    if not (np.isfinite(gain).all() and math.isfinite(tail) and math.isfinite(common)) or abs(gain[0]) <= 0:
+        raise MeasurementError(f"{name}: the filter run gives no finite gain, tail or common mode")
+    try:
+        f0, _ = r8_lpf.biquad_fit(freq, gain)
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{name}: no biquad fits the filter's response ({error})") from error
+    if not (math.isfinite(f0) and freq[0] < f0 < freq[-1]):
+        raise MeasurementError(f"{name}: fitted f0 of {f0:.4g} Hz lies outside the sweep")
+    return {"gain_db": 20 * math.log10(abs(gain[0])), "f0": abs(float(f0)), "tail": tail, "common": common}
+
+
+def spread(values):
+    """Minimum, maximum and sample sigma of a figure over the seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.isfinite(values).all():
+        raise MeasurementError("fewer than two finite values for a spread")
+    return float(values.min()), float(values.max()), float(values.std(ddof=1))
 
 
 def waves(name, plot, vdd, stop):
@@ -664,6 +730,7 @@ def write_includes():
     """Writes the committed includes of the decks from the cells in spice/ and the channel ladder."""
     cells = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in MISMATCH_CELLS)
     CELLS_INCLUDE.write_text(cells_include(cells)[0])
+    FILTER_INCLUDE.write_text(cells_include(cells, cells=FILTER_CELLS)[0])
     FORWARD_INCLUDE.write_text(forward_include())
     # empty in the tree, so a run by hand finds its own operating point
     for forward, path in START_INCLUDES.items():
@@ -694,7 +761,9 @@ def main(argv=None):
               f" (forward off {result['offset_off'] * 1e3:+7.3f} mV, bracket {result['resolution'] * 1e3:.3f} mV),"
               f" leak {result['leak'] * 1e3:.3f} mVpp"
               + (f", {result['against']} decisions against the threshold, offset at least "
-                 f"{result['bound'] * 1e3:.3f} mV" if result["against"] else ""))
+                 f"{result['bound'] * 1e3:.3f} mV" if result["against"] else "")
+              + f"; filter {result['filter']['gain_db']:.2f} dB, f0 {result['filter']['f0'] / 1e9:.3f} GHz,"
+              f" first tail {result['filter']['tail'] * 1e6:.2f} uA, output at {result['filter']['common'] * 1e3:.1f} mV")
     print(f"seeds = {len(results)}")
     print(f"offset_trimmed_mv = {trimmed_offset(results) * 1e3:.3f}")
     print(f"forward_decisions_against = {sum(r['against'] for r in results)}")
@@ -705,6 +774,30 @@ def main(argv=None):
     print(f"forward_leak_mv = {worst([r['leak'] for r in results]) * 1e3:.3f}")
     print(f"forward_cycles = {min(r['forward_cycles'] for r in results)}")
     print(f"step_retries = {sum(r['retries'] for r in results) + bench.reference['retries']}")
+    try:
+        gains = spread([r["filter"]["gain_db"] for r in results])
+        f0s = spread([r["filter"]["f0"] for r in results])
+        tails = spread([r["filter"]["tail"] for r in results])
+        commons = spread([r["filter"]["common"] for r in results])
+    except MeasurementError as error:
+        print(f"slicer_mc: {error}", file=sys.stderr)
+        return 1
+    nominal = bench.filter
+    print(f"filter_gain_nominal_db = {nominal['gain_db']:.2f}")
+    print(f"filter_gain_min_db = {gains[0]:.2f}")
+    print(f"filter_gain_max_db = {gains[1]:.2f}")
+    print(f"filter_gain_sigma_db = {gains[2]:.3f}")
+    print(f"filter_f0_nominal_ghz = {nominal['f0'] / 1e9:.3f}")
+    print(f"filter_f0_min_ghz = {f0s[0] / 1e9:.3f}")
+    print(f"filter_f0_max_ghz = {f0s[1] / 1e9:.3f}")
+    print(f"filter_f0_sigma_pct = {f0s[2] / np.mean([r['filter']['f0'] for r in results]) * 100:.2f}")
+    print(f"filter_tail_nominal_ua = {nominal['tail'] * 1e6:.2f}")
+    print(f"filter_tail_min_ua = {tails[0] * 1e6:.2f}")
+    print(f"filter_tail_max_ua = {tails[1] * 1e6:.2f}")
+    print(f"filter_tail_sigma_pct = {tails[2] / np.mean([r['filter']['tail'] for r in results]) * 100:.2f}")
+    print(f"filter_output_cm_nominal_mv = {nominal['common'] * 1e3:.1f}")
+    print(f"filter_output_cm_min_mv = {commons[0] * 1e3:.1f}")
+    print(f"filter_output_cm_max_mv = {commons[1] * 1e3:.1f}")
     return 0
 
 

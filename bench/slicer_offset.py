@@ -8,9 +8,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from navduo.spicerun import ROOT, Corner, SimulationError, run_plain
+from navduo.model import blocks
+from navduo.spicerun import Corner, SimulationError
 
-DECK = ROOT / "bench" / "blocks" / "slicer_offset.sp"
 # the deck's clock period and its count of stairs
 PERIOD = 500e-12
 STAIRS = 26
@@ -31,13 +31,13 @@ def deck_params(code, levels, vcm):
     if levels.size + WARMUP_CYCLES > STAIRS:
         raise SimulationError(f"{levels.size} levels do not fit the deck's {STAIRS} stairs")
     return {"code": int(code), "vcm": f"{vcm:.6g}", "lo": f"{levels[0]:.9g}", "step": f"{step:.9g}",
-            "levels": levels.size, "warmup": WARMUP_CYCLES, "maxstep": f"{TIME_STEP:.1e}"}
+            "levels": levels.size, "warmup": WARMUP_CYCLES}
 
 
 def decisions(corner, code, levels, vcm, name):
     count = WARMUP_CYCLES + len(levels)
-    plots = run_plain(DECK, name, corner.dir, corner, params=deck_params(code, levels, vcm),
-                      required=("v(out)", "v(clk)", "i(vslicer)"))
+    plots = blocks.run_staircase(corner, deck_params(code, levels, vcm), name, corner.dir, steps=[TIME_STEP],
+                                 required=("v(out)", "v(clk)", "i(vslicer)"))
     plot = plots[-1]
     time = np.real(plot["time"])
     clock = np.real(plot["v(clk)"])
@@ -108,16 +108,16 @@ def best_code(measure, untrimmed, step, sign):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vcm", type=float, default=0.5, help="input common mode in volts")
-    args = parser.parse_args()
+    parser.parse_args()
     try:
         corner = Corner()
+        common_mode = blocks.filter_common_mode(corner, corner.dir, "slicer_cm")
         found = {}
 
         def measure(code):
             if code not in found:
                 label = f"slicer_c{code:+d}".replace("+", "p").replace("-", "m")
-                found[code] = threshold(corner, code, args.vcm, label)
+                found[code] = threshold(corner, code, common_mode, label)
             return found[code][0]
 
         untrimmed = measure(0)
@@ -128,6 +128,7 @@ def main():
         print(f"slicer_offset: {error}", file=sys.stderr)
         return 1
 
+    print(f"slicer_input_cm_mv = {common_mode * 1e3:.1f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.3f}")
     print(f"trim_step_mv = {trim['step'] * 1e3:.3f}")
     print(f"trim_sign = {trim['sign']}")

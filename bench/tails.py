@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Tail currents of mux4cml, predrv, drvcell and fwdclk against their design currents, and the pad swing."""
+"""Tail currents of mux4cml, predrv, drvcell and fwdclk against their design currents, the pad swing, and the
+filter's output common mode and the replica's switch headroom on the operating point."""
 
 import argparse
 import pathlib
@@ -53,6 +54,11 @@ WAKE_TOLERANCE = 0.02
 WAKE_TAILS = {"mux_main": 0, "predrv_main": 0, "drvcell_main": 0, "drvcell_group1": 1,
               "drvcell_group2": 2, "drvcell_group3": 3}
 BIAS_BUDGET = 0.2e-3
+# the filter's second common-mode amplifier and the replica's rep-side switch of a main cell
+FILTER_VECTORS = ["v(lpf_p)", "v(lpf_n)", "v(xlpf.ref)", "v(xlpf.x2)", "v(xlpf.tc2)", "v(@n.xlpf.nc2b[vdssat])"]
+REPLICA_SWITCH = "xreplica.xcell3.nmn"
+REPLICA_VECTORS = ["v(rep)", "v(xreplica.xcell3.srcm)", f"v(@n.{REPLICA_SWITCH}[vdssat])",
+                   f"i(@n.{REPLICA_SWITCH}[ids])"]
 
 
 class MeasureError(Exception):
@@ -138,6 +144,28 @@ def worst_error_pct(measured, design):
     return worst, worst_name
 
 
+def headroom(drain, source, saturation):
+    """Drain-source voltage of an nmos less its saturation voltage; negative in triode."""
+    values = np.array([drain, source, saturation], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a headroom input is not finite")
+    return float(drain - source - abs(saturation))
+
+
+def common_mode_error(positive, negative, reference):
+    """Output common mode of a differential pair of nodes less its reference."""
+    values = np.array([positive, negative, reference], dtype=float)
+    if not np.all(np.isfinite(values)) or reference <= 0:
+        raise MeasureError("no valid common mode or reference")
+    return float((positive + negative) / 2 - reference)
+
+
+def op_value(plot, vector):
+    if vector not in plot:
+        raise MeasureError(f"the operating point has no {vector}")
+    return float(np.real(plot[vector][0]))
+
+
 def mirror_margin(plot, device, line, vdd):
     """Drain-source voltage of a line pmos less its saturation voltage."""
     drain = float(np.real(plot[f"v({line})"][0]))
@@ -172,7 +200,11 @@ def main(argv=None):
         directory = corner.dir / "tails"
         # the operating point with the post taps on; the deck's transient is cut to one step
         op = run_deck(corner, "tails_op", directory, dict(common, post=3, clocked=0, tstep="50p", tstop="50p",
-                                                          tmax="50p"), tail_vectors + bias_vectors)
+                                                          tmax="50p"),
+                      tail_vectors + bias_vectors + FILTER_VECTORS)
+        # a held zero steers every main cell of the replica into rep
+        zero = run_deck(corner, "tails_zero", directory, dict(common, post=3, clocked=0, zero=1, tstep="50p",
+                                                              tstop="50p", tmax="50p"), REPLICA_VECTORS)
         tran = run_deck(corner, "tails_tran", directory,
                         dict(common, post=0, tstep=f"{TIME_STEP:g}", tmax=f"{TIME_STEP:g}"),
                         [tail_vectors[list(TAILS).index(name)] for name in PULSED] + ["v(pad_dq)", "v(pad_ck)"])
@@ -194,6 +226,20 @@ def main(argv=None):
         bc_line = abs(float(np.real(plot["i(@n.xbias.ndbc[ids])"][0])))
         margins = [mirror_margin(plot, device, line, corner.vdd) for device, line in LINE_MIRRORS.items()]
         bc_margin = mirror_margin(plot, "nmbc", "vb_bc", corner.vdd)
+
+        lpf_p, lpf_n = op_value(plot, "v(lpf_p)"), op_value(plot, "v(lpf_n)")
+        lpf_ref = op_value(plot, "v(xlpf.ref)")
+        lpf_cm_error = common_mode_error(lpf_p, lpf_n, lpf_ref)
+        nc2b_headroom = headroom(op_value(plot, "v(xlpf.x2)"), op_value(plot, "v(xlpf.tc2)"),
+                                 op_value(plot, "v(@n.xlpf.nc2b[vdssat])"))
+
+        plot_zero = plot_with(zero, "v(rep)", "op")
+        switch_current = abs(op_value(plot_zero, f"i(@n.{REPLICA_SWITCH}[ids])"))
+        if switch_current < 0.5 * design["replica_main"]:
+            raise MeasureError(f"the replica's rep-side switch carries {switch_current * 1e6:.1f} uA in a held zero")
+        rep_zero = op_value(plot_zero, "v(rep)")
+        replica_headroom = headroom(rep_zero, op_value(plot_zero, "v(xreplica.xcell3.srcm)"),
+                                    op_value(plot_zero, f"v(@n.{REPLICA_SWITCH}[vdssat])"))
 
         wave = plot_with(tran, "v(pad_dq)", "time")
         time = np.real(wave["time"])
@@ -234,6 +280,12 @@ def main(argv=None):
     print(f"bc_line_ua = {bc_line * 1e6:.3f}")
     print(f"line_mirror_margin_mv = {min(margins) * 1e3:.1f}")
     print(f"bc_mirror_margin_mv = {bc_margin * 1e3:.1f}")
+    print(f"lpf_cm_mv = {(lpf_p + lpf_n) / 2 * 1e3:.1f}")
+    print(f"lpf_ref_mv = {lpf_ref * 1e3:.1f}")
+    print(f"lpf_cm_error_mv = {abs(lpf_cm_error) * 1e3:.2f}")
+    print(f"nc2b_headroom_mv = {nc2b_headroom * 1e3:.1f}")
+    print(f"rep_zero_mv = {rep_zero * 1e3:.1f}")
+    print(f"replica_zero_headroom_mv = {replica_headroom * 1e3:.1f}")
     print(f"pad_swing_mvpp = {pad_swing * 1e3:.2f}")
     print(f"pad_ck_swing_mvpp = {clock_swing * 1e3:.2f}")
     print(f"mux_line_ripple_mv = {mux_line_ripple * 1e3:.3f}")

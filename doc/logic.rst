@@ -79,14 +79,13 @@ word edge, takes bytes 1 to 3 of the next word on the 2 GHz edge that
 coincides with the word edge and picks each byte a rising edge before it is
 launched, byte 0 of a word straight from the word side.
 
-The slicer decision of cycle c at phase p is taken at UI 8c + p. Phases 2 to
-5 are captured on the next rising edge of ``clk_2g``. Phases 6 and 7 are
-captured on the falling edge in cycle c + 1, and phases 0 and 1 on the
-falling edge in cycle c, followed by one more rising-edge flip-flop, so
-every decision enters the shift register at the rising edge that starts
-cycle c + 2. At word edge k the word side takes the decisions of cycles
-4k − 6 to 4k − 3, the oldest in bit 0, and works on them during word k.
-``rx_word`` and ``rx_valid`` show them from word edge k + 1.
+The slicer decision of cycle c at phase p is taken at UI 8c + p. Phases 0 to
+3 are captured on the rising edge of ``clk_2g`` that ends cycle c, and
+phases 4 to 7 on the falling edge in cycle c + 1. Every decision enters the
+shift register at the rising edge that starts cycle c + 2. At word edge k
+the word side takes the decisions of cycles 4k − 6 to 4k − 3, the oldest in
+bit 0, and works on them during word k. ``rx_word`` and ``rx_valid`` show
+them from word edge k + 1.
 
 The PRBS31 generator (x^31 + x^28 + 1, bit n is bit n − 28 xor bit n − 31,
 as ``navduo.prbs.prbs(31)``) starts from all ones when reset is released and
@@ -106,6 +105,20 @@ it, so that path is a multicycle of four 2 GHz cycles, with its hold check
 on the launching edge. The paths from the falling-edge capture flip-flop to
 the shift register and from ``byte_next`` to ``d2g`` are half cycles
 (250 ps).
+
+``bc_dec`` is launched by the slicer clock, ck2g[p] after ckbuf2g and
+phmux, which at ss reaches the slicer about 45 ps later than p UI after the
+rising edge of ``clk_2g`` at the logic. The slicer needs up to about 190 ps
+at ss to resolve a 1 mV input. Each phase is therefore captured by the
+first edge of ``clk_2g`` that comes at least 5 UI (312 ps) after its slicer
+clock, which leaves about 270 ps at ss and about 80 ps between a slow
+decision and the capture edge at phases 3 and 7. A rising-edge
+capture reaches the shift register one cycle later and a falling-edge
+capture half a cycle later, and both arrive at the start of cycle c + 2.
+The latency is therefore the same at every phase, so ``ECHO_LAG``, the
+correlator's window (which moves with ``phase_sel`` alone), the checker's
+flush and training hold at every phase. The mux between the two capture
+flip-flops is selected by ``phase_sel[2]``.
 
 Sequencer
 ---------
@@ -235,6 +248,106 @@ its first bit. The search ends within 57 bits of the end of the PRBS7, so
 the first valid words still carry zeros of the preamble. While it has not
 yet locked, a new PRBS7 lock sends it back to waiting. Leaving RUN and IDLE
 clears it. ``rx_word`` carries no payload while ``rx_valid`` is low.
+
+Testbench
+---------
+
+The testbench (``python3 -m navduo.logicbench``, sources in
+``bench/logic/``) runs ``navduo_logic`` in Icarus under cocotb against the
+link model of one corner and a model of the far end. The far end falls
+silent on a link reset, talks 8192 words after it sees the forward tails
+on, sends 4096 words of PRBS7 and then its payload under the PRBS15
+scrambler. Once a word the test reads the ports, feeds the forward bits
+and codes to the link model and plays the next four decisions on
+``bc_dec``. The slicer clock of phase p comes p UI plus 45 ps after the
+rising edge of ``clk_2g``, and each decision is valid a seeded 150 to
+190 ps after it, so a capture edge less than 235 ps after p UI sees some
+decisions late.
+
+The link model takes the phase that ``phmux`` selects for each word (the
+sequencer's next ``phase_sel``), so a new phase reaches its decisions in the
+same word as it reaches the slicer. The hybrid and offset codes are taken
+from the ports and reach the model one word late, a word of extra loop
+delay in the calibrations. Its decisions follow their forward bits by one
+word, which ``ECHO_LAG`` absorbs (the model's echo lag plus 32 UI). With
+the phase taken from the ports instead, a bit slip of the tt model between
+phases 4 and 5 fell after the checker's flush and always failed phase 5,
+so the trained phase depended on the bench's own lag.
+
+Some cases replace the link model with an ideal slicer, which returns the
+far end's bits at every phase, or noise at chosen phases from the word
+edge at which ``phase_sel`` reaches them.
+
+============================  ======  =============================================
+Case                          Corner  Passes when
+============================  ======  =============================================
+``bringup_tt``, ``_ss``,      each    RUN is reached and held for 256 words
+``_ff``                               without a PRBS7 error, ``phase_sel`` is the
+                                      centre of the longest run in
+                                      ``STATUS.pass_mask``, and every field of
+                                      ``CODES`` equals its port
+``hybrid_range``              tt      an echo that no code removes ends in FAIL
+                                      with hybrid_range at hyb_code 31
+``offset_range``              tt      100 mV of offset ends in FAIL with
+                                      offset_range at −31
+``r1_silent_then_talking``    tt      with 30 mV of offset, OFFSET ends before the
+                                      far end talks, RUN is reached and the
+                                      threshold is within 5 mV of mid-eye
+``r2_residual_echo``          tt      with 5 mVpp of echo left, WAIT_BACK lasts
+                                      until the far end talks, then RUN
+``r3_restart_after_fail``     tt      after FAIL, a start silences a talking far
+                                      end, keeps it silent through HYBRID and
+                                      reaches RUN
+``s1_equal_payload``          tt      4096 zeros and 4096 ones of payload arrive
+                                      without error, with ``rx_valid`` held
+``s2_forward_payload``        tt      ``tx_word`` reaches ``d2g`` without error in
+                                      RUN while the back channel runs on
+``s3_idle``                   ss      with 10 mV of offset, so that hyb_code and
+                                      ofs_code train away from 16 and 0, IDLE and
+                                      the way back keep every code, the clock and
+                                      the back channel, and the tails come back
+                                      one group a word within 8 words
+``s4_stuck_at_0``, ``_1``     tt      decisions stuck from WAIT_BACK end in FAIL
+                                      with no_back_channel 8192 words later
+``v3_capture_slots``          tt      ideal slicer, each phase held in turn in
+                                      RUN: the word side's decisions are exactly
+                                      10 bits behind the bench's at every phase,
+                                      with lock and no error
+``v6_trained_phase``          tt      ideal slicer with noise at phases 0, 2 and
+                                      7, codes held at 13 and −3: the pass mask is
+                                      01111010, the trained phase is 4 and
+                                      ``CODES`` equals the ports
+``v8_offset_timeout``         tt      an OFFSET time-out of 64 words ends in FAIL
+                                      with offset_timeout after exactly 64 words
+``v8_hybrid_timeout``         tt      the same for HYBRID at 128 words
+``v8_train_timeout``          tt      the same for TRAIN at 100 words
+============================  ======  =============================================
+
+The reset test (``python3 -m navduo.resettest``, ``tests/logic/reset_tb.sv``)
+counts the output bits that are unknown after reset.
+
+Each broken copy below is one edit to the RTL, and the whole testbench was
+run on it. Every one of them fails at least one case.
+
+==============================================  ================================
+Broken copy                                     Cases that fail
+==============================================  ================================
+phases 2 to 5 captured on the rising edge and   ``v3_capture_slots``
+6, 7, 0 and 1 on the falling edge
+rising and falling captures swapped             14 cases, ``v3_capture_slots``
+                                                among them
+TRAIN takes the lowest passing phase            ``bringup_tt``, ``bringup_ss``,
+                                                ``v6_trained_phase``
+``CODES`` reads ``phase_val`` for               ``bringup_tt``, ``bringup_ss``,
+``phase_sel``                                   ``v6_trained_phase``
+IDLE sets hyb_code to 16                        ``s3_idle``
+IDLE clears ofs_code                            ``s3_idle``
+no OFFSET time-out                              ``v8_offset_timeout``
+no HYBRID time-out                              ``v8_hybrid_timeout``
+no TRAIN time-out                               ``v8_train_timeout``
+hybrid correlation of the wrong sign            13 cases
+(``tests/faults/logic_hybrid_sign.patch``)
+==============================================  ================================
 
 Layout
 ------

@@ -15,9 +15,9 @@ Block benches
 ``navduo.model.blocks`` runs each block through its subcircuit ports on the corner's header
 and netlist. Clocks and data come through a source resistance with real edges, and every
 block is loaded with its next stage. The model bench (``python3 -m navduo.model``), block
-benches and model together, took 3.3, 3.2 and 3.6 CPU minutes at tt, ss and ff on a loaded
-machine, of which the model's own arithmetic is about 50 s. The slicer's runs fall back to
-a shorter step at ff, and the supply network below takes about 3 s.
+benches and model together, took 5.4, 5.1 and 5.8 CPU minutes at tt, ss and ff on a
+loaded machine, of which the model's own arithmetic is about 1.5 minutes. The slicer's runs
+fall back to a shorter step at ff, and the supply network below takes about 3 s.
 
 =====================  ===============================================================  ==========================================
 Bench                  Circuit                                                          Parameters
@@ -36,6 +36,8 @@ bias settling          ``en_fc`` staged one group per word after idle, driver cu
                        into the pad with a forward zero held                            ``settling_final_ma``
 slicer offset          threshold at ofs_code 0, +24 and -24, staircases of 1 mV         ``slicer_step_mv``, ``slicer_offset_mv``
 slicer clock           ``ckbuf2g`` and ``phmux`` into the slicer's clock                ``slicer_clock_delay_ps``
+phi delay              ``bench/blocks/ckbuf4g.sp``: ``ckbuf4g`` with both ``mux4cml``,  ``phi_delay_ps``
+                       ``fwdclk`` and the clock pad as its load, 15 ps clock edges
 slicer noise           ``.noise`` at a bias point inside the integration phase          ``slicer_noise_mv_rms``
 supply network         ``navduo.model.supply``, no transistors: the package, the        ``bounce_*_ohm``, ``rail_drv_*_ohm``,
                        slice's decaps as ``slice.sp`` places them, both pads with       ``rail_vss_*_ohm``
@@ -48,10 +50,9 @@ post pulse one UI later. They are fitted from a PRBS rather than taken from a si
 because a bit's current depends on its neighbours in the pulse-switched multiplexers. At
 each of 125 phases of the UI the fit takes a constant and the symbols of both streams from
 -1 to 9 UI back (-1 to 12 UI for the far end), and it fails when the two streams are too
-alike (a condition number above 50) or the windows too few. At tt on the blocks of commit
-96d9d27 the fitted main pulse at the far end peaks 2.3 % below a single bit's (75.6
-against 77.4 mV per symbol at ``post_taps`` 0), and the fit leaves 1.6 mV rms at the far
-end. The bench runs at ``post_taps`` 2, where the lane runs, and took 66 CPU seconds at tt.
+alike (a condition number above 50) or the windows too few. The bench runs at
+``post_taps`` 2, where the lane runs. In the model run at tt listed under Results the fit
+left 1.3 mV rms at the far end, and the driver bench took 116 CPU seconds.
 
 AC sweeps run from 10 MHz to 40 GHz. The transfers are
 interpolated in magnitude and phase, roll off on a raised cosine from 30 GHz and are zero
@@ -63,6 +64,15 @@ supply, as in the middle of the integration phase, and ``.noise`` there gives th
 input-referred density. The rms noise is that density over a bandwidth of 1/(2T), where T
 is the time that the integration nodes take to fall to half the supply in the offset run.
 The precharge devices carry current at that bias point, so the figure is pessimistic.
+
+``phi_delay_ps`` places the forward data against everything that the lane times from its
+clock origin: the neighbours' bits and current spikes, and the far end's back-channel bits.
+The lane starts the ramps of its 4 GHz clock sources at that origin, while the driver bench
+opens a multiplexer window at the middle of its phi rise. The delay is therefore taken from
+``ckbuf4g``'s bench, run with the lane's 15 ps clock edges, as the time from the start of
+the input ramp to the middle of phi0's rise in the fourth window. The bench fails when phi0
+gives no rise or one outside a UI. The model has no default for the delay, so parameters
+without it are refused.
 
 Channel
 -------
@@ -150,10 +160,11 @@ Statistical eye
 
 A forward bit of one or zero is a symbol s of +1 or -1 that sends half the pulse, so the
 sample at phase t is c_0 s_0 + sum c_k s_k + n, with c_k = p(t + k UI) / 2 for k from -4 to
-64. The threshold is the mean level. The interference of the other cursors and of both
-neighbours' lines (FEXT and their bounce, 69 cursors each, timed 0.3 UI after the 4 GHz
-edges as in the lane) is the convolution of their two-point distributions on a grid of
-50 uV, and Gaussian noise of 1 mV rms is convolved in. Sampling jitter of 0.5 ps rms moves
+64. The threshold is the mean level. The forward data follows the 4 GHz clock origin by
+``phi_delay_ps``. The interference of the other cursors and of both neighbours' lines (FEXT
+and their bounce, 69 cursors each, launched 0.3 UI after the origin as in the lane) is the
+convolution of their two-point distributions on a grid of 50 uV, and Gaussian noise of 1 mV
+rms is convolved in. Sampling jitter of 0.5 ps rms moves
 every cursor along its own slope at once, so the eye at a phase is the Gaussian mixture of
 the eyes at the phases around it.
 
@@ -174,10 +185,35 @@ reach: the lowest of n = 512 ones lies below the level of tail probability p in 
 all runs when (1 - p)^n = 1/2, so p = 1.35e-3 for the 1024 compared bits.
 ``model_forward_eye_worst_mv`` is the worst case, 2 c_0 less the whole reach of the
 interference at the worst position, which a run of 1024 bits does not come near because
-about 200 small cursors would all have to line up. ``model_back_eye_mv`` is the worst-case
-height at the slicer input at the best of the eight phases: the back-channel pulse less its
-own ISI, the residual echo at the hybrid code with the least worst-case echo, and NEXT from
-both neighbours.
+about 200 small cursors would all have to line up.
+
+The lane fixes the neighbours' timing against its own clock, which a system does not
+promise. ``model_forward_eye_worst_align_mv`` is ``model_forward_eye_mv`` at the worst
+alignment: the neighbours' bits, current spikes and 2 Gb/s supply currents are moved later
+against the forward data in 16 steps over one UI, and the smallest opening is kept, with
+its shift as ``forward_worst_align_ps``. The forwarded clock and the back channel's leak
+stay with the slice's own clock. A shift of one UI only changes which of the eight
+positions a bit takes, so one UI covers every alignment.
+
+Back-channel eye
+----------------
+
+The slicer input of a back-channel bit is c_0 s_0 plus its own ISI (15 cursors 500 ps
+apart), the residual echo of the forward bits (97 cursors one UI apart, timed by
+``phi_delay_ps``) and NEXT from each neighbour (97 cursors, launched 0.3 UI after the clock
+origin). Both neighbours are taken to couple alike. The sampling instant is measured from
+the far end's launch, which is also the clock origin.
+
+The hybrid code is the one with the best worst-case height at its best instant on a 5 ps
+grid over the 500 ps UI. At that code, ``model_back_eye_mv`` is the opening between the
+contours at the tail probability that the lane's 128 compared back-channel bits reach
+(p = 1.08e-2), without noise or jitter, at the best instant of the same grid. This matches
+the lane's ``back_eye_mv``, which takes the best of 100 phases over the UI at the slicer
+input. ``model_back_sample_mv`` is the same opening at the best of the eight instants that
+``phase_sel`` offers (``slicer_clock_delay_ps`` after each 4 GHz edge), which is the
+figure to compare with the lane's ``back_sample_mv``, and ``phase_sel`` is that best
+instant. ``model_back_eye_worst_mv`` is the worst case, 2 c_0 less the sum of every other
+cursor's magnitude.
 
 Wake
 ----
@@ -196,81 +232,91 @@ Link model for the logic
 ``navduo.model.link.LinkModel`` returns four slicer decisions per word. Its timing, the
 definition of ``echo_lag_ui`` and the sign of ``offset_v`` are in its docstring. The
 forward bits of a word reach the main multiplexer 8 UI after their 2 GHz cycle starts,
-plus the 25 ps of ``ckbuf4g`` from the block table, and the far end launches its back bits
-at the start of each 2 GHz cycle, as in the lane.
+plus ``phi_delay_ps``, and the far end launches its back bits at the start of each 2 GHz
+cycle, as in the lane.
 
 Results
 -------
 
-Model figures from the model bench, ``python3 -m navduo.model``, run at each corner on the
-blocks and model of commit 0dfa1f3 in its signoff run, with ``post_taps`` 2, the reset value
-that the model gives the logic. The margins are estimates with 1 mV rms noise and 0.5 ps rms
-jitter, and the eye heights are taken for 1024 compared bits without noise. The parameters in
-``navduo/model/params`` were written by ``make model-params`` from the cells of the same commit.
+Model figures from the model bench, ``signoff sim signoff/navduo.toml model --corner C``,
+run once at each corner on the working tree after commit 3adcb06, with ``post_taps`` 2, the
+reset value that the model gives the logic. The bias, filter, driver and phase-selector
+cells of that tree differ from those of the signoff run of f3d8d68. The margins are estimates from the
+statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. The eye
+openings are statistical too, without noise or jitter, at the tail that 1024 compared
+forward bits or 128 compared back-channel bits reach. The parameters in
+``navduo/model/params`` were written by ``make model-params`` from the same cells.
 
-================================  ==========  ==========  ==========
-Figure                            tt          ss          ff
-================================  ==========  ==========  ==========
-``forward_margin_mv``             31.0        23.6        35.7
-``wake_words``                    5           6           5
-``model_forward_eye_mv``          85.7        70.3        98.8
-``model_forward_eye_worst_mv``    64.7        50.7        73.8
-``model_back_eye_mv``             42.3        41.8        28.2
-best ``post_taps`` (its margin)   3 (32.7)    3 (25.6)    2 (35.7)
-``hyb_code`` with least echo      15          11          18
-worst-case echo at that code      8.8 mVpp    12.8 mVpp   26.5 mVpp
-``phase_sel`` of the back eye     7           2           7
-``echo_lag_ui``                   9           9           8
-slicer trim step                  -2.30 mV    -2.42 mV    -2.34 mV
-================================  ==========  ==========  ==========
+======================================  ==============  ==============  ==============
+Figure                                  tt              ss              ff
+======================================  ==============  ==============  ==============
+``forward_margin_mv``                   33.9            38.6            32.1
+``wake_words``                          5               5               5
+``model_forward_eye_mv``                90.5            95.3            92.1
+``model_forward_eye_worst_mv``          70.7            81.3            66.5
+``model_forward_eye_worst_align_mv``    82.2 (3.9 ps)   71.1 (15.6 ps)  92.1 (0 ps)
+``model_back_eye_mv``                   67.0            70.4            53.1
+``model_back_sample_mv``                66.7            69.7            53.0
+``model_back_eye_worst_mv``             38.6            42.1            10.0
+best ``post_taps`` (its margin)         2 (33.9)        2 (38.6)        3 (33.5)
+``hyb_code`` of the back eye            16              12              19
+worst-case echo at that code            12.5 mVpp       15.6 mVpp       32.2 mVpp
+``phase_sel`` of the back eye           1               1               1
+``echo_lag_ui``                         9               9               8
+``phi_delay_ps``                        32.85           40.31           28.66
+slicer trim step                        -2.11 mV        -2.28 mV        -2.15 mV
+======================================  ==============  ==============  ==============
 
-A positive ``ofs_code`` lowers the slicer's threshold, so it raises the decisions, and a
-higher ``hyb_code`` turns the residual echo from following the forward ones to opposing
-them.
+The shift after the worst-alignment figure is ``forward_worst_align_ps``. A positive
+``ofs_code`` lowers the slicer's threshold, so it raises the decisions, and a higher
+``hyb_code`` turns the residual echo from following the forward ones to opposing them.
 
 Agreement with the lane
 -----------------------
 
-The lane prints ``model_eye_error_pct``, the distance of ``model_forward_eye_mv`` from its
-own ``forward_eye_mv`` as a share of the latter. Three tt lanes were taken apart for it,
-each 1184 forward UI of which 1024 are compared. Two ran on the blocks of commit 96d9d27
-with ``hyb_code`` 15, ``ofs_code`` 0 and ``phase_sel`` 1 fixed, and their model figures
-come from this package's block benches on the same blocks. The third is the lane command,
-``python3 -m navduo.lane``, on commit 51dbddf with the codes that the logic found on the
-model (``hyb_code`` 16, ``ofs_code`` 0, ``phase_sel`` 1); it took 51 CPU minutes.
+The lane prints ``model_eye_error_pct`` and ``model_back_eye_error_pct``, the distance of
+``model_forward_eye_mv`` from its own ``forward_eye_mv`` and of ``model_back_eye_mv`` from
+its ``back_eye_mv``, each as a share of the lane's figure. No lane was run on this model.
+The lanes below are those of the signoff run of f3d8d68 (transistors, 1184 forward UI of
+which 1024 forward and 128 back-channel bits are compared, on the logic's codes). The
+model is given twice: on the block parameters that those lanes measured, with
+``phi_delay_ps`` from ``ckbuf4g``'s bench on the same cells, and from the model bench
+listed above.
 
-==================================================  ============  ============  ============
-Figure at tt                                        96d9d27,      96d9d27,      51dbddf,
-                                                    post 0        post 2        post 2
-==================================================  ============  ============  ============
-lane ``forward_eye_mv`` (transistors)               70.3 mV       75.2 mV       71.8 mV
-lane ``bounce_vss_mvpp``, ``bounce_drv_mvpp``       160, 163      160, 163      159, 162
-lane eye with the bounce of its own rails removed   87.8 mV       96.7 mV       93.5 mV
-and with FEXT and the leak removed as well          98.2 mV       106.7 mV      104.0 mV
-``model_forward_eye_mv`` (model)                    82.8 mV       91.3 mV       85.8 mV
-``model_forward_eye_worst_mv`` (model)              57.6 mV       70.3 mV       64.8 mV
-``model_eye_error_pct``                             17.8          21.4          19.5
-==================================================  ============  ============  ============
+==========================================  ==========  ==========  ==========
+Figure                                      tt          ss          ff
+==========================================  ==========  ==========  ==========
+lane ``forward_eye_mv``                     75.95       86.18       93.34
+model, lane's blocks                        90.47       95.34       92.08
+model bench                                 90.46       95.33       92.08
+``model_eye_error_pct``, model bench        19.1        10.6        1.3
+lane ``back_eye_mv``                        66.35       63.65       52.07
+model, lane's blocks                        66.93       67.70       53.31
+model bench                                 67.03       70.45       53.09
+``model_back_eye_error_pct``, model bench   1.0         10.7        2.0
+==========================================  ==========  ==========  ==========
 
-The rails moved 160 mVpp against board ground while their difference moved 17 mVpp. A
-least-squares pulse of 55 cursors fitted to the lane's far-end output leaves 6.0 to 6.1 mV
-rms. The bounce, computed from the lane's own rails through the back termination and the
-pad capacitor, FEXT and the leak take that down to 2.4 to 2.5 mV rms, with regression
-gains of 1.14 to 1.17, 1.09 to 1.12 and 1.01 to 1.03 on the three. The supply network
-driven by the lane's own bit sequences puts 4.1 to 4.2 mV rms of bounce at the far end
-against 3.9 mV from the lane's rails, with a correlation of 0.94. The neighbours' line
-currents give most of it (2.4 and 2.5 mV rms), then the slice's own data (2.1 mV) and its
-forwarded clock (1.1 mV). The neighbours' supply currents give 0.2 mV each.
+A least-squares fit of the lane's far-end output on its forward bits (950 bits, cursors -4
+to 40, timed by ``phi_delay_ps``) peaks 138, 140 and 134 ps after the multiplexer window at
+tt, ss and ff, where the model's pulse peaks at 136, 138 and 134 ps, so the forward data
+sits at the right place against the neighbours. What remains is mostly the transmitter's
+pulse. The lane's main cursor is 60.09, 55.98 and 64.89 mV against the model's 64.05, 58.87
+and 69.37 mV, 6.2, 4.9 and 6.5 % lower, which accounts for 7.9, 5.8 and 9.0 mV of the eye.
+Two known causes are left out of the model: the lane's rails sit closer together than the
+benches' supply, and the chain of measured current, pad network and fitted line peaks
+above the ladder's own far end in the driver bench. The rest is interference, about 6.6 and
+3.4 mV more in the lane than in the model at tt and ss, and about 10 mV less at ff, where
+it nearly cancels the pulse. Sampling on the forwarded clock's crossings costs the lane
+nothing at tt and ss and 2.4 mV at ff, against its eye on ideal slots. At ss the model's
+eye spans 71 to 95 mV over the neighbours' alignment and the lane's alignment lies near the
+best of it, so only ``model_forward_eye_worst_align_mv`` holds for any alignment.
 
-The model is still high by 12 to 16 mV, and most of the difference lies in the
-transmitter's pulse. In the lane of commit 51dbddf the model's pulse peaks at 64.4 mV per
-symbol at the far end against 60.9 mV in a fit to the lane, and its long-run swing is 71.8
-against 69.6 mV. Three parts are known and left out of the model. The lane's rails sit 15
-mV closer together than the benches' supply, which lowers the pulse by 1.5 % (the driver
-bench at 0.685 V). The chain of measured current, pad network and fitted line peaks 2.6 %
-above the ladder's own far end in the driver bench, of which the line's fit above 20 GHz
-accounts for 0.6 %. The lane samples on the forwarded clock's crossings, which move by 2.3
-ps rms with the same bounce, and that costs the lane 1.5 to 2.4 mV. Driving the
-multiplexers' phases from ``ckbuf4g`` with the forwarded clock's load, or their data
-through the serializer's 4-fin output inverters, left the average pulse within 0.7 % of the
-bench's.
+On the back channel the lane's main cursor at its best phase is 41.8, 38.9 and 38.5 mV,
+and the model's 41.8, 40.5 and 39.9 mV, so drive, channel, hybrid and filter agree within
+4 %. At ss the model bench's cells raise the model's back eye by 2.7 mV over the lane's
+blocks. At ff the model's hybrid balances about half a code away from the lane's. A fit of
+the lane's slicer input on its forward bits gives 3.4 mV rms of residual echo at the
+lane's code 20, with a correlation of 0.96 to the model's echo at that code but half its
+size (7.3 mV rms). The model picks code 19, where its own echo lies 3.0 mV rms from the
+lane's echo at 20. Its opening at code 20 would be 41.8 mV, 19.7 % below the lane. Code 20
+is interpolated between the measured codes 16 and 24.

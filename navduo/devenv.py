@@ -7,11 +7,33 @@ It also writes corner.inc, which every deck of bench/blocks includes, so that a 
     cd run/mine && ngspice -b -r lpf.raw ../../bench/blocks/lpf.sp
 """
 
+import os
 import pathlib
 import sys
 import tomllib
 
 from navduo.spicerun import ROOT, UPPER_LEVELS, corner_include
+
+KIT = "asap7"
+
+
+# an OSError, so that the wire-load and idle scripts report it with their other run failures
+class KitError(OSError):
+    pass
+
+
+def kit_paths(process):
+    """The kit's model card for a process corner and its BSIM-CMG OSDI file, under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is unset, so the kit's models cannot be found")
+    models = pathlib.Path(root).absolute() / KIT / "models"
+    card = models / "ngspice" / f"7nm_{process}.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+    for path in (card, osdi):
+        if not path.is_file():
+            raise KitError(f"{path} is missing (PDK_ROOT={root})")
+    return card, osdi
 
 
 def layout(corner_name, directory):
@@ -22,11 +44,11 @@ def layout(corner_name, directory):
     if corner_name not in corners:
         raise KeyError(f"no corner {corner_name}")
     corner = corners[corner_name]
+    card, osdi = kit_paths(corner["process"].upper())
     directory.mkdir(parents=True, exist_ok=True)
-    process = corner["process"].upper()
     header = [
         f"* {corner_name}",
-        f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm",
+        f".include {card}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
@@ -42,7 +64,7 @@ def layout(corner_name, directory):
         corner_include(directory / "header.spice", directory / "cells.spice", benches=True) + "\n")
     (directory / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-        "osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+        f"osdi {osdi}\n"
     )
     params = corner.get("params", {})
     return {
@@ -65,6 +87,8 @@ def main(argv):
         exports = layout(argv[1], argv[2])
     except KeyError as error:
         sys.exit(error.args[0])
+    except KitError as error:
+        sys.exit(f"devenv: {error}")
     print("export " + " ".join(f"{name}={value}" for name, value in exports.items()))
 
 

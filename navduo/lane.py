@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from navduo import measure, neighbours, rawfile, spicerun
+from navduo import liberty, measure, neighbours, rawfile, spicerun
 from navduo.prbs import prbs
 
 UI = 62.5e-12
@@ -26,7 +26,7 @@ NEIGHBOUR_SEEDS = (0x13579BDF, 0x2468ACE1)
 
 SAVES = ["v(fe_hyb)", "v(fe_ck)", "v(fe_quiet)", "v(fe_drive)", "v(bc_dec)",
          "v(xslice.lpf_p)", "v(xslice.lpf_n)", "v(xslice.ck_slicer)",
-         "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)",
+         "v(vdd_drv)", "v(vdd_dig)", "v(vss)", "v(pad_dq)", "v(ck2g_in0)", "v(ck2g_dig)",
          "i(vsense_drv)", "i(vsense_dig)", "i(vquiet)", "i(vnbquiet)"]
 
 # codes for --fixed-codes and --raw, from the block sweeps at tt
@@ -243,7 +243,7 @@ vnbquiet nb_quiet 0 {{vdd}}
         vss = plot["v(vss)"]
         edges = measure.crossings(t, plot["v(xslice.ck_slicer)"] - vss, self.corner.vdd / 2, +1)
         edges = edges[(edges >= compare_start) & (edges < compare_stop)]
-        edges = edges[edges + 0.9 * CLOCK_PERIOD < t[-1]]
+        edges = edges[edges + 1.1 * CLOCK_PERIOD < t[-1]]
         expected = int((compare_stop - compare_start) / CLOCK_PERIOD) - 1
         if edges.size < max(expected, 16) or np.any(np.abs(np.diff(edges) - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
             raise measure.MeasureError(f"the slicer clock gave {edges.size} regular rising edges, "
@@ -252,7 +252,12 @@ vnbquiet nb_quiet 0 {{vdd}}
         # the latency comes from the slicer input, so an inverted slicer output counts every bit
         samples = measure.sample(t, slicer_input, edges)
         shift, _ = measure.align((samples > 0).astype(np.int8), self.back, back_shifts)
-        decisions = measure.decide(t, plot["v(bc_dec)"] - vss, edges + 0.9 * CLOCK_PERIOD, self.corner.vdd / 2)
+
+        # decisions as the logic takes them, on the ck2g_dig edge that the trained phase captures on
+        timing = measure.capture_timing(t, plot["v(bc_dec)"] - vss, plot["v(ck2g_dig)"] - vss, self.corner.vdd,
+                                        edges, self.codes["sel"], self.capture_setup())
+        decisions = measure.decide(t, plot["v(bc_dec)"] - vss, timing.capture, self.corner.vdd / 2)
+        figures["back_capture_margin_ps"] = timing.margin * 1e12
         _, errors = measure.align(decisions, self.back, [shift])
         figures["back_errors"] = errors
         figures["back_bits"] = decisions.size
@@ -266,6 +271,9 @@ vnbquiet nb_quiet 0 {{vdd}}
         figures["back_eye_ui"] = back_eye.width_ui
         bits = self.back[shift:shift + samples.size]
         figures["back_sample_mv"] = measure.opening(samples, bits) * 1e3
+
+    def capture_setup(self):
+        return liberty.capture_setup(self.corner.name)
 
     def measure_supply(self, plot, window, figures):
         """Ripple and bounce of the driver's rail, and energy per forward bit over whole word clocks."""
@@ -325,6 +333,13 @@ def signed(code):
     return -(code & 31) if code & 32 else code & 31
 
 
+def error_pct(model_value, lane_value):
+    """Distance of a model figure from the lane's, as a share of the lane's."""
+    if not lane_value > 0:
+        raise measure.MeasureError(f"the lane's figure {lane_value} cannot take a model's error")
+    return abs(model_value - lane_value) / lane_value * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--wireload", type=float, default=1.0,
@@ -375,6 +390,7 @@ def main(argv=None):
         figures["model_forward_eye_worst_mv"] = model_figures["model_forward_eye_worst_mv"]
         figures["model_forward_margin_mv"] = model_figures["forward_margin_mv"]
         figures["model_back_eye_mv"] = model_figures["model_back_eye_mv"]
+        figures["model_back_eye_error_pct"] = error_pct(model_figures["model_back_eye_mv"], figures["back_eye_mv"])
         figures["model_eye_error_pct"] = abs(model_eye - figures["forward_eye_mv"]) / figures["forward_eye_mv"] * 100
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -182,3 +182,114 @@ def whole_periods(start, stop, origin, period):
     begin = origin + first * period
     return begin, begin + count * period, count
 
+
+
+def settled(t, v, level, start, stop):
+    """Time from which v stays on one side of level up to stop, and whether that side is high.
+
+    Without a crossing in [start, stop] it is start.
+    """
+    t, v = _check(t, v)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("settling window outside the simulated time")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    found = crossings(times, values, level)
+    return (float(found[-1]) if found.size else float(start)), bool(values[-1] > level)
+
+
+def transition(t, v, low, high, at, span):
+    """10 to 90 % time of the edge that crosses the middle of low and high at time at."""
+    t, v = _check(t, v)
+    lower = low + 0.1 * (high - low)
+    upper = low + 0.9 * (high - low)
+    window = (t >= at - span) & (t <= at + span)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples around the edge")
+    times, values = t[window], v[window]
+    before = crossings(times, values, lower if values[-1] > values[0] else upper)
+    after = crossings(times, values, upper if values[-1] > values[0] else lower)
+    before, after = before[before <= at], after[after >= at]
+    if not before.size or not after.size:
+        raise MeasureError(f"the edge at {at:.4e} s does not reach 10 and 90 % within {span:.1e} s")
+    return float(after[0] - before[-1])
+
+
+def capture_polarity(phase):
+    """+1 for a slicer phase that the logic captures on the rising edge of ck2g_dig, -1 for the falling edge."""
+    if phase not in range(8):
+        raise MeasureError(f"slicer phase {phase} is not one of 0 to 7")
+    return +1 if phase < 4 else -1
+
+
+def capture_edges(slicer_edges, rising, falling, phase):
+    """For each slicer clock edge, the first ck2g_dig edge after it of the polarity that the phase captures on."""
+    edges = np.sort(np.asarray(rising if capture_polarity(phase) > 0 else falling, dtype=float))
+    slicer_edges = np.asarray(slicer_edges, dtype=float)
+    index = np.searchsorted(edges, slicer_edges, side="right")
+    if slicer_edges.size == 0 or np.any(index >= edges.size):
+        raise MeasureError("a slicer clock edge has no capture edge after it")
+    return edges[index]
+
+
+class Capture:
+    """Timing of each back-channel decision against the logic's capture edge, in seconds."""
+
+    def __init__(self, slicer_edges, capture, valid, high, flipped, setup):
+        self.slicer_edges = slicer_edges
+        self.capture = capture
+        self.valid = valid
+        self.high = high
+        self.flipped = flipped
+        self.setup = setup
+        self.margins = np.where(flipped, capture - valid - setup, np.nan)
+        if not flipped.any():
+            raise MeasureError("no decision changed, so nothing was timed")
+        self.worst = int(np.nanargmin(self.margins))
+        self.margin = float(self.margins[self.worst])
+        self.to_capture = capture - slicer_edges
+
+
+def capture_timing(t, decision, clock, vdd, slicer_edges, phase, setup):
+    """bc_dec against ck2g_dig: valid time, capture edge and setup of each decision after slicer_edges.
+
+    A decision is valid from its last crossing of vdd/2 before the next slicer edge. setup is a
+    table with lookup(data_slew_ps, clock_slew_ps, rising) in ps. Only the decisions that change
+    bc_dec are timed.
+    """
+    slicer_edges = np.asarray(slicer_edges, dtype=float)
+    if slicer_edges.size < 1:
+        raise MeasureError("no slicer clock edges")
+    rising = crossings(t, clock, vdd / 2, +1)
+    falling = crossings(t, clock, vdd / 2, -1)
+    capture = capture_edges(slicer_edges, rising, falling, phase)
+
+    # each decision holds until the next slicer edge, the last one for a typical period
+    last = slicer_edges[-1] + np.median(np.diff(slicer_edges)) if slicer_edges.size > 1 else capture[-1]
+    ends = np.maximum(np.append(slicer_edges[1:], last), capture)
+    if ends[-1] > t[-1]:
+        raise MeasureError("the last decision runs past the simulated time")
+    valid = np.empty(slicer_edges.size)
+    high = np.empty(slicer_edges.size, dtype=bool)
+    for index, (start, stop) in enumerate(zip(slicer_edges, ends)):
+        valid[index], high[index] = settled(t, decision, vdd / 2, start, stop)
+    before = np.interp(slicer_edges, t, decision) > vdd / 2
+    flipped = (valid > slicer_edges) & (before != high)
+    setups = np.zeros(slicer_edges.size)
+    for index in np.flatnonzero(flipped):
+        data_slew = transition(t, decision, 0.0, vdd, valid[index], 100e-12)
+        clock_slew = transition(t, clock, 0.0, vdd, capture[index], 100e-12)
+        setups[index] = setup.lookup(data_slew * 1e12, clock_slew * 1e12, bool(high[index])) * 1e-12
+    return Capture(slicer_edges, capture, valid, high, flipped, setups)
+
+
+def worst(figures):
+    """Name and value of the lowest of a dict of figures."""
+    if not figures:
+        raise MeasureError("no figures to pick from")
+    values = np.array(list(figures.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a figure is not finite")
+    name = list(figures)[int(np.argmin(values))]
+    return name, float(figures[name])

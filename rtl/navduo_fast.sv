@@ -19,7 +19,6 @@ module navduo_fast (
   logic [7:0]  byte_next;
   logic        dec_rise;
   logic        dec_fall;
-  logic        dec_late;
   logic        dec_pick;
 
   // 32:8 stage
@@ -70,6 +69,11 @@ module navduo_fast (
 
   // decision capture
 
+  // Phases 0 to 3 are caught on the rising edge that ends their cycle and
+  // phases 4 to 7 on the falling edge half a cycle later. That leaves at
+  // least 312 ps after the slicer clock (about 270 ps at ss once ckbuf2g
+  // and phmux are counted) for a decision that can take 190 ps at ss.
+  // Both captures enter the shift register on the same rising edge.
   always_ff @(posedge clk_2g or negedge rst_n)
     if (!rst_n)
       dec_rise <= 1'b0;
@@ -82,22 +86,12 @@ module navduo_fast (
     else
       dec_fall <= bc_dec;
 
-  // phases 0 and 1 are caught on the falling edge of their own cycle, so
-  // they wait one more edge to line up with the others
-  always_comb
-    case (phase_sel)
-      3'd0, 3'd1: dec_pick = dec_late;
-      3'd6, 3'd7: dec_pick = dec_fall;
-      default:    dec_pick = dec_rise;
-    endcase
+  assign dec_pick = phase_sel[2] ? dec_fall : dec_rise;
 
   always_ff @(posedge clk_2g or negedge rst_n)
-    if (!rst_n) begin
-      dec_late  <= 1'b0;
+    if (!rst_n)
       decisions <= 4'd0;
-    end else begin
-      dec_late  <= dec_fall;
+    else
       decisions <= {dec_pick, decisions[3:1]};
-    end
 
 endmodule

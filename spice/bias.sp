@@ -1,19 +1,6 @@
 .subckt bias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc
 + vb_mux vb_ckbuf vdd vss
 
-* v-to-i loop, i = vref/rlow, which biases the replica loops' amplifiers through nbiasp
-* rtop lifts the reference drain to about 0.56 v. it was sized when this loop also fed the
-* back-channel line, which now has its own constant-gm reference below.
-ninp ota vref ocs vss nmos_slvt l=20n nfin=2   $ slvt so 0.75 ua per fin leaves 0.15 v on the tail resistor
-ninn oda sense ocs vss nmos_slvt l=20n nfin=2   $ matches ninp
-nlda oda oda vdd vdd pmos_lvt l=20n nfin=1   $ minimum, 1.6 ua
-nldb ota oda vdd vdd pmos_lvt l=20n nfin=1   $ matches nlda
-rtail ocs vss {50k*rscale}   $ about 3 ua for the ota
-ccomp ota vdd {500f*cscale}   $ dominant pole, and keeps the mirror gate on vdd
-nref top ota vdd vdd pmos_slvt l=20n nfin=4   $ 6.25 ua
-rtop top sense {34k*rscale}   $ lifts the reference drain to 0.56 v, near the line voltage at ss
-rlow sense vss {58k*rscale}   $ 6.25 ua with the ota offset
-
 * swing reference, vdd less 0.2 v times vref / 0.35 v
 rswing vdd swing {40k*rscale}   $ 0.2 v at 5 ua
 nswpass swsense swgate swing vdd pmos_slvt l=20n nfin=24   $ weak inversion puts its gate at the load diode voltage, so the ota works balanced
@@ -26,7 +13,7 @@ rswtail swtail vss {60k*rscale}   $ about 3 ua for the ota
 cswgate swgate vdd {200f*cscale}   $ dominant pole of the swing loop
 
 * bias for the loop amplifiers
-nbiasp nbias ota vdd vdd pmos_slvt l=20n nfin=1   $ about 1.8 ua from the v-to-i gate
+nbiasp nbias gmp vdd vdd pmos_rvt l=20n nfin=32   $ about 1.7 ua from the constant-gm reference below
 nbiasn nbias nbias vss vss nmos_lvt l=20n nfin=1   $ diode for the amplifier tails
 
 * replica loops
@@ -164,30 +151,34 @@ ndckbuf vb_ckbuf vb_ckbuf vss vss nmos_slvt l=20n nfin=2   $ same as ndcml
 noffckbuf vb_ckbuf enb_ck vss vss nmos_rvt l=20n nfin=1   $ pulls the line to vss when off
 cdckbuf vb_ckbuf vss {100f*cscale}   $ holds the tail gate kicks to a few mv and wakes the line in about 10 ns
 
-* back-channel line, from a constant-gm reference
+* constant-gm reference, for the back-channel line and the loop amplifiers
 * the current through rgm is about n vt ln 8 / rgm, so it rises with temperature and falls with the
 * resistors. a copy of vref / r instead raised the filter current 20 % at ff and put its f0 over the limit.
-ngma gma gma vss vss nmos_slvt l=20n nfin=32   $ 32 fins hold the threshold mismatch of the pair to about 8 % of the 66 mv across rgm
-ngmb gmp gma gms vss nmos_slvt l=20n nfin=256   $ eight times ngma, weak inversion
-rgm gms vss {11k*rscale}   $ about 6 ua at tt
-ngmpa gma gmp vdd vdd pmos_lvt l=20n nfin=4   $ about 1.5 ua per fin
-ngmpb gmp gmp vdd vdd pmos_lvt l=20n nfin=4   $ matches ngmpa
-rgmsu vdd gmsu {200k*rscale}   $ start-up pull-up, 3.5 ua
-ngmsuoff gmsu gma vss vss nmos_slvt l=20n nfin=16   $ pulls the start-up node low once the loop runs
-ngmsu gmp gmsu gma vss nmos_slvt l=20n nfin=1   $ start-up, off when the loop runs
+* the pair and both pmos mirrors run in weak inversion on many fins to keep their threshold offsets
+* off the line. the mirrors are rvt, which at this current sits less deep in weak inversion than lvt,
+* so the drain voltages move the mirror ratios less from corner to corner.
+ngma gma gma vss vss nmos_slvt l=20n nfin=128
+ngmb gmp gma gms vss nmos_slvt l=20n nfin=1024   $ eight times ngma
+rgm gms vss {27.3k*rscale}   $ about 2.7 ua, an eighth of the line
+ngmpa gma gmp vdd vdd pmos_rvt l=20n nfin=64   $ about 1.5 times ngmpb's current, from its larger drain voltage
+ngmpb gmp gmp vdd vdd pmos_rvt l=20n nfin=64
+
+* start-up
+* ngmsuoff copies ngma at about eight times the pull-up current, so gmsu sits a few mv above vss
+* in every mismatch seed and the rvt start-up device sees a negative gate voltage once the loop runs
+rgmsu vdd gmsu {1.5meg*rscale}   $ about 0.5 ua
+ngmsuoff gmsu gma vss vss nmos_slvt l=20n nfin=128
+ngmsu gmp gmsu gma vss nmos_rvt l=20n nfin=1
+
+* back-channel line
 ntnbc gbc en_bc gmp vss nmos_lvt l=20n nfin=1   $ static pass, minimum
 ntpbc gbc enb_bc gmp vdd pmos_lvt l=20n nfin=1   $ static pass, minimum
 nupbc gbc en_bc vdd vdd pmos_lvt l=20n nfin=1   $ holds the mirror off, minimum
-nmbc vb_bc gbc vdd vdd pmos_lvt l=20n nfin=16   $ four times ngmpb
+nmbc vb_bc gbc vdd vdd pmos_rvt l=20n nfin=512   $ eight times ngmpb
 ndbc vb_bc vb_bc vss vss nmos_lvt l=20n nfin=4   $ line reference at 6.25 ua per fin, so the filter tails run at low density with about 0.2 v
 noffbc vb_bc enb_bc vss vss nmos_rvt l=20n nfin=1   $ pulls the line to vss when off
 cdbc vb_bc vss {200f*cscale}   $ tail gate kicks under 1 mv, wake under 10 ns
 
-cwota ota vss {cwire}
-cwoda oda vss {cwire}
-cwocs ocs vss {cwire}
-cwtop top vss {cwire}
-cwsense sense vss {cwire}
 cwnbias nbias vss {cwire}
 cwswing swing vss {cwire}
 cwswsense swsense vss {cwire}

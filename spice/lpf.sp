@@ -28,8 +28,8 @@ nmc1b vss s1n vss vss nmos_lvt l=20n nfin=4947 $ matches nmc1a
 ntail2 t2 vb vss vss nmos_lvt l=20n nfin=17    $ about 0.1 ma, more than the loads carry at ff so the common-mode loop keeps control
 n2a outn s1p t2 vss nmos_slvt l=20n nfin=66    $ weak inversion like n1a
 n2b outp s1n t2 vss nmos_slvt l=20n nfin=66    $ matches n2a
-nl2a outp x2 vdd vdd pmos_lvt l=20n nfin=3     $ about 9 ua at tt and more at ss
-nl2b outn x2 vdd vdd pmos_lvt l=20n nfin=3     $ matches nl2a
+nl2a outp x2 vdd vdd pmos_lvt l=20n nfin=16    $ about 8 ua at tt and 17 ua at ss; 16 fins keep x2 near 0.42 v at ss, so nc2b stays saturated
+nl2b outn x2 vdd vdd pmos_lvt l=20n nfin=16    $ matches nl2a
 r2a vdd fbp {2.498k*rscale}                    $ upper part of the 5.55 k load, 0.45 of it, so fbp carries 0.45 of the output swing
 r2b vdd fbn {2.498k*rscale}                    $ matches r2a
 r2c fbp outp {3.053k*rscale}                   $ lower part of the load

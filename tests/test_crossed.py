@@ -41,7 +41,8 @@ def test_layout_fails_on_a_header_without_the_line(tmp_path, monkeypatch):
 
 
 def test_tail_verdict_at_the_limit_and_beyond():
-    figures = {"tail_error_max_pct": 5.0, "line_mirror_margin_mv": 10.0, "bias_current_ua": 150.0}
+    figures = {"tail_error_max_pct": 5.0, "line_mirror_margin_mv": 10.0, "bias_current_ua": 150.0,
+               "lpf_cm_error_mv": 5.0, "nc2b_headroom_mv": 20.0}
     assert crossed.verdict_tails(figures)
     assert not crossed.verdict_tails(dict(figures, tail_error_max_pct=5.01))
     assert not crossed.verdict_tails(dict(figures, line_mirror_margin_mv=-1.0))
@@ -76,4 +77,52 @@ def test_a_bench_that_crashes_does_not_work(tmp_path, monkeypatch):
 
     monkeypatch.setattr(crossed.subprocess, "run", lambda *args, **kwargs: Result())
     result, figures, working = crossed.run_bench("r8_lpf", {}, 0.35, tmp_path / "log")
+    assert not working and result == "fails to run"
+
+
+def test_tail_verdict_checks_the_filter_common_mode_and_its_amplifier():
+    figures = {"tail_error_max_pct": 1.0, "line_mirror_margin_mv": 10.0, "bias_current_ua": 150.0,
+               "lpf_cm_error_mv": 4.9, "nc2b_headroom_mv": 0.1}
+    assert crossed.verdict_tails(figures)
+    assert not crossed.verdict_tails(dict(figures, lpf_cm_error_mv=5.1))
+    assert not crossed.verdict_tails(dict(figures, nc2b_headroom_mv=-0.1))
+
+
+def test_model_verdict_at_its_limits():
+    figures = {"forward_margin_mv": 15.0, "wake_words": 32}
+    assert crossed.verdict_model(figures)
+    assert not crossed.verdict_model(dict(figures, forward_margin_mv=14.9))
+    assert not crossed.verdict_model(dict(figures, wake_words=33))
+    assert not crossed.verdict_model(dict(figures, wake_words=0))
+
+
+def test_model_bench_runs_the_model_module_in_the_corner_environment(tmp_path, monkeypatch):
+    seen = {}
+
+    class Result:
+        returncode = 0
+        stdout = ("forward_margin_mv = 24.1\nwake_words = 6\nmodel_forward_eye_mv = 70.2\n"
+                  "model_back_eye_mv = 39.0\nhyb_code = 12\nslicer_step_mv = -2.4\n")
+        stderr = ""
+
+    def fake_run(arguments, cwd, env, capture_output, text):
+        seen["arguments"], seen["env"] = arguments, env
+        return Result()
+
+    monkeypatch.setattr(crossed.subprocess, "run", fake_run)
+    result, figures, working = crossed.run_bench("model", {"SIGNOFF_CORNER": "ss_cold"}, 0.35, tmp_path / "log")
+    assert working and result == "works"
+    assert seen["arguments"][1:] == ["-m", "navduo.model"]
+    assert seen["env"]["SIGNOFF_CORNER"] == "ss_cold"
+    assert figures["forward_margin_mv"] == 24.1
+
+
+def test_model_bench_that_stops_does_not_work(tmp_path, monkeypatch):
+    class Result:
+        returncode = 1
+        stdout = ""
+        stderr = "model: ngspice reported 'timestep too small'"
+
+    monkeypatch.setattr(crossed.subprocess, "run", lambda *args, **kwargs: Result())
+    result, figures, working = crossed.run_bench("model", {}, 0.35, tmp_path / "log")
     assert not working and result == "fails to run"

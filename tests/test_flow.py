@@ -96,3 +96,42 @@ def test_a_route_log_without_a_count_fails(tmp_path):
     (tmp_path / "5_2_route.log").write_text("detailed route stopped\n")
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp_path, tmp_path)
+
+
+def synthesis_writing(arrivals):
+    """A stand-in for the flow's make runs that leaves report.tcl's arrivals from the netlist."""
+    def run(work, cores, targets=(), log_name="flow.log"):
+        if targets and targets[0] == "run" and arrivals is not None:
+            reports = flow.folders(work)["reports"]
+            reports.mkdir(parents=True, exist_ok=True)
+            write(reports, arrivals, "navduo_derate.rpt")
+    return run
+
+
+ARRIVALS = {name: TIMING[name] for name in flow.ARRIVALS}
+
+
+def test_derate_only_passes_at_five_percent(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(flow, "run_flow", synthesis_writing(ARRIVALS))
+    assert flow.main(["--derate-only", "--dir", str(tmp_path)]) == 0
+    assert "derate_pct = 5\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("changed", [
+    {"arrival_late_derated_s": 1.0e-9, "arrival_early_derated_s": 0.2e-9},
+    {"arrival_early_derated_s": 0.196e-9},
+    {"arrival_late_derated_s": 1.1e-9, "arrival_early_derated_s": 0.18e-9},
+])
+def test_derate_only_fails_off_five_percent(tmp_path, monkeypatch, capsys, changed):
+    monkeypatch.setattr(flow, "run_flow", synthesis_writing(dict(ARRIVALS, **changed)))
+    assert flow.main(["--derate-only", "--dir", str(tmp_path)]) == 1
+    assert "not 5 %" in capsys.readouterr().out
+
+
+def test_derate_only_without_its_report_fails(tmp_path, monkeypatch, capsys):
+    stale = flow.folders(tmp_path)["reports"]
+    stale.mkdir(parents=True)
+    write(stale, ARRIVALS, "navduo_derate.rpt")
+    monkeypatch.setattr(flow, "run_flow", synthesis_writing(None))
+    assert flow.main(["--derate-only", "--dir", str(tmp_path)]) == 1
+    assert "derate_pct" not in capsys.readouterr().out

@@ -58,6 +58,9 @@ def synthetic_plot(bench, forward_flips=(), back_flips=(), forward_offset=0.0, i
         # 10 ps edges that cross mid level at the sampling instants
         ck_slicer = nrz(t, np.arange(2 * edges.size) % 2 == 0, edges[0] - 5e-12, PERIOD / 2, 0.7, 0.0, 10e-12)
         ck_slicer[t < edges[0] - 5e-12] = 0.0
+    # the logic's clock, phase 0 with 10 ps edges crossing mid level 20 ps after its source
+    ck2g_dig = nrz(t, np.arange(2 * edges.size + 4) % 2 == 0, START + 15e-12, PERIOD / 2, 0.7, 0.0, 10e-12)
+    ck2g_dig[t < START + 15e-12] = 0.0
     decisions = (np.interp(edges, t, back) > 0).astype(int)
     for index in back_flips:
         decisions[index] ^= 1
@@ -91,6 +94,7 @@ def synthetic_plot(bench, forward_flips=(), back_flips=(), forward_offset=0.0, i
         "v(xslice.lpf_p)": 0.5 + disturbance + back / 2,
         "v(xslice.lpf_n)": 0.5 + disturbance - back / 2,
         "v(xslice.ck_slicer)": ck_slicer,
+        "v(ck2g_dig)": ck2g_dig,
         "v(vdd_drv)": rail,
         "v(vdd_dig)": vss + 0.7,
         "v(vss)": vss,

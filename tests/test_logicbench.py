@@ -230,3 +230,55 @@ def test_sources_put_packages_first(tmp_path):
 def test_training_with_garbled_params_fails(tmp_path):
     with pytest.raises(sim.BenchError, match="pulse_step_ps is missing"):
         train({"corner": "nokit"}, tmp_path)
+
+
+# trained phase and register values
+
+@pytest.mark.parametrize("mask, centre", [
+    (0xFF, 3),
+    (0b01111010, 4),
+    (0b11000011, 7),
+    (0b10000011, 0),
+    (0b00100000, 5),
+    (0b00001100, 2),
+    (0b01100110, 1),
+])
+def test_run_centre(mask, centre):
+    assert checks.run_centre(mask) == centre
+
+
+def test_run_centre_takes_the_longer_run_in_either_order():
+    assert checks.run_centre(0b00111011) == 4
+    assert checks.run_centre(0b01100111) == 1
+
+
+@pytest.mark.parametrize("mask", [0, 256, -1, "7", 3.0, None])
+def test_run_centre_rejects_garbled_masks(mask):
+    with pytest.raises(ValueError):
+        checks.run_centre(mask)
+
+
+def test_override_value():
+    assert registers.override() == 0
+    assert registers.override(hyb=13, ofs=0x23) == 13 | 1 << 7 | 0x23 << 8 | 1 << 15
+    assert registers.override(sel=4) == 4 << 16 | 1 << 23
+    assert registers.override(hyb=0) == 1 << 7
+    for codes in ({"hyb": 32}, {"ofs": 64}, {"sel": 8}, {"sel": -1}):
+        with pytest.raises(ValueError):
+            registers.override(**codes)
+
+
+def test_timeouts_match_the_reset_values():
+    reset = registers.TIMEOUT_RESET
+    assert registers.timeouts(reset["offset"], reset["hybrid"]) == 0x1000_0800
+    assert registers.timeouts(reset["wait_back"], reset["train"]) == 0x0800_2000
+    assert registers.timeouts(64, 4096) == 0x1000_0040
+    with pytest.raises(ValueError):
+        registers.timeouts(1 << 16, 0)
+    with pytest.raises(ValueError):
+        registers.timeouts(0, -1)
+
+
+def test_codes_fields():
+    value = 13 | 0x23 << 8 | 4 << 16 | 2 << 20 | 1 << 23
+    assert registers.fields(value, registers.CODES_FIELDS) == {"hyb": 13, "ofs": 0x23, "sel": 4, "post": 2}

@@ -4,11 +4,11 @@ import types
 import numpy as np
 import pytest
 
-from navduo import rawfile, spicerun
+from navduo import blockrun, rawfile, spicerun
 from navduo.model import blocks, stimulus
 
 BENCHES = ["driver_pulses", "networks", "filter_response", "bias_settling", "slicer_offsets", "slicer_clock",
-           "slicer_noise"]
+           "slicer_noise", "phi_delay"]
 
 
 def test_crossings_are_interpolated():
@@ -158,11 +158,17 @@ def deck_wireloads(monkeypatch, tmp_path, wireload):
         seen[name] = wireload
         raise Reached
 
+    def fake_block_run(path, directory, corner, params=None, raw=False, required=(), wireload=1.0):
+        seen[path.stem] = wireload
+        raise Reached
+
     corner = types.SimpleNamespace(name="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0,
                                    includes=lambda wireload=1.0: spicerun.corner_include(
                                        tmp_path / "header.spice", tmp_path / "cells.spice", wireload))
     monkeypatch.setattr(spicerun, "run", fake_run)
     monkeypatch.setattr(spicerun, "run_plain", fake_run_plain)
+    monkeypatch.setattr(blockrun, "run", fake_block_run)
+    monkeypatch.setattr(blocks, "filter_common_mode", lambda *args, **kwargs: 0.46)
     for bench in BENCHES:
         with monkeypatch.context() as patch:
             for other in BENCHES:
@@ -176,13 +182,14 @@ def deck_wireloads(monkeypatch, tmp_path, wireload):
 def test_one_wire_load_reaches_every_bench(monkeypatch, tmp_path):
     seen = deck_wireloads(monkeypatch, tmp_path, 1.5)
     assert seen == {name: 1.5 for name in
-                    ["driver", "pads", "filter", "settled", "slicer_code0", "slicer_clock", "slicer_bias"]}
+                    ["driver", "pads", "filter", "settled", "slicer_code0", "slicer_clock", "slicer_bias",
+                     "ckbuf4g"]}
 
 
 def test_wire_load_by_group(monkeypatch, tmp_path):
     seen = deck_wireloads(monkeypatch, tmp_path, {"filter": 2.0, "slicer": 3.0, "clock": 0.5})
     assert seen == {"driver": 1.0, "pads": 1.0, "filter": 2.0, "settled": 1.0, "slicer_code0": 3.0,
-                    "slicer_clock": 0.5, "slicer_bias": 3.0}
+                    "slicer_clock": 0.5, "slicer_bias": 3.0, "ckbuf4g": 0.5}
 
 
 def test_unknown_group_or_bad_factor_fails():

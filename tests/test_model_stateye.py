@@ -164,6 +164,7 @@ class TriangleLink:
     def __init__(self, rise=10e-12, fall=5e-12):
         from navduo.model import pulses
 
+        self.phi_delay = 25e-12
         self.step = pulses.STEP
         times = np.arange(pulses.POINTS) * pulses.STEP
         self.pulse = np.interp(times, [100e-12 - rise, 100e-12, 100e-12 + fall], [0.0, 0.04, 0.0])

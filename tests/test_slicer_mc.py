@@ -36,12 +36,12 @@ def delvtrand_of(text, device):
 
 def test_mismatch_reaches_every_transistor_of_the_named_cells_only():
     text, draws = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=1)
-    assert set(draws) == {"hybrid", "lpf", "slicer"}
+    assert set(draws) == {"hybrid", "lpf", "slicer", "bias"}
     assert set(draws["slicer"]) == {"ninp", "ninn", "nout"}
+    assert set(draws["bias"]) == {"nref"}
     for cell, devices in draws.items():
         for device, value in devices.items():
             assert delvtrand_of(text, device) == pytest.approx(value, rel=1e-5)
-    assert delvtrand_of(text, "nref") is None
     assert "{dv_" not in text.split(".subckt slicer")[1].split(".ends")[0].split("\n", 1)[1]
     assert "ra rep vdd {341*rscale}" in text
     assert "$ matches ninp" in text
@@ -55,6 +55,71 @@ def test_mismatch_sigma_falls_with_the_root_of_the_fin_count():
         values = np.array([value for name, value in draws["slicer"].items() if name.startswith(f"nf{fins}_")])
         assert values.std() == pytest.approx(30e-3 / np.sqrt(fins), rel=0.1)
         assert abs(values.mean()) < 4 * 30e-3 / np.sqrt(fins) / np.sqrt(len(values))
+
+
+def test_bias_block_keeps_the_draws_of_the_other_cells():
+    _, without = mc.add_mismatch(CELLS.read_text(), ("hybrid", "lpf", "slicer"), seed=5)
+    _, with_bias = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=5)
+    for cell in ("hybrid", "lpf", "slicer"):
+        assert with_bias[cell] == without[cell]
+    _, other = mc.add_mismatch(CELLS.read_text(), mc.MISMATCH_CELLS, seed=6)
+    assert other["bias"]["nref"] != with_bias["bias"]["nref"]
+
+
+def test_filter_include_carries_the_draws_of_the_same_seed():
+    cells, draws = mc.cells_include(tree_cells(), seed=3)
+    filters, filter_draws = mc.cells_include(tree_cells(), seed=3, cells=mc.FILTER_CELLS)
+    assert filter_draws == draws
+    assert "hybrid_seed3" not in filters
+    for device in ("ntail1", "n1a"):
+        assert delvtrand_of(filters, device) == pytest.approx(draws["lpf"][device], rel=1e-5)
+    assert delvtrand_of(filters, "ndbc") == pytest.approx(draws["bias"]["ndbc"], rel=1e-5)
+    assert [line.split()[-1] for line in filters.splitlines() if line.startswith("x")] == [
+        f"{cell}_seed3" for cell in mc.FILTER_CELLS]
+
+
+def filter_plots(dc=2.0, f0=1.2e9, q=0.9, tail=85e-6, common=0.45, sign=1):
+    freq = np.logspace(7, np.log10(20e9), 300)
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    gain = dc / (1 + s / (q * w0) + (s / w0) ** 2) / (1 + s / (2 * np.pi * 5 * f0))
+    point = rawfile.Plot("Operating Point", ["v(lpf_p)", "v(lpf_n)", mc.FIRST_TAIL],
+                         np.array([[common + 0.01, common - 0.01, sign * tail]]))
+    sweep = rawfile.Plot("AC Analysis", ["frequency", "v(lpf_p)", "v(lpf_n)"],
+                         np.column_stack([freq, common + gain / 2, common - gain / 2]))
+    return [point, sweep]
+
+
+def test_filter_figures_of_a_known_biquad():
+    figures = mc.filter_figures("known", filter_plots())
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+    assert figures["f0"] == pytest.approx(1.2e9, rel=0.02)
+    assert figures["tail"] == pytest.approx(85e-6)
+    assert figures["common"] == pytest.approx(0.45)
+    assert mc.filter_figures("half", filter_plots(f0=0.6e9))["f0"] == pytest.approx(0.6e9, rel=0.02)
+    assert mc.filter_figures("sign", filter_plots(sign=-1))["tail"] == pytest.approx(85e-6)
+
+
+def test_filter_figures_of_a_missing_or_garbled_run_fail():
+    point, sweep = filter_plots()
+    with pytest.raises(mc.MeasurementError, match="sweeps"):
+        mc.filter_figures("short", [point])
+    garbled = rawfile.Plot("AC Analysis", sweep.names, sweep.data.copy())
+    garbled.data[5, 1] = np.nan
+    with pytest.raises(mc.MeasurementError, match="finite"):
+        mc.filter_figures("garbled", [point, garbled])
+    with pytest.raises(rawfile.RawError):
+        mc.filter_figures("no tail", [rawfile.Plot("Operating Point", ["v(lpf_p)", "v(lpf_n)"],
+                                                   np.array([[0.46, 0.44]])), sweep])
+
+
+def test_spread_takes_minimum_maximum_and_sigma_in_either_order():
+    assert mc.spread([1.0, 3.0, 2.0]) == pytest.approx((1.0, 3.0, 1.0))
+    assert mc.spread([3.0, 1.0, 2.0]) == pytest.approx((1.0, 3.0, 1.0))
+    with pytest.raises(mc.MeasurementError):
+        mc.spread([1.0])
+    with pytest.raises(mc.MeasurementError):
+        mc.spread([1.0, float("nan")])
 
 
 def test_mismatch_is_fixed_by_its_seed():
@@ -94,6 +159,8 @@ DECK_PORTS = {
     "hybrid": ["pad", "rep", "h4", "h3", "h2", "h1", "h0", "vdd", "vref", "outp", "outn", "vss"],
     "lpf": ["inp", "inn", "vb", "outp", "outn", "vdd", "vss"],
     "slicer": ["inp", "inn", "clk", "o5", "o4", "o3", "o2", "o1", "o0", "out", "vdd", "vss"],
+    "bias": ["vref", "en_fc0", "en_fc1", "en_fc2", "en_fc3", "en_ck", "en_bc", "vb_fc0", "vb_fc1", "vb_fc2",
+             "vb_fc3", "vb_pre", "vb_ck", "vb_bc", "vb_mux", "vb_ckbuf", "vdd", "vss"],
 }
 
 
@@ -149,23 +216,24 @@ def test_cells_include_fails_on_a_missing_or_doubled_cell():
 def test_committed_includes_match_their_generators():
     assert mc.CELLS_INCLUDE.read_text() == mc.cells_include(tree_cells())[0]
     assert mc.FORWARD_INCLUDE.read_text() == mc.forward_include()
-    for path in (mc.CELLS_INCLUDE, mc.FORWARD_INCLUDE):
+    assert mc.FILTER_INCLUDE.read_text() == mc.cells_include(tree_cells(), cells=mc.FILTER_CELLS)[0]
+    for path in (mc.CELLS_INCLUDE, mc.FORWARD_INCLUDE, mc.FILTER_INCLUDE):
         assert "written by bench/slicer_mc.py --stimulus" in path.read_text().splitlines()[0]
     for forward, path in mc.START_INCLUDES.items():
         assert path.read_text() == mc.START_HEADS[forward] + "\n"
 
 
 def test_start_include_sets_every_node_but_the_latch_and_the_test_input():
-    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.ota)": 0.42, "v(xslicer.q)": 0.35,
+    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.gmp)": 0.42, "v(xslicer.q)": 0.35,
               "v(bc_dec)": 0.7, "v(testp)": 0.5, "i(vdig)": -1e-3, "v(n.xslicer.nqp1#t)": 0.0}
     lines = mc.start_include(values, True).splitlines()
     assert lines[0] == mc.START_HEADS[True]
-    assert lines[1:] == [".nodeset v(hyb_p)=0.5", ".nodeset v(lpf_p)=0.31", ".nodeset v(xbias.ota)=0.42"]
+    assert lines[1:] == [".nodeset v(hyb_p)=0.5", ".nodeset v(lpf_p)=0.31", ".nodeset v(xbias.gmp)=0.42"]
 
 
 def test_start_include_of_garbled_or_short_input_fails():
-    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.ota)": float("nan"), "v(hyb_n)": 0.5}
-    with pytest.raises(mc.MeasurementError, match="xbias.ota"):
+    values = {"v(hyb_p)": 0.5, "v(lpf_p)": 0.31, "v(xbias.gmp)": float("nan"), "v(hyb_n)": 0.5}
+    with pytest.raises(mc.MeasurementError, match="xbias.gmp"):
         mc.start_include(values, False)
     with pytest.raises(mc.MeasurementError, match="no node"):
         mc.start_include({"i(vdig)": 1e-3, "v(testp)": 0.5}, False)

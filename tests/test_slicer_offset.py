@@ -69,8 +69,8 @@ def test_deck_params_describe_the_staircase():
     assert float(params["step"]) == pytest.approx(1e-3)
     assert params["levels"] == 13
     assert params["warmup"] == so.WARMUP_CYCLES
-    deck = so.DECK.read_text()
-    for name in params:
+    deck = so.blocks.SLICER_OFFSET_DECK.read_text()
+    for name in list(params) + ["maxstep"]:
         assert f"\n.param {name}=" in deck
 
 
@@ -78,3 +78,90 @@ def test_deck_params_describe_the_staircase():
 def test_deck_params_reject_a_staircase_the_deck_cannot_hold(levels):
     with pytest.raises(so.SimulationError):
         so.deck_params(0, levels, 0.5)
+
+
+class FlakyDeck:
+    """Stands in for spicerun.run_plain: the first failures stall, with ngspice's message in the log."""
+
+    def __init__(self, failures, message="doAnalyses: TRAN:  Timestep too small"):
+        self.failures = failures
+        self.message = message
+        self.calls = []
+
+    def __call__(self, path, name, directory, corner, wireload=1.0, params=None, required=()):
+        self.calls.append(dict(params))
+        if len(self.calls) <= self.failures:
+            (directory / f"{name}.log").write_text(f"Note: Starting dynamic gmin stepping\n{self.message}\n")
+            raise so.SimulationError(f"ngspice reported a failure on {name}")
+        (directory / f"{name}.log").write_text("done\n")
+        return ["plots"]
+
+
+STAIRCASE = {"code": 24, "lo": "-0.008", "step": "0.001", "levels": 17, "warmup": 2}
+
+
+def test_a_failed_operating_point_is_retried_off_its_staircase(tmp_path, monkeypatch):
+    deck = FlakyDeck(failures=3)
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", deck)
+    plots = so.blocks.run_staircase(None, STAIRCASE, "slicer_code+24_fine", tmp_path)
+    assert plots == ["plots"]
+    # every step at the committed levels first, then the first nudge at the longest step
+    assert len(deck.calls) == len(so.blocks.SLICER_STEPS) + 1
+    assert all(float(call["lo"]) == -0.008 for call in deck.calls[:-1])
+    assert float(deck.calls[-1]["lo"]) == pytest.approx(-0.008 + 10e-9, abs=1e-12)
+    assert deck.calls[-1]["maxstep"] == f"{so.blocks.SLICER_STEPS[0]:.1e}"
+    assert (tmp_path / "slicer_code+24_fine_stalled0.log").is_file()
+
+
+def test_a_staircase_that_fails_every_retry_fails(tmp_path, monkeypatch):
+    deck = FlakyDeck(failures=100)
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", deck)
+    with pytest.raises(so.SimulationError):
+        so.blocks.run_staircase(None, STAIRCASE, "slicer_code+24_fine", tmp_path)
+    assert len(deck.calls) == len(so.blocks.SLICER_STEPS) * len(so.blocks.STAIRCASE_NUDGES)
+    assert {round(float(call["lo"]) + 0.008, 12) for call in deck.calls} == {0.0, 1e-8, -1e-8}
+
+
+def test_a_failure_other_than_a_stall_is_not_retried(tmp_path, monkeypatch):
+    deck = FlakyDeck(failures=1, message="Error: unknown subckt: slicer")
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", deck)
+    with pytest.raises(so.SimulationError):
+        so.blocks.run_staircase(None, STAIRCASE, "slicer_code0", tmp_path)
+    assert len(deck.calls) == 1
+
+
+def test_the_trim_bench_retries_at_its_own_step(tmp_path, monkeypatch):
+    deck = FlakyDeck(failures=1)
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", deck)
+    params = so.deck_params(24, -8e-3 + 1e-3 * np.arange(17), 0.44)
+    so.blocks.run_staircase(None, params, "slicer_cp24_pass1", tmp_path, steps=[so.TIME_STEP])
+    assert [call["maxstep"] for call in deck.calls] == ["1.0e-12", "1.0e-12"]
+    assert [call["vcm"] for call in deck.calls] == ["0.44", "0.44"]
+    assert float(deck.calls[1]["lo"]) - float(deck.calls[0]["lo"]) == pytest.approx(10e-9, abs=1e-12)
+
+
+class OperatingPoint(dict):
+    name = "Operating Point"
+
+
+@pytest.mark.parametrize("outp, outn, expected", [(0.45, 0.43, 0.44), (0.43, 0.45, 0.44)])
+def test_filter_common_mode_is_the_mean_of_both_outputs(tmp_path, monkeypatch, outp, outn, expected):
+    plot = OperatingPoint({"v(outp)": np.array([outp]), "v(outn)": np.array([outn])})
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", lambda *args, **kwargs: [plot])
+    corner = type("Corner", (), {"vdd": 0.665})()
+    assert so.blocks.filter_common_mode(corner, tmp_path) == pytest.approx(expected)
+
+
+def test_filter_common_mode_outside_the_supply_fails(tmp_path, monkeypatch):
+    plot = OperatingPoint({"v(outp)": np.array([0.9]), "v(outn)": np.array([0.9])})
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", lambda *args, **kwargs: [plot])
+    corner = type("Corner", (), {"vdd": 0.665})()
+    with pytest.raises(so.SimulationError):
+        so.blocks.filter_common_mode(corner, tmp_path)
+
+
+def test_filter_common_mode_without_an_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(so.blocks.spicerun, "run_plain", lambda *args, **kwargs: [])
+    corner = type("Corner", (), {"vdd": 0.665})()
+    with pytest.raises(so.SimulationError):
+        so.blocks.filter_common_mode(corner, tmp_path)

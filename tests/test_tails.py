@@ -113,3 +113,38 @@ def test_settling_time_fails_when_never_settled_or_garbled():
         tails.settling_time(t, np.full_like(t, 1e-3), 0.0, 0.02, 1e-9)
     with pytest.raises(tails.MeasureError):
         tails.settling_time(t, np.full_like(t, np.nan), 1e-3, 0.02, 1e-9)
+
+
+def test_headroom_of_a_saturated_and_a_triode_device():
+    assert tails.headroom(0.42, 0.22, 0.09) == pytest.approx(0.11)
+    assert tails.headroom(0.278, 0.209, 0.093) == pytest.approx(-0.024)
+    # a saturation voltage read with the pmos sign counts the same
+    assert tails.headroom(0.42, 0.22, -0.09) == pytest.approx(0.11)
+
+
+def test_headroom_fails_on_garbled_input():
+    with pytest.raises(tails.MeasureError):
+        tails.headroom(float("nan"), 0.2, 0.09)
+
+
+def test_common_mode_error_keeps_its_sign():
+    assert tails.common_mode_error(0.43, 0.418, 0.439) == pytest.approx(-0.015)
+    assert tails.common_mode_error(0.418, 0.43, 0.439) == pytest.approx(-0.015)
+    assert tails.common_mode_error(0.47, 0.46, 0.46) == pytest.approx(0.005)
+
+
+def test_common_mode_error_fails_without_a_reference():
+    with pytest.raises(tails.MeasureError):
+        tails.common_mode_error(0.43, 0.43, 0.0)
+    with pytest.raises(tails.MeasureError):
+        tails.common_mode_error(0.43, float("inf"), 0.44)
+
+
+def test_op_value_fails_on_a_missing_vector():
+    class Plot(dict):
+        pass
+
+    plot = Plot({"v(rep)": np.array([0.46])})
+    assert tails.op_value(plot, "v(rep)") == pytest.approx(0.46)
+    with pytest.raises(tails.MeasureError):
+        tails.op_value(plot, "v(xlpf.ref)")

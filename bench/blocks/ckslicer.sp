@@ -1,6 +1,8 @@
 slicer clock path: phase 1 from the clock buffer through the phase selector to the slicer
 .include corner.inc
 .param step=5e-12
+* the scripts set vcm to the filter's output common mode (lpf_cm.sp)
+.param vcm={vdd*105/159}
 
 * rails
 vdd vdd 0 {vdd}
@@ -48,7 +50,7 @@ vsel0 sel0 0 {vdd}
 vsel1 sel1 0 0
 vsel2 sel2 0 0
 xphmux ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sel2 sel1 sel0 ck_slicer vdd 0 phmux
-vcm cm 0 {0.75*vdd}
+vcm cm 0 {vcm}
 vofs ofs 0 0
 xslicer cm cm ck_slicer ofs ofs ofs ofs ofs ofs out vdd 0 slicer
 cload out 0 1f

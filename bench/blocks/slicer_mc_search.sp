@@ -90,9 +90,7 @@ xpad pad vdd_drv 0 pad
 vquiet quiet 0 0.7
 rfar pad quiet 50
 
-* bias block, its unused lines loaded as tail gates
-xbias vref en_fc0 en_fc1 en_fc2 en_fc3 en_ck en_bc vb_fc0 vb_fc1 vb_fc2 vb_fc3 vb_pre vb_ck vb_bc
-+ vb_mux vb_ckbuf vdd_dig 0 bias
+* unused lines of the bias block, which is on slicer_mc_cells.inc, loaded as tail gates
 cload_vb_fc0 vb_fc0 0 10f
 cload_vb_fc1 vb_fc1 0 10f
 cload_vb_fc2 vb_fc2 0 10f
@@ -102,7 +100,7 @@ cload_vb_ck vb_ck 0 10f
 cload_vb_mux vb_mux 0 10f
 cload_vb_ckbuf vb_ckbuf 0 10f
 
-* hybrid, filter and slicer on slicer_mc_cells.inc, then the phase selector and the logic's input
+* hybrid, filter, slicer and bias block on slicer_mc_cells.inc, then the phase selector and the logic's input
 xphmux ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sel2 sel1 sel0 ck_slicer vdd_dig 0 phmux
 nloadp dec_b bc_dec vdd_dig vdd_dig pmos_lvt l=20n nfin=2
 nloadn dec_b bc_dec 0 0 nmos_lvt l=20n nfin=2

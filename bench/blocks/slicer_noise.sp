@@ -2,7 +2,8 @@ slicer noise, input-referred with the clock held at one level
 .include corner.inc
 
 .param clock=0
-.param vcm={0.75*vdd}
+* the scripts set vcm to the filter's output common mode (lpf_cm.sp)
+.param vcm={vdd*105/159}
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}

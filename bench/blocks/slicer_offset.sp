@@ -2,7 +2,9 @@ slicer offset, a staircase of differential levels at one trim code
 .include corner.inc
 
 .param code=0
-.param vcm={0.75*vdd}
+* the scripts set vcm to the filter's output common mode at the corner (lpf_cm.sp); the default is
+* the filter's reference divider
+.param vcm={vdd*105/159}
 .param period=500p
 .param lo=-8m
 .param step=1m

@@ -5,6 +5,7 @@ tails, the forward path's tail currents from the bias block
 .param post=3
 .param clocked=1
 .param wake=0
+.param zero=0
 .param tstep=1p
 .param tstop=3.45n
 .param tmax=1p
@@ -53,14 +54,14 @@ rck3 ck_src3 ck4g_in3 50
 xckbuf4g ck4g_in0 ck4g_in1 ck4g_in2 ck4g_in3 phi0 phi1 phi2 phi3 ckq0 ckq1 ckq2 ckq3 vb_ckbuf vdd_dig 0 ckbuf4g
 
 * segment data from the serializer's output stage, about 1.5 kohm, so the mux output runs two ui
-* high and two ui low
-vd0 d0_src 0 {vdd}
+* high and two ui low; zero=1 holds every segment low, a long run of zeros on main and post
+vd0 d0_src 0 {vdd*(1-zero)}
 rd0 d0_src d0 1.5k
-vdb0 db0_src 0 0
+vdb0 db0_src 0 {vdd*zero}
 rdb0 db0_src db0 1.5k
-vd1 d1_src 0 {vdd}
+vd1 d1_src 0 {vdd*(1-zero)}
 rd1 d1_src d1 1.5k
-vdb1 db1_src 0 0
+vdb1 db1_src 0 {vdd*zero}
 rdb1 db1_src db1 1.5k
 vd2 d2_src 0 0
 rd2 d2_src d2 1.5k
@@ -161,4 +162,6 @@ cw_vb_ckbuf vb_ckbuf 0 {cwire}
 + @n.xbias.nmmux[vdssat] @n.xbias.nmckbuf[vdssat]
 + v(vb_fc0) v(vb_fc1) v(vb_fc2) v(vb_fc3) v(vb_pre) v(vb_ck) v(vb_bc) v(vb_mux) v(vb_ckbuf)
 + v(pad_dq) v(pad_ck)
++ v(lpf_p) v(lpf_n) v(xlpf.ref) v(xlpf.x2) v(xlpf.tc2) @n.xlpf.nc2b[vdssat]
++ v(rep) v(xreplica.xcell3.srcm) @n.xreplica.xcell3.nmn[vdssat] @n.xreplica.xcell3.nmn[ids]
 .end

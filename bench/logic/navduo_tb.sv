@@ -2,7 +2,9 @@
 
 module navduo_tb;
   localparam int HALF_2G = 250;
-  localparam int SLICER_DELAY = 40;
+  localparam int SLICER_SKEW = 45;
+  localparam int DECISION_MIN = 150;
+  localparam int DECISION_SPREAD = 40;
 
   logic clk_2g = 1'b0;
   logic clk_word = 1'b0;
@@ -37,6 +39,14 @@ module navduo_tb;
   logic [31:0] fwd_word = '0;
   logic word_ready = 1'b0;
   int cycle = 0;
+  int decision_time = 0;
+  integer decision_seed = 11;
+
+  // the logic's word-side decisions, for the test's check of their slots
+  wire [3:0] captured = dut.decisions;
+
+  // phase that the slicer uses from the coming word edge
+  wire [2:0] phase_next = dut.sequencer.phase_n;
 
   wire [31:0] outputs = {state, en_fc, en_ck, en_bc, post_taps, hyb_code, ofs_code, phase_sel,
                          rx_valid, rx_word};
@@ -61,11 +71,15 @@ module navduo_tb;
     end
   end
 
-  // slicer output, valid a clock-to-q after its own phase
+  // The slicer clock trails clk_2g by phmux less the logic's clock tree
+  // (about 45 ps at ss), and a decision takes 150 to 190 ps from it
+  // depending on the input, so each decision gets its own seeded delay.
   always @(posedge clk_2g) begin
     if (cycle == 0)
       dec_word = dec_next;
-    bc_dec <= #((125 * phase_sel + 1) / 2 + SLICER_DELAY) dec_word[cycle];
+    decision_time = (125 * phase_sel + 1) / 2 + SLICER_SKEW + DECISION_MIN
+                    + $unsigned($random(decision_seed)) % (DECISION_SPREAD + 1);
+    bc_dec <= #(decision_time) dec_word[cycle];
   end
 
   // the test runs a word at word_ready, after the word's last byte and before the next word edge

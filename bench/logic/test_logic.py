@@ -8,7 +8,7 @@ import numpy as np
 from cocotb.triggers import RisingEdge
 
 from navduo.logicbench import registers as regs
-from navduo.logicbench.checks import best_alignment, prbs7_errors, repeats, restage
+from navduo.logicbench.checks import best_alignment, prbs7_errors, repeats, restage, run_centre
 from navduo.logicbench.farend import FarEnd, PREAMBLE_BITS, TRAINING_BITS
 from navduo.model.link import LinkModel
 
@@ -23,6 +23,26 @@ BENCH_LATENCY_UI = 32
 EXCESS_ECHO_VPP = 1.0
 EXCESS_OFFSET_V = 0.1
 
+# the idle case moves the trained offset code off zero with this much offset
+IDLE_OFFSET_V = 0.01
+
+# codes held by override in the cases that use the ideal slicer, away from their reset values
+HELD_HYB = 13
+HELD_OFS = 0x23
+
+# phases at which the ideal slicer returns noise in the trained-phase case: the longest passing run
+# is 3 to 6, so its centre (4) differs from its start and from the lowest passing phase (1)
+NOISY_PHASES = (0, 2, 7)
+NOISY_CENTRE = 4
+
+# words per phase in the capture case: settling after the change, then the measured window
+CAPTURE_SETTLE_WORDS = 16
+CAPTURE_WORDS = 32
+# the logic's word-side decisions hold the bench's decisions this many bits later at every phase
+CAPTURE_DELAY_BITS = 10
+
+TIMEOUT_WORDS = {"offset": 64, "hybrid": 128, "train": 100}
+
 
 def unpack(value, width):
     return [(value >> index) & 1 for index in range(width)]
@@ -33,7 +53,7 @@ def signed(ofs_code):
 
 
 class Bench:
-    def __init__(self, dut, link, farend):
+    def __init__(self, dut, link, farend, seed):
         self.dut = dut
         self.link = link
         self.farend = farend
@@ -44,6 +64,9 @@ class Bench:
         self.writing = False
         self.trace = []
         self.talk_word = None
+        self.ideal = False
+        self.noisy_phases = ()
+        self.noise = np.random.default_rng(seed)
 
     # one word of the link: far end, model and slicer
     async def step(self):
@@ -62,13 +85,24 @@ class Bench:
             "rx_valid": (out >> 4) & 1,
             "rx_word": out & 0xF,
             "forward": int(dut.fwd_word.value),
+            "captured": int(dut.captured.value),
         }
         forward = unpack(sample["forward"], 32) if sample["en_fc"] else None
         back = self.farend.word(sample["en_ck"] == 1, sample["en_fc"] == 0xF)
         if self.talk_word is None and back is not None:
             self.talk_word = len(self.trace)
-        decisions = self.link.word(sample["hyb"], sample["ofs"], sample["sel"], forward, back)
+
+        # the phase that phmux selects for this word, not the port's value,
+        # which reaches the link model a word late
+        if self.ideal:
+            decisions = list(back) if back is not None else [0] * 4
+        else:
+            decisions = self.link.word(sample["hyb"], sample["ofs"], int(dut.phase_next.value), forward, back)
         decisions = [int(bit) for bit in decisions]
+
+        # the ideal slicer's noisy phases follow the slicer clock at once
+        if int(dut.phase_next.value) in self.noisy_phases:
+            decisions = [int(bit) for bit in self.noise.integers(0, 2, 4)]
         if self.stuck_from_state is not None and sample["state"] == self.stuck_from_state:
             self.stuck_from_state = None
             self.stuck = self.stuck_level
@@ -133,6 +167,26 @@ class Bench:
         value = await self.read(regs.STATUS)
         return (value >> regs.STATE_SHIFT) & 0xF, (value >> regs.CAUSE_SHIFT) & regs.CAUSE_MASK
 
+    async def fail_state(self):
+        return (await self.read(regs.STATUS) >> regs.FAIL_STATE_SHIFT) & 0xF
+
+    async def pass_mask(self):
+        return (await self.read(regs.STATUS) >> regs.PASS_MASK_SHIFT) & 0xFF
+
+    async def read_back(self):
+        """Every field of CODES, and the ports as they stood at the read."""
+        fields = regs.fields(await self.read(regs.CODES), regs.CODES_FIELDS)
+        return fields, {name: self.trace[-1][name] for name in regs.CODES_FIELDS}
+
+    async def trained_phase(self):
+        """Whether the trained phase is the centre of the pass mask and CODES reads back the ports, and a text."""
+        mask = await self.pass_mask()
+        fields, ports = await self.read_back()
+        centre = run_centre(mask) if mask else None
+        passed = centre is not None and fields["sel"] == centre and fields == ports
+        return passed, (f"pass mask {mask:08b}, centre {centre}, CODES sel {fields['sel']}, "
+                        f"CODES equal to the ports {fields == ports}")
+
     def first(self, state):
         for index in range(len(self.trace)):
             if self.trace[index]["state"] == state:
@@ -159,7 +213,8 @@ def load_link(spec):
 
 async def start(dut, link, seed, payload=None):
     link.reset(seed)
-    bench = Bench(dut, link, FarEnd(payload))
+    dut.decision_seed.value = seed
+    bench = Bench(dut, link, FarEnd(payload), seed)
     await bench.reset()
     lag = round(link.echo_lag_ui) + BENCH_LATENCY_UI
     if not 0 <= lag <= regs.ECHO_LAG_MASK:
@@ -192,8 +247,9 @@ async def case_bringup(bench):
     stayed = all(sample["state"] == regs.RUN for sample in bench.trace[run_word:])
     errors = prbs7_errors(bench.decisions(run_word + SETTLE_WORDS, len(bench.trace)))
     codes = await bench.codes()
-    passed = stayed and errors == 0
-    text = f"RUN at word {run_word}, {code_text(codes)}, PRBS7 errors {errors} in 256 words"
+    trained, trained_text = await bench.trained_phase()
+    passed = stayed and errors == 0 and trained
+    text = f"RUN at word {run_word}, {code_text(codes)}, PRBS7 errors {errors} in 256 words, {trained_text}"
     return passed, text, codes
 
 
@@ -330,11 +386,13 @@ async def case_s2(bench):
 
 
 async def case_s3(bench):
+    bench.link.extra_offset_v = IDLE_OFFSET_V
     reached = await bring_up(bench)
     if not reached:
         return False, "no RUN", {}
     run_word = len(bench.trace) - 1
     before = await bench.codes()
+    away = before["hyb"] != regs.HYB_MID and before["ofs"] != 0
     await bench.write(regs.CONTROL, regs.IDLE)
     start = len(bench.trace)
     await bench.run(256)
@@ -353,9 +411,10 @@ async def case_s3(bench):
     ports = {tuple(sample[name] for name in ("hyb", "ofs", "sel", "post")) for sample in bench.trace[run_word:]}
     codes_kept = before == during == after and len(ports) == 1
     back_state = bench.trace[-1]["state"]
-    passed = kept and codes_kept and idle_errors == 0 and words is not None and words <= 8 and single \
+    passed = away and kept and codes_kept and idle_errors == 0 and words is not None and words <= 8 and single \
         and after_errors == 0 and back_state == regs.RUN
-    return passed, (f"in IDLE clock and back channel on, tails off {kept}, codes kept {codes_kept}, "
+    return passed, (f"{code_text(before)} off their reset values {away}, "
+                    f"in IDLE clock and back channel on, tails off {kept}, codes kept {codes_kept}, "
                     f"PRBS7 errors {idle_errors} in IDLE and {after_errors} after, all tails on {words} words "
                     f"after leaving, one group a word {single}, state {regs.state_name(back_state)} after"), {}
 
@@ -374,6 +433,73 @@ async def case_stuck(bench, level):
     return passed, (f"decisions stuck at {level} from WAIT_BACK, state {regs.state_name(state)}, "
                     f"cause {regs.cause_name(cause)}, FAIL {waited} words after entering WAIT_BACK, "
                     f"TRAIN or RUN reached {locked}"), {}
+
+
+async def hold_codes_and_talk(bench, phase=None):
+    """Ideal slicer and held codes, with the far end talking from the end of LINK_RESET."""
+    bench.ideal = True
+    await bench.write(regs.OVERRIDE, regs.override(hyb=HELD_HYB, ofs=HELD_OFS, sel=phase))
+    await bench.run(BRINGUP_WORDS, until=lambda sample: sample["state"] > regs.LINK_RESET)
+    bench.farend.talk()
+
+
+async def case_v3(bench):
+    await hold_codes_and_talk(bench, phase=0)
+    reached = await bring_up(bench)
+    if not reached:
+        return False, f"no RUN, state {regs.state_name(bench.trace[-1]['state'])}", {}
+    results = []
+    for phase in range(8):
+        await bench.write(regs.OVERRIDE, regs.override(hyb=HELD_HYB, ofs=HELD_OFS, sel=phase))
+        await bench.run(CAPTURE_SETTLE_WORDS)
+        await bench.write(regs.ERRORS, 0)
+        start = len(bench.trace)
+        await bench.run(CAPTURE_WORDS)
+        stop = len(bench.trace)
+        received = [bit for sample in bench.trace[start:stop] for bit in unpack(sample["captured"], 4)]
+        alignment = best_alignment(received, bench.decisions(0, stop), 4 * start, range(4 * 4))
+        locked = (await bench.read(regs.STATUS) >> regs.BACK_LOCK_SHIFT) & 1
+        errors = await bench.read(regs.ERRORS) & 0xFFFF
+        results.append((phase, alignment, locked, errors, bench.trace[-1]["sel"]))
+    good = [alignment is not None and alignment == (CAPTURE_DELAY_BITS, 0) and locked and errors == 0
+            and sel == phase for phase, alignment, locked, errors, sel in results]
+    text = "; ".join(f"phase {phase}: " + ("no alignment" if alignment is None else
+                                           f"{alignment[0]} bits late, {alignment[1]} amiss")
+                     + f", lock {locked}, ERRORS {errors}" for phase, alignment, locked, errors, _ in results)
+    return all(good), f"ideal slicer, 150 to 190 ps decisions, {CAPTURE_WORDS} words a phase: {text}", {}
+
+
+async def case_v6(bench):
+    bench.noisy_phases = NOISY_PHASES
+    await hold_codes_and_talk(bench)
+    reached = await bring_up(bench)
+    if not reached:
+        return False, f"no RUN, state {regs.state_name(bench.trace[-1]['state'])}", {}
+    expected = 0xFF & ~sum(1 << phase for phase in NOISY_PHASES)
+    mask = await bench.pass_mask()
+    trained, trained_text = await bench.trained_phase()
+    fields, _ = await bench.read_back()
+    held = fields["hyb"] == HELD_HYB and fields["ofs"] == HELD_OFS
+    passed = trained and mask == expected and fields["sel"] == NOISY_CENTRE and held
+    return passed, (f"noise at phases {', '.join(map(str, NOISY_PHASES))}, {trained_text}, "
+                    f"held hyb {fields['hyb']} and ofs {signed(fields['ofs']):+d}"), {}
+
+
+async def case_timeout(bench, name):
+    state = {"offset": regs.OFFSET, "hybrid": regs.HYBRID, "train": regs.TRAIN}[name]
+    words = TIMEOUT_WORDS[name]
+    limits = dict(regs.TIMEOUT_RESET, **{name: words})
+    await bench.write(regs.TIMEOUT_CAL, regs.timeouts(limits["offset"], limits["hybrid"]))
+    await bench.write(regs.TIMEOUT_LINK, regs.timeouts(limits["wait_back"], limits["train"]))
+    await bench.run(BRINGUP_WORDS, until=lambda sample: sample["state"] in (regs.FAIL, regs.RUN))
+    final, cause = await bench.status()
+    failed_in = await bench.fail_state()
+    spent = sum(1 for sample in bench.trace if sample["state"] == state)
+    expected = regs.CAUSES[f"{name}_timeout"]
+    passed = final == regs.FAIL and cause == expected and failed_in == state and spent == words
+    return passed, (f"{regs.state_name(state)} time-out of {words} words, state {regs.state_name(final)}, "
+                    f"cause {regs.cause_name(cause)}, fail_state {regs.state_name(failed_in)}, "
+                    f"{spent} words in {regs.state_name(state)}"), {}
 
 
 async def case_train(bench):
@@ -396,6 +522,11 @@ CASES = {
     "s3_idle": case_s3,
     "s4_stuck_at_0": lambda bench: case_stuck(bench, 0),
     "s4_stuck_at_1": lambda bench: case_stuck(bench, 1),
+    "v3_capture_slots": case_v3,
+    "v6_trained_phase": case_v6,
+    "v8_offset_timeout": lambda bench: case_timeout(bench, "offset"),
+    "v8_hybrid_timeout": lambda bench: case_timeout(bench, "hybrid"),
+    "v8_train_timeout": lambda bench: case_timeout(bench, "train"),
     "train": case_train,
 }
 

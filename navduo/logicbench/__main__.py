@@ -21,9 +21,14 @@ CASES = [
     ("r3_restart_after_fail", "tt"),
     ("s1_equal_payload", "tt"),
     ("s2_forward_payload", "tt"),
-    ("s3_idle", "tt"),
+    ("s3_idle", "ss"),
     ("s4_stuck_at_0", "tt"),
     ("s4_stuck_at_1", "tt"),
+    ("v3_capture_slots", "tt"),
+    ("v6_trained_phase", "tt"),
+    ("v8_offset_timeout", "tt"),
+    ("v8_hybrid_timeout", "tt"),
+    ("v8_train_timeout", "tt"),
 ]
 WORKERS = 2
 
@@ -45,7 +50,11 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "run/logicbench"),
                         help="run folder")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("NAVDUO_LOGIC_WORKERS", WORKERS)),
+                        help=f"simulators run at once (default {WORKERS}, or $NAVDUO_LOGIC_WORKERS)")
     args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
 
     cases = [case for case in CASES if not args.case or case[0] in args.case]
     if not cases:
@@ -59,8 +68,8 @@ def main(argv=None):
 
     # cases alternate between the simulators, each of which builds a corner's model once
     groups = [[(name, {"corner": corner}, seed) for seed, (name, corner) in enumerate(cases, start=1)
-               if seed % WORKERS == worker] for worker in range(WORKERS)]
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+               if seed % args.workers == worker] for worker in range(args.workers)]
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         futures = [pool.submit(run_cases, group, build_dir, os.path.join(directory, f"sim{index}"))
                    for index, group in enumerate(groups) if group]
         results = {}

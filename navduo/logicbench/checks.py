@@ -57,3 +57,21 @@ def repeats(stream, pattern):
         if best is None or mismatches < best[0]:
             best = (mismatches, shift)
     return best
+
+
+def run_centre(mask):
+    """Phase at the centre of the longest circular run of passing phases in an 8-bit mask.
+
+    The lower middle phase is taken for an even run, and the run with the lowest start for a tie.
+    """
+    if not isinstance(mask, int) or not 0 < mask < 256:
+        raise ValueError(f"a pass mask must have at least one of eight bits set, not {mask!r}")
+    passing = [(mask >> phase) & 1 for phase in range(8)]
+    best_length, best_start = 0, 0
+    for start in range(8):
+        length = 0
+        while length < 8 and passing[(start + length) % 8]:
+            length += 1
+        if length > best_length:
+            best_length, best_start = length, start
+    return (best_start + (best_length - 1) // 2) % 8

@@ -18,6 +18,7 @@ def figures(params, post_taps=DEFAULT_POST_TAPS):
     window, eye = wake.current_window(link, post_taps)
     words, known = wake.wake_words(wake.word_margins(share, step, word, window), share, step, word)
     back = stateye.back(link, clock_delay, post_taps)
+    worst_align, worst_shift = stateye.worst_alignment(link, post_taps)
     by_taps = {taps: stateye.forward(link, taps, heights=False).margin for taps in POST_TAP_RANGE}
     best_taps = max(by_taps, key=by_taps.get)
 
@@ -26,7 +27,12 @@ def figures(params, post_taps=DEFAULT_POST_TAPS):
         "wake_words": words,
         "model_forward_eye_mv": eye.opening * 1e3,
         "model_forward_eye_worst_mv": eye.height * 1e3,
-        "model_back_eye_mv": back["height"] * 1e3,
+        "model_forward_eye_worst_align_mv": worst_align * 1e3,
+        "forward_worst_align_ps": worst_shift * 1e12,
+        "model_back_eye_mv": back["opening"] * 1e3,
+        "model_back_eye_worst_mv": back["height"] * 1e3,
+        "model_back_sample_mv": back["sampled"] * 1e3,
+        "back_instant_ps": back["instant"] * 1e12,
         "wake_settled": int(known),
         "wake_share_low": window[0] if window else 0.0,
         "wake_share_high": window[1] if window else 0.0,
@@ -38,6 +44,7 @@ def figures(params, post_taps=DEFAULT_POST_TAPS):
         "phase_sel": back["phase_sel"],
         "echo_vpp_mv": back["echo_vpp"] * 1e3,
         "echo_lag_ui": echo_lag(link, clock_delay, post_taps),
+        "phi_delay_ps": link.phi_delay * 1e12,
         "slicer_step_mv": float(params["slicer_step_mv"]),
         "slicer_offset_mv": float(params["slicer_offset_mv"]),
     }

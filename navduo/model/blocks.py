@@ -11,7 +11,7 @@ from collections.abc import Mapping
 
 import numpy as np
 
-from navduo import rawfile, spicerun
+from navduo import blockrun, lane, rawfile, spicerun
 from navduo.model.link import DEFAULT_POST_TAPS
 from navduo.prbs import prbs
 
@@ -65,6 +65,11 @@ SETTLE_WORDS = [10, 36]
 SETTLE_STEPS = [10e-12, 2e-12]
 SETTLE_SAMPLE = 50e-12
 SETTLED = 0.01
+
+# ckbuf4g bench, its sources' middle of rise at PHI_FIRST and phi0 read in window PHI_CYCLE
+PHI_DECK = DECKS / "ckbuf4g.sp"
+PHI_FIRST = 300e-12
+PHI_CYCLE = 4
 
 # slicer offset search: a window around a guess, then a finer one around the first answer
 OFFSET_CODES = [0, 24, -24]
@@ -373,6 +378,32 @@ def bias_settling(corner, directory, wireload=1.0):
     }
 
 
+# forward clock buffer
+
+
+def phi_delay(corner, directory, wireload=1.0):
+    """Time from the start of the lane's 4 GHz clock edge to the middle of ckbuf4g's phi0 rise.
+
+    The lane starts its clock sources' ramps at the origin of the neighbours' bits and spikes,
+    and the driver bench opens its windows at the middle of the phi rise, so this places the
+    forward data against the neighbours.
+    """
+    figures, _ = blockrun.run(PHI_DECK, directory, corner, wireload=wireload,
+                              params={"edge": f"{lane.CLOCK_EDGE:.6e}", "first": f"{PHI_FIRST:.6e}",
+                                      "cycle": PHI_CYCLE})
+    if "phi0_rise" not in figures:
+        raise spicerun.SimulationError("the ckbuf4g bench gave no phi0_rise")
+    source = PHI_FIRST + (PHI_CYCLE - 1) * 4 * UI
+    delay = figures["phi0_rise"] - source + lane.CLOCK_EDGE / 2
+    if not 0 < delay < UI:
+        raise spicerun.SimulationError(f"phi0 rises {delay * 1e12:.1f} ps after its clock, outside one UI")
+    return {"phi_delay_ps": float(delay * 1e12)}
+
+
+def clock_group(corner, directory, wireload=1.0):
+    return {**slicer_clock(corner, directory, wireload), **phi_delay(corner, directory, wireload)}
+
+
 # slicer
 
 
@@ -385,11 +416,26 @@ def _crossings(time, values, level):
 
 SLICER_OFFSET_DECK = spicerun.ROOT / "bench" / "blocks" / "slicer_offset.sp"
 SLICER_NOISE_DECK = spicerun.ROOT / "bench" / "blocks" / "slicer_noise.sp"
+FILTER_CM_DECK = spicerun.ROOT / "bench" / "blocks" / "lpf_cm.sp"
 # stairs in the committed count source of slicer_offset.sp
 STAIRCASE_SLOTS = 26
+# at ss process, 0.665 V and 0 C one staircase of code +24 failed its transient operating point on the
+# clock node; the same staircase moved 10 nV, far below a step, converges
+STAIRCASE_NUDGES = [0.0, 10e-9, -10e-9]
 
 
-def _staircase_params(code, levels):
+def filter_common_mode(corner, directory, label="filter_cm", wireload=1.0):
+    """Output common mode of the filter at the corner, from its operating point on the bias block."""
+    plots = spicerun.run_plain(FILTER_CM_DECK, label, directory, corner, wireload=wireload,
+                               required=["v(outp)", "v(outn)"])
+    plot = _plots(plots, "operating point")[-1]
+    level = float((plot["v(outp)"].real[0] + plot["v(outn)"].real[0]) / 2)
+    if not 0 < level < corner.vdd:
+        raise spicerun.SimulationError(f"filter output common mode {level:.4f} V lies outside the supply")
+    return level
+
+
+def _staircase_params(code, levels, common_mode=None):
     """The .param values of slicer_offset.sp for evenly spaced levels after the warmup cycles."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or levels.size < 2:
@@ -399,30 +445,39 @@ def _staircase_params(code, levels):
         raise spicerun.SimulationError("staircase levels are not evenly spaced upwards")
     if levels.size + WARMUP_CYCLES > STAIRCASE_SLOTS:
         raise spicerun.SimulationError(f"{levels.size} levels do not fit the deck's {STAIRCASE_SLOTS} stairs")
-    return {"code": int(code), "lo": f"{levels[0]:.9g}", "step": f"{step:.9g}", "levels": levels.size,
-            "warmup": WARMUP_CYCLES}
+    params = {"code": int(code), "lo": f"{levels[0]:.9g}", "step": f"{step:.9g}", "levels": levels.size,
+              "warmup": WARMUP_CYCLES}
+    if common_mode is not None:
+        params["vcm"] = f"{common_mode:.6g}"
+    return params
 
 
-def _run_slicer_deck(corner, params, label, directory, wireload):
-    """slicer_offset.sp at the first maximum step that does not stall the step control."""
-    for index, step in enumerate(SLICER_STEPS):
+def run_staircase(corner, params, label, directory, wireload=1.0, steps=SLICER_STEPS, nudges=STAIRCASE_NUDGES,
+                  required=("v(out)", "v(clk)")):
+    """slicer_offset.sp at the first maximum step that does not stall, and if every step stalls, again with
+    its levels nudged. A failure other than a stall, or a stall on the last attempt, raises.
+    """
+    attempts = [(nudge, step) for nudge in nudges for step in steps]
+    for index, (nudge, step) in enumerate(attempts):
+        lowest = float(params["lo"]) + nudge
         try:
             return spicerun.run_plain(SLICER_OFFSET_DECK, label, directory, corner, wireload=wireload,
-                                      params=dict(params, maxstep=f"{step:.1e}"),
-                                      required=["v(out)", "v(clk)"])
+                                      params=dict(params, lo=f"{lowest:.12g}", maxstep=f"{step:.1e}"),
+                                      required=list(required))
         except spicerun.SimulationError:
             log = pathlib.Path(directory) / f"{label}.log"
             stalled = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not stalled or index == len(SLICER_STEPS) - 1:
+            if not stalled or index == len(attempts) - 1:
                 raise
-    raise spicerun.SimulationError(f"{label}: no step to try")
+            shutil.copyfile(log, log.with_name(f"{label}_stalled{index}.log"))
+    raise spicerun.SimulationError(f"{label}: no attempt to make")
 
 
-def _decisions(corner, code, levels, directory, label, wireload=1.0):
-    params = _staircase_params(code, levels)
+def _decisions(corner, code, levels, directory, label, wireload=1.0, common_mode=None):
+    params = _staircase_params(code, levels, common_mode)
     count = WARMUP_CYCLES + len(levels)
     stop = (count + 0.5) * CYCLE
-    plot = _plots(_run_slicer_deck(corner, params, label, directory, wireload), "transient")[-1]
+    plot = _plots(run_staircase(corner, params, label, directory, wireload), "transient")[-1]
     time = plot["time"].real
     if time[-1] < stop * 0.999:
         raise spicerun.SimulationError(f"{label} stopped at {time[-1]:.3e} s")
@@ -435,11 +490,11 @@ def _decisions(corner, code, levels, directory, label, wireload=1.0):
     return bits[WARMUP_CYCLES:], plot
 
 
-def _threshold(corner, code, centre, window, directory, label, wireload=1.0):
+def _threshold(corner, code, centre, window, directory, label, wireload=1.0, common_mode=None):
     """Input-referred threshold by one staircase; None when it lies outside the window."""
     span, step = window
     levels = centre + np.arange(-span, span + step / 2, step)
-    bits, plot = _decisions(corner, code, levels, directory, label, wireload)
+    bits, plot = _decisions(corner, code, levels, directory, label, wireload, common_mode)
     if bits[0] or not bits[-1]:
         return None, plot
     if np.count_nonzero(np.diff(bits.astype(int))) != 1:
@@ -447,11 +502,13 @@ def _threshold(corner, code, centre, window, directory, label, wireload=1.0):
     return float(levels[np.argmax(bits)] - step / 2), plot
 
 
-def slicer_offsets(corner, directory, wireload=1.0):
+def slicer_offsets(corner, directory, wireload=1.0, common_mode=None):
+    if common_mode is None:
+        common_mode = filter_common_mode(corner, directory, "slicer_cm", wireload)
     found = {}
 
     def threshold(code, centre, window, label):
-        return _threshold(corner, code, centre, window, directory, label, wireload)
+        return _threshold(corner, code, centre, window, directory, label, wireload, common_mode)
 
     zero, plot = threshold(0, 0.0, ZERO_WINDOW, "slicer_code0")
     if zero is None:
@@ -507,7 +564,9 @@ def _integration_time(corner, plot):
 def slicer_clock(corner, directory, wireload=1.0):
     """Delay from the clock buffer's input to the slicer's clock pin, phase 1 selected."""
     stop = 1.5 * CYCLE
-    plot = _plots(_run_plain_stepped(DECKS / "ckslicer.sp", "slicer_clock", directory, corner, wireload, {},
+    common_mode = filter_common_mode(corner, directory, "slicer_clock_cm", wireload)
+    plot = _plots(_run_plain_stepped(DECKS / "ckslicer.sp", "slicer_clock", directory, corner, wireload,
+                                     {"vcm": f"{common_mode:.6g}"},
                                      ["v(ck_in1)", "v(ck_slicer)"], SLICER_STEPS), "transient")[-1]
     time = plot["time"].real
     if time[-1] < stop * 0.999:
@@ -522,10 +581,13 @@ def slicer_clock(corner, directory, wireload=1.0):
     return {"slicer_clock_delay_ps": float(delay * 1e12)}
 
 
-def slicer_noise(corner, directory, integration, wireload=1.0):
+def slicer_noise(corner, directory, integration, wireload=1.0, common_mode=None):
     """Input-referred noise density with the integration nodes held part way down, over 1/(2T)."""
+    if common_mode is None:
+        common_mode = filter_common_mode(corner, directory, "slicer_noise_cm", wireload)
+    level_cm = f"{common_mode:.6g}"
     sweep = _plots(spicerun.run_plain(SLICER_NOISE_DECK, "slicer_bias", directory, corner, wireload=wireload,
-                                      required=["v(xslicer.intp)"]), "dc")[-1]
+                                      params={"vcm": level_cm}, required=["v(xslicer.intp)"]), "dc")[-1]
     level = sweep[sweep.names[0]].real
     nodes = (sweep["v(xslicer.intp)"].real + sweep["v(xslicer.intn)"].real) / 2
     target = NOISE_INT_SHARE * corner.vdd
@@ -535,7 +597,7 @@ def slicer_noise(corner, directory, integration, wireload=1.0):
     index = below[0]
     clock = float(np.interp(target, [nodes[index], nodes[index - 1]], [level[index], level[index - 1]]))
     plots = spicerun.run_plain(SLICER_NOISE_DECK, "slicer_noise", directory, corner, wireload=wireload,
-                               params={"clock": f"{clock:.4f}"}, required=["inoise_spectrum"])
+                               params={"clock": f"{clock:.4f}", "vcm": level_cm}, required=["inoise_spectrum"])
     density = float(np.median(abs(_plots(plots, "noise spectral")[-1]["inoise_spectrum"])))
     return {
         "slicer_noise_density_nv": density * 1e9,
@@ -561,15 +623,17 @@ def measure(corner, directory, wireload=1.0):
 
 def slicer_group(corner, directory, wireload=1.0):
     """Offsets and trim, then the noise at the integration time that the offset bench found."""
-    offsets = slicer_offsets(corner, directory, wireload=wireload)
-    noise = slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12, wireload=wireload)
-    return {**offsets, **noise}
+    common_mode = filter_common_mode(corner, directory, "slicer_cm", wireload)
+    offsets = slicer_offsets(corner, directory, wireload=wireload, common_mode=common_mode)
+    noise = slicer_noise(corner, directory, offsets["slicer_integration_ps"] * 1e-12, wireload=wireload,
+                         common_mode=common_mode)
+    return {**offsets, **noise, "slicer_input_cm_v": common_mode}
 
 
 def measure_group(group, corner, directory, wireload=1.0):
     """One group of block benches, so that a wire-load study can rerun it alone."""
     benches = {"driver": driver_pulses, "networks": networks, "filter": filter_response, "bias": bias_settling,
-               "slicer": slicer_group, "clock": slicer_clock}
+               "slicer": slicer_group, "clock": clock_group}
     if group not in benches:
         raise ValueError(f"no bench group {group}; groups are {', '.join(WIRELOAD_GROUPS)}")
     directory.mkdir(parents=True, exist_ok=True)

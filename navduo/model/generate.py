@@ -12,7 +12,7 @@ from navduo import spicerun
 from navduo.model import blocks, supply
 
 CIRCUITS = ["bias", "mux4cml", "predrv", "drvcell", "driver", "pad", "hybrid", "lpf", "slicer", "ckbuf2g",
-            "phmux"]
+            "phmux", "ckbuf4g", "fwdclk"]
 
 
 def main(argv):

@@ -17,10 +17,10 @@ and a decision is 1 when the sum is positive.
 
 Timing follows the slice. Word w starts at the rising edge of ck2g[0] that opens its first
 2 GHz cycle. Forward bit i of the word leaves the 8:4 stage and passes the main multiplexer
-in the phi window that opens (i + 8) UI after that edge, plus the clock buffer's delay. The
-far end launches back bit j at the start of the word's j-th 2 GHz cycle, as in the lane.
-Decision j is taken at ck2g[phase_sel] in the j-th cycle, delayed by the clock buffer and
-the phase selector as measured.
+in the phi window that opens (i + 8) UI after that edge, plus ckbuf4g's delay as the
+corner's bench measured it (phi_delay_ps). The far end launches back bit j at the start of
+the word's j-th 2 GHz cycle, as in the lane. Decision j is taken at ck2g[phase_sel] in the
+j-th cycle, delayed by the clock buffer and the phase selector as measured.
 
 echo_lag_ui is L such that the forward bits sent L to L + 7 UI before a sampling instant's
 own UI carry the most echo: the bits whose UI index (counting across words, UI 0 of each
@@ -42,8 +42,6 @@ CYCLE = 8 * UI
 WORD_UI = 32
 WORD_CYCLES = 4
 SERIALIZER_UI = 8
-# in-to-phi rise of ckbuf4g at tt, from the block table
-PHI_DELAY = 25e-12
 EXTRA_NOISE = 1e-3
 ECHO_SPAN_UI = 96
 BACK_SPAN = 16
@@ -81,7 +79,7 @@ class LinkModel:
 
         # echo cursors: k UI between the sampling UI and the forward bit's UI
         lags = np.arange(ECHO_SPAN_UI)
-        offset = self.clock_delay - PHI_DELAY - SERIALIZER_UI * UI
+        offset = self.clock_delay - link.phi_delay - SERIALIZER_UI * UI
         self.echo_cursors = np.array([sample(link.echo(code, post_taps), step, lags * UI + offset)
                                       for code in range(32)])
         self.echo_lag_ui = echo_lag(link, self.clock_delay, post_taps)
@@ -137,7 +135,7 @@ class LinkModel:
 
 def echo_lag(link, clock_delay, post_taps):
     """UI from a sampling instant back to the 8-UI window of forward bits that carries most echo."""
-    lags = np.arange(ECHO_SPAN_UI) * UI + clock_delay - PHI_DELAY - SERIALIZER_UI * UI
+    lags = np.arange(ECHO_SPAN_UI) * UI + clock_delay - link.phi_delay - SERIALIZER_UI * UI
     pad_path = sample(link.echo_pad_path(post_taps), pulses.STEP, lags)
     window_sums = np.convolve(pad_path, np.ones(ECHO_WINDOW_UI), mode="valid")
     return int(np.argmax(abs(window_sums)))

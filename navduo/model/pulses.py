@@ -138,6 +138,11 @@ class Link:
 
         step = _values(params, "pulse_step_ps")[()] * 1e-12
         lead = _values(params, "pulse_lead_ps")[()] * 1e-12
+        # ckbuf4g's phi0 after the neighbours' clock origin, from the corner's own bench
+        phi_delay = _values(params, "phi_delay_ps")
+        if phi_delay.shape != () or not 0 < phi_delay * 1e-12 < UI:
+            raise ParameterError(f"phi_delay_ps {phi_delay} is not one delay inside one UI")
+        self.phi_delay = float(phi_delay) * 1e-12
 
         def current(name):
             return sampled_spectrum(_values(params, name), step, -lead)[self.band]

@@ -249,11 +249,14 @@ BACK_CURSORS = 16
 ECHO_CURSORS = 96
 NEIGHBOURS = 2
 POSITIONS = 8
-# forward bits that the lane compares
+# forward and back-channel bits that the lane compares
 COMPARED_BITS = 1024
+BACK_COMPARED_BITS = 128
+ALIGNMENT_STEPS = 16
+BACK_PHASE_STEP = 5e-12
 
 
-def forward_cursors(link, post_taps):
+def forward_cursors(link, post_taps, shift=0.0):
     """Cursor functions of the far-end hybrid output.
 
     Every symbol joins the sum as +1 or -1: the forward bits through their pulse (half the
@@ -261,32 +264,40 @@ def forward_cursors(link, post_taps):
     of the back channel's leak and of both neighbours' supplies. The 2 Gb/s bits and the
     currents that repeat every 4 UI (the forwarded clock, the neighbours' spikes) are timed
     from the 4 GHz clock edges, as in the lane, so each of the eight positions of a forward
-    bit in a 2 GHz cycle sees its own set. Returns the main, other and ISI cursor functions,
-    the positions and the time of the pulse's peak.
+    bit in a 2 GHz cycle sees its own set. The forward data follows those edges by the
+    link's phi_delay, and shift moves the neighbours' bits, spikes and supply currents that
+    much later again. Returns the main, other and ISI cursor functions, the positions and
+    the time of the pulse's peak.
     """
-    from navduo.model.link import PHI_DELAY
     from navduo.model.pulses import BACK_UI, NEIGHBOUR_LAUNCH, STEP, UI
 
     main = link.forward(post_taps) / 2
     fexts = [link.fext(neighbour) for neighbour in range(1, NEIGHBOURS + 1)]
-    slow = [link.back_leak()] + [link.neighbour_supply(neighbour) for neighbour in range(1, NEIGHBOURS + 1)]
+    leak = link.back_leak()
+    supplies = [link.neighbour_supply(neighbour) for neighbour in range(1, NEIGHBOURS + 1)]
     others = np.concatenate([np.arange(-PRE_CURSORS, 0), np.arange(1, POST_CURSORS + 1)]) * UI
     aggressors = np.arange(-PRE_CURSORS, POST_CURSORS + 1) * UI
     back = np.arange(-1, BACK_CURSORS) * BACK_UI
     places = np.arange(POSITIONS) * UI
+    origin = link.phi_delay
+    neighbour_origin = origin - shift
 
     def main_cursor(phase):
         return float(sample(main, STEP, phase))
 
     def other_cursors(phase):
-        crosstalk = [sample(fext, STEP, phase + PHI_DELAY - NEIGHBOUR_LAUNCH + aggressors) for fext in fexts]
+        crosstalk = [sample(fext, STEP, phase + neighbour_origin - NEIGHBOUR_LAUNCH + aggressors) for fext in fexts]
         return np.concatenate([sample(main, STEP, phase + others), *crosstalk])
 
     def positions(phase):
-        levels = link.periodic(phase + places, PHI_DELAY)
+        levels = link.periodic(phase + places, neighbour_origin)
         levels = levels - levels.mean()
-        return [(np.concatenate([sample(wave, STEP, phase + PHI_DELAY + place + back) for wave in slow]), level)
-                for place, level in zip(places, levels)]
+        found = []
+        for place, level in zip(places, levels):
+            slow = [sample(leak, STEP, phase + origin + place + back)]
+            slow += [sample(wave, STEP, phase + neighbour_origin + place + back) for wave in supplies]
+            found.append((np.concatenate(slow), level))
+        return found
 
     def isi_cursors(phase):
         return sample(main, STEP, phase + others)
@@ -322,12 +333,33 @@ def forward(link, post_taps, noise=NOISE, jitter=JITTER, heights=True):
     eye = statistical_eye(main_cursor, other_cursors, phases, noise, jitter, positions=positions)
     if not heights:
         return eye
-    quiet = statistical_eye(main_cursor, other_cursors, coarse, 0.0, 0.0, ber=compared_tail(), positions=positions)
+    quiet = forward_opening(link, post_taps)
     eye.height = quiet.height
     eye.height_phase = quiet.height_phase
     eye.opening = quiet.opening
     eye.opening_phase = quiet.opening_phase
     return eye
+
+
+def forward_opening(link, post_taps, shift=0.0):
+    """The forward eye without noise or jitter at the compared bits' tail, over one UI around the
+    pulse's peak, with the neighbours moved shift later against the forward data."""
+    from navduo.model.pulses import UI
+
+    main_cursor, other_cursors, _, positions, peak = forward_cursors(link, post_taps, shift)
+    coarse = np.arange(peak - UI / 2, peak + UI / 2, COARSE_STEP)
+    return statistical_eye(main_cursor, other_cursors, coarse, 0.0, 0.0, ber=compared_tail(), positions=positions)
+
+
+def worst_alignment(link, post_taps, steps=ALIGNMENT_STEPS):
+    """Smallest forward opening with the neighbours moved over one UI in steps; returns it and its shift."""
+    from navduo.model.pulses import UI
+
+    if steps < 2:
+        raise EyeError("the alignment sweep needs two steps or more")
+    openings = [(forward_opening(link, post_taps, shift).opening, float(shift))
+                for shift in np.arange(steps) * UI / steps]
+    return min(openings)
 
 
 def forward_bathtub(link, post_taps, centre, noise=NOISE, jitter=JITTER, span=1.5):
@@ -344,34 +376,66 @@ def forward_bathtub(link, post_taps, centre, noise=NOISE, jitter=JITTER, span=1.
 
 def back_cursors(link, code, phase_sel, clock_delay, post_taps, echo=None):
     """Main cursor and the rest at the slicer input for one sampling phase, symbol units."""
-    from navduo.model.pulses import BACK_UI, STEP, UI
-    from navduo.model.link import PHI_DELAY, SERIALIZER_UI
+    from navduo.model.pulses import UI
 
-    instant = phase_sel * UI + clock_delay
-    back = sample(link.back(), STEP, instant + np.arange(BACK_CURSORS) * BACK_UI)
-    main = int(np.argmax(back))
     echo = link.echo(code, post_taps) if echo is None else echo
-    lags = np.arange(ECHO_CURSORS) * UI + clock_delay - PHI_DELAY - SERIALIZER_UI * UI
-    next_ = sample(link.next(), STEP, instant + np.arange(ECHO_CURSORS) * UI)
-    return back[main], np.delete(back, main), sample(echo, STEP, lags), next_
+    return back_cursors_at((link.back(), link.next()), echo, link.phi_delay, phase_sel * UI + clock_delay)
+
+
+def back_cursors_at(waves, echo, phi_delay, instant):
+    """Back-channel main cursor, its ISI, the echo and one neighbour's NEXT at the slicer input.
+
+    waves holds the back-channel and NEXT pulses, and instant is the time from the far end's
+    launch, which is also the 4 GHz clock origin. Forward windows open phi_delay, and the
+    neighbours' bits start NEIGHBOUR_LAUNCH, after every whole UI from that origin.
+    """
+    from navduo.model.pulses import BACK_UI, NEIGHBOUR_LAUNCH, STEP, UI
+
+    back_wave, next_wave = waves
+    back = sample(back_wave, STEP, instant + np.arange(BACK_CURSORS) * BACK_UI)
+    main = int(np.argmax(back))
+    lags = (instant - phi_delay) % UI - UI + np.arange(ECHO_CURSORS + 1) * UI
+    crosstalk = (instant - NEIGHBOUR_LAUNCH) % UI - UI + np.arange(ECHO_CURSORS + 1) * UI
+    return back[main], np.delete(back, main), sample(echo, STEP, lags), sample(next_wave, STEP, crosstalk)
 
 
 def back(link, clock_delay, post_taps):
-    """Worst-case back-channel eye height at the slicer input over codes and the eight phases.
+    """Back-channel eye at the slicer input without noise, over codes and sampling instants.
 
-    The hybrid code is the one with the least worst-case echo, and the phase the best of eight.
+    The hybrid code is the one with the best worst-case height over one back-channel UI. At
+    that code the opening is taken at the tail that the lane's compared back-channel bits
+    reach, at the best instant on a 5 ps grid as the lane measures its own eye, and at the
+    best of the eight phase_sel instants that the slicer clock offers.
     """
-    from navduo.model.pulses import STEP, UI
-    from navduo.model.link import PHI_DELAY, SERIALIZER_UI
+    from navduo.model.pulses import BACK_UI, UI
 
-    lags = np.arange(ECHO_CURSORS) * UI + clock_delay - PHI_DELAY - SERIALIZER_UI * UI
-    echoes = {code: abs(sample(link.echo(code, post_taps), STEP, lags)).sum() for code in range(32)}
-    code = min(echoes, key=echoes.get)
-    echo = link.echo(code, post_taps)
-    best = None
-    for phase_sel in range(8):
-        main, others, echo_cursors, next_ = back_cursors(link, code, phase_sel, clock_delay, post_taps, echo)
-        height = 2 * (main - abs(others).sum() - abs(echo_cursors).sum() - NEIGHBOURS * abs(next_).sum())
-        if best is None or height > best[0]:
-            best = (height, phase_sel)
-    return {"height": best[0], "phase_sel": best[1], "hyb_code": code, "echo_vpp": 2 * echoes[code]}
+    waves = link.back(), link.next()
+    echoes = {code: link.echo(code, post_taps) for code in range(32)}
+    instants = np.arange(0, BACK_UI, BACK_PHASE_STEP)
+    clock = np.arange(8) * UI + clock_delay
+
+    def cursors(code, instant):
+        main, isi, echo, crosstalk = back_cursors_at(waves, echoes[code], link.phi_delay, instant)
+        return main, np.concatenate([isi, echo] + [crosstalk] * NEIGHBOURS)
+
+    def worst(code, instant):
+        main, others = cursors(code, instant)
+        return 2 * (main - abs(others).sum())
+
+    heights = {code: max(worst(code, instant) for instant in instants) for code in echoes}
+    code = max(heights, key=heights.get)
+    tail = compared_tail(BACK_COMPARED_BITS)
+
+    def main_cursor(instant):
+        return cursors(code, instant)[0]
+
+    def other_cursors(instant):
+        return cursors(code, instant)[1]
+
+    eye = statistical_eye(main_cursor, other_cursors, instants, 0.0, 0.0, ber=tail)
+    sampled = statistical_eye(main_cursor, other_cursors, clock, 0.0, 0.0, ber=tail)
+    phase_sel = int(np.argmax(sampled.openings))
+    echo = back_cursors_at(waves, echoes[code], link.phi_delay, eye.opening_phase)[2]
+    return {"opening": eye.opening, "height": heights[code], "instant": eye.opening_phase,
+            "sampled": sampled.opening, "phase_sel": phase_sel, "hyb_code": code,
+            "echo_vpp": 2 * abs(echo).sum()}
