@@ -79,9 +79,12 @@ Logic
 -----
 
 ``navduo_logic`` (``rtl/navduo_logic.sv``) runs on ``clk_word`` at 500 MHz,
-with the 32:8 stage and the capture of ``bc_dec`` on ``clk_2g``. Its
-sequencer, calibrations, timing and the PRBS7 checker are described in
-`Logic <logic.rst>`__. Every output comes straight from a flip-flop.
+with the 32:8 stage and the capture of ``bc_dec`` on ``clk_2g``. A decision
+at slicer phase 0 to 3 is captured on the rising edge of ``clk_2g`` and one
+at phase 4 to 7 on the falling edge, which leaves at least 5 UI between its
+slicer clock and the capture edge. Its sequencer, calibrations, timing
+and the PRBS7 checker are described in `Logic <logic.rst>`__. Every output
+comes straight from a flip-flop.
 
 ================  ===  =====  ===================================================
 Port              Dir  Width  Meaning
@@ -158,16 +161,16 @@ Performance
 -----------
 
 The figures below come from the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit f3d8d68 on 2026-12-21, called the signoff run here.
-Its lane, model, slicer and logic figures equal those of the signoff run of
-commit b92e50a, whose slice and codes it shares.
+clean clone of commit 620acba on 2026-12-21, called the signoff run here.
 Its benches are listed in the table. The lane sends 1184 forward UI of
 PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the
 neighbours switching, and compares the last 1024 forward bits and the 128
-back-channel bits inside them. The slicer bench draws a threshold offset
-(``delvtrand``) with sigma 30 mV/√nfin on every transistor of hybrid, filter
-and slicer from each of 30 fixed seeds, trims it with the logic's offset
-search and measures what is left with the forward signal on.
+back-channel bits inside them. Each back-channel decision is taken at the
+``ck2g_dig`` edge on which the logic captures the trained phase. The slicer
+bench draws a threshold offset (``delvtrand``) with sigma 30 mV/√nfin on
+every transistor of hybrid, filter, slicer and bias block from each of 30
+fixed seeds, trims it with the logic's offset search and measures what is
+left with the forward signal on.
 
 =================  ==================================  =================================================
 Bench              Command                             Runs
@@ -176,10 +179,20 @@ lane               ``python3 -m navduo.lane``          block benches, model and 
                                                        Icarus against that model, then the whole slice as
                                                        transistors with package, 12 mm channel, two
                                                        neighbours and far end, on the codes found
-model              ``python3 -m navduo.model``         block benches and the statistical eye at the
-                                                       corner
-slicer             ``python3 bench/slicer_mc.py``      hybrid, filter and slicer as transistors with
-                                                       mismatch, 30 seeds at the corner
+model              ``python3 -m navduo.model``         block benches, ``ckbuf4g``'s delay among them,
+                                                       and the statistical eye at the corner
+slicer             ``python3 bench/slicer_mc.py``      hybrid, filter, slicer and bias block as
+                                                       transistors with mismatch, 30 seeds at the corner,
+                                                       with the filter alone on its bias block in every
+                                                       seed for its gain, f0 and first tail
+bias               ``python3 bench/bias.py``           bias block with the filter on its line as
+                                                       transistors, started from a zero state and from a
+                                                       10 ns supply ramp in each of 30 seeds and from a
+                                                       1 µs ramp without mismatch
+capture            ``python3 bench/capture.py``        ``ckbuf2g``, ``phmux``, filter and slicer as
+                                                       transistors at each of the eight phases, with
+                                                       inputs of 1 and 30 mV of both signs, timed
+                                                       against the logic's capture edge
 logic              ``python3 -m navduo.logicbench``    cocotb on Icarus against the link model of each
                                                        corner, and a reset test that fails on any
                                                        unknown output, run once
@@ -187,6 +200,12 @@ flow               ``python3 flow/flow.py``            the logic through the kit
                                                        on asap7, timed at its slow and fast libraries,
                                                        run once
 =================  ==================================  =================================================
+
+The bias bench seeds only the constant-gm reference, its start-up and the
+back-channel line, and keeps the replica loops nominal, because the
+pre-driver's replica loop oscillates in two seeds when the whole block is
+seeded (see `Open items`_). The slicer bench seeds the whole block and
+starts from the nominal operating point.
 
 Transistor figures come from schematics with estimated wire loads, because
 nothing analog is drawn on ASAP7. ngspice adds no device noise in a
@@ -210,9 +229,9 @@ one corner only, the other corners are marked as not required.
      - Noise and jitter
    * - forward eye height at the far-end hybrid output, back channel running
      - at least 50 mV at ss
-     - 76.0 mV, not required
-     - 86.2 mV
-     - 93.3 mV, not required
+     - 75.8 mV, not required
+     - 86.1 mV
+     - 93.1 mV, not required
      - transistors
      - lane, 1024 forward bits compared
      -
@@ -226,72 +245,91 @@ one corner only, the other corners are marked as not required.
      -
    * - back-channel eye height at the slicer input, after hybrid calibration
      - at least 30 mV
-     - 66.4 mV
-     - 63.7 mV
-     - 52.1 mV
+     - 66.2 mV
+     - 66.1 mV
+     - 51.6 mV
      - transistors
      - lane, 128 back-channel bits compared
      -
    * - back-channel eye height, stretch
      - at least 45 mV
-     - 66.4 mV
-     - 63.7 mV
-     - 52.1 mV
+     - 66.2 mV
+     - 66.1 mV
+     - 51.6 mV
      - transistors
      - lane, 128 back-channel bits compared
      -
    * - back-channel eye width at the slicer input
      - at least 0.5 UI
      - 0.85 UI
-     - 0.81 UI
-     - 0.84 UI
+     - 0.82 UI
+     - 0.85 UI
      - transistors
      - lane, 128 back-channel bits compared
      -
    * - slicer offset after trim, worst of 30 seeds
      - at most 10 mV
-     - 3.87 mV
-     - 4.03 mV
-     - 4.16 mV
+     - 3.66 mV
+     - 4.66 mV
+     - 3.99 mV
      - transistors
      - slicer bench, 30 seeds, none at a code limit
      -
+   * - start-up current of the bias block's constant-gm reference, share of
+       the reference, worst of 30 seeds and three starts
+     - at most 1 %
+     - 0.0001 %
+     - 0.0034 %
+     - 0.0000 %
+     - transistors
+     - bias bench, 30 seeds
+     -
+   * - ``bc_dec`` valid to the logic's capture edge on ``ck2g_dig``, less
+       the capture flip-flop's setup time, worst of eight phases and four
+       inputs
+     - at least 0 ps
+     - 138.2 ps
+     - 65.4 ps
+     - 184.8 ps
+     - transistors
+     - capture bench, one decision at each input a phase
+     -
    * - ripple on ``vdd_drv``, neighbours switching
      - at most 25 mVpp
-     - 18.3 mVpp
+     - 18.2 mVpp
      - 19.4 mVpp
-     - 17.3 mVpp
+     - 17.1 mVpp
      - transistors
      - lane, over the 1024 compared UI
      -
    * - energy per forward bit, slice supplies and far-end termination
      - at most 1.6 pJ/b at tt
-     - 0.919 pJ/b
-     - 0.764 pJ/b, not required
-     - 1.132 pJ/b, not required
+     - 0.918 pJ/b
+     - 0.763 pJ/b, not required
+     - 1.131 pJ/b, not required
      - transistors
      - lane, whole 2 GHz cycles of the 1024 compared UI
      -
    * - energy per forward bit, stretch
      - at most 1.0 pJ/b at tt
-     - 0.919 pJ/b
-     - 0.764 pJ/b, not required
-     - 1.132 pJ/b, not required
+     - 0.918 pJ/b
+     - 0.763 pJ/b, not required
+     - 1.131 pJ/b, not required
      - transistors
      - lane, whole 2 GHz cycles of the 1024 compared UI
      -
    * - forward vertical margin at an estimated BER of 1e-12
      - at least 15 mV
-     - 31.0 mV
-     - 23.6 mV
-     - 35.7 mV
+     - 33.9 mV
+     - 38.6 mV
+     - 32.1 mV
      - model
      - model bench, statistical eye, no bits simulated
      - 1 mV rms, 0.5 ps rms
    * - words from leaving idle to error-free, codes kept
      - at most 32 words
      - 5
-     - 6
+     - 5
      - 5
      - model
      - model bench, statistical eye, no bits simulated
@@ -346,24 +384,24 @@ one corner only, the other corners are marked as not required.
      -
    * - forward eye height, model against lane
      - within 20 %
-     - 85.7 mV, 12.8 %
-     - 70.3 mV, 18.4 %
-     - 98.8 mV, 5.9 %
+     - 90.5 mV, 19.3 %
+     - 95.3 mV, 10.7 %
+     - 92.1 mV, 1.1 %
      - model and transistors
      - lane, model eye at the tail probability of 1024 bits
      - none, as in the lane
    * - failed cases of the logic's testbench
      - 0
-     - 0 of 13
+     - 0 of 18
      - run once
      - run once
      - logic on the model
-     - logic testbench, 13 cases
+     - logic testbench, 18 cases
      -
    * - cases of the logic's testbench, one of them a calibration that cannot
        succeed
      - at least 6
-     - 13
+     - 18
      - run once
      - run once
      - logic on the model
@@ -380,8 +418,8 @@ one corner only, the other corners are marked as not required.
    * - setup and hold slack of the routed logic at the slow and fast
        corners with a 5 % derate, route violations, derate read back
      - at least 0 ns, 0 violations, derate at least 5 %
-     - slow: setup 0.024 ns, hold 0.043 ns; fast: setup 0.125 ns, hold
-       0.011 ns; 0 violations; 5.0 %
+     - slow: setup 0.037 ns, hold 0.028 ns; fast: setup 0.128 ns, hold
+       0.016 ns; 0 violations; 5.0 %
      - run once
      - run once
      - routed logic, OpenROAD
@@ -389,10 +427,19 @@ one corner only, the other corners are marked as not required.
      -
 
 Every binding row is met at tt, ss and ff on the codes that the logic found,
-and both stretch rows are met. At ss the model's forward eye lies below the
-lane's. The model's agreement figure compares its eye without noise or
-jitter, at the tail probability that 1024 compared bits reach (1.35e-3),
-with the lane's eye, as described in `Statistical model <model.rst>`__.
+and both stretch rows are met. The start-up and capture rows are the
+project's own (``bias_startup`` and ``back_capture_margin``), not the
+specification's, and both are met. The capture row's worst case is phase 7
+with a 1 mV input at every corner, where the setup time of the kit's
+DFFASRHQNx1 is 22.5, 35.6 and 7.1 ps at tt, ss and ff.
+
+The model's forward eye lies above the lane's at every corner, and at tt
+its agreement of 19.3 % is close to the 20 % limit. The agreement figure
+compares the model's eye without noise or jitter, at the tail probability
+that 1024 compared bits reach (1.35e-3), with the lane's eye, and the model
+places the forward data against the neighbours by ``ckbuf4g``'s delay at
+the corner. The rest of the difference is discussed in
+`Statistical model <model.rst>`__.
 
 The same lanes give these figures, which have no limit.
 
@@ -406,9 +453,15 @@ The same lanes give these figures, which have no limit.
      - ff
      - Source
    * - back-channel opening at the slicer's own clock
-     - 66.4 mV
-     - 62.3 mV
-     - 52.0 mV
+     - 66.0 mV
+     - 64.2 mV
+     - 51.6 mV
+     - transistors
+   * - ``bc_dec`` valid to the capture edge less setup, at the trained
+       phase (``back_capture_margin_ps``)
+     - 313.4 ps
+     - 258.8 ps
+     - 406.8 ps
      - transistors
    * - rail bounce against board ground (``bounce_mvpp``)
      - 162 mVpp
@@ -416,20 +469,121 @@ The same lanes give these figures, which have no limit.
      - 171 mVpp
      - transistors
    * - energy per forward bit, slice supplies only
-     - 0.795 pJ/b
-     - 0.653 pJ/b
-     - 0.993 pJ/b
+     - 0.793 pJ/b
+     - 0.652 pJ/b
+     - 0.992 pJ/b
      - transistors
+   * - back-channel eye, model at the tail of 128 bits, and its distance
+       from the lane's (``model_back_eye_mv``,
+       ``model_back_eye_error_pct``)
+     - 67.0 mV, 1.3 %
+     - 70.4 mV, 6.6 %
+     - 53.1 mV, 2.9 %
+     - model and transistors
    * - codes found by the logic (``hyb_code``, ``ofs_code``, ``phase_sel``,
        ``post_taps``)
      - 16, +0, 1, 2
-     - 12, +0, 2, 2
+     - 12, +0, 1, 2
      - 20, +0, 0, 2
      - model and logic
 
 ``post_taps`` is the reset value of ``POST_TAPS``. The codes were found by
 the logic's bring-up in Icarus against the model of each corner and passed
-to that corner's transistor deck.
+to that corner's transistor deck. The back-channel eye of the model takes no
+noise or jitter, at the tail probability that 128 compared bits reach
+(1.08e-2).
+
+The model bench gives these figures, which have no limit. They are
+statistical, with no bits simulated, except the delay of ``ckbuf4g``, which
+the model bench measures on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - delay from the 4 GHz clock origin to the forward data
+       (``phi_delay_ps``)
+     - 32.85 ps
+     - 40.31 ps
+     - 28.66 ps
+     - transistors
+   * - forward eye at the neighbours' worst alignment over one UI, and
+       that shift (``model_forward_eye_worst_align_mv``)
+     - 82.2 mV, 3.9 ps
+     - 71.1 mV, 15.6 ps
+     - 92.1 mV, 0 ps
+     - model
+   * - worst-case forward eye (``model_forward_eye_worst_mv``)
+     - 70.7 mV
+     - 81.3 mV
+     - 66.5 mV
+     - model
+   * - worst-case back-channel eye (``model_back_eye_worst_mv``)
+     - 38.6 mV
+     - 42.1 mV
+     - 10.0 mV
+     - model
+
+The lane fixes the neighbours' alignment against its own clock, which a
+system does not promise, so only the worst-alignment figure holds for any
+alignment. The worst-case eyes add up the full reach of every interfering
+cursor, which the lane's compared bits do not come near. At ff the model
+bench picks hybrid code 19 for its own back-channel eye, where the logic
+trained the lane at 20.
+
+Mismatch spread
+~~~~~~~~~~~~~~~
+
+The slicer and bias benches print the spread of the filter over their 30
+seeds. The slicer bench runs the filter alone on each seed's bias block, an
+operating point for the first tail and the output common mode and an ac
+sweep for the gain and f0. The first figure of each cell is the same
+circuit without mismatch. The bias bench seeds the block as described
+above. Every figure comes from the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 20 20 20
+
+   * - Figure, nominal (range over 30 seeds, sigma)
+     - tt
+     - ss
+     - ff
+   * - filter gain, slicer bench
+     - 6.17 dB (4.25 to 8.60, 1.05 dB)
+     - 5.94 dB (4.54 to 7.66, 0.74 dB)
+     - 6.28 dB (4.26 to 8.85, 1.11 dB)
+   * - filter f0, slicer bench
+     - 1.168 GHz (0.692 to 1.717, 21.5 %)
+     - 1.047 GHz (0.730 to 1.389, 15.5 %)
+     - 1.370 GHz (0.778 to 2.049, 22.8 %)
+   * - filter's first tail, slicer bench
+     - 84.4 µA (44.7 to 141.4, 25.2 %)
+     - 89.6 µA (56.5 to 131.6, 18.7 %)
+     - 102.3 µA (51.9 to 175.7, 26.5 %)
+   * - filter's output common mode, slicer bench
+     - 462.9 mV (421.9 to 553.0)
+     - 437.7 mV (397.5 to 472.8)
+     - 486.1 mV (445.0 to 590.4)
+   * - filter's first tail, bias bench
+     - 84.4 µA (59.8 to 143.9, 23.7 %)
+     - 89.6 µA (69.4 to 133.6, 17.6 %)
+     - 102.3 µA (70.8 to 179.6, 25.1 %)
+   * - forward signal's differential leak at the slicer input, worst seed
+     - 3.67 mVpp
+     - 13.17 mVpp
+     - 18.77 mVpp
+
+The aim for the first tail is a sigma of 5 %, which is not met, and the
+leak grows with the bias block seeded. Both stand as open items. At ss, 8
+seeds each made one decision against their trimmed threshold with the
+forward signal on, and the offset row takes each of them at no less than
+the offset that its decision proves (3.86 mV at most).
 
 Idle power
 ----------
@@ -441,15 +595,19 @@ channel keeps running. The figures below are the power of the slice's own
 supplies (``vdd_drv`` and ``vdd_dig``) in IDLE with the far end sending its
 PRBS7 and the neighbours switching, taken on the transistors at each corner.
 
-The figures come from ``make idle-wake`` (``bench/idle_wake.py``), one
-transistor run a corner of the whole slice with package, channel, far end
-and neighbours, on the codes that the logic found in the signoff run (tt
-16, +0, 1, 2; ss 12, +0, 2, 2; ff 20, +0, 0, 2 as ``hyb_code``,
-``ofs_code``, ``phase_sel``, ``post_taps``). Each run sends 712 UI and
-averages the power over 64 whole 2 GHz cycles (32 ns) after a lead of
-10 ns, and compares the 64 back-channel decisions of that window at the
-slicer. The far-end termination's share is its power less the half that
-the far end's own back-channel driver causes, as in the energy figure.
+The figures come from one run of ``make idle-wake`` (``bench/idle_wake.py``,
+added in commit 308026c) on the slice of f3d8d68, which is also that of
+b92e50a, with the codes that the logic found in the signoff run of b92e50a
+(tt 16, +0, 1, 2; ss 12, +0, 2, 2; ff 20, +0, 0, 2 as ``hyb_code``,
+``ofs_code``, ``phase_sel``, ``post_taps``). They were not run again on the
+bias block and filter loads of 620acba. The tails bench gives that bias
+block 168.5 µA at tt against 190 µA before, which the table does not
+include. At each corner one transistor run of the whole slice with
+package, channel, far end and neighbours sends 712 UI, averages the power
+over 64 whole 2 GHz cycles (32 ns) after a lead of 10 ns, and compares the
+64 back-channel decisions of that window at the slicer. The
+far-end termination's share is its power less the half that the far end's
+own back-channel driver causes, as in the energy figure.
 
 ======================================  =========  =========  =========
 Figure, IDLE                            tt         ss         ff
@@ -462,9 +620,10 @@ back-channel errors / bits compared     0 / 64     0 / 64     0 / 64
 back-channel eye at the slicer input    71.4 mV    68.0 mV    65.0 mV
 ======================================  =========  =========  =========
 
-At tt the slice's supplies draw 3.68 mW in IDLE against 12.7 mW at full
-speed in the lane (0.795 pJ/b on the slice's supplies at 16 Gb/s). Sixty-four decisions
-show that the back channel runs in IDLE and prove no error rate.
+At tt the slice's supplies drew 3.68 mW in IDLE in that run, against
+12.7 mW at full speed in the lane of the signoff run (0.793 pJ/b on the
+slice's supplies at 16 Gb/s). Sixty-four decisions show that the back
+channel runs in IDLE and prove no error rate.
 
 Wake
 ----
@@ -486,16 +645,18 @@ run, a statistical eye with no bits simulated.
 ======  ===========  ========  ========  ========
 Source  Limit        tt        ss        ff
 ======  ===========  ========  ========  ========
-model   32 words     5 words   6 words   5 words
+model   32 words     5 words   5 words   5 words
 ======  ===========  ========  ========  ========
 
-The transistor wake run of ``make idle-wake`` at tt starts the whole slice
-in IDLE, with the clocks, the back channel and the neighbours running, and
-leaves IDLE three word clocks later. ``en_fc`` then steps through ``0001``,
-``0011``, ``0111`` and ``1111`` one word clock apart, and the forward PRBS31
-runs throughout. The far end's decisions are taken at the phase and
-threshold of the settled eye over the last four words and compared word by
-word with the bits sent, 576 bits (18 words) after leaving IDLE.
+The transistor wake run comes from the same run of ``make idle-wake`` on
+the slice of f3d8d68 and was not run again on 620acba. At tt it starts the
+whole slice in IDLE, with the clocks, the back channel and the neighbours
+running, and leaves IDLE three word clocks later. ``en_fc`` then steps
+through ``0001``, ``0011``, ``0111`` and ``1111`` one word clock apart, and
+the forward PRBS31 runs throughout. The far end's decisions are taken at
+the phase and threshold of the settled eye over the last four words and
+compared word by word with the bits sent, 576 bits (18 words) after leaving
+IDLE.
 
 ===========================  ===============================================
 Figure, tt, transistors      Value
@@ -512,9 +673,9 @@ gives. Word n is the word sampled at the edge that leaves IDLE plus n, and
 its bits reach the far end 1.05 ns after that edge, while the model counts
 from the enable edge in driver time, so the transistor count can fall up
 to one word below the model's. Word 4 passes by 6.8 mV, which 1 mV rms of
-noise at 1e-12 would not leave, so the model's 5 words at tt agrees with
-this run. The run simulated 720 UI in 1567 CPU s and proves no error
-rate.
+noise at 1e-12 would not leave, so the transistor run agrees with the
+model's 5 words at tt, which the model gave on f3d8d68 as well. The run
+simulated 720 UI in 1567 CPU s and proves no error rate.
 
 Forward bathtub
 ---------------
@@ -527,23 +688,25 @@ rms Gaussian jitter, and no bits are simulated.
 .. image:: img/bathtub.png
 
 ``make plots`` draws it with ``python3 -m navduo.plots bathtub`` from the
-committed block parameters of each corner (``navduo/model/params``, made by
-``make model-params`` from the transistor benches). The rate is taken at
-the mid-level threshold. Below about 1e-16 the model's round-off and the
-truncation of its noise and jitter tails at 9 and 8 sigma set a floor, so
-that band is shaded and not read.
+committed block parameters of 620acba at each corner
+(``navduo/model/params``, made by ``make model-params`` from the
+transistor benches). The rate is taken at the mid-level threshold. Below
+about 1e-16 the model's round-off and the truncation of its noise and
+jitter tails at 9 and 8 sigma set a floor, so that band is shaded and not
+read.
 
 =====================================  =========  =========  =========
 Figure, model estimate                 tt         ss         ff
 =====================================  =========  =========  =========
-eye width at an estimated BER 1e-12    0.761 UI   0.734 UI   0.752 UI
-vertical margin at 1e-12               31.0 mV    23.6 mV    35.7 mV
-best phase from the opening's centre   -0.004 UI  +0.115 UI  +0.023 UI
+eye width at an estimated BER 1e-12    0.760 UI   0.721 UI   0.763 UI
+vertical margin at 1e-12               33.9 mV    38.6 mV    32.1 mV
+best phase from the opening's centre   +0.199 UI  +0.137 UI  +0.057 UI
 =====================================  =========  =========  =========
 
-The margins are the forward margin row's figures. The widths assume the
-model's Gaussian noise and jitter alone, with no duty-cycle error or
-clock-forwarding jitter beyond them.
+The margins equal the forward margin row of the signoff run. The best phase
+is where the vertical margin peaks, and at every corner its estimated rate
+lies inside the shaded floor. The widths assume the model's Gaussian noise and jitter alone, with no
+duty-cycle error or clock-forwarding jitter beyond them.
 
 Training trace
 --------------
@@ -557,27 +720,28 @@ against the model, not computed again.
 
 ``make plots`` draws it with ``python3 -m navduo.plots training``, which
 runs the bring-up of ``navduo.logicbench.train`` (seed 1) at each corner on
-the committed block parameters and records the ports every word. The
-middle of WAIT_BACK, where the logic waits for the far end's PRBS7, is cut
-from the plot.
+the committed block parameters of 620acba and records the ports every word.
+The middle of WAIT_BACK, where the logic waits for the far end's PRBS7, is
+cut from the plot.
 
 ==========  ======  ======  ======
 Words in    tt      ss      ff
 ==========  ======  ======  ======
+RESET       5       5       5
 BIAS        64      64      64
 LINK_RESET  48      48      48
-OFFSET      247     247     247
+OFFSET      228     247     247
 FORWARD_ON  4       4       4
 HYBRID      871     1072    1005
-WAIT_BACK   7346    7133    7201
+WAIT_BACK   7341    7133    7201
 TRAIN       289     289     289
 ==========  ======  ======  ======
 
-The codes reached in RUN are 16, +0, 1, 2 at tt, 12, +0, 2, 2 at ss and 20,
-+0, 0, 2 at ff (``hyb_code``, ``ofs_code``, ``phase_sel``, ``post_taps``).
-WAIT_BACK lasts until the far end, silent for its first 8192 words of
-forward PRBS, starts its PRBS7, so RUN is reached 8862 to 8874 words after
-reset at every corner.
+The codes reached in RUN are 16, +0, 1, 2 at tt, 12, +0, 1, 2 at ss and 20,
++0, 0, 2 at ff (``hyb_code``, ``ofs_code``, ``phase_sel``, ``post_taps``),
+the same as in the lanes of the signoff run. WAIT_BACK lasts until the far
+end, silent for its first 8192 words of forward PRBS, starts its PRBS7, so
+RUN is reached 8850 to 8863 words after reset at every corner.
 
 Layout of the logic
 -------------------
@@ -592,24 +756,26 @@ slack comes from the flow's extracted parasitics with propagated clocks.
 =====================================  ==========  ==============
 Figure, routed logic                   Limit       Value
 =====================================  ==========  ==============
-setup slack, slow corner               0 ns        0.024 ns
-hold slack, slow corner                0 ns        0.043 ns
-setup slack, fast corner               0 ns        0.125 ns
-hold slack, fast corner                0 ns        0.011 ns
+setup slack, slow corner               0 ns        0.037 ns
+hold slack, slow corner                0 ns        0.028 ns
+setup slack, fast corner               0 ns        0.128 ns
+hold slack, fast corner                0 ns        0.016 ns
 derate applied, read back              5 %         5.0 %
 detailed-routing violations            0           0
-cells placed, with buffers and taps                6154, 711 µm²
+cells placed, with buffers and taps                6212, 722 µm²
 =====================================  ==========  ==============
 
-These figures come from the bench ``flow`` of the signoff run. A run of the
-same flow on four threads gave the same figures in 17 minutes and 44 CPU
-minutes, 29 of them in the detailed router.
+These figures come from the bench ``flow`` of the signoff run, which took
+25 minutes and 43 CPU minutes, 33 of them in the detailed router.
 
 .. image:: img/routed_logic.png
 
 The picture shows the routing metals M2 to M7 of the final layout, drawn by
-``flow/draw.py`` with KLayout from the GDS of the run on four threads. The flow's
-``make lvs`` fails as installed, so the layout has no LVS.
+``flow/draw.py`` with KLayout from the GDS of a run on four threads of the
+logic of f3d8d68. That logic had 6154 cells on 711 µm², before the capture
+by phase half of 620acba changed one multiplexer and removed one flip-flop,
+and the picture was not drawn again. The flow's ``make lvs`` fails as
+installed, so the layout has no LVS.
 
 Wire loads
 ----------
@@ -618,16 +784,19 @@ Nothing analog is drawn on ASAP7, so every internal net of every block
 carries an estimated wire load of 0.15 fF (times ``cscale``) to ground.
 `Wire loads <wire_loads.rst>`__ reports how the margins move when every wire
 load doubles. Its lanes and model runs come from one ``make wireload`` of
-commit f76a5cb, in which the neighbours' currents were PWL sources. Each
-lane is the whole slice as transistors with 1184 forward UI sent and 1024
-forward and 128 back-channel bits compared, and the model's margins are
-estimates with 1 mV rms noise and 0.5 ps rms jitter.
+commit f76a5cb, in which the neighbours' currents were PWL sources. That
+design predates the bias block, filter loads, capture rule and model timing
+of 620acba, and the study was not run again on them. Each lane is the whole
+slice as transistors with 1184 forward UI sent and 1024 forward and 128
+back-channel bits compared, and the model's margins are estimates with
+1 mV rms noise and 0.5 ps rms jitter. Each change is taken against the
+normal-load run of the same study.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 11 11 11 11 22
 
-   * - Figure at twice the wire load
+   * - Figure at twice the wire load, f76a5cb
      - tt
      - ss
      - ff
@@ -670,12 +839,12 @@ estimates with 1 mV rms noise and 0.5 ps rms jitter.
      - transistors
      -
 
-The logic found the same codes at both loads at every corner, so
-retraining gains nothing. Every binding row and both stretch rows hold at
-twice the wire load. The model's forward margin falls by 0.07 to 0.15 mV
-for each nominal wire load added, against 8.6 mV of room above its limit at
-ss. The hybrid's networks lose the most back-channel eye in the model (1.4
-to 2.4 mV), because the extra capacitance on the replica and hybrid nodes
+In that study the logic found the same codes at both loads at every corner,
+so retraining gained nothing, and every binding row and both stretch rows
+held at twice the wire load. The model's forward margin fell by 0.07 to
+0.15 mV for each nominal wire load added. The hybrid's networks lost the
+most back-channel eye in the model's earlier worst-case figure (1.4 to
+2.4 mV), because the extra capacitance on the replica and hybrid nodes
 moves their match away from the pad's.
 
 Plots
@@ -695,20 +864,26 @@ The lane's eyes at tt and ss come from the lanes of the signoff run of
 commit 5ccf239, whose slice, lane deck and codes are those of b92e50a. They
 are transistor runs on the codes 16, +0, 1, 2 at tt and 12, +0, 2, 2 at ss,
 each with 1024 forward and 128 back-channel bits compared, and are drawn by
-``python3 -m navduo.plots eyes``.
+``python3 -m navduo.plots eyes``. They were not drawn again for the bias
+block, filter loads and capture rule of 620acba.
 
 Open items
 ----------
 
-Every item below is not met or not repaired. The first five stand in
-``signoff/pending``, and findings L5 and L11 are rows of
-`Design review <design_review.rst>`__.
+Every item below is not met or not repaired. The first ten stand in
+``signoff/pending`` under the names in parentheses, and findings L5, L11 and
+V2 are rows of `Design review <design_review.rst>`__.
 
-- The hybrid matches pad and replica to 0.79 % at tt and to 1.58 and 1.63 % at ss and ff, but ``make crossed`` gives 2.04 % at ff and 105 °C against the 2 % target, and ss with resistors 15 % low and ff with resistors 15 % high were not rerun after the replica's lead network was refitted.
-- The slice holds 465 pF on die, 37,070 µm² at the 12.5 fF/µm² of the kit's decap cell, of which 378 pF is decoupling (finding L5), and this is not repaired.
-- The slice's rails move about 160 mVpp against board ground (finding L11), and this is not repaired.
-- The bias block draws 219 µA at ff against its 0.2 mA budget, and up to 302 µA at ss with resistors 15 % low in ``make crossed``.
-- With the 100 ohm replica supply filter, the replica's switch on the replica side sits 3.6 mV in triode at ss while a zero is held (10.5 mV above saturation at tt), and this is not repaired.
-- The lane's ``d2g`` sources change 65 ps after phase 0, while the routed logic launches ``d2g`` on the falling edge before phase 0. The serializer's rank takes the same bits in both cases, and the lane was not rerun with the logic's launch time.
+- The hybrid matches pad and replica to 0.79 % at tt and to 1.58 and 1.63 % at ss and ff. After the refit of the replica's lead network, ``make crossed`` gives 2.04 % at ff, 105 °C and 0.665 V against the 2 % target (1.57 % at ss and 0 °C), and ss with resistors 15 % low (2.11 % before the refit) and ff with resistors 15 % high were not run again (``hybrid_match_crossed``).
+- The slice holds 465 pF on die, 37,070 µm² at the 12.5 fF/µm² of the kit's decap cell, of which 378 pF is decoupling (finding L5, ``on_die_capacitance``).
+- The slice's rails move about 160 mVpp against board ground, 162, 147 and 171 mVpp at tt, ss and ff in the lanes (finding L11, ``rail_bounce``).
+- The bias block draws 168.5, 168.4 and 195.5 µA at tt, ss and ff in the tails bench, inside its 0.2 mA budget, but ``make crossed`` gives 234.9 µA at ff, 105 °C and 0.665 V and 274.9 µA at ss with resistors 15 % low, because every vref/R line of the forward tails follows the corner (``bias_budget_crossed``).
+- The filter's first tail spreads with a sigma of 23.7, 17.6 and 25.1 % at tt, ss and ff over the bias bench's 30 seeds against an aim of 5 %, and f0 spans 0.69 to 2.05 GHz over the slicer bench's seeds (finding V2, ``filter_tail_spread``). Most of what is left comes from the reference's PMOS mirrors. Stacked tails brought the sigma at tt to 16.5 % and were not taken, because they left the filter's common-mode tails 13 mV of headroom at ss and stalled a wake transient.
+- With every device of the bias block seeded, the pre-driver's replica loop oscillates between about 0.22 and 0.57 V at ``drpre`` with a period of about 8 ns in seeds 24 and 28 at tt, so the bias bench leaves the replica loops nominal. Their stability under mismatch was not analysed (``replica_loop_mismatch``).
+- ``make crossed`` gives the filter an f0 of 0.938 GHz at ss and 0 °C against its 0.96 GHz lower bound, and 1.437 GHz at ff, 105 °C and 0.665 V against its 1.44 GHz upper bound (``filter_f0_crossed``).
+- With the slicer driven at the filter's own output common mode (442.8 mV), its trim range at ss and 0 °C is 53.1 mV against the 55.8 mV that the ``slicer_trim`` bench asks, and 60.2 to 65.4 mV at the other crossed corners (``slicer_trim_range_crossed``).
+- With the bias block among the slicer bench's mismatch cells, the forward signal's differential leak at the slicer input reaches 3.67, 13.17 and 18.77 mVpp in the worst seed at tt, ss and ff, against 1.56, 3.24 and 6.32 mVpp with the bias block nominal, because the replica loops' mismatch moves the replica's current against the driver's at the bench's fixed ``hyb_code``. Whether the hybrid calibration removes it in every seed was not run (``forward_leak_mismatch``).
+- ``.ci/run`` of 620acba took 70 minutes on eight cores and 309.9 CPU minutes for the unit tests and the signoff run, against 324.4 CPU minutes for f3d8d68, so CI on two cores needs at least 155 minutes against its 120. The planted derate slip now runs its own synthesis-only read-back of about 1 CPU minute instead of a whole flow, the bias and capture benches and the slicer bench's filter runs add about 40 CPU minutes, and the three lanes take about 135 CPU minutes alone (``ci_two_cores``).
+- The lane's ``d2g`` sources change 65 ps after phase 0, while the routed logic launches ``d2g`` on the falling edge before phase 0. The serializer's rank takes the same bits in both cases, and the lane was not run with the logic's launch time.
 - Adaptive forward taps, which the specification leaves to later work, are not built, so ``post_taps`` is set by the ``POST_TAPS`` register alone.
 - The lane's error figures rest on 1024 forward and 128 back-channel bits at each corner, so the transistors prove no low error rate.

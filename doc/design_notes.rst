@@ -99,6 +99,9 @@ Driver, bias and forwarded clock
   about 0.56 V.
 - A 12.5 uA reference and a 4 uA OTA put the bias block at its 0.2 mA
   budget. The reference runs at 6.25 uA and the OTA at 3 uA (185 uA in all).
+  This V-to-I reference (i = vref/rlow) and its drain resistor were later
+  removed, and the constant-gm reference took over its last load, the loop
+  amplifiers' bias (Tail bias).
 - 500 fF on each bias line made a line take 15 to 20 ns to wake. 200 fF
   wakes it in 8 ns and still holds the tail kicks below 1 mV.
 - A NAND and NOR thermometer decoder left floating stack nodes at post_taps
@@ -183,6 +186,81 @@ Slicer
   2 of 10 searches gave up at 5 ps and 5 of 10 at 6 ps, so the search keeps
   4 ps, then 3.5 ps, then 2 ps.
 
+- Finding V9. The model's slicer benches (offset and trim, noise, clock
+  delay) and the trim bench drove the slicer at 0.75 of vdd or at 0.5 V,
+  about 60 mV above the common mode that the filter holds. Each of them now
+  first runs an operating point of the back-channel line and the filter at
+  the hybrid's common mode, loaded by the slicer in reset
+  (``bench/blocks/lpf_cm.sp``), and drives the slicer at the mean of the two
+  filter outputs, which the model keeps as ``slicer_input_cm_v``. At the
+  lower common mode the slicer integrates longer and its trim step shrinks.
+  The table gives the committed parameters of 3adcb06 and then the model
+  bench through ``navduo.devenv`` on the new cells (transistors, no
+  mismatch). The clock delay at ff moved with other cells as well.
+
+  ======================  ============  ============  ============
+  Before, now             tt            ss            ff
+  ======================  ============  ============  ============
+  input common mode (mV)  525, 462.9    499, 437.7    551, 486.1
+  trim step (mV)          2.298, 2.110  2.423, 2.277  2.340, 2.152
+  integration time (ps)   50.4, 59.2    72.6, 85.5    36.0, 42.0
+  noise (mV rms)          0.844, 0.779  0.981, 0.906  0.809, 0.749
+  clock delay (ps)        59.1, 59.1    76.3, 76.3    47.9, 49.9
+  ======================  ============  ============  ============
+
+- Finding V13. At ss process, 0.665 V and 0 °C (ss_cold) the model's offset
+  bench stopped, because the transient's operating point of the staircase at
+  code +24 failed on the clock node with "timestep too small", which no
+  shorter step can cure. The same staircase moved by 10 nV converges. Every
+  staircase of the model's offset bench and of the trim bench now runs
+  through ``blocks.run_staircase``, which tries the deck's maximum steps in
+  turn and then repeats them with every level moved by +10 nV and then
+  -10 nV, far below the 0.1 mV step. A failure of another kind raises at
+  once, and a stall on the last attempt fails the bench. With the slicer at
+  0.75 of vdd the failure reproduced at ss_cold and the first nudged attempt
+  converged (thresholds 48.9, -0.5 and -49.4 mV at codes -24, 0 and +24).
+  At the filter's common mode that staircase no longer stalls.
+  ``bench/crossed.py`` now runs the model bench at the four crossed process
+  corners, and it ran to its end at each of them. The vref corners are not
+  run, because vref does not reach the model's benches.
+- The trim range misses at ss_cold. At the filter's common mode there
+  (442.8 mV) the input pair has less overdrive, the trim step falls to
+  1.713 mV and the range to 53.1 mV, below the crossed bench's 55.8 mV
+  (90 % of 62 mV), in ``python3 bench/crossed.py --jobs 1`` (transistors).
+  The trimmed offset is still 0.05 mV. The other crossed corners give 60.2
+  to 65.4 mV. The trim was not resized.
+- Findings V2 and L12 in the slicer bench. ``bench/slicer_mc.py`` now seeds
+  the bias block together with the hybrid, filter and slicer. The bias
+  block draws from a stream of its own, so every other device keeps the
+  draw it had before. Each seed also runs the filter alone on its bias
+  block at the hybrid's common mode (``bench/blocks/slicer_mc_filter.sp``),
+  whose operating point gives the first tail and the output common mode and
+  whose ac sweep gives the gain and f0. Over 30 seeds (``signoff sim
+  signoff/navduo.toml slicer``, transistors):
+
+  ======================================  ==============  ==============  ==============
+  Figure                                  tt              ss              ff
+  ======================================  ==============  ==============  ==============
+  offset_trimmed_mv (limit 10)            3.658           4.655           3.987
+  forward_decisions_against               0               8               0
+  forward_leak_mv, worst seed (mVpp)      3.67            13.17           18.77
+  filter gain (dB)                        4.25 to 8.60    4.54 to 7.66    4.26 to 8.85
+  f0 (GHz)                                0.692 to 1.717  0.730 to 1.389  0.778 to 2.049
+  first tail (uA)                         44.7 to 141.4   56.5 to 131.6   51.9 to 175.7
+  output common mode (mV)                 421.9 to 553.0  397.5 to 472.8  445.0 to 590.4
+  CPU (min)                               10.5            8.8             10.3
+  ======================================  ==============  ==============  ==============
+
+  No seed ends on a code limit. With the bias block nominal the offsets were
+  3.87, 4.03 and 4.16 mV and the leak 1.56, 3.24 and 6.32 mVpp. The leak
+  grew in the seeds whose filter lies far from nominal, because it is
+  measured against the nominal circuit's run (13.2 mVpp at ss in seed 16,
+  with a first tail of 131.6 uA and f0 of 1.39 GHz). At ff the fastest
+  seed's f0 reaches 2.05 GHz, so the 8 GHz rejection of the high-tail
+  seeds is not known to hold. The CPU minutes were taken one seed at a
+  time on a loaded machine. About 1.8 of them a corner are the 31 filter
+  runs, and the rest of the rise from about 5 minutes was not explained.
+
 Hybrid and filter
 -----------------
 
@@ -191,7 +269,8 @@ Hybrid and filter
   source loads with common-mode feedback.
 - Tying the PMOS load gates to the resistive centre tap put the output
   common mode at vdd less one Vsg, about 0.3 V. Each stage has a
-  common-mode error amplifier against a 0.75 vdd divider.
+  common-mode error amplifier against a divider, first at 0.75 vdd and
+  since the second attempt of finding L1 at 0.66 vdd.
 - One common-mode loop shared by both stages left the first stage 80 mV low
   at ss. Each stage has its own loop.
 - The two-pole filter gave only 27.8 dB below its DC gain at 8 GHz at ff.
@@ -221,15 +300,15 @@ Hybrid and filter
   is comparable with its 25 mV reference: one sigma (17.3 mV) on one of its
   devices moved f0 at tt from 1.19 GHz to 0.76 GHz, or to 3.40 GHz with the
   other sign (r8_lpf). The model bench on the attempt's block figures gave a
-  back-channel eye of 46.4, 35.5 and 27.2 mV at tt, ss and ff, against
-  39.2, 20.3 and 31.9 mV with the committed filter in the same model, so the
-  ss eye gained and the ff eye lost, where 23 to 26 mVpp of forward echo
-  reach the filter. Integrating on gate capacitance instead, with gm
-  following 1/R, would hold f0 within about 4 % at ss and ff but move it
-  +41 % and -29 % at the crossed corners that set the resistors against the
-  devices (estimated from measured capacitance per fin). The next attempt
-  needs a reference of a few hundred millivolts across a degenerated pair
-  and loads that carry less gm than the pairs they serve.
+  worst-case back-channel eye of 46.4, 35.5 and 27.2 mV at tt, ss and ff,
+  against 39.2, 20.3 and 31.9 mV with the committed filter in the same
+  model, so the ss eye gained and the ff eye lost, where 23 to 26 mVpp of
+  forward echo reach the filter. Integrating on gate capacitance instead,
+  with gm following 1/R, would hold f0 within about 4 % at ss and ff but
+  move it +41 % and -29 % at the crossed corners that set the resistors
+  against the devices (estimated from measured capacitance per fin). The
+  next attempt needs a reference of a few hundred millivolts across a
+  degenerated pair and loads that carry less gm than the pairs they serve.
 - Finding L1, second attempt: each stage load is a resistor to vdd that
   carries half the current beside a PMOS driven by a five-transistor
   common-mode amplifier against 0.66 vdd, so each PMOS has well under its
@@ -304,13 +383,70 @@ Hybrid and filter
   2.3 fF of filter input capacitance noted above no longer puts ff over
   2 %. A refit of the pad path as well promised 1.06, 1.46 and 1.46 % in
   the fit and was not simulated. r5_supply rises to 1.14, 0.96 and
-  1.49 mVpp (limit 2), worst at 100 MHz. The slice holds 465 pF on die
+  1.49 mVpp (limit 2), worst at 100 MHz. The slice then held 465 pF on die
   instead of 1185 pF (table in ``doc/blocks.rst``).
 - The replica's held-zero level falls 35 mV with the 100 ohm filter, so on
   the tail bench's operating point with the real hybrid the replica's
   rep-side switch keeps 10.5 mV above saturation at tt and sits 3.6 mV in
   triode at ss while a zero is held. The replica's current moves 0.7 % at
-  most. Halving the drop (50 ohm with 160 pF) was not tried.
+  most. Halving the drop (50 ohm with 160 pF) was not tried. The tails
+  bench's later operating point with every segment at zero did not
+  reproduce the triode (below).
+
+- Finding V9. The second stage's PMOS loads (nl2a and nl2b) had 3 fins. At
+  ss the resistors are 15 % high and carry less, so each load must supply
+  about 17 uA against 8 uA at tt, and x2 had to fall to 278 mV. That left
+  nc2b of the second common-mode amplifier 70 mV across it against a VDSAT
+  of 93 mV, and the output common mode sat 15.2 mV below its reference.
+  The loads now have 16 fins and x2 sits near 420 mV at ss. The pair and
+  the first stage are unchanged, so the input capacitance that the
+  hybrid's match depends on stays the same. The error of the output common
+  mode against its reference, in an operating point of the filter alone on
+  the previous bias block (transistors, input at the hybrid's common mode),
+  was:
+
+  =========  =====  =====  =====  =======  ======  =======  ========
+  nl2 fins   tt     ss     ff     ss_cold  ff_hot  ss_rlow  ff_rhigh
+  =========  =====  =====  =====  =======  ======  =======  ========
+  3          -3.5   -15.2  -2.3   -0.4     -19.7   -16.0    -2.9
+  8          -0.8   -4.3   -0.1   +0.9     -5.6    -4.2     -0.7
+  16         +0.6   -1.3   +1.1   +1.8     -2.0    -1.0     +0.6
+  =========  =====  =====  =====  =======  ======  =======  ========
+
+  The residual follows the difference between x2 and da2, since 20 nm
+  devices limit the amplifier's gain, and 16 fins were chosen over 12 for
+  margin. nc2b keeps at least 91 mV above saturation at every corner of the
+  sweep. The tails bench now prints the common-mode error and nc2b's
+  headroom with the real hybrid at code 16, and ``make tails`` gives 0.61,
+  1.40 and 0.76 mV of error and 156.6, 106.9 and 167.3 mV of headroom at
+  tt, ss and ff. On the previous bias block the resize moved f0 by less
+  than 0.5 % (r8_lpf).
+- With the new bias block and 16-fin loads, r8_lpf (transistors) gives 6.17,
+  5.97 and 6.21 dB, f0 1.168, 1.048 and 1.370 GHz, 38.3, 41.5 and 34.3 dB
+  at 8 GHz and 0.300, 0.318 and 0.363 mA at tt, ss and ff. f0 moved by
+  -0.4, +0.6 and +2.3 % against the previous bias block.
+- f0 misses at ss_cold. ``python3 bench/crossed.py --jobs 1`` (transistors)
+  gives 0.938 GHz there against the lower bound of 0.96 GHz, and 1.044 to
+  1.437 GHz at the other crossed corners, the highest at ff_hot against the
+  upper bound of 1.44 GHz. On the previous bias block the same corner gives
+  0.984 GHz with 3-fin loads and 0.982 GHz with 16-fin loads, and on the new
+  one 0.940 GHz with 3-fin loads, so the drop follows the bias block, which
+  gives the filter 0.207 mA there against 0.220 mA. It is not fixed.
+- Finding V10. The pad swing follows the resistor corner, because the
+  driver's current is vref over an on-die resistor while the far end's
+  50 ohm and the channel do not scale. The tails bench (8 cycles of a 2-UI
+  pattern) gives 205.8, 187.8 and 224.2 mVpp at tt, ss and ff, 8.7 % low at
+  ss and 8.9 % high at ff. The replica's swing follows its own on-die load,
+  so the hybrid code absorbs the spread. One code moves the replica load's
+  conductance by about 2.7 % of its value at code 16, and codes 0 to 31 span
+  +43 % to -40 %. The trained codes 16, 12 and 20 leave 11 codes towards ff
+  and 12 towards ss.
+- The replica's switch headroom was checked in a third operating point of
+  the tails bench with every segment at zero, the real hybrid at code 16
+  and the 100 ohm replica supply filter. The rep-side switch keeps 53.7,
+  39.1 and 54.5 mV above saturation at tt, ss and ff, and 69.3, 22.6, 53.9
+  and 49.4 mV at ss_cold, ff_hot, ss_rlow and ff_rhigh, so the 3.6 mV of
+  triode noted above was not reproduced.
 
 Channel, package and supply
 ---------------------------
@@ -414,6 +550,55 @@ Logic
   is then sensitive to the whole vector, which changes nothing in the
   results, so the messages are left in the compile log.
 
+- Finding V3. The logic captured ``bc_dec`` on the rising edge of
+  ``clk_2g`` for phases 2 to 5 and on the falling edge for 6, 7, 0 and 1,
+  which at ss left 138.3 and 144.0 ps from the slicer clock to the capture
+  edge at phases 1 and 5, while the slicer takes 135 to 178 ps there to a
+  valid decision. Phases 0 to 3 are now captured on the rising edge that
+  ends their cycle and phases 4 to 7 on the falling edge half a cycle later
+  (``rtl/navduo_fast.sv``), at least 5 UI after the slicer clock. The
+  capture mux is selected by ``phase_sel[2]`` and the flip-flop that
+  delayed phases 0 and 1 is gone, so no path grew (``navduo_fast`` alone
+  synthesizes to 114 cells against 124 in Yosys). Every decision still
+  enters the shift register at the same word edge, so ``ECHO_LAG``, the
+  correlator's window and training are unchanged, and the three bring-ups
+  trained the same codes. The
+  capture bench (``bench/capture.py``, transistors, eight phases, 1 and
+  30 mV of each sign) gives the margin from a valid ``bc_dec`` to the
+  capture edge less the flop's setup from the kit's Liberty:
+
+  ===================================  ========  ========  ========
+  Figure                               tt        ss        ff
+  ===================================  ========  ========  ========
+  worst margin, phase 7, 1 mV          137.6 ps  65.4 ps   184.8 ps
+  setup time at the worst              22.4 ps   35.6 ps   7.1 ps
+  old rule, phase 1, 1 mV              +12.5 ps  -59.7 ps  +59.7 ps
+  old rule, phase 5, 1 mV              +17.6 ps  -53.2 ps  +63.9 ps
+  ===================================  ========  ========  ========
+
+  The row ``back_capture_margin`` holds the margin above 0, and
+  ``signoff sim signoff/navduo.toml capture --corner tt`` gave 138.2 ps.
+  The margin is taken at the ``ck2g_dig`` port. The path inside the logic
+  (two levels of BUFx8, about 85 to 95 ps of insertion delay at the slow
+  library) is timed by the flow against the SDC's input delay.
+- The new case ``v6_trained_phase`` first failed with a pass mask of
+  01110010 where 01111010 was set up. The testbench computes a word's
+  decisions before the word edge that starts it but took the phase from
+  the port, so a new phase reached its decisions one word after it reached
+  the slicer, and the last noisy decisions fell after the checker's
+  two-word flush. The testbench's noise now follows the sequencer's next
+  phase. The link model had the same one-word lag. At tt its decisions at
+  phase 5 lie at the edge of its eye (5 of 1560 wrong with the forward
+  channel off), and with the lag phase 5 always failed, so training took
+  phase 1 and the trained phase depended on the bench's own lag. The link
+  model now takes the sequencer's next phase as well, while the hybrid and
+  offset codes still come from the ports. In a trial that fed the model
+  all of the sequencer's next codes, the tt bring-up passed all eight
+  phases and trained phase 3, and the ss bring-up trained ofs +0 instead
+  of +1. The lanes of the sign-off run of 620acba were trained with the
+  next phase and the ported hybrid and offset codes. Whether training
+  should see the edge of the eye differently is open.
+
 Logic layout
 ------------
 
@@ -457,14 +642,69 @@ platform (``flow/``), timed with the kit's slow library (SS, 0.63 V,
   in Icarus.
 
 - The flow takes about 43 CPU minutes, 32 of them in the detailed router,
-  and runs twice in CI (its bench and the planted derate slip), which takes
-  CI past what two cores can finish in 120 minutes. The router's first pass
+  and ran twice in CI (its bench and the planted derate slip), which took
+  CI past what two cores can finish in 120 minutes. The derate slip now has
+  its own synthesis-only command (CI time). The router's first pass
   took 11.4 CPU minutes at 40 % utilisation and 0.40 placement density and
   11.2 at 25 % and 0.30, so a looser floorplan does not help. Area mapping
   in ABC and synchronous resets both gave more cells after synthesis than
   the default mapping of the same logic (5160 against about 4920, and 5503
   against 5175), and neither was routed. The router's time is left
   as it is, and the pending list carries the two-core estimate.
+
+CI time
+-------
+
+The sign-off run of f3d8d68 took 324.4 CPU minutes, and CI on two cores
+needs less than about 200 to finish in 120 minutes. Figures in this section
+come from runs on the design of 3adcb06, which is that of f3d8d68, on a
+shared host whose load put CPU seconds about 5 to 10 % above the sign-off
+run's. Time points and router violations do not depend on the load.
+
+- The planted fault ``flow_derate_dropped`` was caught by rerunning the
+  whole flow, about 48 CPU minutes, only to read ``timing_derate`` as 0 %.
+  ``python3 flow/flow.py --derate-only`` now runs the stock synthesis
+  alone, loads the netlist and the SDC into OpenROAD with ideal clocks and
+  no wires (``flow/synth_derate.tcl``), and reads the derate back with the
+  routed flow's own procedure, now in ``flow/derate.tcl``. It fails unless
+  the derate is 5 %. On a clean copy it printed 5 and exited 0 in 60.7 CPU
+  s, and with the patch applied it printed 0 and exited 1 in 62.7 CPU s.
+  It was run by hand, not inside a whole ``signoff run``.
+- The detailed router was rerun with two threads from the sign-off run's
+  databases with one setting changed. Every attempt ended with 0 route
+  violations and a 5 % derate. CPU minutes:
+
+  ============================  ======  ======  ======  =====  =============
+  Run                           Pass 0  Pass 1  Router  Whole  Hold slow (ps)
+  ============================  ======  ======  ======  =====  =============
+  baseline rerun                13.3    14.5    34.1    45.3   43.3
+  M2 and M3 adjustment 0.5      12.4    13.9    37.1    47.4   38.4
+  one site of cell padding      11.9    13.5    40.8    51.2   37.2
+  placement density 0.60        11.1    12.4    31.7    47.7   33.1
+  ============================  ======  ======  ======  =====  =============
+
+  The layer adjustment moved demand to M4 and M5 but needed two more
+  repair passes, and the padding left 176 violations after the second pass
+  against 77. Density 0.60 saved about 2 CPU minutes, within the host's
+  spread, and changed the layout and the hold slack, so it was not taken.
+  The two full passes take about 13 CPU minutes each whatever the setting,
+  so the router's time follows the nets and pins rather than congestion.
+- The lane's transient was rerun at tt on the sign-off run's own deck
+  (transistors, 1184 UI sent, 1024 forward and 128 back-channel bits
+  compared) with one option changed. A reltol of 2e-3 took 46,508 time
+  points against 48,732, but the forward eye fell from 75.95 to 74.69 mV
+  and lost one step of width, so it was not taken. An abstol of 1e-10 A
+  gave the same points and figures. A shorter settling lead, judged by
+  cutting the sign-off run's raw file, saves 2.6 % of the points at 128 UI
+  and takes 3.1 mV off the back-channel eye from 96 UI down, so the lead
+  stays at 160 UI.
+- With the derate command, CI was estimated at about 279 CPU minutes before
+  the new benches were counted. The capture bench adds about 8 to 10 CPU
+  minutes a corner, the bias bench about 1.5 and the slicer bench a few
+  more than before, and the sign-off run of 620acba took 309.9 CPU minutes
+  (70 minutes on eight cores), so at least 155 minutes on two cores, over
+  120. ``ci_two_cores`` stays pending. The lanes alone take about 145 CPU
+  minutes.
 
 Lane measurements
 -----------------
@@ -510,12 +750,26 @@ Lane measurements
   back-channel opening at the falling edges, the back grid unbounded, and
   word bits or codes reversed on their pins.
 
+- The lane took every back-channel decision 450 ps after the slicer clock,
+  so it could not see a late capture (finding V3). ``navduo.lane`` now
+  saves ``v(ck2g_dig)``, takes each decision at the ``ck2g_dig`` edge that
+  the capture rule picks for the trained phase, and prints
+  ``back_capture_margin_ps`` with the capture bench's setup time. The
+  sign-off run of 620acba gives 313.4, 258.8 and 406.8 ps at tt, ss and ff
+  with 0 errors in 128 back-channel bits each. Before that run, on the tt lane of the sign-off run of f3d8d68, whose raw
+  file lacks ``ck2g_dig``, a clock rebuilt 33.4 ps ahead of phase 0's
+  slicer edge gave 0 errors in 128 back-channel bits and a margin of
+  307.4 ps at phase 1.
+- The lane now also prints ``model_back_eye_error_pct``, the model's back
+  eye against its own ``back_eye_mv``: 1.3, 6.6 and 2.9 % at tt, ss and ff
+  in the sign-off run of 620acba.
+
 Tail bias
 ---------
 
-Figures in this section come from the transistors, from ``make tails`` and
-``bench/review/r12_ser8to4.py`` at the corner named, and from
-``python3 bench/crossed.py`` at the crossed corners.
+Figures in this section come from the transistors, from ``make tails``,
+``bench/bias.py`` and ``bench/review/r12_ser8to4.py`` at the corner named,
+and from ``python3 bench/crossed.py`` at the crossed corners.
 
 - The rank clock's pass gate in ser8to4 (nnr3) had its gate and source
   swapped, so only the PMOS pulled rkn low and it stopped at 0.173 V at ss.
@@ -588,19 +842,126 @@ Figures in this section come from the transistors, from ``make tails`` and
 - The back-channel line was a one-fin lvt diode at 25 uA from the V-to-I
   loop, and its 16-fin slvt PMOS ran 52 mV inside triode at ss and 98 mV at
   ss with resistors 15 % low, so the line was 2.9 % low at ss. The line now
-  comes from a constant-gm reference into a 4-fin diode, and its PMOS is an
-  lvt device near weak inversion. The tail bench (transistors) gives 25.0,
-  26.5 and 28.9 uA at tt, ss and ff with the PMOS 230, 132 and 287 mV above
-  saturation, and 34.4 uA with 89 mV at ss with resistors 15 % low
-  (make crossed). The bias block draws 190, 186 and 219 uA at tt, ss and
-  ff, against 185 uA at tt before, so it stays inside its 0.2 mA budget at
-  tt and ss and exceeds it by 19 uA at ff, where every vref/R line runs
-  18 % high by design.
+  comes from a constant-gm reference into a 4-fin diode, and its PMOS was
+  then a 16-fin lvt device near weak inversion (512 fins of rvt since
+  finding V2). The tail bench (transistors) gave 25.0, 26.5 and 28.9 uA at
+  tt, ss and ff with the PMOS 230, 132 and 287 mV above saturation, and 34.4
+  uA with 89 mV at ss with resistors 15 % low (make crossed). The bias block
+  then drew 190, 186 and 219 uA at tt, ss and ff, against 185 uA at tt
+  before, and exceeded its 0.2 mA budget by 19 uA at ff. Folding the V-to-I
+  loop into the constant-gm reference later brought it inside the budget at
+  every corner.
 - The tail bench loaded vb_bc with one device whose fins were counted by
   hand from the filter's tails, and the count went stale when the filter
   changed (35 fins against 126 in the second filter). The bench now
   instantiates the filter itself on the line, and the tt figures did not
   move.
+
+- Finding V1. The constant-gm reference's start-up device stayed on in
+  several mismatch seeds, because its turn-off device (16 fins) sank about
+  3.5 uA against a 3.1 uA pull-up and a few millivolts of offset left the
+  pull-up winning. With every device of the bias block seeded, the bias
+  bench at tt on the previous block found 6 of 30 seeds whose start-up
+  device carried more than 1 % of the reference, the worst 1.22 uA of
+  4.74 uA. The pull-up is now 1.5 Mohm (about 0.5 uA), ngmsuoff copies ngma
+  at 128 fins and sinks about eight times that, and the start-up device is
+  an rvt device that sees a negative gate-source voltage once the loop
+  runs. ``bench/bias.py`` (30 seeds and three starts, transistors) gives a
+  worst start-up share of 0.0001, 0.0034 and 0.0000 % at tt, ss and ff,
+  held under 1 % by the row ``bias_startup``. On both supply ramps the
+  reference starts by itself and the start-up device carries at most
+  0.1 nA.
+- Finding V2. The reference's 4-fin PMOS mirror, the 16-fin line PMOS and
+  the 4-fin line diode carried most of the offset, and the filter's first
+  tail spread from 25 to 148 uA over 30 seeds at tt on the previous block
+  (sigma 42 %, bias bench). The reference pair and both mirrors now run in
+  weak inversion on many fins. A first try with pmos_lvt mirrors of 128
+  fins and nmbc of 1024 matched about as well, but at that density the
+  drain voltages set the mirror ratios, and the tail rose 23 % from tt to
+  ff. pmos_rvt mirrors of 64 fins and nmbc of 512 bring the rise to 21 %,
+  and rgm (27.3 kohm) was then set for the tail at tt. The nominal first
+  tail is 84.44, 89.57 and 102.33 uA at tt, ss and ff, -0.6, +0.9 and
+  +3.0 % from before. Over 30 seeds the bias bench gives a sigma of 23.7,
+  17.6 and 25.1 % (59.8 to 143.9, 69.4 to 133.6 and 70.8 to 179.6 uA), so
+  the aim of 5 % is not met. The line diode ndbc and the filter's tails
+  both run at 6.25 uA per fin with gm/Id near 12.4 /V, where the 15 mV
+  sigma of ndbc's 4 fins moves every tail by about 19 %. Halving that share
+  takes 16 fins and 100 uA, which the 0.2 mA budget does not allow.
+- The V-to-I loop, which only biased the replica loops' amplifiers, is
+  folded into the constant-gm reference. nbiasp (32 fins of pmos_rvt) now
+  copies gmp and gives the amplifiers about 1.7 uA, about 10 % less than
+  before at tt and ff. Removing the loop saves 9.4 uA, the smaller pull-up
+  2.6 uA, the reference's lower current 6.2 uA and the amplifiers' second
+  stages about 3 uA at tt. The swing reference still takes vref, so every
+  forward swing keeps its vref/R law. The block is inside its budget at tt,
+  ss and ff, but ``make crossed`` gives 234.9 uA at ff_hot and 274.9 uA at
+  ss_rlow (252 and 302 uA before), because every vref/R line of the forward
+  tails follows the corner. The tails bench (``bench/tails.py``,
+  transistors) gives:
+
+  ===============================  ============  ============  ============
+  Figure                           tt            ss            ff
+  ===============================  ============  ============  ============
+  bias_current_ua                  168.5         168.4         195.5
+  bias_current_ua before           190           186           219
+  bc_line_ua                       24.9          26.7          29.8
+  bc_mirror_margin_mv              272.1         193.8         318.3
+  tail_error_max_pct               0.35          1.34          0.17
+  forward tails' wake (ns)         8.4 to 10.5   9.3 to 12.7   6.7 to 8.2
+  ===============================  ============  ============  ============
+
+- The replica loops oscillate under full mismatch of the bias block. With
+  every device of the block seeded, the zero-state start of the bias bench
+  failed at tt in seeds 24 and 28 with the time step collapsing at the
+  swing node. In seed 24 the pre-driver's loop swings between 0.22 and
+  0.57 V at drpre with a period of about 8 ns from 24 ns on, from the zero
+  state and from a 10 ns supply ramp alike, while the same seed's operating
+  point is regular. With the slicer bench's draws the same start failed in
+  seeds 26, 28 and 30. The previous block with its own draws started in
+  every seed. This was not analysed, and it must be before the replica
+  loops are trusted under mismatch. The bias bench therefore seeds only the
+  constant-gm reference, its start-up and the back-channel line, and keeps
+  the replica loops, nbiasp, nbiasn and the swing reference nominal. The
+  slicer bench seeds the whole block and starts from the nominal operating
+  point, and it converged in every seed.
+- At ff, seed 8 of the bias bench stalled under gear 3.5 ns into the
+  zero-state start at every step from 0.05 to 0.3 ns, while trap ran
+  through. The bench retries a run with trap when gear gives up and prints
+  ``method_retries`` (0, 0 and 1 at tt, ss and ff). A first version held
+  31 copies of the block in one deck and took about 250 CPU s a start,
+  against about 1.5 s for one copy a run (89, 81 and 95 CPU s a corner in
+  all).
+- Stacked tails were tried against the rest of the spread and not taken.
+  ndbc and the filter's five tails became stacks of four nmos_lvt devices
+  in series, each member with four times the fins, so each stack works as
+  one device of 80 nm with a quarter of the threshold sigma, and the
+  mirror ratios hold. The filter's input pairs, loads and capacitors were
+  unchanged. The bias bench at tt (30 seeds, transistors) gave:
+
+  ================================================  =================
+  Variant                                           First-tail sigma
+  ================================================  =================
+  single devices                                    23.7 %
+  stacks of four                                    16.5 %
+  stacks of eight                                   16.8 %
+  stacks of four, only reference and nmbc seeded    16.3 %
+  stacks of four, only ngmpa, ngmpb, nmbc seeded    21.8 %
+  ================================================  =================
+
+  At ss and ff the stacks gave 12.5 and 17.4 %, and in the slicer bench the
+  filter gain's sigma fell to about a quarter and f0 ranged over 0.83 to
+  1.69 GHz. Three things kept them out. The top member of ntailc1 and
+  ntailc2, the common-mode amplifiers' tails, keeps only 13 mV above its
+  saturation voltage at ss (66 mV for the single device). The line's wake
+  transient stalled under gear, at ss on its first steps and at tt unless
+  reltol was 1e-4, so both wake figures (8.78 and 9.19 ns to 99 % against
+  8.42 and 9.02 ns) were taken with other settings. And the spread that
+  remains comes from the reference's PMOS mirrors, which the stacks do not
+  touch. In weak inversion the 3.8 mV sigma of a 64-fin mirror moves its
+  current by about 10 %, and ngmpb sets both the reference's mirror ratio
+  and the line's. Reaching 5 % needs those mirrors at a lower gm/Id, for
+  example as PMOS stacks at the same current, together with a larger line
+  diode or tails at a lower gm/Id.
 
 Block benches
 -------------
@@ -635,6 +996,16 @@ Block benches
   trim_step_mv moves from 2.002 to 2.011 and trim_range_mv from 62.00 to
   62.30 at tt.
 
+- The first capture bench held the filter's output at the wanted size with
+  an integrating servo on its input, solved in the operating point, which
+  found a second solution with the filter's input at -70 V and its output
+  common mode at 0.33 V. A nodeset did not steer it away. The filter is now
+  driven with a fixed half of the wanted input, and the bench fails unless
+  the slicer input at each timed edge is within 10 % of it.
+- ``navduo.devenv`` wrote the kit's model card and OSDI paths under
+  ``/opt/pdk`` (finding V11). It builds them from ``$PDK_ROOT`` now and
+  fails, writing nothing, when the variable is unset or a file is missing.
+
 Statistical model
 -----------------
 
@@ -660,6 +1031,48 @@ Statistical model
   level at which the tail holds the integration nodes at 0.85 of the
   supply, which gives 8.5 nV/rtHz at tt.
 
+- Finding V4. The model placed the forward data a fixed 25 ps
+  (``PHI_DELAY``, ckbuf4g's in-to-phi delay at tt) after the origin of the
+  neighbours' bits and current spikes. The lane starts its 15 ps clock
+  ramps at that origin and the driver bench opens its window at the middle
+  of the phi rise, so the model needs ckbuf4g's delay plus half an edge,
+  which follows the corner. ``bench/blocks/ckbuf4g.sp`` gives 32.85, 40.31
+  and 28.66 ps at tt, ss and ff. The model's clock group now measures it
+  into ``phi_delay_ps``, and ``navduo.model.pulses.Link`` refuses
+  parameters without it. Timed by this delay, a least-squares fit of the
+  f3d8d68 lanes' far-end output (950 bits) peaks 138, 140 and 134 ps after
+  the window, against 136, 138 and 134 ps for the model's pulse.
+- The lane's alignment of the neighbours is fixed, so the model also sweeps
+  the neighbours' bits, spikes and supply currents over one UI against the
+  forward data and prints the worst as
+  ``model_forward_eye_worst_align_mv`` (82.2, 71.1 and 92.1 mV at tt, ss
+  and ff). A first sweep of 8 steps gave 85.73 mV at tt and missed the
+  worst between its steps, so the sweep has 16.
+- Finding V12. The model's back-channel eye was the worst case, twice the
+  main cursor less the reach of every ISI, echo and NEXT cursor, sampled at
+  the best of the eight ``phase_sel`` instants with NEXT timed from the
+  clock origin. It read 38.25, 39.76 and 22.86 mV against the lane's 66.35,
+  63.65 and 52.07 mV. The chain of far-end drive, channel, hybrid and filter
+  agreed within 4 % with a fit of the lane's slicer input, so the gap was
+  the reference point and the instant. ``model_back_eye_mv`` is now the
+  opening at the tail that 128 compared bits reach (p = 1.08e-2), without
+  noise, at the best instant on a 5 ps grid, with NEXT launched 0.3 UI
+  after the clock as in the lane. The worst case is kept as
+  ``model_back_eye_worst_mv`` and the opening at the best ``phase_sel``
+  instant as ``model_back_sample_mv``.
+- Finding V5. The model's own figures had no known-answer test.
+  ``tests/test_model_known.py`` runs the forward margin, the repeating
+  levels, the wake and the lane's agreement figure on a synthetic link
+  whose pulse has a flat top, against answers computed in the test from
+  Gaussian tails. Each of seven broken copies (the pulse without its
+  factor of one half, the margin at the compared tail instead of 1e-12, no
+  noise in the eye or in its spread, a reversed wake shift, and the
+  agreement against the wrong figure or divided by the model's) fails at
+  least one of these tests, while the rest of the suite caught only two of
+  them. The wake model scales the whole settled signal by the current
+  share, FEXT and the neighbours' currents included, although they do not
+  depend on this slice's current. The tests follow that choice, which was
+  not changed.
 
 Model against the lane
 ----------------------
@@ -711,4 +1124,43 @@ Model against the lane
   model, whose driver bench drives ideal phases, stays at 70.3 mV. The
   model's agreement at ss moved from 13.0 to 18.4 %, against the 20 % of
   its row, with the model below the lane. At tt and ff the model lies 12.8
-  and 5.9 % above the lane.
+  and 5.9 % above the lane. Most of the ss gap was the model's fixed phi
+  delay (finding V4, below).
+
+- With ``phi_delay_ps`` measured per corner, the model was compared with
+  the lanes of the sign-off run of f3d8d68 (transistors, 1024 forward and
+  128 back-channel bits) on the block parameters that those lanes measured.
+  The model's eyes are statistical, without noise or jitter, at the tail
+  that the compared bits reach.
+
+  ==============================  ======  ======  ======
+  Figure                          tt      ss      ff
+  ==============================  ======  ======  ======
+  lane forward_eye_mv             75.95   86.18   93.34
+  model forward eye at 25 ps      85.67   70.30   98.83
+  model forward eye, measured     90.47   95.34   92.08
+  forward agreement, measured     19.1 %  10.6 %  1.4 %
+  lane back_eye_mv                66.35   63.65   52.07
+  model back eye                  66.93   67.70   53.31
+  back agreement                  0.9 %   6.4 %   2.4 %
+  ==============================  ======  ======  ======
+
+  At ss the model's eye spans 71 to 95 mV over the neighbours' alignment,
+  so the lane's fixed timing sits near the best case there. The lane's
+  main cursor peaks 6.2, 4.9 and 6.5 % below the model's, which accounts
+  for 7.9, 5.8 and 9.0 mV of the forward eye. The rest is interference,
+  about 6.6 and 3.4 mV more in the lane at tt and ss and about 10 mV less
+  at ff. Sampling on the forwarded clock costs the lane 2.4 mV at ff and
+  nothing at tt and ss. The model bench on the new cells
+  (``signoff sim signoff/navduo.toml model``) gives a forward margin of
+  33.9, 38.6 and 32.1 mV at tt, ss and ff (1 mV rms noise and 0.5 ps rms
+  jitter), and agrees with the same lanes within 19.1, 10.6 and 1.3 %
+  forward and 1.0, 10.7 and 2.0 % back. The lanes of the sign-off run of
+  620acba give 19.3, 10.7 and 1.1 % forward and 1.3, 6.6 and 2.9 % back.
+- At ff the model's back eye keeps an error in the residual echo. The model
+  picks hybrid code 19 where the logic trained the lane at 20, and at code
+  20 the lane's echo is 3.4 mV rms against the model's 7.3 mV with a
+  correlation of 0.96, so the model's hybrid balances about half a code
+  away from the lane's, at a code interpolated between the measured codes
+  16 and 24. At code 20 the model's back eye would be 41.8 mV, 19.7 % below
+  the lane. This was not corrected.

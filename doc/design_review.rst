@@ -30,9 +30,10 @@ same scripts run with ``python3 -m navduo.devenv`` at that corner.
        the filter input is ac-coupled.
      - The far-end model idles at mid level (``bench/farend.sp`` and the
        testbench's far end). Logic case R1 of ``python3 -m
-       navduo.logicbench``: with 30 mV of added offset the far end talks
-       after 8192 words, RUN is reached and the trimmed threshold lies
-       0.68 mV from mid-eye (model, tt).
+       navduo.logicbench``: with 30 mV of added offset OFFSET ends at word
+       611, the far end talks at word 8806, RUN is reached with ofs_code
+       -14, and the trimmed threshold lies 0.12 mV from mid-eye (model, tt,
+       sign-off run of 620acba).
    * - R2
      - WAIT_BACK ended on transitions from a slicer dithering on residual
        echo, long before the far end talked.
@@ -175,10 +176,11 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
        was the third attempt. A switched-capacitor tuned biquad left two
        of 30 mismatch seeds on the trim's limit, and a gm-R design missed
        the gain at two crossed corners (design notes, Hybrid and filter).
-     - ``make r8_lpf``: 6.18, 5.92 and 6.19 dB, f0 1.181, 1.053 and
-       1.347 GHz at tt, ss and ff, and 5.80 to 6.25 dB with f0 0.990 to
-       1.409 GHz at the crossed corners. Slicer bench 3.81, 4.15 and
-       3.97 mV.
+     - ``make r8_lpf`` on the resized bias block of row V2: 6.17, 5.97
+       and 6.21 dB, f0 1.168, 1.048 and 1.370 GHz at tt, ss and ff. At
+       the crossed corners f0 spans 0.938 to 1.437 GHz, below its
+       0.96 GHz bound at ss_cold (filter_f0_crossed in
+       ``signoff/pending``). Slicer bench: see row V2.
    * - L2
      - Every tail sat in triode under a one-fin diode at 0.55 V, so the
        tails fell 22 to 25 % from tt to ss.
@@ -210,11 +212,12 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - minor
      - 100 ohm with 80 pF, the same 20 MHz corner, and the replica's lead
        network refitted to the lag that the filter adds below the band.
-       The slice holds 465 pF on die, 37,070 µm² at the density of the
+       The slice holds 464 pF on die, 37,030 µm² at the density of the
        kit's decap cell, 378 pF of it the decoupling that R6 sizes, which
        stays open in ``signoff/pending`` (on_die_capacitance). The
-       replica's held-zero level falls 35 mV and its switch sits 3.6 mV in
-       triode at ss (replica_headroom).
+       replica's held-zero level falls 35 mV, and its switch keeps 53.7,
+       39.1 and 54.5 mV above saturation at tt, ss and ff with a held zero
+       (``make tails``, row V12).
      - ``make r7_hybrid`` and ``make r5_supply`` (rows R5 and R7), and the
        capacitance table in ``doc/blocks.rst``.
    * - L6
@@ -223,8 +226,9 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - minor
      - Line PMOS devices of 8 fins with tails sized for lines of 0.22 to
        0.46 V keep at least 53 mV above saturation. The back-channel line
-       comes from a constant-gm reference, and its PMOS keeps 132 mV above
-       saturation at ss and 89 mV at ss with resistors 15 % low.
+       comes from a constant-gm reference, and its PMOS keeps 193.8 mV
+       above saturation at ss and 52.9 mV at ss with resistors 15 % low
+       (``make tails`` and ``make crossed`` on the bias block of row V2).
      - ``make crossed``: every block's short bench at the crossed corners
        and with vref at 0.3395 and 0.3605 V.
    * - L7
@@ -271,8 +275,13 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
      - minor
      - The slicer bench drives the forward signal on pad and replica and
        prints the differential leak.
-     - Slicer bench at tt, ss and ff: forward_leak_mv 1.3, 3.7 and 5.0 mV
-       over 30 seeds.
+     - Slicer bench at tt, ss and ff, worst of 30 seeds: forward_leak_mv
+       3.67, 13.17 and 18.77 mV (sign-off run of 620acba) since the bias
+       block is seeded too, against 1.56, 3.24 and 6.32 mV without it. The
+       replica loops' mismatch moves the replica's current against the
+       driver's at the bench's fixed hyb_code, and whether the hybrid
+       calibration absorbs it in every seed was not run
+       (forward_leak_mismatch in ``signoff/pending``).
    * - L13
      - mux2latch's output stage had 4 fins against 128 fins of CML gate,
        so with the real multiplexer load its edges took 69 ps at ss and
@@ -285,6 +294,171 @@ logic found on the model (hyb_code 16, ofs_code 0, phase_sel 1, post_taps 2),
        bit wrong in 184. The outputs still spike 0.13 V above the rail and
        37 mV below ground for about 10 ps at the multiplexers' switch
        edges (0.22 V and 78 mV before).
+
+Review of the built slice
+-------------------------
+
+The built slice was read again with its logic, model and benches, its blocks
+were rerun alone at tt, ss and ff with 30 fixed mismatch seeds on the bias
+block, and the model, the measurement code and the logic's bench were run on
+broken copies. Rows V1 to V13 are its findings. Figures marked "sign-off
+run" come from the ``signoff run`` of 620acba (transistors unless the model
+is named, 1024 forward and 128 back-channel bits in each lane), and the
+others from the named bench on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The constant-gm reference's start-up device stayed on in 5 to 8 of
+       30 mismatch seeds, because its turn-off device sank about 3.5 uA
+       against a 3.1 uA pull-up, and injected up to 3.2 uA into a
+       reference of about 7 uA.
+     - serious
+     - The pull-up is 1.5 Mohm (about 0.5 uA) and the turn-off device
+       copies the reference's diode at equal fins, so it sinks about eight
+       times the pull-up. The start-up device is an rvt device.
+     - Bench ``bias`` (``bench/bias.py``) and the project's row
+       bias_startup: start-up current at most 0.0001, 0.0034 and
+       0.0000 % of the reference at tt, ss and ff (sign-off run), worst
+       of 30 seeds from a zero state and from a 10 ns supply ramp, and of
+       the nominal block from a 1 us ramp; limit 1 %.
+   * - V2
+     - The reference's 4-fin PMOS mirror and the line's 4- and 16-fin
+       devices spread the filter's first tail from 37 to 169 uA at tt
+       over 30 seeds, and the slicer bench left the bias block out of its
+       mismatch cells.
+     - serious
+     - The reference's pair and mirrors run in weak inversion on 128/1024
+       and 64/64/512 fins, and its V-to-I loop is folded into it, which
+       brings the block to 168.5, 168.4 and 195.5 uA at tt, ss and ff
+       (tails bench) inside its 0.2 mA budget. The slicer bench seeds the
+       bias block and prints the filter's gain, f0 and first tail per
+       seed. The tail's sigma is 23.7, 17.6 and 25.1 % at tt, ss
+       and ff (bias bench, sign-off run), so the 5 % aim is not met. Stacked
+       tails were tried and not taken (design notes).
+     - Slicer bench, sign-off run: offset after trim 3.66, 4.66
+       and 3.99 mV, no seed at a code limit. The remaining spread
+       stands in ``signoff/pending`` (filter_tail_spread), and so does an
+       oscillation of the pre-driver's replica loop in two seeds with the
+       whole bias block seeded (replica_loop_mismatch).
+   * - V3
+     - The logic captured bc_dec at phases 1 and 5 only 141 to 148 ps
+       after the slicer clock at ss, while a 1 mV decision takes 173 to
+       187 ps.
+     - serious
+     - The logic captures phases 0 to 3 on the rising edge that ends
+       their cycle and phases 4 to 7 on the next falling edge. Every
+       decision still enters the shift register on the same rising edge,
+       so the echo alignment and training keep their latency. Retiming in
+       the slice was not chosen, since the logic's edge already leaves
+       more than 260 ps.
+     - Bench ``capture`` (``bench/capture.py``, ckbuf2g, phmux, filter and
+       slicer on transistors, eight phases, inputs of 1 and 30 mV of both
+       signs) and the project's row back_capture_margin: worst margin
+       after the setup time of the kit's DFFASRHQNx1 138.2, 65.4
+       and 184.8 ps at tt, ss and ff (sign-off run). The lane samples
+       bc_dec on the logic's capture edge and prints
+       back_capture_margin_ps, 313.4, 258.8 and 406.8 ps.
+       Logic case v3_capture_slots fails on the old rule.
+   * - V4
+     - The model placed the forward data 25 ps after the neighbours'
+       origin, while ckbuf4g's phi0 sits 32.8, 40.3 and 28.7 ps after it
+       at tt, ss and ff.
+     - serious
+     - The model bench runs ckbuf4g's bench at the corner and carries
+       phi_delay_ps in its parameters. It also prints its forward eye at
+       the worst alignment of the neighbours over one UI.
+     - ``tests/test_model_timing.py``. Sign-off run: phi_delay_ps
+       32.85, 40.31 and 28.66, agreement 19.3, 10.7 and
+       1.1 % (limit 20 %), model_forward_eye_worst_align_mv
+       82.2, 71.1 and 92.1 mV. doc/model.rst explains the rest
+       of the difference.
+   * - V5
+     - Six broken copies of the model's figures passed every test.
+     - serious
+     - Known-answer tests on a synthetic link with a known pulse, noise
+       and jitter.
+     - ``tests/test_model_known.py`` fails on each copy: the forward pulse
+       without its half, the margin at the tail of the bits, no noise,
+       the wake shift reversed, the agreement against the worst eye, and
+       the agreement divided by the model's figure.
+   * - V6
+     - TRAIN taking the first passing phase, and a CODES read-back of
+       the override value, each passed every case.
+     - serious
+     - The bench compares the trained phase with the centre of the
+       longest passing run in STATUS, and CODES with the ports.
+     - Logic case v6_trained_phase and the bring-up cases fail on each
+       copy.
+   * - V7
+     - The idle case ran where the trained codes equal their reset
+       values, so IDLE resetting hyb_code or clearing ofs_code passed.
+     - serious
+     - The idle case runs at ss with 10 mV of added offset (hyb 12,
+       ofs -4).
+     - Logic case s3_idle fails on each copy.
+   * - V8
+     - Removing the OFFSET, HYBRID or TRAIN time-out passed every case.
+     - serious
+     - One case per time-out, with a short time-out written.
+     - Logic cases v8_offset_timeout, v8_hybrid_timeout and
+       v8_train_timeout, each failing only on its own copy. The logic
+       bench runs 18 cases with 0 failures (sign-off run).
+   * - V9
+     - The filter's second common-mode amplifier was in triode at ss, so
+       its output common mode sat 15 mV below its reference, and the
+       slicer benches ran at 0.75 vdd.
+     - minor
+     - The second-stage loads have 16 fins (3 before). The model's slicer
+       benches and the slicer_trim bench take the common mode from an
+       operating point of the filter at the corner. The slicer bench
+       already drives the slicer through the filter.
+     - ``make tails``: common mode within 0.61, 1.40 and 0.76 mV of its
+       reference at tt, ss and ff, nc2b 156.6, 106.9 and 167.3 mV above
+       saturation, and at most 3.61 mV off at the crossed corners.
+   * - V10
+     - The pad swing follows the resistor corner, so L2's 10 % check is
+       missed in the block bench.
+     - minor
+     - Stated, not changed. The hybrid code range absorbs it.
+     - ``make tails`` prints pad_swing_mvpp: 205.8, 187.8 and 224.2 mVpp
+       at tt, ss and ff. The trained hyb_code is 16, 12 and 20, inside
+       its range of 0 to 31.
+   * - V11
+     - navduo/devenv.py wrote the kit's paths as /opt/pdk.
+     - minor
+     - Both paths come from $PDK_ROOT, and a missing kit fails.
+     - ``tests/test_devenv.py`` sets PDK_ROOT to another folder.
+   * - V12
+     - The model's back-channel eye was half the lane's, the pending row
+       replica_headroom was not reproduced, and doc/model.rst and R1
+       quoted old figures.
+     - minor
+     - The model took the worst case of every interference term and only
+       the eight phase instants. It now takes the opening at the tail
+       that the lane's 128 compared bits reach, at the best instant, and
+       keeps the worst case as model_back_eye_worst_mv. The tails bench
+       prints the replica switch's headroom with a held zero, 53.7, 39.1
+       and 54.5 mV at tt, ss and ff, so replica_headroom is removed.
+     - The lane prints model_back_eye_error_pct: 1.3, 6.6 and
+       2.9 % at tt, ss and ff (sign-off run).
+   * - V13
+     - The model's slicer-offset bench stopped at ss, 0.665 V and 0 C on
+       a failed operating point.
+     - minor
+     - A staircase whose operating point stalls is run again with its
+       levels moved by 10 nV.
+     - ``make crossed`` runs the model bench at each crossed corner: it
+       finishes at all four (forward margin 37.1, 34.5, 40.3 and 27.4 mV,
+       model). ``tests/test_slicer_offset.py`` covers the retry.
+
 
 Crossed corners
 ---------------
@@ -309,32 +483,32 @@ locked corners are unchanged.
      - slicer_trim
      - r6_supply
    * - ss_cold
-     - 0.32 %, 1.65 %
+     - 0.30 %, 1.67 %
      - 85.1 ps
      - 1.57 %
-     - 6.24 dB, 0.984 GHz
-     - 0.05 mV, range 57.4 mV
+     - 6.17 dB, 0.938 GHz (misses 0.96 GHz)
+     - 0.05 mV, range 53.1 mV (misses 55.8 mV)
      - 0.974 ohm, 15.4 mVpp
    * - ff_hot
-     - 1.35 %, 1.06 %
+     - 1.39 %, 1.09 %
      - 62.3 ps
      - 2.04 % (misses 2 %)
-     - 5.81 dB, 1.384 GHz
-     - 0.05 mV, range 69.6 mV
+     - 5.93 dB, 1.437 GHz
+     - 0.05 mV, range 65.4 mV
      - 13.8 mVpp
    * - ss_rlow
-     - 2.32 %, 2.61 %
+     - 2.30 %, 2.62 %
      - 85.4 ps
      - 2.11 % (before the refit)
-     - 5.80 dB, 1.402 GHz
-     - 0.05 mV, range 67.8 mV
+     - 5.83 dB, 1.388 GHz
+     - 0.05 mV, range 63.7 mV
      - 13.8 mVpp
    * - ff_rhigh
      - 0.14 %, 0.85 %
      - 52.2 ps
      - 1.88 % (before the refit)
-     - 6.25 dB, 1.011 GHz
-     - 0.05 mV, range 61.1 mV
+     - 6.27 dB, 1.044 GHz
+     - 0.05 mV, range 60.2 mV
      - 15.4 mVpp
    * - tt, vref 0.3395 V
      - 0.39 %, pad 200.1 mVpp
@@ -351,10 +525,13 @@ locked corners are unchanged.
      - not run
      - not run
 
-The tail, serializer and filter columns were run again (``make crossed``,
-2026-12-21) after the repairs of findings L4, L5 and L13 and with the
-filter loaded by the slicer. The slicer and supply columns come from the
-run before, because those benches hold none of the changed blocks. After the replica's lead network was refitted for finding L5, the hybrid
+The tail, filter and slicer_trim columns come from ``make crossed`` run
+with one job after the repairs of findings V1, V2 and V9, with the slicer
+driven at the filter's own output common mode. The model bench ran there
+too, and its forward margin is 37.1, 34.5, 40.3 and 27.4 mV at ss_cold,
+ff_hot, ss_rlow and ff_rhigh (model). The serializer and supply columns come
+from earlier runs, because those benches hold none of the changed blocks.
+After the replica's lead network was refitted for finding L5, the hybrid
 was run again at ss_cold (1.57 % at code 13, 3.4 mVpp of echo) and ff_hot
 (2.04 % at code 18, 3.8 mVpp), where it still misses the 2 % target. Its
 figures at ss_rlow and ff_rhigh come from the run before the refit and
@@ -365,14 +542,12 @@ The serializer (r12_ser8to4, 184 bits, real multiplexer load) made no bit
 error and no double crossing at any crossed corner, and its latest output
 edge is 85.4 ps at most, inside the 93.75 ps window. The ckbuf4g bench
 gives phi windows within 0.19, 0.04, 0.07 and 0.02 ps of each other at
-ss_cold, ff_hot, ss_rlow and ff_rhigh. The filter meets its gain, f0 and
-8 GHz rejection at every crossed corner, with at least 33.9 dB at 8 GHz,
-and f0 keeps 2.5 % to its limit at ss_cold. The slicer trims to within one
-step at every crossed corner, with a range of 57.4 to 69.6 mV. vref
-reaches the slice only through the bias block, whose every line the tail
-bench measures, so the vref rows ran the tail bench. The other benches
-carry no vref. The tail bench also reads the bias block's current: 163 uA at
-ss_cold, 252 uA at ff_hot, 302 uA at ss_rlow and 158 uA at ff_rhigh
-against 190 uA at tt, which ``signoff/pending`` lists with the budget at
-ff. Each miss stands in
-``signoff/pending``.
+ss_cold, ff_hot, ss_rlow and ff_rhigh. The filter's f0 spans 0.938 to
+1.437 GHz over the crossed corners, below its lower bound at ss_cold
+(0.982 GHz with the bias block before row V2) and 3 MHz inside its upper
+bound at ff_hot, with at least 33.5 dB at 8 GHz. The slicer trims to within
+one step at every crossed corner, but its range at ss_cold falls short of
+the bench's 55.8 mV at the filter's common mode. The tail bench reads the
+bias block's current as 138.2 uA at ss_cold, 234.9 uA at ff_hot, 274.9 uA
+at ss_rlow and 141.5 uA at ff_rhigh against 168.5 uA at tt, and the vref
+rows were not run again. Each miss stands in ``signoff/pending``.

@@ -238,14 +238,15 @@ cycle, as in the lane.
 Results
 -------
 
-Model figures from the model bench, ``signoff sim signoff/navduo.toml model --corner C``,
-run once at each corner on the working tree after commit 3adcb06, with ``post_taps`` 2, the
-reset value that the model gives the logic. The bias, filter, driver and phase-selector
-cells of that tree differ from those of the signoff run of f3d8d68. The margins are estimates from the
+Model figures from the model bench of the signoff run of commit 620acba (``signoff run`` of a
+clean clone, 2026-12-21), with ``post_taps`` 2, the reset value that the model gives the logic.
+The margins are estimates from the
 statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter. The eye
 openings are statistical too, without noise or jitter, at the tail that 1024 compared
 forward bits or 128 compared back-channel bits reach. The parameters in
-``navduo/model/params`` were written by ``make model-params`` from the same cells.
+``navduo/model/params`` were written by ``make model-params`` on the working tree while the
+bias block of that commit was being sized. The tt file may predate the last edit of
+``spice/bias.sp``, and the ss and ff files follow it. The logic's bench trains on them.
 
 ======================================  ==============  ==============  ==============
 Figure                                  tt              ss              ff
@@ -276,24 +277,26 @@ Agreement with the lane
 
 The lane prints ``model_eye_error_pct`` and ``model_back_eye_error_pct``, the distance of
 ``model_forward_eye_mv`` from its own ``forward_eye_mv`` and of ``model_back_eye_mv`` from
-its ``back_eye_mv``, each as a share of the lane's figure. No lane was run on this model.
-The lanes below are those of the signoff run of f3d8d68 (transistors, 1184 forward UI of
-which 1024 forward and 128 back-channel bits are compared, on the logic's codes). The
-model is given twice: on the block parameters that those lanes measured, with
-``phi_delay_ps`` from ``ckbuf4g``'s bench on the same cells, and from the model bench
-listed above.
+its ``back_eye_mv``, each as a share of the lane's figure. The lanes below are those of
+the signoff run of 620acba (transistors, 1184 forward UI of which 1024 forward and 128
+back-channel bits are compared, on the logic's codes), and the lanes of f3d8d68, the same
+forward path with the bias block and filter loads before, are given beside them. The model
+is given on the block parameters that the f3d8d68 lanes measured, with ``phi_delay_ps``
+from ``ckbuf4g``'s bench on the same cells, and as the 620acba lanes printed it.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          ss          ff
 ==========================================  ==========  ==========  ==========
-lane ``forward_eye_mv``                     75.95       86.18       93.34
-model, lane's blocks                        90.47       95.34       92.08
-model bench                                 90.46       95.33       92.08
-``model_eye_error_pct``, model bench        19.1        10.6        1.3
-lane ``back_eye_mv``                        66.35       63.65       52.07
-model, lane's blocks                        66.93       67.70       53.31
-model bench                                 67.03       70.45       53.09
-``model_back_eye_error_pct``, model bench   1.0         10.7        2.0
+lane ``forward_eye_mv``, 620acba            75.82       86.08       93.05
+lane ``forward_eye_mv``, f3d8d68            75.95       86.18       93.34
+model, f3d8d68 lanes' blocks                90.47       95.34       92.08
+model, 620acba lanes                        90.46       95.33       92.07
+``model_eye_error_pct``, 620acba lanes      19.3        10.7        1.1
+lane ``back_eye_mv``, 620acba               66.18       66.09       51.61
+lane ``back_eye_mv``, f3d8d68               66.35       63.65       52.07
+model, f3d8d68 lanes' blocks                66.93       67.70       53.31
+model, 620acba lanes                        67.03       70.45       53.09
+``model_back_eye_error_pct``, 620acba       1.3         6.6         2.9
 ==========================================  ==========  ==========  ==========
 
 A least-squares fit of the lane's far-end output on its forward bits (950 bits, cursors -4
@@ -313,8 +316,8 @@ best of it, so only ``model_forward_eye_worst_align_mv`` holds for any alignment
 
 On the back channel the lane's main cursor at its best phase is 41.8, 38.9 and 38.5 mV,
 and the model's 41.8, 40.5 and 39.9 mV, so drive, channel, hybrid and filter agree within
-4 %. At ss the model bench's cells raise the model's back eye by 2.7 mV over the lane's
-blocks. At ff the model's hybrid balances about half a code away from the lane's. A fit of
+4 %. At ss the new bias block and filter loads raise the model's back eye by 2.7 mV over the
+f3d8d68 lanes' blocks, and the 620acba lane's by 2.4 mV. At ff the model's hybrid balances about half a code away from the lane's. A fit of
 the lane's slicer input on its forward bits gives 3.4 mV rms of residual echo at the
 lane's code 20, with a correlation of 0.96 to the model's echo at that code but half its
 size (7.3 mV rms). The model picks code 19, where its own echo lies 3.0 mV rms from the

@@ -24,8 +24,13 @@ of commit f76a5cb with ``JOBS=7``. The normal-load lanes are the same lane
 on the same tree at ``wireload`` 1, run beside it. The group study with
 the back-channel eye was run again with ``bench/wireload.py --study`` on
 commit b95b00f, whose block benches and circuits are those of f76a5cb.
-Every lane is the whole slice as transistors with 1184 forward UI sent,
-1024 forward and 128 back-channel bits compared. Model figures are
+These runs predate the bias block, filter loads, capture rule and model
+timing of commit 620acba and were not run again on them. In particular the
+model's back-channel eye in these tables is the earlier worst-case figure
+(now ``model_back_eye_worst_mv``), taken at the eight phase instants, and its
+forward figures place the data 25 ps after the neighbours' origin instead of
+the measured ckbuf4g delay. Every lane is the whole slice as transistors
+with 1184 forward UI sent, 1024 forward and 128 back-channel bits compared. Model figures are
 estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps
 rms Gaussian jitter, on block parameters measured on the transistors.
 
