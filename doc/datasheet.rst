@@ -98,14 +98,15 @@ Port              Dir  Width  Meaning
 ``reg_wdata``     in   32     write data
 ``reg_rdata``     out  32     read data, one word clock after the address
 ``tx_word``       in   32     forward payload, bit 0 sent first
-``rx_word``       out  4      descrambled back-channel bits, bit 0 first
-``rx_valid``      out  1      ``rx_word`` holds descrambled payload
+``rx_word``       out  4      back-channel payload, bit 0 first, aligned to the
+                              payload's first bit
+``rx_valid``      out  1      ``rx_word`` holds payload
 ``d2g``           out  8      forward bits of one 2 GHz cycle
 ``bc_dec``        in   1      slicer decision
 ``en_fc``         out  4      forward tail groups
 ``en_ck``         out  1      forwarded clock
 ``en_bc``         out  1      back channel
-``post_taps``     out  3      post-cursor segments
+``post_taps``     out  3      post-cursor segments, adapted in TAPS
 ``hyb_code``      out  5      hybrid trim, mid scale 16
 ``ofs_code``      out  6      slicer trim, bit 5 the sign (1 = negative)
 ``phase_sel``     out  3      slicer clock phase
@@ -122,17 +123,18 @@ word clock late. The fields, state encoding and fail causes are in
 =======  ================  ======  ===========  =========================================
 Address  Name              Access  Reset        Contents
 =======  ================  ======  ===========  =========================================
-0x00     ``CONTROL``       RW      0x0000_0000  start, idle request, payload select,
-                                                restart
-0x04     ``STATUS``        RO      0x0000_0000  state, fail cause, lock flags, phase
-                                                pass mask
+0x00     ``CONTROL``       RW      0x0000_0010  start, idle request, payload select,
+                                                restart, tap adaptation
+0x04     ``STATUS``        RO      0x0000_0000  state, fail cause, lock flags, failed
+                                                adaptation, phase pass mask
 0x08     ``CODES``         RO      0x0000_0010  every code as driven on the ports
 0x0C     ``ECHO_LAG``      RW      0x0000_0009  echo latency of the hybrid correlation
 0x10     ``OVERRIDE``      RW      0x0000_0000  enable and value of each calibrated code
-0x14     ``POST_TAPS``     RW      0x0000_0002  post-cursor segments
+0x14     ``POST_TAPS``     RW      0x0000_0002  post-cursor segments without adaptation
 0x18     ``ERRORS``        RW      0x0000_0000  PRBS7 errors, any write clears
 0x1C     ``TIMEOUT_CAL``   RW      0x1000_0800  time-outs of OFFSET and HYBRID
 0x20     ``TIMEOUT_LINK``  RW      0x0800_2000  time-outs of WAIT_BACK and TRAIN
+0x24     ``TIMEOUT_TAPS``  RW      0x0000_0800  time-out of TAPS
 =======  ================  ======  ===========  =========================================
 
 Operating conditions
@@ -536,6 +538,87 @@ cursor, which the lane's compared bits do not come near. At ff the model
 bench picks hybrid code 19 for its own back-channel eye, where the logic
 trained the lane at 20.
 
+Forward tap adaptation
+~~~~~~~~~~~~~~~~~~~~~~
+
+With ``CONTROL.adapt`` set, its reset value, the logic sets the forward
+post tap itself in TAPS. The far end returns in report frames over the back
+channel the figure of each window of 512 forward bits, the smallest sample
+among the ones plus the smallest negated sample among the zeros, in steps
+of 2 mV. The logic tries post_taps 0 to 6, averages four frames for each,
+and leaves the ``POST_TAPS`` value (2) only for a tap whose mean is two
+steps better. The figures below come from the model bench
+(``python3 -m navduo.model``) at each corner on the block benches of the
+signoff run's netlists, with the far end's samples taken with 1 mV rms
+noise and 0.5 ps rms jitter over 128 windows of 512 bits of PRBS31 for each
+tap. The margins are the statistical forward margin at BER 1e-12 at the
+best phase, estimates with the same noise and jitter. The 6 mm and 18 mm
+lines are the model's line of the same per-unit-length values, which the
+transistor lane does not run.
+
+=============================================  ==========  ==========  ==========
+Figure, model                                  tt          ss          ff
+=============================================  ==========  ==========  ==========
+12 mm: adapted tap, its margin                 2, 33.9 mV  2, 38.6 mV  2, 32.1 mV
+12 mm: tap of the best margin, that margin     2, 33.9 mV  2, 38.6 mV  3, 33.5 mV
+6 mm: adapted tap, its margin                  1, 50.2 mV  1, 53.5 mV  1, 58.1 mV
+6 mm: tap of the best margin, that margin      2, 52.5 mV  1, 53.5 mV  2, 58.3 mV
+18 mm: adapted tap, its margin                 2, 18.0 mV  3, 21.6 mV  2, 17.3 mV
+18 mm: tap of the best margin, that margin     3, 19.6 mV  3, 21.6 mV  3, 19.4 mV
+=============================================  ==========  ==========  ==========
+
+At 12 mm the register value holds at every corner, and its margin is the
+forward margin row. The logic's own bring-ups against the same model chose
+the same taps at 12 mm at tt, ss and ff and on the 6 mm and 18 mm lines at
+tt (cases ``bringup_*`` and ``a4_line_*`` of the logic's testbench). The
+far end samples half a UI after its forwarded clock's crossing, not at the
+best phase, and reads the worst of 512 samples, so its figures can favour
+another tap than the margin does. At 6 mm they choose tap 1, which at the
+far end's own sampling instant at tt gives 42.1 mV of margin against 36.8
+mV at tap 2, while at the best phase tap 2 is better. At 18 mm tap 3 gives
+the best margin, but its figure gains only 1.27 steps at tt and 0.88 at ff,
+so the register value stays there (``signoff/pending``, tap_follow_18mm),
+and at ss its 2.03 steps just move the tap.
+
+The mean window figure of each tap and its spread (one standard deviation
+over the 128 windows), in mV:
+
+====  ==============  ==============  ==============
+Tap   6 mm, tt        6 mm, ss        6 mm, ff
+====  ==============  ==============  ==============
+0     101.9 (3.0)     85.5 (3.7)      131.5 (2.8)
+1     104.2 (2.5)     87.1 (2.9)      134.2 (2.6)
+2     92.3 (2.4)      77.3 (2.8)      121.1 (2.1)
+3     72.0 (2.1)      58.2 (2.5)      99.1 (1.9)
+4     51.0 (1.9)      38.4 (2.4)      76.4 (2.1)
+5     29.4 (2.0)      18.4 (2.8)      53.0 (2.2)
+6     7.0 (2.3)       0.4 (1.1)       29.1 (2.2)
+====  ==============  ==============  ==============
+
+====  ==============  ==============  ==============
+Tap   12 mm, tt       12 mm, ss       12 mm, ff
+====  ==============  ==============  ==============
+0     68.1 (4.6)      69.5 (3.5)      84.8 (4.4)
+1     72.2 (4.1)      73.6 (3.2)      89.4 (4.0)
+2     74.8 (3.1)      76.9 (2.7)      92.1 (3.3)
+3     64.6 (3.0)      68.5 (2.6)      80.0 (3.5)
+4     46.5 (2.6)      51.5 (2.2)      60.7 (3.3)
+5     27.3 (2.9)      33.4 (2.4)      40.0 (3.0)
+6     7.2 (3.1)       14.4 (2.9)      18.4 (3.0)
+====  ==============  ==============  ==============
+
+====  ==============  ==============  ==============
+Tap   18 mm, tt       18 mm, ss       18 mm, ff
+====  ==============  ==============  ==============
+0     44.4 (4.6)      46.8 (2.8)      51.4 (5.1)
+1     50.0 (4.2)      52.5 (2.8)      57.3 (4.5)
+2     55.4 (3.7)      58.0 (2.7)      62.7 (4.0)
+3     57.9 (2.9)      62.1 (2.5)      64.5 (3.1)
+4     46.2 (2.8)      52.0 (2.1)      51.0 (3.4)
+5     29.4 (2.8)      36.2 (2.1)      32.7 (3.3)
+6     10.9 (3.1)      18.5 (2.2)      13.0 (3.5)
+====  ==============  ==============  ==============
+
 Mismatch spread
 ~~~~~~~~~~~~~~~
 
@@ -720,9 +803,10 @@ against the model, not computed again.
 
 ``make plots`` draws it with ``python3 -m navduo.plots training``, which
 runs the bring-up of ``navduo.logicbench.train`` (seed 1) at each corner on
-the committed block parameters of 620acba and records the ports every word.
-The middle of WAIT_BACK, where the logic waits for the far end's PRBS7, is
-cut from the plot.
+the committed block parameters and records the ports every word. The
+middle of WAIT_BACK, where the logic waits for the far end's PRBS7, is cut
+from the plot. In TAPS ``post_taps`` steps from 0 to 6, one tap every five
+frames, and returns to the tap that the figures choose.
 
 ==========  ======  ======  ======
 Words in    tt      ss      ff
@@ -735,13 +819,17 @@ FORWARD_ON  4       4       4
 HYBRID      871     1072    1005
 WAIT_BACK   7341    7133    7201
 TRAIN       289     289     289
+TAPS        1321    1328    1327
 ==========  ======  ======  ======
 
 The codes reached in RUN are 16, +0, 1, 2 at tt, 12, +0, 1, 2 at ss and 20,
 +0, 0, 2 at ff (``hyb_code``, ``ofs_code``, ``phase_sel``, ``post_taps``),
 the same as in the lanes of the signoff run. WAIT_BACK lasts until the far
 end, silent for its first 8192 words of forward PRBS, starts its PRBS7, so
-RUN is reached 8850 to 8863 words after reset at every corner.
+TAPS is entered 8855 to 8868 words after the release of ``rst_n``. TAPS
+then waits 740 to 747 words for the end of the far end's PRBS7, its zeros
+and the first frame's marker, and sets the seven taps and the chosen one in
+the next 581 words (36 frames and the choice).
 
 Layout of the logic
 -------------------
@@ -756,13 +844,13 @@ slack comes from the flow's extracted parasitics with propagated clocks.
 =====================================  ==========  ==============
 Figure, routed logic                   Limit       Value
 =====================================  ==========  ==============
-setup slack, slow corner               0 ns        0.037 ns
-hold slack, slow corner                0 ns        0.028 ns
-setup slack, fast corner               0 ns        0.128 ns
-hold slack, fast corner                0 ns        0.016 ns
+setup slack, slow corner               0 ns        0.045 ns
+hold slack, slow corner                0 ns        0.040 ns
+setup slack, fast corner               0 ns        0.123 ns
+hold slack, fast corner                0 ns        0.015 ns
 derate applied, read back              5 %         5.0 %
 detailed-routing violations            0           0
-cells placed, with buffers and taps                6212, 722 µm²
+cells placed, with buffers and taps                9042, 1077 µm²
 =====================================  ==========  ==============
 
 These figures come from the bench ``flow`` of the signoff run, which took
@@ -771,11 +859,11 @@ These figures come from the bench ``flow`` of the signoff run, which took
 .. image:: img/routed_logic.png
 
 The picture shows the routing metals M2 to M7 of the final layout, drawn by
-``flow/draw.py`` with KLayout from the GDS of a run on four threads of the
-logic of f3d8d68. That logic had 6154 cells on 711 µm², before the capture
-by phase half of 620acba changed one multiplexer and removed one flip-flop,
-and the picture was not drawn again. The flow's ``make lvs`` fails as
-installed, so the layout has no LVS.
+``flow/draw.py`` with KLayout from the GDS of a run of ``flow/flow.py`` on
+two threads of the same logic, whose figures equal those of the table. The
+frame receiver and the tap adaptation took the logic from 6212 cells on
+722 µm² to 9042 on 1077 µm². The flow's ``make lvs`` fails as installed, so
+the layout has no LVS.
 
 Wire loads
 ----------

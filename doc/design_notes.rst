@@ -599,6 +599,45 @@ Logic
   next phase and the ported hybrid and offset codes. Whether training
   should see the edge of the eye differently is open.
 
+- Tap adaptation, the frame receiver. The first frame receiver computed
+  the first frame's marker distance in its own always_comb block from the
+  next frame register, which the main block both wrote and read back. In
+  Icarus the two blocks woke each other on every intermediate assignment,
+  and the simulation ran at about 2 words a second from the far end's
+  zeros on. The distance is now computed inside the main block.
+- In Icarus a cast expression in a port connection
+  (``.active(state_t'(state) == ST_TAPS)``) read as 0 in the instance, so
+  TAPS never armed and every bring-up ran into its time-out. The
+  condition is now a named signal. A port of ``navduo_taps`` named
+  ``taps`` beside a localparam ``TAPS`` could not be read from cocotb's
+  hierarchy, and both were renamed.
+- The descrambler as first built for the zeros (a fresh 15-bit load after
+  any miss and 32 checked predictions) locked only when a bit error fell
+  in the first 3 to 6 or the last 11 to 14 of the 64 zero bits, in a
+  bit-level Python model of the checker and descrambler run with one error
+  at each zero bit and each word alignment. Forgiving one miss alone left
+  bits 17 to 20 uncovered with 32 checked predictions. With the reload from
+  the last 15 bits and 28 checked predictions every position locked
+  inside the zeros in the model, and in the logic at the testbench's
+  alignment, where a flipped zero bit at each of the 64 positions was run
+  once in Icarus (an ideal slicer, the far end's frames from a table of
+  figures); none of these runs is kept as a test. The PRBS15 from its
+  all-ones state starts with 14 zeros, so an error at zero bit 14 leaves
+  the first 29 received bits all zero; the descrambler therefore loads an
+  all-zero state but never takes one into step.
+- The first choice of flipped frames in ``a2_flipped_frames`` put the
+  figure flip in frame 13, which the logic discards as the frame straddled
+  by the change to tap 2, so it tested nothing. The two earlier bad frames
+  each hold a tap one frame longer, and the figure flip moved to frame 15,
+  which tap 2 counts.
+- The logic's testbench took 57 s of wall time with two simulators for 18
+  cases before the adaptation and 2 min 41 s for 27 cases at first. The
+  model's tap figures are now computed only in the five cases that compare
+  with them, the cases that check no calibration hold hyb_code 16 and
+  ofs_code 0 and let the far end talk from the end of LINK_RESET, and cases
+  are shared between the simulators by their length, which brought it to
+  1 min 40 s to 1 min 57 s on the shared machine.
+
 Logic layout
 ------------
 
@@ -641,6 +680,11 @@ platform (``flow/``), timed with the kit's slow library (SS, 0.63 V,
   stimulus over 400,000 words gave the same outputs as the binary versions
   in Icarus.
 
+- The tap choice first took the largest of the seven sums of figures and
+  its comparison with the register value's sum in one word, a chain of six
+  10-bit compares and selects that missed setup by 1.03 ns at the slow
+  library on three endpoints (``taps.chosen``). It now scans one tap a
+  word after the last frame, which adds 8 words to TAPS.
 - The flow takes about 43 CPU minutes, 32 of them in the detailed router,
   and ran twice in CI (its bench and the planted derate slip), which took
   CI past what two cores can finish in 120 minutes. The derate slip now has
@@ -1073,6 +1117,27 @@ Statistical model
   share, FEXT and the neighbours' currents included, although they do not
   depend on this slice's current. The tests follow that choice, which was
   not changed.
+- Line length for the tap adaptation. The channel's vector fit with the 16
+  complex poles of 12 mm left an rms error of 0.021 at 18 mm, because the
+  longer line ripples faster in frequency, so a line longer than 12 mm
+  gets complex poles in proportion to its length (24 at 18 mm, 2.3e-3).
+  The fitted pulse lies within 0.04, 0.14 and 0.24 % of its peak of an FFT
+  of S21 cut at 40 GHz at 6, 12 and 18 mm. The rails' bounce at another
+  length is scaled by the data line's own change of transfer, which the
+  transistor benches have not checked.
+- The far end's window figure and the statistical margin can pick
+  different taps. The far end samples half a UI after its forwarded
+  clock's crossing, 129.1, 131.8 and 127.2 ps after a bit's multiplexer
+  window at tt, ss and ff at 12 mm, which is 10.6, 6.9 and 2.3 ps before the
+  best phase of the statistical eye at tap 2. At tt and 6 mm the samples
+  fall 12 ps after that best phase, where tap 1 gives 42.1 mV of margin
+  against 36.8 mV at tap 2, so the figures choose tap 1 while the best
+  margin at the best phase is tap 2's 52.5 mV. The figure also reads the
+  worst of 512 samples, far inside the 1e-12 contour. At tt and 18 mm tap
+  3 has the best margin (19.6 against 18.0 mV) but its figure gains only
+  1.27 steps, so the register value stays. These figures come from the
+  model on the committed block parameters, 128 windows of 512 bits a tap.
+
 
 Model against the lane
 ----------------------

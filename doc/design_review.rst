@@ -460,6 +460,107 @@ others from the named bench on the same netlists.
        model). ``tests/test_slicer_offset.py`` covers the retry.
 
 
+Review of the tap adaptation
+----------------------------
+
+The forward post tap's adaptation over the back channel was reviewed as a
+change to the plan before it was built, by reading it against the logic,
+the checker, the descrambler and the testbench's far end and working its
+cases through in words and bits. Rows A1 to A7 are its findings. Each row
+names the case of the logic's testbench (``python3 -m navduo.logicbench``,
+cocotb on Icarus against the link model, 27 cases, all passing in the run
+that the README names) or the test that covers it. Figures of taps and
+window figures are model estimates with 1 mV rms noise and 0.5 ps rms
+jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The far end's PRBS7 lasted 4096 words, so TAPS waited about 3700
+       words for a frame and its 64-word wait failed every bring-up; a
+       wait counted from the checker's loss of lock fired at once, since
+       the trained phase restarts the checker.
+     - serious
+     - The far end's PRBS7 lasts 1024 words. The descrambler is armed only
+       by a PRBS7 lock held outside a checker flush, and TAPS times out
+       2048 words after entry (``TIMEOUT_TAPS``).
+     - ``bringup_tt``, ``bringup_ss`` and ``bringup_ff`` reach RUN with the
+       tap that the model's figures choose (2 at every corner at 12 mm).
+       ``a1_short_prbs7`` (PRBS7 of 576 words, six phases searched, the
+       checker restarted in TAPS) adapts, and ``v8_taps_timeout`` ends TAPS
+       after exactly 64 words.
+   * - A2
+     - The descrambler needs 47 zero bits to lock, but frames hold at most
+       24 fixed bits and the zeros came after the last frame.
+     - serious
+     - 64 zero bits come before the first frame, under one PRBS15 that
+       runs on into the payload. The descrambler forgives one miss and
+       reloads from the last 15 bits on a second, so one bit error at any
+       of the 64 zero bits still lets it lock inside them.
+     - ``a2_zero_bit_error`` (zero bit 30) and ``a2_zero_bit_seed`` (zero
+       bit 5) adapt. ``a2_flipped_frames`` flips a marker, a check and a
+       figure bit in three counted frames: they are judged bad, their taps
+       are held for another frame, and adaptation completes.
+   * - A3
+     - The descrambler ran only in RUN and IDLE and was armed by a loss of
+       lock that now falls in TAPS, so rx_valid never rose; carried into
+       RUN, the frames would reach the host as payload.
+     - serious
+     - One descrambler runs from the zeros through TAPS into RUN. Its state
+       marks the first frame bit, so the payload's first bit is known
+       exactly, and ``rx_word`` carries the payload four words late,
+       aligned to it.
+     - ``s1_equal_payload`` with adaptation and ``adapt_off``: the bits from
+       the first rx_valid word equal the payload from its first bit.
+       ``a3_no_reports``: RUN on POST_TAPS with ``adapt_failed`` and the
+       payload exact from its first bit.
+   * - A4
+     - A tap set at the start of a frame reaches the far end 2 to 4 words
+       into the window that the next frame reports, so the straddled
+       windows picked the tap after the best.
+     - serious
+     - The frame after each change is discarded, four are averaged, and a
+       tap short of four good frames is measured again in the 12 spare
+       frames. The logic labels each frame with the tap that held through
+       its window.
+     - Every adapting case checks each label against the ``post_taps``
+       port over that frame's window. ``a4_line_6mm``: the model's figures
+       choose tap 1 and the logic adapts to 1. ``a4_line_18mm``: tap 3's
+       figure gains only 1.3 steps on the register value, so both keep 2.
+   * - A5
+     - The best tap gained about one figure step on the register value,
+       within one window's spread, so taps 2 and 3 swapped in 20 to 24 %
+       of bring-ups.
+     - minor
+     - Four windows are averaged a tap, and a tap replaces the register
+       value only with a gain of two steps of the mean (8 in the sum of
+       four).
+     - The model bench prints each tap's mean figure and spread and the
+       adapted tap at tt, ss and ff (datasheet). The planted fault
+       ``logic_tap_choice`` (the smaller sum kept) fails ``a4_line_6mm``
+       and ``s3_idle``.
+   * - A6
+     - Sampling half a UI after each crossing of the 4 GHz forwarded clock
+       saw two of every four bits.
+     - minor
+     - The far end samples half a UI and one and a half UI after each
+       crossing.
+     - ``tests/test_model_far_end.py`` (crossing of a known pulse, samples
+       at its peak, every bit sampled once).
+   * - A7
+     - The late-start margin of 18 frames could not arise.
+     - minor
+     - Dropped.
+     - None needed.
+
+
 Crossed corners
 ---------------
 

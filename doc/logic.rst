@@ -7,8 +7,8 @@ of the 2 GHz clocks) and ``clk_word`` at 500 MHz, which rises with every
 fourth rising edge of ``clk_2g``. The 2 GHz domain holds only the 32:8 stage,
 the capture of ``bc_dec`` and a four-bit decision shift register. Everything
 else runs on the word clock: the register block (``doc/registers.rst``), the
-PRBS31 generator, the PRBS7 checker, the PRBS15 descrambler, the echo
-correlator and the sequencer.
+PRBS31 generator, the PRBS7 checker, the PRBS15 descrambler, the frame
+receiver, the tap adaptation, the echo correlator and the sequencer.
 
 ============================  ================================================
 File                          Contents
@@ -20,7 +20,9 @@ File                          Contents
 ``navduo_reset_sync.sv``      reset synchroniser, one per domain
 ``navduo_prbs31.sv``          forward PRBS31, 32 bits a word
 ``navduo_checker.sv``         back-channel PRBS7 checker
-``navduo_descrambler.sv``     PRBS15 descrambler of the back-channel payload
+``navduo_descrambler.sv``     PRBS15 descrambler of the back-channel stream
+``navduo_frames.sv``          report frames and payload delivery
+``navduo_taps.sv``            post-tap measurement and choice in TAPS
 ``navduo_echo.sv``            correlation of decisions with forward bits
 ``navduo_sequencer.sv``       bring-up sequencer and calibrations
 ``navduo_regs.sv``            register block
@@ -40,14 +42,15 @@ Port              Dir  Width  Meaning
 ``reg_wdata``     in   32     write data
 ``reg_rdata``     out  32     read data, one word clock after the address
 ``tx_word``       in   32     forward payload, bit 0 sent first
-``rx_word``       out  4      descrambled back-channel bits, bit 0 first
-``rx_valid``      out  1      ``rx_word`` holds descrambled payload
+``rx_word``       out  4      back-channel payload, bit 0 first, aligned to the
+                              payload's first bit
+``rx_valid``      out  1      ``rx_word`` holds payload
 ``d2g``           out  8      forward bits of one 2 GHz cycle, ``d2g[k]`` at UI k
 ``bc_dec``        in   1      slicer decision
 ``en_fc``         out  4      forward tail groups
 ``en_ck``         out  1      forwarded clock
 ``en_bc``         out  1      back channel
-``post_taps``     out  3      post-cursor segments
+``post_taps``     out  3      post-cursor segments, adapted in TAPS
 ``hyb_code``      out  5      hybrid trim, mid scale 16
 ``ofs_code``      out  6      slicer trim, bit 5 the sign (1 = negative)
 ``phase_sel``     out  3      slicer clock phase
@@ -144,6 +147,8 @@ WAIT_BACK        1111     1       1       PRBS7 lock, or FAIL on
                                           no_back_channel at time-out
 TRAIN            1111     1       1       all eight phases, or FAIL on
                                           no_phase or time-out
+TAPS             1111     1       1       seven taps measured, or RUN on
+                                          POST_TAPS with ``adapt_failed``
 RUN              1111     1       1       ``CONTROL.idle`` set
 IDLE             0000     1       1       ``CONTROL.idle`` clear
 FAIL             0000     1       1       ``start`` or ``restart``
@@ -236,18 +241,94 @@ that carried them, so the end of the far end's PRBS7 adds one.
 Descrambler
 -----------
 
-The far end sends its payload xor an additive PRBS15 (x^15 + x^14 + 1) that
-starts from all ones at the first bit after its PRBS7, and the first 64
-payload bits are zeros. In RUN and IDLE the descrambler waits until the
-PRBS7 checker has held lock and then lost it. It then loads the next 15
-decisions as its state, skipping an all-zero state, and checks its
-prediction of the following 32 decisions. A wrong prediction makes it load
-a new state. After 32 correct ones it removes the sequence from every
-decision, and ``rx_valid`` is set for every word that it descrambles from
-its first bit. The search ends within 57 bits of the end of the PRBS7, so
-the first valid words still carry zeros of the preamble. While it has not
-yet locked, a new PRBS7 lock sends it back to waiting. Leaving RUN and IDLE
-clears it. ``rx_word`` carries no payload while ``rx_valid`` is low.
+After its PRBS7 the far end sends 64 zero bits, then 48 report frames when
+it reports, then its payload, all xor one additive PRBS15 (x^15 + x^14 + 1)
+that starts from all ones at the first zero bit. In TAPS, RUN and IDLE the
+descrambler waits until the PRBS7 checker has held lock outside a checker
+flush and then lost it. It then loads the next 15 decisions as its state
+and checks its prediction of the following 28. One wrong prediction is
+forgiven. A second one loads the last 15 decisions received as a new state
+and starts the check again, and an all-zero state is never taken into step.
+After 28 checked predictions it removes the sequence from every decision.
+
+A single bit error anywhere in the 64 zero bits therefore still lets it
+lock inside them: an error after a good state costs one forgiven miss, and
+an error inside the state is left behind by the reload within 15 bits.
+Without an error the search starts 2 to 5 bits into the zeros and locks 45
+to 48 bits into them, depending on the word alignment. These figures come
+from a bit-level Python model of the checker and the descrambler, tried
+with one error at each of the 64 zero bits at each of the four alignments,
+and the logic itself was run in Icarus with one error at each zero bit at
+the testbench's alignment; neither run is kept as a test. The first
+descrambler (a fresh 15-bit load after any miss, 32 checked predictions)
+locked only when the error fell in the first 3 to 6 or the last 11 to 14
+zero bits.
+
+Once in step, its state is a count of the stream. The state
+``SCRAMBLE_ORIGIN`` (scrambler bits 49 to 63) stands just before bit 64 of
+the scrambled stream, the first frame bit, and the descrambler marks the
+decision that follows it. While it has not yet locked, a new PRBS7 lock
+sends it back to waiting. Leaving TAPS, RUN and IDLE clears it.
+
+Report frames and payload
+-------------------------
+
+``navduo_frames`` realigns the descrambled bits so that every word starts
+at a multiple of 4 bits from the marked origin. A frame is 64 bits (16
+words), most significant bit of each field first:
+
+======  ====================  ===============================================
+Bits    Field                 Contents
+======  ====================  ===============================================
+16      marker                0xF628
+8       sequence number       0 to 47
+8       figure                forward eye of the window before the frame, in
+                              steps of 2 mV
+8       spare                 0
+24      check                 CRC-24 over the 40 bits above, polynomial
+                              0x864CFB, initial value 0xB704CE, no reflection
+                              and no final xor (RFC 4880 "OpenPGP Message
+                              Format", section 6.1)
+======  ====================  ===============================================
+
+The first 16 bits after the origin tell a far end that reports (within
+two bits of the marker) from one that sends payload at once. A frame counts
+only when its marker, its sequence number (its own position) and its check
+are all right. The payload begins 48 frames after the origin, or at the
+origin when the far end does not report, and ``rx_word`` carries it four
+words late, so that its first bit is bit 0 of the first word with
+``rx_valid`` set. Without the origin within 64 words of the lock, the
+stream is delivered as it stands from then on.
+
+Tap adaptation
+--------------
+
+With ``CONTROL.adapt`` set, TRAIN (or WAIT_BACK with the phase overridden)
+ends in TAPS instead of RUN. The far end's PRBS7 lasts 1024 words, which
+leaves about 480 words after TRAIN in a normal bring-up. The first tap,
+0, is set once the first frame's marker has been seen, and the later ones
+at frame ends as the frames arrive. A tap set there reaches the far end a
+few words into the window that the next frame reports, so that frame is
+discarded, and the four after it are the tap's. ``navduo_taps`` labels the
+window of every frame with the tap that held through it, and a good frame
+adds its figure to the sum of its label's tap up to four frames.
+
+A tap moves on to the next one that still lacks frames, counting the frame
+in flight as good. A bad frame found before the move keeps the tap for one
+more frame. One found after it leaves the tap short, and the tap is
+measured again after the others, in the 12 spare frames. Without a bad
+frame, TAPS ends 36 frames after the origin, about 590 words.
+
+The tap with the largest sum (the lower tap on a tie) replaces the
+POST_TAPS value only when its sum beats that value's sum by 8, two steps of
+the mean of four, so a difference within the figure's spread never moves
+the tap. TAPS then hands the descrambler, still in step, to RUN. A far end
+without reports, the 48th frame passing with a tap short, or
+``TIMEOUT_TAPS`` (2048 words from entry) sends the link to RUN on the
+POST_TAPS value with ``STATUS.adapt_failed`` set. The replica carries the
+same post taps as the driver, so the hybrid's match and the trained phase
+hold while the tap moves. IDLE keeps the adapted tap, and the next start
+clears it.
 
 Testbench
 ---------
@@ -256,10 +337,13 @@ The testbench (``python3 -m navduo.logicbench``, sources in
 ``bench/logic/``) runs ``navduo_logic`` in Icarus under cocotb against the
 link model of one corner and a model of the far end. The far end falls
 silent on a link reset, talks 8192 words after it sees the forward tails
-on, sends 4096 words of PRBS7 and then its payload under the PRBS15
-scrambler. Once a word the test reads the ports, feeds the forward bits
-and codes to the link model and plays the next four decisions on
-``bc_dec``. The slicer clock of phase p comes p UI plus 45 ps after the
+on, and sends 1024 words of PRBS7, the 64 zero bits, 48 report frames and
+its payload as above. Once a word the test reads the ports, feeds the
+forward bits and codes to the link model and plays the next four decisions
+on ``bc_dec``. While the far end still has frames to send, the link model
+also gives it its samples of the previous word's forward bits at the
+``post_taps`` of each bit (``LinkModel.forward_word``), from which it
+computes each window's figure (``navduo.model.taps.window_figure``). The slicer clock of phase p comes p UI plus 45 ps after the
 rising edge of ``clk_2g``, and each decision is valid a seeded 150 to
 190 ps after it, so a capture edge less than 235 ps after p UI sees some
 decisions late.
@@ -276,16 +360,52 @@ so the trained phase depended on the bench's own lag.
 
 Some cases replace the link model with an ideal slicer, which returns the
 far end's bits at every phase, or noise at chosen phases from the word
-edge at which ``phase_sel`` reaches them.
+edge at which ``phase_sel`` reaches them. Cases that check no calibration
+hold hyb_code at 16 and ofs_code at 0 by override and let the far end talk
+from the end of LINK_RESET, which saves its 8192 words of silence.
+
+In TAPS the test reads at every frame boundary the frame that the logic
+took, whether it was good, its figure and the tap it was labelled with,
+and the sums and counts by tap. Every case that adapts then requires that
+``adapt_failed`` is clear and every tap has four good frames, that each
+frame is judged good exactly when no flipped bit lies in it and carries
+the figure that the far end sent, that a labelled frame reports a window
+sent wholly at its tap and an unlabelled one a window in which the tap
+changed, that each sum is that of the first four good frames of its tap,
+and that the tap in use is the choice of ``navduo.model.taps.adapted_tap``
+on the logic's own sums. The bring-up and line cases also require it to be
+the model's choice from its mean figures (128 windows of 512 bits a tap).
+With the PRBS7 ending inside TAPS, the cases compare the decisions in RUN
+and IDLE with the far end's own stream instead of counting PRBS7 errors.
 
 ============================  ======  =============================================
 Case                          Corner  Passes when
 ============================  ======  =============================================
-``bringup_tt``, ``_ss``,      each    RUN is reached and held for 256 words
-``_ff``                               without a PRBS7 error, ``phase_sel`` is the
-                                      centre of the longest run in
-                                      ``STATUS.pass_mask``, and every field of
-                                      ``CODES`` equals its port
+``bringup_tt``, ``_ss``,      each    RUN is reached through TAPS and held for
+``_ff``                               256 words with every decision right,
+                                      ``phase_sel`` is the centre of the longest run
+                                      in ``STATUS.pass_mask``, every field of
+                                      ``CODES`` equals its port, and the adapted
+                                      tap is the model's choice
+``a4_line_6mm``,              tt      the same on the line at 6 mm and 18 mm,
+``a4_line_18mm``                      where the model's figures choose tap 1 and
+                                      keep the register value 2
+``a1_short_prbs7``            tt      a PRBS7 of 576 words, the ideal slicer with
+                                      noise at every phase but 6, so that
+                                      WAIT_BACK searches six phases and the checker
+                                      restarts in TAPS: adaptation completes
+``a2_flipped_frames``         tt      one flipped bit in the marker of frame 2, the
+                                      check of frame 8 and the figure of frame 15:
+                                      those frames are judged bad, their taps are
+                                      held longer, and adaptation completes
+``a2_zero_bit_error``,        tt      one flipped bit at zero bit 30 or zero bit 5:
+``a2_zero_bit_seed``                  adaptation completes
+``a3_no_reports``             tt      a far end that sends no reports: RUN on
+                                      POST_TAPS with ``adapt_failed``, and the
+                                      payload exact from its first bit
+``adapt_off``                 tt      a start without ``adapt``: no TAPS, RUN on
+                                      POST_TAPS, and the payload exact from its
+                                      first bit after the frames
 ``hybrid_range``              tt      an echo that no code removes ends in FAIL
                                       with hybrid_range at hyb_code 31
 ``offset_range``              tt      100 mV of offset ends in FAIL with
@@ -297,21 +417,26 @@ Case                          Corner  Passes when
                                       until the far end talks, then RUN
 ``r3_restart_after_fail``     tt      after FAIL, a start silences a talking far
                                       end, keeps it silent through HYBRID and
-                                      reaches RUN
+                                      reaches RUN with the tap adapted, and a
+                                      restart from RUN adapts again
 ``s1_equal_payload``          tt      4096 zeros and 4096 ones of payload arrive
-                                      without error, with ``rx_valid`` held
+                                      exactly from the payload's first bit after
+                                      the last frame, with ``rx_valid`` held, and
+                                      no PRBS7 error is counted in TAPS
 ``s2_forward_payload``        tt      ``tx_word`` reaches ``d2g`` without error in
                                       RUN while the back channel runs on
-``s3_idle``                   ss      with 10 mV of offset, so that hyb_code and
-                                      ofs_code train away from 16 and 0, IDLE and
-                                      the way back keep every code, the clock and
-                                      the back channel, and the tails come back
+``s3_idle``                   ss      with 10 mV of offset and POST_TAPS at 0, so
+                                      that hyb_code, ofs_code and post_taps (2)
+                                      train away from 16, 0 and the register, IDLE
+                                      and the way back keep every code, the clock
+                                      and the back channel, and the tails come back
                                       one group a word within 8 words
 ``s4_stuck_at_0``, ``_1``     tt      decisions stuck from WAIT_BACK end in FAIL
                                       with no_back_channel 8192 words later
 ``v3_capture_slots``          tt      ideal slicer, each phase held in turn in
-                                      RUN: the word side's decisions are exactly
-                                      10 bits behind the bench's at every phase,
+                                      RUN (without ``adapt``, inside the PRBS7):
+                                      the word side's decisions are exactly 10
+                                      bits behind the bench's at every phase,
                                       with lock and no error
 ``v6_trained_phase``          tt      ideal slicer with noise at phases 0, 2 and
                                       7, codes held at 13 and −3: the pass mask is
@@ -321,13 +446,15 @@ Case                          Corner  Passes when
                                       with offset_timeout after exactly 64 words
 ``v8_hybrid_timeout``         tt      the same for HYBRID at 128 words
 ``v8_train_timeout``          tt      the same for TRAIN at 100 words
+``v8_taps_timeout``           tt      a TAPS time-out of 64 words: RUN on POST_TAPS
+                                      with ``adapt_failed`` after exactly 64 words
 ============================  ======  =============================================
 
 The reset test (``python3 -m navduo.resettest``, ``tests/logic/reset_tb.sv``)
 counts the output bits that are unknown after reset.
 
-Each broken copy below is one edit to the RTL, and the whole testbench was
-run on it. Every one of them fails at least one case.
+Each broken copy below is one edit to the RTL. Every one of them fails at
+least one case.
 
 ==============================================  ================================
 Broken copy                                     Cases that fail
@@ -347,7 +474,24 @@ no HYBRID time-out                              ``v8_hybrid_timeout``
 no TRAIN time-out                               ``v8_train_timeout``
 hybrid correlation of the wrong sign            13 cases
 (``tests/faults/logic_hybrid_sign.patch``)
+frame counted without its check                 ``a2_flipped_frames``
+no gain of two steps required                   ``a4_line_18mm``
+rx_valid one word early                         ``s1_equal_payload``,
+                                                ``adapt_off``
+IDLE takes the register's tap                   ``s3_idle``
+straddled frame labelled with the new tap       ``bringup_tt``, ``a4_line_6mm``
+the smaller sum kept                            ``a4_line_6mm``, ``s3_idle``
+(``tests/faults/logic_tap_choice.patch``)
 ==============================================  ================================
+
+The copies before the tap adaptation were each run on the whole
+testbench. The five copies of the adaptation after them were each run only
+on the cases named, and ``rx_valid`` one word early leaves
+``a3_no_reports`` passing, because that edit does not touch the path
+without reports. The smaller sum kept was run on ``bringup_tt``,
+``a4_line_6mm`` and ``s3_idle``, of which the last two fail (``bringup_tt``
+keeps the register value either way), and the sign-off run applies it to
+the whole testbench as a planted fault.
 
 Layout
 ------

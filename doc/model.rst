@@ -86,6 +86,15 @@ complex poles from 1 MHz to 40 GHz) and get it back afterwards. The fitted pulse
 ohm terminations lies within 3 % of its peak from an FFT of S21 to 100 GHz, and the fit
 gives 5.0 dB of loss and -30 dB of NEXT at 8 GHz.
 
+The channel and every pulse can be built for another length of the same line
+(``length_mm``), which only the tap adaptation's figures use. A line longer than
+12 mm gets complex poles in proportion to its length, 24 at 18 mm, because the longer
+line ripples faster in frequency. At 6 and 18 mm the loss at 8 GHz is 2.47 and
+7.46 dB and the delay 38.0 and 113.9 ps, and the fitted pulse lies within 0.04 and
+0.24 % of its peak from an FFT of S21 cut at the model's 40 GHz. The rails' bounce at
+another length is scaled by the data line's own change of transfer, an approximation
+that the transistor benches have not checked.
+
 The lane's terminations are added as admittances at the ports: the slice's pad (measured),
 50 ohm with 150 fF at the far end, and the same at both ends of the neighbour. The node
 impedance matrix Z = (Y_fit + Y_loads)^-1 gives every transfer below.
@@ -234,6 +243,25 @@ definition of ``echo_lag_ui`` and the sign of ``offset_v`` are in its docstring.
 forward bits of a word reach the main multiplexer 8 UI after their 2 GHz cycle starts,
 plus ``phi_delay_ps``, and the far end launches its back bits at the start of each 2 GHz
 cycle, as in the lane.
+
+Each forward bit echoes with the post taps that it was sent with, so the echo of a word
+in which the tap changes mixes both taps' cursors. ``LinkModel.forward_word`` gives the
+far end its samples of the previous word's forward bits: each bit's pulse at its own
+tap, both neighbours' FEXT and 2 Gb/s supply currents from seeded random bits, the far
+end's own back-channel leak, the repeating currents at the bit's place in the 2 GHz
+cycle, 1 mV rms noise and 0.5 ps rms jitter through each cursor's slope. The far end
+samples half a UI and one and a half UI after each crossing of its forwarded clock
+(1100 in every 4 UI through the forward path at post_taps 0, crossing its own mean),
+129.1, 131.8 and 127.2 ps after a bit's multiplexer window at tt, ss and ff, which is
+10.6, 6.9 and 2.3 ps before the best phase of the statistical eye at post_taps 2.
+
+``navduo.model.taps`` holds the window figure, the smallest sample among the ones plus
+the smallest negated sample among the zeros in steps of 2 mV, clipped to 0 to 255.
+``tap_figures`` takes the mean and spread of the figure over 128 windows of 512 bits of
+the logic's PRBS31 at each fixed tap, and ``adapted_tap`` applies the logic's rule: the
+tap of the largest mean, the lower on a tie, replaces the register value only with a
+gain of two steps. The model bench prints the adapted tap and its forward margin at 12,
+6 and 18 mm, and each tap's mean figure and spread.
 
 Results
 -------

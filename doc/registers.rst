@@ -15,17 +15,18 @@ Register map
 =======  ================  ======  ==============  =========================================
 Address  Name              Access  Reset value     Contents
 =======  ================  ======  ==============  =========================================
-0x00     ``CONTROL``       RW      0x0000_0000     start, idle request, payload select,
-                                                   restart
-0x04     ``STATUS``        RO      0x0000_0000     state, fail cause, lock flags, phase
-                                                   pass mask
+0x00     ``CONTROL``       RW      0x0000_0010     start, idle request, payload select,
+                                                   restart, tap adaptation
+0x04     ``STATUS``        RO      0x0000_0000     state, fail cause, lock flags, failed
+                                                   adaptation, phase pass mask
 0x08     ``CODES``         RO      0x0000_0010     every code as driven on the ports
 0x0C     ``ECHO_LAG``      RW      0x0000_0009     echo latency of the hybrid correlation
 0x10     ``OVERRIDE``      RW      0x0000_0000     enable and value of each calibrated code
-0x14     ``POST_TAPS``     RW      0x0000_0002     post-cursor segments
+0x14     ``POST_TAPS``     RW      0x0000_0002     post-cursor segments without adaptation
 0x18     ``ERRORS``        RW      0x0000_0000     PRBS7 errors, any write clears
 0x1C     ``TIMEOUT_CAL``   RW      0x1000_0800     time-outs of OFFSET and HYBRID
 0x20     ``TIMEOUT_LINK``  RW      0x0800_2000     time-outs of WAIT_BACK and TRAIN
+0x24     ``TIMEOUT_TAPS``  RW      0x0000_0800     time-out of TAPS
 =======  ================  ======  ==============  =========================================
 
 The reset values of ``POST_TAPS`` and ``ECHO_LAG`` come from the localparams
@@ -44,7 +45,12 @@ Bits   Field        Access  Meaning
                             PRBS31
 3      ``restart``  W1      from any state but RESET, goes to LINK_RESET;
                             in RESET it acts as ``start``; reads as 0
+4      ``adapt``    RW      1 adds TAPS after TRAIN, which sets post_taps
+                            from the far end's reports; reset value 1
 =====  ===========  ======  ===============================================
+
+CONTROL is written whole, so a host that starts the link writes
+``start`` together with ``adapt`` (0x11) to keep the adaptation on.
 
 ``idle`` is a level. The sequencer moves from RUN to IDLE while it is 1 and
 back to RUN when it is 0, and it has no effect in other states, so a 1
@@ -61,7 +67,11 @@ Bits     Field             Meaning
 11:8     ``fail_state``    the state that ended in FAIL
 12       ``back_lock``     the PRBS7 checker holds lock (32 decisions
                            without error)
-13       ``rx_valid``      the descrambler is in step, as on ``rx_valid``
+13       ``rx_valid``      payload is being delivered, as on ``rx_valid``
+14       ``adapt_failed``  the last TAPS kept the POST_TAPS value, because
+                           the far end sent no reports, seven taps were not
+                           measured by the last frame, or TAPS timed out;
+                           cleared by the next start
 23:16    ``pass_mask``     phases that passed in TRAIN, bit k for phase k
 =======  ================  ==================================================
 
@@ -75,7 +85,8 @@ Bits   Field          Meaning
 13:8   ``ofs_code``   slicer trim, sign and magnitude, bit 13 is the sign
                       (1 = negative)
 18:16  ``phase_sel``  slicer clock phase
-22:20  ``post_taps``  post-cursor segments
+22:20  ``post_taps``  post-cursor segments in use: the adapted tap after a
+                      TAPS that measured every tap, else POST_TAPS
 =====  =============  ==========================================================
 
 ECHO_LAG (0x0C)
@@ -110,8 +121,11 @@ POST_TAPS (0x14)
 ----------------
 
 Bits 2:0 set the post-cursor segments of the driver, 0 to 6. A write of 7
-is stored as 6. The code has no calibration, so this register is its
-override.
+is stored as 6. With ``adapt`` at 0, or after a TAPS that set
+``adapt_failed``, this value drives ``post_taps``. After a TAPS that measured
+every tap the adapted tap drives the port until the next start, and this
+register still reads the value written. The adaptation compares every tap
+against this value and moves off it only for a gain of two figure steps.
 
 ERRORS (0x18)
 -------------
@@ -120,8 +134,8 @@ Bits 15:0 count the decisions that the PRBS7 checker found wrong while it
 held lock, saturating at 65535, one word clock after the word that carried
 them. A write of any value clears the count.
 
-TIMEOUT_CAL (0x1C) and TIMEOUT_LINK (0x20)
-------------------------------------------
+TIMEOUT_CAL (0x1C), TIMEOUT_LINK (0x20) and TIMEOUT_TAPS (0x24)
+---------------------------------------------------------------
 
 ==============  ======  ===================  ===============
 Register        Bits    Field                Reset value
@@ -130,10 +144,13 @@ TIMEOUT_CAL     15:0    ``offset_words``     2048
 TIMEOUT_CAL     31:16   ``hybrid_words``     4096
 TIMEOUT_LINK    15:0    ``wait_back_words``  8192
 TIMEOUT_LINK    31:16   ``train_words``      2048
+TIMEOUT_TAPS    15:0    ``taps_words``       2048
 ==============  ======  ===================  ===============
 
 A state that has not ended after this many words goes to FAIL. A value of
-0 fails at the end of the first word.
+0 fails at the end of the first word. TAPS is the exception: at its
+time-out the link goes to RUN on the POST_TAPS value and sets
+``adapt_failed``.
 
 State encoding
 --------------
@@ -152,6 +169,7 @@ Code   State
 8      RUN
 9      IDLE
 10     FAIL
+11     TAPS
 =====  ===============
 
 Fail causes

@@ -319,13 +319,17 @@ vnbquiet nb_quiet 0 {{vdd}}
 
 
 def trained_codes(corner, post_taps, wireload=1.0):
-    """Block benches and model at the corner and wire load, then the logic's bring-up against that model."""
+    """Block benches and model at the corner and wire load, then the logic's bring-up against that model.
+
+    post_taps is the POST_TAPS register value. The logic adapts the tap over the back channel, and the
+    model's figures are taken again at the tap that it chose where that differs.
+    """
     from navduo import logicbench, model
 
     params, figures = model.run(corner, corner.dir / "model", post_taps=post_taps, wireload=wireload)
     codes = logicbench.train(params, corner.dir / "train")
     if codes["post"] != post_taps:
-        raise spicerun.SimulationError(f"the logic's post_taps {codes['post']} differs from the model's {post_taps}")
+        figures = dict(model.figures(params, codes["post"]), post_taps_adapted=figures["post_taps_adapted"])
     return codes, figures
 
 
@@ -385,6 +389,7 @@ def main(argv=None):
     for name in ("hyb", "ofs", "sel", "post"):
         figures[f"code_{name}"] = signed(codes[name]) if name == "ofs" else codes[name]
     if model_figures:
+        figures["model_post_taps_adapted"] = model_figures["post_taps_adapted"]
         model_eye = model_figures["model_forward_eye_mv"]
         figures["model_forward_eye_mv"] = model_eye
         figures["model_forward_eye_worst_mv"] = model_figures["model_forward_eye_worst_mv"]

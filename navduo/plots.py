@@ -184,8 +184,8 @@ def training(out_path, directory, corners=CORNERS):
 
     rows = [("state", "state"), ("hyb", "hyb_code"), ("ofs", "ofs_code"), ("sel", "phase_sel"), ("post", "post_taps")]
     widths = {"tt": 2.4, "ss": 1.6, "ff": 0.9}
-    figure, axes = plt.subplots(len(rows), 2, figsize=(8, 6.4), sharex="col", sharey="row",
-                                gridspec_kw={"width_ratios": [3, 1], "wspace": 0.04})
+    figure, axes = plt.subplots(len(rows), 2, figsize=(9, 6.4), sharex="col", sharey="row",
+                                gridspec_kw={"width_ratios": [3, 2], "wspace": 0.04})
     for column, (low, high) in enumerate(spans):
         for row, (name, label) in enumerate(rows):
             axis = axes[row, column]

@@ -40,6 +40,25 @@ module navduo_logic
   logic signed [5:0]  echo_term;
   logic               payload_on;
   logic               linked;
+  logic               receiving;
+  logic               adapting;
+  logic [3:0]         plain;
+  logic [3:0]         plain_valid;
+  logic [3:0]         origin;
+  logic               decided;
+  logic               reporting;
+  logic               boundary;
+  logic [5:0]         boundary_frame;
+  logic               frame_good;
+  logic [7:0]         frame_figure;
+  logic [2:0]         taps_tap;
+  logic               taps_done;
+  logic               taps_failed;
+  logic [2:0]         taps_chosen;
+  logic               adapt;
+  logic               adapt_failed;
+  logic [2:0]         register_taps;
+  logic [15:0]        timeout_taps;
 
   logic               start;
   logic               restart;
@@ -69,6 +88,8 @@ module navduo_logic
   navduo_prbs31 prbs31 (.clk(clk_word), .rst_n(rst_word_n), .word(prbs_word));
 
   assign linked     = state_t'(state) == ST_RUN || state_t'(state) == ST_IDLE;
+  assign adapting   = state_t'(state) == ST_TAPS;
+  assign receiving  = linked || adapting;
   assign payload_on = payload_select && linked;
   assign tx_next    = payload_on ? tx_word : prbs_word;
 
@@ -107,14 +128,51 @@ module navduo_logic
     .errors
   );
 
+  // one descrambler stays in step from the zeros through TAPS into RUN
   navduo_descrambler descrambler (
     .clk(clk_word),
     .rst_n(rst_word_n),
     .bits(decisions),
-    .enable(linked),
+    .enable(receiving),
+    .arm(!checker_restart),
     .checker_lock(back_lock),
+    .plain,
+    .plain_valid,
+    .origin
+  );
+
+  navduo_frames frames (
+    .clk(clk_word),
+    .rst_n(rst_word_n),
+    .enable(receiving),
+    .plain,
+    .plain_valid,
+    .origin,
+    .decided,
+    .reporting,
+    .boundary,
+    .boundary_frame,
+    .frame_good,
+    .frame_figure,
     .rx_word,
     .rx_valid
+  );
+
+  navduo_taps taps (
+    .clk(clk_word),
+    .rst_n(rst_word_n),
+    .active(adapting),
+    .register_taps,
+    .decided,
+    .reporting,
+    .boundary,
+    .boundary_frame,
+    .frame_good,
+    .frame_figure,
+    .tap(taps_tap),
+    .done(taps_done),
+    .failed(taps_failed),
+    .chosen(taps_chosen)
   );
 
   navduo_echo echo (
@@ -143,6 +201,13 @@ module navduo_logic
     .timeout_hybrid,
     .timeout_wait_back,
     .timeout_train,
+    .timeout_taps,
+    .adapt,
+    .register_taps,
+    .taps_tap,
+    .taps_done,
+    .taps_failed,
+    .taps_chosen,
     .decisions,
     .matched,
     .back_lock,
@@ -157,6 +222,8 @@ module navduo_logic
     .hyb_code,
     .ofs_code,
     .phase_sel,
+    .post_taps,
+    .adapt_failed,
     .checker_restart
   );
 
@@ -176,11 +243,14 @@ module navduo_logic
     .hyb_code,
     .ofs_code,
     .phase_sel,
+    .post_taps,
+    .adapt_failed,
     .errors,
     .start,
     .restart,
     .idle_request,
     .payload_select,
+    .adapt,
     .echo_lag,
     .hyb_override,
     .hyb_value,
@@ -188,12 +258,13 @@ module navduo_logic
     .ofs_value,
     .phase_override,
     .phase_value,
-    .post_taps,
+    .register_taps,
     .clear_errors,
     .timeout_offset,
     .timeout_hybrid,
     .timeout_wait_back,
-    .timeout_train
+    .timeout_train,
+    .timeout_taps
   );
 
 endmodule

@@ -13,7 +13,8 @@ package navduo_pkg;
     ST_TRAIN      = 4'd7,
     ST_RUN        = 4'd8,
     ST_IDLE       = 4'd9,
-    ST_FAIL       = 4'd10
+    ST_FAIL       = 4'd10,
+    ST_TAPS       = 4'd11
   } state_t;
 
   typedef enum logic [3:0] {
@@ -35,6 +36,7 @@ package navduo_pkg;
   localparam logic [15:0] TIMEOUT_HYBRID_RESET    = 16'd4096;
   localparam logic [15:0] TIMEOUT_WAIT_BACK_RESET = 16'd8192;
   localparam logic [15:0] TIMEOUT_TRAIN_RESET     = 16'd2048;
+  localparam logic [15:0] TIMEOUT_TAPS_RESET      = 16'd2048;
 
   localparam logic [2:0] POST_TAPS_MAX = 3'd6;
   localparam logic [4:0] HYB_MID       = 5'd16;
@@ -61,7 +63,23 @@ package navduo_pkg;
   localparam int WINDOW_BITS     = 32;
   localparam int WINDOW_ERRORS   = 4;
   localparam int RUN_LIMIT       = 7;
-  localparam int SCRAMBLE_CHECK  = 32;
+  localparam int SCRAMBLE_CHECK  = 28;
+
+  // scrambler bits 49 to 63 of the far end's PRBS15, newest in bit 0: the
+  // register just before the stream's first frame bit
+  localparam logic [14:0] SCRAMBLE_ORIGIN = 15'h00f0;
+
+  // report frames of the forward eye
+  localparam logic [15:0] FRAME_MARKER        = 16'hf628;
+  localparam logic [23:0] FRAME_CRC_POLY      = 24'h864cfb;
+  localparam logic [23:0] FRAME_CRC_INIT      = 24'hb704ce;
+  localparam int          FRAME_CHECKED_BITS  = 40;
+  localparam int          FRAMES              = 48;
+  localparam int          MARKER_TOLERANCE    = 2;
+  localparam int          NO_ORIGIN_WORDS     = 64;
+  localparam int          PAYLOAD_DELAY_WORDS = 4;
+  localparam int          TAP_FRAMES          = 4;
+  localparam int          TAP_GAIN_SUM        = 8;
 
   function automatic logic [2:0] count_ones(input logic [3:0] bits);
     count_ones = 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);

@@ -19,12 +19,15 @@ module navduo_regs
   input  logic [4:0]  hyb_code,
   input  logic [5:0]  ofs_code,
   input  logic [2:0]  phase_sel,
+  input  logic [2:0]  post_taps,
+  input  logic        adapt_failed,
   input  logic [15:0] errors,
 
   output logic        start,
   output logic        restart,
   output logic        idle_request,
   output logic        payload_select,
+  output logic        adapt,
   output logic [5:0]  echo_lag,
   output logic        hyb_override,
   output logic [4:0]  hyb_value,
@@ -32,12 +35,13 @@ module navduo_regs
   output logic [5:0]  ofs_value,
   output logic        phase_override,
   output logic [2:0]  phase_value,
-  output logic [2:0]  post_taps,
+  output logic [2:0]  register_taps,
   output logic        clear_errors,
   output logic [15:0] timeout_offset,
   output logic [15:0] timeout_hybrid,
   output logic [15:0] timeout_wait_back,
-  output logic [15:0] timeout_train
+  output logic [15:0] timeout_train,
+  output logic [15:0] timeout_taps
 );
 
   localparam logic [7:0] ADDR_CONTROL      = 8'h00;
@@ -49,6 +53,7 @@ module navduo_regs
   localparam logic [7:0] ADDR_ERRORS       = 8'h18;
   localparam logic [7:0] ADDR_TIMEOUT_CAL  = 8'h1c;
   localparam logic [7:0] ADDR_TIMEOUT_LINK = 8'h20;
+  localparam logic [7:0] ADDR_TIMEOUT_TAPS = 8'h24;
 
   logic        write_control;
   logic [31:0] read_value;
@@ -62,6 +67,7 @@ module navduo_regs
     if (!rst_n) begin
       idle_request      <= 1'b0;
       payload_select    <= 1'b0;
+      adapt             <= 1'b1;
       echo_lag          <= ECHO_LAG_RESET;
       hyb_override      <= 1'b0;
       hyb_value         <= 5'd0;
@@ -69,16 +75,18 @@ module navduo_regs
       ofs_value         <= 6'd0;
       phase_override    <= 1'b0;
       phase_value       <= 3'd0;
-      post_taps         <= POST_TAPS_RESET;
+      register_taps     <= POST_TAPS_RESET;
       timeout_offset    <= TIMEOUT_OFFSET_RESET;
       timeout_hybrid    <= TIMEOUT_HYBRID_RESET;
       timeout_wait_back <= TIMEOUT_WAIT_BACK_RESET;
       timeout_train     <= TIMEOUT_TRAIN_RESET;
+      timeout_taps      <= TIMEOUT_TAPS_RESET;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CONTROL: begin
           idle_request   <= reg_wdata[1];
           payload_select <= reg_wdata[2];
+          adapt          <= reg_wdata[4];
         end
         ADDR_ECHO_LAG:
           echo_lag <= reg_wdata[5:0];
@@ -91,7 +99,7 @@ module navduo_regs
           phase_override <= reg_wdata[23];
         end
         ADDR_POST_TAPS:
-          post_taps <= (reg_wdata[2:0] > POST_TAPS_MAX) ? POST_TAPS_MAX : reg_wdata[2:0];
+          register_taps <= (reg_wdata[2:0] > POST_TAPS_MAX) ? POST_TAPS_MAX : reg_wdata[2:0];
         ADDR_TIMEOUT_CAL: begin
           timeout_offset <= reg_wdata[15:0];
           timeout_hybrid <= reg_wdata[31:16];
@@ -100,6 +108,8 @@ module navduo_regs
           timeout_wait_back <= reg_wdata[15:0];
           timeout_train     <= reg_wdata[31:16];
         end
+        ADDR_TIMEOUT_TAPS:
+          timeout_taps <= reg_wdata[15:0];
         default: ;
       endcase
     end
@@ -110,6 +120,7 @@ module navduo_regs
       ADDR_CONTROL: begin
         read_value[1] = idle_request;
         read_value[2] = payload_select;
+        read_value[4] = adapt;
       end
       ADDR_STATUS: begin
         read_value[3:0]   = state;
@@ -117,6 +128,7 @@ module navduo_regs
         read_value[11:8]  = fail_state;
         read_value[12]    = back_lock;
         read_value[13]    = rx_valid;
+        read_value[14]    = adapt_failed;
         read_value[23:16] = pass_mask;
       end
       ADDR_CODES: begin
@@ -136,13 +148,15 @@ module navduo_regs
         read_value[23]    = phase_override;
       end
       ADDR_POST_TAPS:
-        read_value[2:0] = post_taps;
+        read_value[2:0] = register_taps;
       ADDR_ERRORS:
         read_value[15:0] = errors;
       ADDR_TIMEOUT_CAL:
         read_value = {timeout_hybrid, timeout_offset};
       ADDR_TIMEOUT_LINK:
         read_value = {timeout_train, timeout_wait_back};
+      ADDR_TIMEOUT_TAPS:
+        read_value[15:0] = timeout_taps;
       default: ;
     endcase
   end

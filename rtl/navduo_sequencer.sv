@@ -18,6 +18,13 @@ module navduo_sequencer
   input  logic [15:0]       timeout_hybrid,
   input  logic [15:0]       timeout_wait_back,
   input  logic [15:0]       timeout_train,
+  input  logic [15:0]       timeout_taps,
+  input  logic              adapt,
+  input  logic [2:0]        register_taps,
+  input  logic [2:0]        taps_tap,
+  input  logic              taps_done,
+  input  logic              taps_failed,
+  input  logic [2:0]        taps_chosen,
   input  logic [3:0]        decisions,
   input  logic [3:0]        matched,
   input  logic              back_lock,
@@ -32,6 +39,8 @@ module navduo_sequencer
   output logic [4:0]        hyb_code,
   output logic [5:0]        ofs_code,
   output logic [2:0]        phase_sel,
+  output logic [2:0]        post_taps,
+  output logic              adapt_failed,
   output logic              checker_restart
 );
 
@@ -61,6 +70,11 @@ module navduo_sequencer
   logic [4:0]         hyb_n;
   logic [5:0]         ofs_n;
   logic [2:0]         phase_n;
+  logic               adapted, adapted_n;
+  logic [2:0]         adapted_tap, adapted_tap_n;
+  logic               adapt_failed_n;
+  logic [2:0]         post_n;
+  state_t             linked_state;
   logic               enter;
   logic               step_taken;
   logic               step_up;
@@ -143,6 +157,10 @@ module navduo_sequencer
     hyb_n          = hyb_code;
     ofs_n          = ofs_code;
     phase_n        = phase_sel;
+    adapted_n      = adapted;
+    adapted_tap_n  = adapted_tap;
+    adapt_failed_n = adapt_failed;
+    linked_state   = state_t'(adapt ? ST_TAPS : ST_RUN);
     step_taken     = 1'b0;
     step_up        = 1'b0;
 
@@ -221,7 +239,7 @@ module navduo_sequencer
       ST_WAIT_BACK:
         if (back_lock) begin
           if (phase_override)
-            state_n = ST_RUN;
+            state_n = linked_state;
           else
             state_n = ST_TRAIN;
         end else if (step_words == 7'(DWELL_WORDS - 1)) begin
@@ -232,7 +250,7 @@ module navduo_sequencer
       // a decision that the checker did not confirm counts as an error
       ST_TRAIN:
         if (phase_override) begin
-          state_n = ST_RUN;
+          state_n = linked_state;
         end else if (train_index[3]) begin
           if (pass_mask == 8'd0) begin
             state_n      = ST_FAIL;
@@ -240,7 +258,7 @@ module navduo_sequencer
             fail_state_n = state;
           end else begin
             phase_n = run_centre(pass_mask);
-            state_n = ST_RUN;
+            state_n = linked_state;
           end
         end else begin
           // a phase passes when every measured decision matched, so the
@@ -255,6 +273,17 @@ module navduo_sequencer
             if (train_index[2:0] != 3'd7)
               phase_n = phase_sel + 3'd1;
           end
+        end
+
+      // TAPS never fails the link: without seven measured taps the register value stays
+      ST_TAPS:
+        if (taps_done) begin
+          adapted_n     = 1'b1;
+          adapted_tap_n = taps_chosen;
+          state_n       = ST_RUN;
+        end else if (taps_failed || {1'b0, state_words} + 17'd1 >= {1'b0, timeout_taps}) begin
+          adapt_failed_n = 1'b1;
+          state_n        = ST_RUN;
         end
 
       ST_RUN:
@@ -318,8 +347,10 @@ module navduo_sequencer
       code_sum_n     = 10'sd0;
       case (state_n)
         ST_LINK_RESET: begin
-          cause_n      = CAUSE_NONE;
-          fail_state_n = 4'd0;
+          cause_n        = CAUSE_NONE;
+          fail_state_n   = 4'd0;
+          adapted_n      = 1'b0;
+          adapt_failed_n = 1'b0;
         end
         ST_OFFSET:
           ofs_n = 6'd0;
@@ -345,10 +376,18 @@ module navduo_sequencer
 
     // enables follow the next state, so they change with it
     forward_on = state_n == ST_FORWARD_ON || state_n == ST_HYBRID || state_n == ST_WAIT_BACK ||
-                 state_n == ST_TRAIN || state_n == ST_RUN;
+                 state_n == ST_TRAIN || state_n == ST_TAPS || state_n == ST_RUN;
     en_fc_n = forward_on ? {en_fc[2:0], 1'b1} : 4'd0;
     en_bc_n = state_n != ST_RESET;
     en_ck_n = state_n != ST_RESET && !(state_n == ST_LINK_RESET && words_n < 16'(CLOCK_STOP_WORDS));
+
+    // the replica follows the same post taps, so the hybrid's match holds while they move
+    if (state_n == ST_TAPS)
+      post_n = taps_tap;
+    else if (adapted_n)
+      post_n = adapted_tap_n;
+    else
+      post_n = register_taps;
 
     // decisions taken before a phase change reach here up to two words later
     if (phase_n != phase_sel)
@@ -381,6 +420,10 @@ module navduo_sequencer
       hyb_code     <= HYB_MID;
       ofs_code     <= 6'd0;
       phase_sel    <= 3'd0;
+      adapted      <= 1'b0;
+      adapted_tap  <= 3'd0;
+      adapt_failed <= 1'b0;
+      post_taps    <= POST_TAPS_RESET;
     end else begin
       state        <= state_n;
       cause        <= cause_n;
@@ -402,6 +445,10 @@ module navduo_sequencer
       hyb_code     <= hyb_n;
       ofs_code     <= ofs_n;
       phase_sel    <= phase_n;
+      adapted      <= adapted_n;
+      adapted_tap  <= adapted_tap_n;
+      adapt_failed <= adapt_failed_n;
+      post_taps    <= post_n;
     end
 
 endmodule

@@ -177,7 +177,7 @@ MODEL_FIGURES = {
     "forward_margin_mv": 31.0, "wake_words": 5, "model_forward_eye_mv": 90.0,
     "model_forward_eye_worst_mv": 60.0, "model_back_eye_mv": 40.0, "wake_settled": 1,
     "wake_share_low": 0.71, "wake_share_high": 1.84, "forward_phase_ps": 127.5, "post_taps": 2,
-    "best_post_taps": 3, "best_forward_margin_mv": 32.7, "hyb_code": 16, "phase_sel": 7,
+    "best_post_taps": 3, "best_forward_margin_mv": 32.7, "post_taps_adapted": 2, "hyb_code": 16, "phase_sel": 7,
     "echo_vpp_mv": 12.8, "echo_lag_ui": 9, "slicer_step_mv": -2.3, "slicer_offset_mv": 0.0,
 }
 

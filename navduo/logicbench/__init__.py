@@ -7,7 +7,8 @@ from navduo.logicbench.sim import BenchError, build, run_cases
 def train(params, directory, seed=1, trace=None):
     """Codes that the logic finds from reset to RUN against the link model of these block parameters.
 
-    trace, when given, is a file for the states and codes of every word of the bring-up.
+    The bring-up adapts the post tap, and post is the tap in use as CODES reads it, not the POST_TAPS
+    register. trace, when given, is a file for the states and codes of every word of the bring-up.
     """
     directory = pathlib.Path(directory)
     build_dir = directory / "logic_build"

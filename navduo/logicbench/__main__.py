@@ -10,26 +10,38 @@ import sys
 from navduo.logicbench.sim import BenchError, build, run_cases
 from navduo.spicerun import ROOT
 
+# name, corner, and the cost in thousands of words, with about six for the model's tap figures
 CASES = [
-    ("bringup_tt", "tt"),
-    ("bringup_ss", "ss"),
-    ("bringup_ff", "ff"),
-    ("hybrid_range", "tt"),
-    ("offset_range", "tt"),
-    ("r1_silent_then_talking", "tt"),
-    ("r2_residual_echo", "tt"),
-    ("r3_restart_after_fail", "tt"),
-    ("s1_equal_payload", "tt"),
-    ("s2_forward_payload", "tt"),
-    ("s3_idle", "ss"),
-    ("s4_stuck_at_0", "tt"),
-    ("s4_stuck_at_1", "tt"),
-    ("v3_capture_slots", "tt"),
-    ("v6_trained_phase", "tt"),
-    ("v8_offset_timeout", "tt"),
-    ("v8_hybrid_timeout", "tt"),
-    ("v8_train_timeout", "tt"),
+    ("bringup_tt", "tt", 16),
+    ("bringup_ss", "ss", 16),
+    ("bringup_ff", "ff", 16),
+    ("hybrid_range", "tt", 1),
+    ("offset_range", "tt", 1),
+    ("r1_silent_then_talking", "tt", 10),
+    ("r2_residual_echo", "tt", 10),
+    ("r3_restart_after_fail", "tt", 13),
+    ("s1_equal_payload", "tt", 12),
+    ("s2_forward_payload", "tt", 3),
+    ("s3_idle", "ss", 11),
+    ("s4_stuck_at_0", "tt", 9),
+    ("s4_stuck_at_1", "tt", 9),
+    ("v3_capture_slots", "tt", 1),
+    ("v6_trained_phase", "tt", 2),
+    ("v8_offset_timeout", "tt", 1),
+    ("v8_hybrid_timeout", "tt", 1),
+    ("v8_train_timeout", "tt", 1),
+    ("v8_taps_timeout", "tt", 1),
+    ("a4_line_6mm", "tt", 16),
+    ("a4_line_18mm", "tt", 16),
+    ("a3_no_reports", "tt", 3),
+    ("adapt_off", "tt", 4),
+    ("a2_flipped_frames", "tt", 2),
+    ("a2_zero_bit_error", "tt", 2),
+    ("a2_zero_bit_seed", "tt", 2),
+    ("a1_short_prbs7", "tt", 2),
 ]
+# cases on the same line at another length, in mm
+LINE_LENGTHS = {"a4_line_6mm": 6.0, "a4_line_18mm": 18.0}
 WORKERS = 2
 
 
@@ -45,6 +57,16 @@ def reset_unknowns(directory):
     return int(found[0])
 
 
+def link(name, corner):
+    if name in LINE_LENGTHS:
+        return {"corner": corner, "length_mm": LINE_LENGTHS[name]}
+    return {"corner": corner}
+
+
+def line(name, corner):
+    return f"{corner} at {LINE_LENGTHS[name]:g} mm" if name in LINE_LENGTHS else corner
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "run/logicbench"),
@@ -56,6 +78,7 @@ def main(argv=None):
     if args.workers < 1:
         parser.error("--workers must be at least 1")
 
+    seeds = {name: seed for seed, (name, _, _) in enumerate(CASES, start=1)}
     cases = [case for case in CASES if not args.case or case[0] in args.case]
     if not cases:
         parser.error("no such case")
@@ -66,9 +89,13 @@ def main(argv=None):
     except BenchError as error:
         sys.exit(f"error: {error}")
 
-    # cases alternate between the simulators, each of which builds a corner's model once
-    groups = [[(name, {"corner": corner}, seed) for seed, (name, corner) in enumerate(cases, start=1)
-               if seed % args.workers == worker] for worker in range(args.workers)]
+    # the costliest case goes to the simulator with the least work so far
+    groups = [[] for _ in range(args.workers)]
+    loads = [0] * args.workers
+    for name, corner, cost in sorted(cases, key=lambda case: -case[2]):
+        worker = loads.index(min(loads))
+        groups[worker].append((name, link(name, corner), seeds[name]))
+        loads[worker] += cost
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
         futures = [pool.submit(run_cases, group, build_dir, os.path.join(directory, f"sim{index}"))
                    for index, group in enumerate(groups) if group]
@@ -82,7 +109,7 @@ def main(argv=None):
 
     failed = []
     lags = {}
-    for name, corner in cases:
+    for name, corner, _ in cases:
         result = results.get(name)
         if result is None:
             failed.append(name)
@@ -93,7 +120,7 @@ def main(argv=None):
             failed.append(name)
         if "echo_lag" in result:
             key = tuple(result["echo_lag"][field] for field in ("reset", "used", "model"))
-            lags.setdefault(key, set()).add(corner)
+            lags.setdefault(key, set()).add(line(name, corner))
 
     for (reset, used, model), corners in sorted(lags.items()):
         action = "kept at" if reset == used else f"written over its reset value {reset} as"
@@ -107,7 +134,7 @@ def main(argv=None):
         print(f"reset_unknowns = {reset_unknowns(directory)}")
     except BenchError as error:
         sys.exit(f"error: {error}")
-    missing = [name for name, _ in cases if name not in results]
+    missing = [name for name, _, _ in cases if name not in results]
     for error in errors:
         print(f"error: {error}", file=sys.stderr)
     if missing:

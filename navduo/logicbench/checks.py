@@ -75,3 +75,27 @@ def run_centre(mask):
         if length > best_length:
             best_length, best_start = length, start
     return (best_start + (best_length - 1) // 2) % 8
+
+
+def payload_mismatches(received, first_sent, sent):
+    """Bits of received that differ from the payload from its first bit on.
+
+    The far end's log must start at the payload's first bit and hold at least as many bits as were received.
+    """
+    received, sent = bits_of(received), bits_of(sent)
+    if first_sent != 0:
+        raise ValueError(f"the far end's log starts at payload bit {first_sent}, not at its first bit")
+    if len(sent) < len(received):
+        raise ValueError(f"{len(received)} bits received against {len(sent)} sent")
+    return int(np.count_nonzero(received != sent[:len(received)]))
+
+
+def runs(values):
+    """(value, count) of every run of equal values, in order."""
+    found = []
+    for value in values:
+        if found and found[-1][0] == value:
+            found[-1][1] += 1
+        else:
+            found.append([value, 1])
+    return [tuple(run) for run in found]

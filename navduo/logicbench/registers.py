@@ -9,17 +9,21 @@ POST_TAPS = 0x14
 ERRORS = 0x18
 TIMEOUT_CAL = 0x1C
 TIMEOUT_LINK = 0x20
+TIMEOUT_TAPS = 0x24
 
 START = 1 << 0
 IDLE = 1 << 1
 PAYLOAD = 1 << 2
 RESTART = 1 << 3
+ADAPT = 1 << 4
 
 STATE_SHIFT = 0
 CAUSE_SHIFT = 4
 CAUSE_MASK = 0xF
 FAIL_STATE_SHIFT = 8
 BACK_LOCK_SHIFT = 12
+RX_VALID_SHIFT = 13
+ADAPT_FAILED_SHIFT = 14
 PASS_MASK_SHIFT = 16
 ECHO_LAG_MASK = 0x3F
 HYB_MID = 16
@@ -28,7 +32,8 @@ CODE_FIELDS = {
     "hyb": (CODES, 0, 5),
     "ofs": (CODES, 8, 6),
     "sel": (CODES, 16, 3),
-    "post": (POST_TAPS, 0, 3),
+    "post": (CODES, 20, 3),
+    "post_register": (POST_TAPS, 0, 3),
 }
 
 # every field of the CODES register, as the ports carry them
@@ -40,8 +45,8 @@ CODES_FIELDS = {
 }
 
 STATE_NAMES = ["RESET", "BIAS", "LINK_RESET", "OFFSET", "FORWARD_ON", "HYBRID", "WAIT_BACK", "TRAIN", "RUN", "IDLE",
-               "FAIL"]
-RESET, BIAS, LINK_RESET, OFFSET, FORWARD_ON, HYBRID, WAIT_BACK, TRAIN, RUN, IDLE_STATE, FAIL = range(11)
+               "FAIL", "TAPS"]
+RESET, BIAS, LINK_RESET, OFFSET, FORWARD_ON, HYBRID, WAIT_BACK, TRAIN, RUN, IDLE_STATE, FAIL, TAPS = range(12)
 
 CAUSES = {
     "none": 0,
@@ -54,7 +59,8 @@ CAUSES = {
     "train_timeout": 7,
 }
 
-TIMEOUT_RESET = {"offset": 2048, "hybrid": 4096, "wait_back": 8192, "train": 2048}
+TIMEOUT_RESET = {"offset": 2048, "hybrid": 4096, "wait_back": 8192, "train": 2048, "taps": 2048}
+POST_TAPS_RESET = 2
 WAIT_BACK_TIMEOUT = TIMEOUT_RESET["wait_back"]
 
 

@@ -21,7 +21,8 @@ def main(argv=None):
     wireload = {args.wireload_block: args.wireload} if args.wireload_block else args.wireload
     try:
         corner = spicerun.Corner()
-        _, figures = run(corner, corner.dir / "model", post_taps=args.post_taps, wireload=wireload)
+        _, figures = run(corner, corner.dir / "model", post_taps=args.post_taps, wireload=wireload,
+                         other_lengths=True)
     except (spicerun.SimulationError, ParameterError, EyeError, WakeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

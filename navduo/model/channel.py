@@ -1,8 +1,9 @@
-"""The 12 mm data line and one neighbour as a vector-fitted scikit-rf network.
+"""The data line and one neighbour as a vector-fitted scikit-rf network.
 
 The S-parameters come from the per-unit-length model in bench/channel.py, the same one
-that generates the ladder. The paths from one end to the other lose their ideal delay
-before the fit and get it back afterwards, so the fit needs few poles.
+that generates the ladder, at its 12 mm unless another length is given. The paths from one
+end to the other lose their ideal delay before the fit and get it back afterwards, so the
+fit needs few poles.
 """
 
 import functools
@@ -28,6 +29,7 @@ generator = _load_generator()
 PORTS = ["n_dq", "n_nb1", "f_dq", "f_nb1"]
 FAR_END = np.array([False, False, True, True])
 REFERENCE_OHM = 50.0
+LENGTH_MM = generator.LENGTH_MM
 DELAY = generator.LENGTH_MM * generator.delay_per_mm()
 
 # lane terminations away from the slice
@@ -41,14 +43,18 @@ REAL_POLES = 2
 COMPLEX_POLES = 16
 
 
-def crossing(freq):
+def line_delay(length_mm=LENGTH_MM):
+    return length_mm * generator.delay_per_mm()
+
+
+def crossing(freq, length_mm=LENGTH_MM):
     """Ideal delay of the paths from one end to the other, 1 elsewhere, shape (f, 4, 4)."""
     across = FAR_END[:, None] != FAR_END[None, :]
-    phase = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) * DELAY)
+    phase = np.exp(-2j * np.pi * np.asarray(freq, dtype=float) * line_delay(length_mm))
     return np.where(across[None], phase[:, None, None], 1.0 + 0j)
 
 
-def sparameters(freq):
+def sparameters(freq, length_mm=LENGTH_MM):
     """S-matrices of the data line and both neighbours, ports n_dq n_nb1 n_nb2 f_dq f_nb1 f_nb2.
 
     The same telegrapher's equations as the generator's, solved for all frequencies at once
@@ -70,7 +76,7 @@ def sparameters(freq):
         z[:, 0, neighbour] = z[:, neighbour, 0] = 1j * omega * l_mutual
         y[:, 0, neighbour] = y[:, neighbour, 0] = -1j * omega * c_mutual
     zero = np.zeros_like(z)
-    exponent = -np.block([[zero, z], [y, zero]]) * generator.LENGTH_MM
+    exponent = -np.block([[zero, z], [y, zero]]) * length_mm
     eigenvalues, vectors = np.linalg.eig(exponent)
     chain = vectors @ (np.exp(eigenvalues)[..., None] * np.linalg.inv(vectors))
     a, b = chain[:, :count, :count], chain[:, :count, count:]
@@ -82,11 +88,12 @@ def sparameters(freq):
     return reflected @ np.linalg.inv(incident)
 
 
-def network(freq=FIT_FREQ):
+def network(freq=FIT_FREQ, length_mm=LENGTH_MM):
     """The four ports as a scikit-rf network of the distributed model."""
     index = [0, 1, 3, 4]
     frequency = skrf.Frequency.from_f(np.asarray(freq, dtype=float), unit="hz")
-    result = skrf.Network(frequency=frequency, s=sparameters(freq)[:, index][:, :, index], z0=REFERENCE_OHM)
+    result = skrf.Network(frequency=frequency, s=sparameters(freq, length_mm)[:, index][:, :, index],
+                          z0=REFERENCE_OHM)
     result.name = "channel"
     result.port_names = list(PORTS)
     return result
@@ -95,7 +102,7 @@ def network(freq=FIT_FREQ):
 class Fit:
     """Common poles and per-entry residues of the delay-free S-matrix."""
 
-    def __init__(self, poles, residues, constant, rms_error):
+    def __init__(self, poles, residues, constant, rms_error, length_mm=LENGTH_MM):
         complex_poles = poles[poles.imag > 0]
         real_poles = poles[poles.imag == 0].real
         count = len(PORTS)
@@ -109,12 +116,14 @@ class Fit:
             axis=2)
         self.constant = constant.reshape(count, count)
         self.rms_error = rms_error
+        self.length_mm = length_mm
+        self.delay = line_delay(length_mm)
 
     def s(self, freq):
         """S-matrix of the fitted model with the delay put back, shape (f, 4, 4)."""
         s = 2j * np.pi * np.asarray(freq, dtype=float)
         terms = self.residues[None] / (s[:, None, None, None] - self.poles[None, None, None, :])
-        return (self.constant[None] + terms.sum(axis=-1)) * crossing(freq)
+        return (self.constant[None] + terms.sum(axis=-1)) * crossing(freq, self.length_mm)
 
     def y(self, freq):
         s = self.s(freq)
@@ -126,7 +135,7 @@ class Fit:
         """Response of entry (out, into) to a unit ramp of incident wave starting at time 0."""
         t = np.asarray(times, dtype=float)
         if FAR_END[out] != FAR_END[into]:
-            t = t - DELAY
+            t = t - self.delay
         later = np.clip(t, 0, None)
         poles = self.poles[None, :]
         x = later[:, None] * poles
@@ -143,24 +152,32 @@ class Fit:
                 + self.ramp(np.asarray(times) - width - edge, out, into)) / edge
 
 
-@functools.cache
-def fit():
+def fit(length_mm=LENGTH_MM):
     """Vector fit of the four-port channel, fixed pole counts so that it repeats exactly."""
-    source = network()
+    if not np.isfinite(length_mm) or length_mm <= 0:
+        raise ValueError(f"line length {length_mm} mm is not positive")
+    return _fit(float(length_mm))
+
+
+@functools.cache
+def _fit(length_mm):
+    source = network(length_mm=length_mm)
     flat = source.copy()
-    flat.s = source.s / crossing(source.f)
+    flat.s = source.s / crossing(source.f, length_mm)
     fitter = skrf.vectorFitting.VectorFitting(flat)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
-        fitter.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=COMPLEX_POLES, init_pole_spacing="log")
-    return Fit(fitter.poles, fitter.residues, fitter.constant_coeff, float(fitter.get_rms_error()))
+        # a longer line ripples faster in frequency, mostly in its NEXT, so it gets more poles
+        complex_poles = int(round(COMPLEX_POLES * max(1.0, length_mm / LENGTH_MM)))
+        fitter.vector_fit(n_poles_real=REAL_POLES, n_poles_cmplx=complex_poles, init_pole_spacing="log")
+    return Fit(fitter.poles, fitter.residues, fitter.constant_coeff, float(fitter.get_rms_error()), length_mm)
 
 
 def termination(freq, resistance, capacitance):
     return 1 / resistance + 2j * np.pi * np.asarray(freq, dtype=float) * capacitance
 
 
-def impedances(freq, pad_admittance):
+def impedances(freq, pad_admittance, length_mm=LENGTH_MM):
     """Node impedance matrix of the four ports with the lane's loads; the slice's pad is given.
 
     Entry (m, n) is the voltage at port m per ampere injected at port n.
@@ -171,4 +188,4 @@ def impedances(freq, pad_admittance):
     loads[:, 1, 1] = termination(freq, NEIGHBOUR_OHM, NEIGHBOUR_FARAD)
     loads[:, 2, 2] = termination(freq, FAR_OHM, FAR_FARAD)
     loads[:, 3, 3] = termination(freq, NEIGHBOUR_OHM, NEIGHBOUR_FARAD)
-    return np.linalg.inv(fit().y(freq) + loads)
+    return np.linalg.inv(fit(length_mm).y(freq) + loads)

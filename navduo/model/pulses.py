@@ -129,12 +129,13 @@ def spectrum_at(values, step, start, freq):
 class Link:
     """The link's transfers at one corner on the band-limited grid."""
 
-    def __init__(self, params):
+    def __init__(self, params, length_mm=channel.LENGTH_MM):
         self.params = params
+        self.length_mm = float(length_mm)
         freq = frequencies()
         self.band = freq <= BAND
         self.freq = freq[self.band]
-        self.fit = channel.fit()
+        self.fit = channel.fit(self.length_mm)
 
         step = _values(params, "pulse_step_ps")[()] * 1e-12
         lead = _values(params, "pulse_lead_ps")[()] * 1e-12
@@ -155,8 +156,8 @@ class Link:
         pad_network = measured(params, "pad_network_ohm", self.freq)
         pad_impedance = measured(params, "pad_impedance_ohm", self.freq)
         # the driver's own output is inside its measured current, so its pad sees the pad network alone
-        self.outgoing = channel.impedances(self.freq, 1 / pad_network)
-        self.incoming = channel.impedances(self.freq, 1 / pad_impedance)
+        self.outgoing = channel.impedances(self.freq, 1 / pad_network, self.length_mm)
+        self.incoming = channel.impedances(self.freq, 1 / pad_impedance, self.length_mm)
 
         self.echo_pad = measured(params, "echo_pad_ohm", self.freq)
         self.pad_gain = measured(params, "hybrid_pad_gain", self.freq)
@@ -171,8 +172,28 @@ class Link:
         # far-end share of the rail bounce; only the forward eye needs it
         self.bounce = {}
         if "supply_freq_hz" in params:
-            self.bounce = {name: linear(params, f"bounce_{name}_ohm", self.freq, "supply_freq_hz")
+            ratio = self.line_ratio(self.freq)
+            self.bounce = {name: linear(params, f"bounce_{name}_ohm", self.freq, "supply_freq_hz") * ratio
                            for name in SUPPLY_SOURCES}
+
+    def line_ratio(self, freq):
+        """Far-end transfer from pad_dq at this length over that of the measured 12 mm line.
+
+        The supply network was measured with the committed ladder, and the bounce reaches the
+        far end through the pad's back termination and the data line, so at another length it
+        is scaled by the line's own change. At 12 mm it is exactly one.
+        """
+        freq = np.asarray(freq, dtype=float)
+        if self.length_mm == channel.LENGTH_MM:
+            return np.ones(freq.shape)
+        ratio = np.ones(freq.shape, dtype=complex)
+        network = measured(self.params, "pad_network_ohm", freq)
+        # above the pad's sweep the bounce itself is zero
+        swept = network != 0
+        pad = 1 / network[swept]
+        here = channel.impedances(freq[swept], pad, self.length_mm)[:, 2, 0]
+        ratio[swept] = here / channel.impedances(freq[swept], pad)[:, 2, 0]
+        return ratio
 
     def bounce_transfer(self, name, freq=None):
         """Far-end hybrid output per ampere of one lane current, through the rails alone."""
@@ -182,7 +203,7 @@ class Link:
             raise ParameterError("the supply network parameters are missing")
         if freq is None:
             return self.bounce[name]
-        return linear(self.params, f"bounce_{name}_ohm", freq, "supply_freq_hz")
+        return linear(self.params, f"bounce_{name}_ohm", freq, "supply_freq_hz") * self.line_ratio(freq)
 
     def full(self, band_values):
         # a raised-cosine roll-off below the 40 GHz edge keeps the cut from ringing on fast edges

@@ -62,7 +62,7 @@ The design-review runs and their figures are in [doc/design_review.rst](doc/desi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the slice's ports, registers and operating conditions with every figure by corner, each with its run, its source and the bits simulated.
 
-The logic's rows come from the bench `flow` of the same run (`flow/flow.py`), which takes the logic through the kit's stock OpenROAD-flow-scripts flow on asap7 from synthesis to detailed routing and its final report, timed at the slow and fast libraries in one run. The planted derate slip is caught by the flow script's own synthesis-only read-back (`python3 flow/flow.py --derate-only`), which prints derate_pct and fails unless the derate is 5 %, so the whole flow runs once in CI. The picture of the routed logic below was drawn by `flow/draw.py` from the GDS of a run on four threads of the logic of f3d8d68, before the back-channel capture of 620acba changed one multiplexer and removed one flip-flop, and was not drawn again.
+The logic's rows come from the bench `flow` of the same run (`flow/flow.py`), which takes the logic through the kit's stock OpenROAD-flow-scripts flow on asap7 from synthesis to detailed routing and its final report, timed at the slow and fast libraries in one run. The planted derate slip is caught by the flow script's own synthesis-only read-back (`python3 flow/flow.py --derate-only`), which prints derate_pct and fails unless the derate is 5 %, so the whole flow runs once in CI. The picture of the routed logic below was drawn by `flow/draw.py` from the GDS of a run of `flow/flow.py` on two threads of the same logic, with the frame receiver and the tap adaptation (9042 cells on 1077 µm², against 6212 on 722 µm² before them).
 
 ![Routed logic, metals M2 to M7](doc/img/routed_logic.png)
 
@@ -92,7 +92,16 @@ CI runs `.ci/run`, which installs what it needs, calls `make test` and prints th
 
 ## Lane codes
 
-The lane takes its codes from the logic: at each corner the logic is brought up in Icarus against the link model built from that corner's block benches, and the codes it reads back in RUN go to the transistor deck. `post_taps` is the reset value of the POST_TAPS register (2), which the model gives the best forward margin at tt and ss. `python3 -m navduo.lane --fixed-codes` runs the deck on the fixed codes in `navduo/lane.py` instead, and `--code NAME=VALUE` overrides one code for a diagnostic run.
+The lane takes its codes from the logic: at each corner the logic is brought up in Icarus against the link model built from that corner's block benches, and the codes it reads back from CODES in RUN go to the transistor deck.
+
+| Code | Set by | tt, ss, ff |
+|---|---|---|
+| `hyb_code` | HYBRID, the sign-sign correlation of decisions with the forward bits at the echo latency | 16, 12, 20 |
+| `ofs_code` | OFFSET, the sign of 64 decisions with the forward tails off and the far end silent | +0, +0, +0 |
+| `phase_sel` | TRAIN, the centre of the longest run of phases that pass 128 PRBS7 decisions | 1, 1, 0 |
+| `post_taps` | TAPS, the far end's eye figures returned over the back channel for taps 0 to 6 against the POST_TAPS register value (2), which only a gain of two figure steps replaces | 2, 2, 2 |
+
+Where the logic's tap differs from the register value, the lane takes the model's figures again at that tap, and it prints the model's own choice as `model_post_taps_adapted`. `python3 -m navduo.lane --fixed-codes` runs the deck on the fixed codes in `navduo/lane.py` instead, and `--code NAME=VALUE` overrides one code for a diagnostic run.
 
 ## Block benches by hand
 
