@@ -163,7 +163,7 @@ Performance
 -----------
 
 The figures below come from the ``signoff run`` that ``.ci/run`` made on a
-clean clone of commit 620acba on 2026-12-21, called the signoff run here.
+clean clone of commit 58dafbf on 2026-12-21, called the signoff run here.
 Its benches are listed in the table. The lane sends 1184 forward UI of
 PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the
 neighbours switching, and compares the last 1024 forward bits and the 128
@@ -394,16 +394,16 @@ one corner only, the other corners are marked as not required.
      - none, as in the lane
    * - failed cases of the logic's testbench
      - 0
-     - 0 of 18
+     - 0 of 27
      - run once
      - run once
      - logic on the model
-     - logic testbench, 18 cases
+     - logic testbench, 27 cases
      -
    * - cases of the logic's testbench, one of them a calibration that cannot
        succeed
      - at least 6
-     - 18
+     - 27
      - run once
      - run once
      - logic on the model
@@ -853,8 +853,8 @@ detailed-routing violations            0           0
 cells placed, with buffers and taps                9042, 1077 µm²
 =====================================  ==========  ==============
 
-These figures come from the bench ``flow`` of the signoff run, which took
-25 minutes and 43 CPU minutes, 33 of them in the detailed router.
+These figures come from the bench ``flow`` of the signoff run. A run of the
+same flow on two threads took 37 minutes beside other jobs.
 
 .. image:: img/routed_logic.png
 
@@ -958,7 +958,7 @@ block, filter loads and capture rule of 620acba.
 Open items
 ----------
 
-Every item below is not met or not repaired. The first ten stand in
+Every item below is not met or not repaired. The first eleven stand in
 ``signoff/pending`` under the names in parentheses, and findings L5, L11 and
 V2 are rows of `Design review <design_review.rst>`__.
 
@@ -971,7 +971,7 @@ V2 are rows of `Design review <design_review.rst>`__.
 - ``make crossed`` gives the filter an f0 of 0.938 GHz at ss and 0 °C against its 0.96 GHz lower bound, and 1.437 GHz at ff, 105 °C and 0.665 V against its 1.44 GHz upper bound (``filter_f0_crossed``).
 - With the slicer driven at the filter's own output common mode (442.8 mV), its trim range at ss and 0 °C is 53.1 mV against the 55.8 mV that the ``slicer_trim`` bench asks, and 60.2 to 65.4 mV at the other crossed corners (``slicer_trim_range_crossed``).
 - With the bias block among the slicer bench's mismatch cells, the forward signal's differential leak at the slicer input reaches 3.67, 13.17 and 18.77 mVpp in the worst seed at tt, ss and ff, against 1.56, 3.24 and 6.32 mVpp with the bias block nominal, because the replica loops' mismatch moves the replica's current against the driver's at the bench's fixed ``hyb_code``. Whether the hybrid calibration removes it in every seed was not run (``forward_leak_mismatch``).
-- ``.ci/run`` of 620acba took 70 minutes on eight cores and 309.9 CPU minutes for the unit tests and the signoff run, against 324.4 CPU minutes for f3d8d68, so CI on two cores needs at least 155 minutes against its 120. The planted derate slip now runs its own synthesis-only read-back of about 1 CPU minute instead of a whole flow, the bias and capture benches and the slicer bench's filter runs add about 40 CPU minutes, and the three lanes take about 135 CPU minutes alone (``ci_two_cores``).
+- ``.ci/run`` of 58dafbf took 82 minutes on eight cores and 371.6 CPU minutes for the unit tests and the signoff run, against 309.9 CPU minutes for 620acba, so CI on two cores needs at least 186 minutes against its 120. The tap adaptation added the model bench's figures at 6 and 18 mm (about 1.3 CPU minutes a run) and a logic bench of 27 cases (about 3.5 CPU minutes, run three times with its two planted slips), and the three lanes take about 135 CPU minutes alone (``ci_two_cores``).
+- On the model's 18 mm line at tt, tap 3 gives the best forward margin (19.6 against 18.0 mV), but its mean window figure gains only 1.27 steps on the register value 2, so the two-step rule keeps 2 there, and the logic does the same (``tap_follow_18mm``).
 - The lane's ``d2g`` sources change 65 ps after phase 0, while the routed logic launches ``d2g`` on the falling edge before phase 0. The serializer's rank takes the same bits in both cases, and the lane was not run with the logic's launch time.
-- Adaptive forward taps, which the specification leaves to later work, are not built, so ``post_taps`` is set by the ``POST_TAPS`` register alone.
 - The lane's error figures rest on 1024 forward and 128 back-channel bits at each corner, so the transistors prove no low error rate.

@@ -749,6 +749,14 @@ run's. Time points and router violations do not depend on the load.
   (70 minutes on eight cores), so at least 155 minutes on two cores, over
   120. ``ci_two_cores`` stays pending. The lanes alone take about 145 CPU
   minutes.
+- The tap adaptation took the sign-off run of 58dafbf to 371.6 CPU minutes
+  (82 minutes on eight cores), so at least 186 minutes on two cores. Its
+  own additions are the model bench's figures at 6 and 18 mm (about 1.3
+  CPU minutes a run, in six runs) and a logic bench of 27 cases (about 3.5
+  CPU minutes, in three runs), about 20 CPU minutes together. The rest of
+  the rise, about 40 CPU minutes, was not traced to a bench, since the
+  signoff report gives times by check group only (spec 3297 s and faults
+  1408 s of wall time).
 
 Lane measurements
 -----------------

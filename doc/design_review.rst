@@ -410,7 +410,8 @@ others from the named bench on the same netlists.
      - One case per time-out, with a short time-out written.
      - Logic cases v8_offset_timeout, v8_hybrid_timeout and
        v8_train_timeout, each failing only on its own copy. The logic
-       bench runs 18 cases with 0 failures (sign-off run).
+       bench runs 18 cases with 0 failures (sign-off run), and 27 in the
+       sign-off run of 58dafbf.
    * - V9
      - The filter's second common-mode amplifier was in triode at ss, so
        its output common mode sat 15 mV below its reference, and the
@@ -468,8 +469,8 @@ change to the plan before it was built, by reading it against the logic,
 the checker, the descrambler and the testbench's far end and working its
 cases through in words and bits. Rows A1 to A7 are its findings. Each row
 names the case of the logic's testbench (``python3 -m navduo.logicbench``,
-cocotb on Icarus against the link model, 27 cases, all passing in the run
-that the README names) or the test that covers it. Figures of taps and
+cocotb on Icarus against the link model, 27 cases, all passing in the
+sign-off run of 58dafbf) or the test that covers it. Figures of taps and
 window figures are model estimates with 1 mV rms noise and 0.5 ps rms
 jitter.
 

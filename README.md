@@ -19,7 +19,7 @@ Ports, supply domains and signal conventions of every block are listed in [doc/b
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit 620acba on 2026-12-21, and the [datasheet](doc/datasheet.rst) gives each of them with its run, its source and the bits simulated, together with idle power, wake, the forward bathtub, the training trace and the routed logic. Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them, the back-channel decisions taken on the ck2g_dig edge that the logic captures on. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner. The column at twice the wire load comes from `make wireload` of commit f76a5cb ([doc/wire_loads.rst](doc/wire_loads.rst)), a design before the bias block and filter loads of 620acba, and was not run again.
+The figures below come from the `signoff run` that `.ci/run` made on a clean clone of commit 58dafbf on 2026-12-21, and the [datasheet](doc/datasheet.rst) gives each of them with its run, its source and the bits simulated, together with idle power, wake, the forward bathtub, the training trace and the routed logic. Transistor figures come from the lane bench (`python3 -m navduo.lane`): at each corner it first runs the block benches and the statistical model, then the logic's bring-up in Icarus against that model, and then the whole slice as transistors on the codes that the logic found. Each lane simulates 1184 forward UI of PRBS31 (74 ns) with the back channel sending PRBS7 at 2 Gb/s and the neighbours switching, and compares the last 1024 forward bits and the 128 back-channel bits inside them, the back-channel decisions taken on the ck2g_dig edge that the logic captures on. A run this short proves no low error rate, and ngspice adds no device noise in a transient. Model figures are estimates from the statistical eye with 1 mV rms Gaussian noise and 0.5 ps rms Gaussian jitter, on block parameters measured on the transistors at the same corner. The column at twice the wire load comes from `make wireload` of commit f76a5cb ([doc/wire_loads.rst](doc/wire_loads.rst)), a design before the bias block and filter loads of 620acba, and was not run again.
 
 | Figure | Source | Limit | tt | ss | ff | Twice the wire load (f76a5cb): tt, ss, ff |
 |---|---|---|---|---|---|---|
@@ -42,13 +42,15 @@ The figures below come from the `signoff run` that `.ci/run` made on a clean clo
 | start-up current of the bias reference, worst of 30 seeds and three starts (project's row) | transistors | 1 % of the reference | 0.0001 % | 0.0034 % | 0.0000 % | |
 | slicer decision to capture edge, less setup, worst of 8 phases, 1 and 30 mV (project's row) | transistors | above 0 ps | 138.2 ps | 65.4 ps | 184.8 ps | |
 | codes found by the logic: hyb, ofs, phase, post | model and logic |  | 16, +0, 1, 2 | 12, +0, 1, 2 | 20, +0, 0, 2 | the same |
-| logic's setup and hold slack, slow library (SS, 0.63 V, 100 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.037 ns, hold 0.028 ns | run once | run once | |
-| logic's setup and hold slack, fast library (FF, 0.77 V, 25 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.128 ns, hold 0.016 ns | run once | run once | |
+| post tap adapted over the back channel and its forward margin, 12 mm (not a row) | model and logic |  | 2, 33.9 mV | 2, 38.6 mV | 2, 32.1 mV | |
+| the same on the model's 6 mm and 18 mm lines (not a row) | model |  | 1, 50.2 mV; 2, 18.0 mV | 1, 53.5 mV; 3, 21.6 mV | 1, 58.1 mV; 2, 17.3 mV | |
+| logic's setup and hold slack, slow library (SS, 0.63 V, 100 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.045 ns, hold 0.040 ns | run once | run once | |
+| logic's setup and hold slack, fast library (FF, 0.77 V, 25 °C), 5 % derate | routed logic, OpenROAD | 0 ns | setup 0.123 ns, hold 0.015 ns | run once | run once | |
 | detailed-routing violations, derate read back from the timing | routed logic, OpenROAD | 0, 5 % | 0, 5.0 % | run once | run once | |
 
-Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, the project's two rows are met, and the logic's six rows are met by the routed logic. The model places the forward data against the neighbours' bits and supply spikes by ckbuf4g's delay measured at the corner (32.9, 40.3 and 28.7 ps), and its forward eye differs from the lane's by 19.3 % at tt, 10.7 % at ss and 1.1 % at ff, with the rest of the difference explained in [doc/model.rst](doc/model.rst). The model's back-channel eye is the opening at the tail that the lane's 128 compared bits reach, and the lane prints its difference as model_back_eye_error_pct. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.918 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 51.6 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
+Every binding row of the lane is met at tt, ss and ff on the codes that the logic found, the project's two rows are met, and the logic's six rows are met by the routed logic. The logic now adapts the forward post tap itself from eye figures that the far end returns over the back channel, and on the 12 mm line it keeps the register value 2 at every corner, so the lanes run on the same codes as before; the model's 6 mm line moves the tap to 1 (datasheet, section Forward tap adaptation). The model places the forward data against the neighbours' bits and supply spikes by ckbuf4g's delay measured at the corner (32.9, 40.3 and 28.7 ps), and its forward eye differs from the lane's by 19.3 % at tt, 10.7 % at ss and 1.1 % at ff, with the rest of the difference explained in [doc/model.rst](doc/model.rst). The model's back-channel eye is the opening at the tail that the lane's 128 compared bits reach, and the lane prints its difference as model_back_eye_error_pct. The lane prints the rail bounce against board ground as bounce_mvpp, finding L11. Both stretch rows are met: 0.918 pJ/b at tt against 1.0 pJ/b, and a back-channel eye of at least 51.6 mV against 45 mV at every corner. Rows and parts that are not met or not built stand in `signoff/pending`.
 
-The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter, slicer and bias block) after the logic's offset search, measured with the forward signal on. The same bench prints the filter's gain, f0 and first tail current of every seed. The bias bench (`bench/bias.py`) starts the bias block's constant-gm reference with the filter on its line from a zero state and from a 10 ns supply ramp in each of 30 seeds, and the nominal block from a 1 µs ramp, and holds the start-up device's current under 1 % of the reference (the project's row bias_startup). The capture bench (`bench/capture.py`) times the slicer's decision against the logic's capture edge on ck2g_dig at all eight phases with inputs of 1 and 30 mV, less the setup time of the kit's capture flip-flop (the project's row back_capture_margin). The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 18 cases with 0 failures, and its reset test found 0 unknown outputs.
+The slicer offset is the worst of 30 fixed mismatch seeds (delvtrand with sigma 30 mV/√nfin on every transistor of hybrid, filter, slicer and bias block) after the logic's offset search, measured with the forward signal on. The same bench prints the filter's gain, f0 and first tail current of every seed. The bias bench (`bench/bias.py`) starts the bias block's constant-gm reference with the filter on its line from a zero state and from a 10 ns supply ramp in each of 30 seeds, and the nominal block from a 1 µs ramp, and holds the start-up device's current under 1 % of the reference (the project's row bias_startup). The capture bench (`bench/capture.py`) times the slicer's decision against the logic's capture edge on ck2g_dig at all eight phases with inputs of 1 and 30 mV, less the setup time of the kit's capture flip-flop (the project's row back_capture_margin). The logic's testbench (`python3 -m navduo.logicbench`, cocotb on Icarus against the link model of each corner) ran 27 cases with 0 failures, nine of them on the tap adaptation, and its reset test found 0 unknown outputs.
 
 ![Eyes of the lane at tt](doc/img/lane_eyes_tt.png)
 
@@ -88,7 +90,7 @@ The project needs ngspice 45 with the OSDI BSIM-CMG models of the kit under `$PD
 | `make idle-wake` | idle power at tt, ss and ff and a wake from idle at tt on the transistor lane (`bench/idle_wake.py`; `IDLE_WAKE_ARGS="--codes tt:hyb=16,ofs=+0,sel=1,post=2 ..."` gives the codes instead of training) |
 | `make wireload` | the lane at tt, ss and ff with every wire load doubled, on codes trained at the doubled and at the normal load, and the model with one group of block benches doubled at a time (`JOBS=8` runs eight at once), reported in [doc/wire_loads.rst](doc/wire_loads.rst) |
 
-CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of 620acba ended in `SIGNOFF PASS` with all 27 rows met (the specification's and the project's bias_startup and back_capture_margin) and the four planted faults in `tests/faults/` caught: three by rerunning the rows of their benches (logic, model and slicer), and the derate slip by the flow script's own synthesis-only read-back. It took 70 minutes on eight cores and 309.9 CPU minutes. A machine with two cores would therefore need at least 155 minutes, over CI's 120, an estimate from the CPU minutes that was not run there. The three lanes' decks take about 45 CPU minutes each, the flow about 43, the slicer bench about 10 a corner (twice, with its planted slip), the capture bench about 8 to 10 a corner and the model bench about 5 a corner (three times: its own run, inside each lane and under the planted pad slip). The pending list carries this as `ci_two_cores`.
+CI runs `.ci/run`, which installs what it needs, calls `make test` and prints the CPU minutes that it took. The run of 58dafbf ended in `SIGNOFF PASS` with all 27 rows met (the specification's and the project's bias_startup and back_capture_margin) and the five planted faults in `tests/faults/` caught: four by rerunning the rows of their benches (the logic twice, the model and the slicer), and the derate slip by the flow script's own synthesis-only read-back. It took 82 minutes on eight cores and 371.6 CPU minutes, against 309.9 for 620acba. A machine with two cores would therefore need at least 186 minutes, over CI's 120, an estimate from the CPU minutes that was not run there. The three lanes' decks take about 45 CPU minutes each, the flow about 43, the slicer bench about 10 a corner (twice, with its planted slip), the capture bench about 8 to 10 a corner and the model bench about 6.5 a corner (its own run, inside each lane and under the planted pad slip). The logic's bench now runs 27 cases in about 3.5 CPU minutes, three times with its two planted slips. The pending list carries this as `ci_two_cores`.
 
 ## Lane codes
 
